@@ -1,0 +1,33 @@
+# Maydel build
+
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all run test unit signoff pending clean
+
+all: test
+
+# Simulate the whole modulator at typical with a -6 dBFS tone
+run:
+	signoff sim signoff/maydel.toml loop_tone --corner tt
+	$(PYTHON) scripts/plot_spectrum.py build/signoff/maydel.sim.loop_tone/spec/loop_tone/tt build/spectrum.png
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config -j $(JOBS) || exit 1; \
+	done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: unit signoff pending
+
+clean:
+	rm -rf build
