@@ -9,33 +9,24 @@ XR4 n3 n4 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm
 XR5 n4 B VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm
 .ends r100k
 
-* 50 kOhm string
-.subckt r50k A B VSS
-XR1 A n1 VSS sky130_fd_pr__res_high_po w=1.41 l=42.22 $ 10 kOhm at tt, 27 C
-XR2 n1 n2 VSS sky130_fd_pr__res_high_po w=1.41 l=42.22 $ 10 kOhm
-XR3 n2 n3 VSS sky130_fd_pr__res_high_po w=1.41 l=42.22 $ 10 kOhm
-XR4 n3 n4 VSS sky130_fd_pr__res_high_po w=1.41 l=42.22 $ 10 kOhm
-XR5 n4 B VSS sky130_fd_pr__res_high_po w=1.41 l=42.22 $ 10 kOhm
-.ends r50k
-
-* C1 bank, C0 = 0.81 pF
+* C1 bank, C0 = 0.787 pF
 .subckt trim1 OUT VG TRIM0 TRIM1 TRIM2 VSS
-XCF OUT VG sky130_fd_pr__cap_mim_m3_1 w=17.33 l=17.33 $ 0.755 C0
-XCA OUT a sky130_fd_pr__cap_mim_m3_1 w=5.17 l=5.17 $ 0.07 C0, one unit
-XCB1 OUT b sky130_fd_pr__cap_mim_m3_1 w=5.17 l=5.17 $ two units
-XCB2 OUT b sky130_fd_pr__cap_mim_m3_1 w=5.17 l=5.17
-XCC1 OUT c sky130_fd_pr__cap_mim_m3_1 w=5.17 l=5.17 $ four units
-XCC2 OUT c sky130_fd_pr__cap_mim_m3_1 w=5.17 l=5.17
-XCC3 OUT c sky130_fd_pr__cap_mim_m3_1 w=5.17 l=5.17
-XCC4 OUT c sky130_fd_pr__cap_mim_m3_1 w=5.17 l=5.17
+XCF OUT VG sky130_fd_pr__cap_mim_m3_1 w=17.09 l=17.09 $ 0.755 C0
+XCA OUT a sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1 $ 0.07 C0, one unit
+XCB1 OUT b sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1 $ two units
+XCB2 OUT b sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1
+XCC1 OUT c sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1 $ four units
+XCC2 OUT c sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1
+XCC3 OUT c sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1
+XCC4 OUT c sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1
 XSA a TRIM0 VG VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 3.2 kOhm at ss_cold, 0.2 ns with one unit
 XSB b TRIM1 VG VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.2 ns with two units
 XSC c TRIM2 VG VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ 0.2 ns with four units
 .ends trim1
 
-* C2 bank, C0 = 1.08 pF
+* C2 bank, C0 = 1.082 pF
 .subckt trim2 OUT VG TRIM0 TRIM1 TRIM2 VSS
-XCF OUT VG sky130_fd_pr__cap_mim_m3_1 w=20.04 l=20.04 $ 0.755 C0
+XCF OUT VG sky130_fd_pr__cap_mim_m3_1 w=20.06 l=20.06 $ 0.755 C0
 XCA OUT a sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ 0.07 C0, one unit
 XCB1 OUT b sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ two units
 XCB2 OUT b sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0
@@ -49,14 +40,15 @@ XSC c TRIM2 VG VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=4 ad=8.12 as=8.12 
 .ends trim2
 
 * Resonator T-network, 3.7 MOhm equivalent
-* Each side is 50 kOhm + 50 kOhm, and the mid nodes are joined by Rc = 1.39 kOhm,
-* so R = 100k + (50k)^2 / (Rc / 2) for a differential signal.
+* Each side is 100 kOhm + 100 kOhm, and the mid nodes are joined by Rc, so
+* R = 200k + (100k)^2 / (Rc / 2) for a differential signal. The long arms keep
+* the network from loading the first virtual ground and x2.
 .subckt resonator XRP XRN VGP VGN VSS
-XAP XRN mp VSS r50k
-XBP mp VGP VSS r50k
-XAN XRP mn VSS r50k
-XBN mn VGN VSS r50k
-XRC mp mn VSS sky130_fd_pr__res_high_po w=1.41 l=4.83 $ 1.39 kOhm sets gamma = 0.0108
+XAP XRN mp VSS r100k
+XBP mp VGP VSS r100k
+XAN XRP mn VSS r100k
+XBN mn VGN VSS r100k
+XRC mp mn VSS sky130_fd_pr__res_high_po w=1.41 l=23.6 $ 5.71 kOhm sets gamma = 0.0108
 .ends resonator
 
 * First integrator passives and trim

@@ -1,0 +1,25 @@
+"""Trim search at one corner."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from sim import spice, trim  # noqa: E402
+
+
+def main():
+    try:
+        result = trim.search()
+    except (spice.SimulationError, trim.TrimError) as error:
+        print(f"trim check failed: {error}", file=sys.stderr)
+        return 1
+    for index, key in enumerate(("integrator1", "integrator2"), start=1):
+        spice.figure(f"trim{index}_code", result[key]["code"])
+        spice.figure(f"trim{index}_search_error_pct", result[key]["search_error_pct"])
+        spice.figure(f"trim{index}_error_pct", result[key]["error_pct"])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
