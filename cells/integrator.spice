@@ -10,15 +10,19 @@ XR5 n4 B VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm
 .ends r100k
 
 * C1 bank, C0 = 0.787 pF
+* The measured RC includes the amplifier's bandwidth error at the virtual
+* ground, 1 to 2% on C2 and more on C1, whose node the DAC and resonator load.
+* C0 is set from the trim search so that typical lands on code 3 and the
+* residuals at ss_hot and ff_cold are balanced.
 .subckt trim1 OUT VG TRIM0 TRIM1 TRIM2 VSS
 XCF OUT VG sky130_fd_pr__cap_mim_m3_1 w=17.09 l=17.09 $ 0.755 C0
 XCA OUT a sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1 $ 0.07 C0, one unit
 XCB1 OUT b sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1 $ two units
-XCB2 OUT b sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1
+XCB2 OUT b sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1 $ unit
 XCC1 OUT c sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1 $ four units
-XCC2 OUT c sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1
-XCC3 OUT c sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1
-XCC4 OUT c sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1
+XCC2 OUT c sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1 $ unit
+XCC3 OUT c sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1 $ unit
+XCC4 OUT c sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1 $ unit
 XSA a TRIM0 VG VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 3.2 kOhm at ss_cold, 0.2 ns with one unit
 XSB b TRIM1 VG VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.2 ns with two units
 XSC c TRIM2 VG VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ 0.2 ns with four units
@@ -29,11 +33,11 @@ XSC c TRIM2 VG VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd
 XCF OUT VG sky130_fd_pr__cap_mim_m3_1 w=20.06 l=20.06 $ 0.755 C0
 XCA OUT a sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ 0.07 C0, one unit
 XCB1 OUT b sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ two units
-XCB2 OUT b sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0
+XCB2 OUT b sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ unit
 XCC1 OUT c sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ four units
-XCC2 OUT c sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0
-XCC3 OUT c sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0
-XCC4 OUT c sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0
+XCC2 OUT c sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ unit
+XCC3 OUT c sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ unit
+XCC4 OUT c sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ unit
 XSA a TRIM0 VG VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 2.3 kOhm at ss_cold, 0.2 ns with one unit
 XSB b TRIM1 VG VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ 0.2 ns with two units
 XSC c TRIM2 VG VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ 0.2 ns with four units
