@@ -14,10 +14,7 @@ def main():
     except (spice.SimulationError, trim.TrimError) as error:
         print(f"trim check failed: {error}", file=sys.stderr)
         return 1
-    for index, key in enumerate(("integrator1", "integrator2"), start=1):
-        spice.figure(f"trim{index}_code", result[key]["code"])
-        spice.figure(f"trim{index}_search_error_pct", result[key]["search_error_pct"])
-        spice.figure(f"trim{index}_error_pct", result[key]["error_pct"])
+    trim.report(result)
     return 0
 
 

@@ -212,3 +212,12 @@ def search():
         result[key]["error_pct"] = error_pct(kept[key])
         print(f"{key}: error {result[key]['error_pct']:.2f}% at the corner", flush=True)
     return result
+
+
+def report(result):
+    """Print the codes and residuals as figures and return (code1, code2)."""
+    for index, key in enumerate(NOMINAL_RC, start=1):
+        spice.figure(f"trim{index}_code", result[key]["code"])
+        spice.figure(f"trim{index}_search_error_pct", result[key]["search_error_pct"])
+        spice.figure(f"trim{index}_error_pct", result[key]["error_pct"])
+    return result["integrator1"]["code"], result["integrator2"]["code"]
