@@ -1,0 +1,111 @@
+"""Comparator trip-point search and edge timing."""
+
+import math
+
+import numpy as np
+
+
+class TripError(RuntimeError):
+    pass
+
+
+def _finite(value, what):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise TripError(f"{what} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise TripError(f"{what} is not finite: {value!r}")
+    return number
+
+
+def decision(outp, outn, vddd):
+    """Return True when the SR latch holds OUTP high, False when it holds OUTN high.
+
+    Both outputs must sit within 20% of opposite rails, else the latch is
+    unresolved or the data are garbled and the decision fails.
+    """
+    outp = _finite(outp, "OUTP")
+    outn = _finite(outn, "OUTN")
+    vddd = _finite(vddd, "VDDD")
+    if vddd <= 0:
+        raise TripError(f"VDDD must be positive, not {vddd}")
+    high, low = 0.8 * vddd, 0.2 * vddd
+    if outp > high and outn < low:
+        return True
+    if outn > high and outp < low:
+        return False
+    raise TripError(f"unresolved decision: OUTP {outp:.3f} V, OUTN {outn:.3f} V")
+
+
+def bisect(decide, low, high, decisions=12, report=None):
+    """Find the input at which decide(input) turns from False to True.
+
+    decide must return False at the lower end of the bracket and True at the
+    upper end; the two checks count among the decisions. The bracket may be
+    given in either order. Returns (trip, resolution), the centre and the
+    half-width of the last bracket.
+    """
+    low = _finite(low, "bracket end")
+    high = _finite(high, "bracket end")
+    if low == high:
+        raise TripError("bracket has zero width")
+    low, high = min(low, high), max(low, high)
+    if decisions < 3:
+        raise TripError("a search needs at least three decisions")
+
+    # check the bracket ends
+    def ask(value):
+        answer = decide(value)
+        if not isinstance(answer, (bool, np.bool_)):
+            raise TripError(f"decision at {value:g} is not a boolean: {answer!r}")
+        if report:
+            report(value, bool(answer))
+        return bool(answer)
+
+    if ask(low):
+        raise TripError(f"decision is high at the lower end {low:g}: sense flipped or trip below the bracket")
+    if not ask(high):
+        raise TripError(f"decision is low at the upper end {high:g}: sense flipped or trip above the bracket")
+
+    # halve the bracket with the remaining decisions
+    for _ in range(decisions - 2):
+        middle = 0.5 * (low + high)
+        if ask(middle):
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high), 0.5 * (high - low)
+
+
+def crossing(time, values, level, after, direction):
+    """Return the first time after AFTER at which VALUES cross LEVEL in DIRECTION.
+
+    direction is +1 for a rising crossing and -1 for a falling one. The time
+    is interpolated linearly between samples.
+    """
+    if direction not in (1, -1):
+        raise TripError(f"direction must be +1 or -1, not {direction!r}")
+    level = _finite(level, "level")
+    after = _finite(after, "start time")
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or len(time) < 2:
+        raise TripError("time and values must be equal-length vectors of two samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise TripError("waveform holds values that are not finite")
+    if np.any(np.diff(time) < 0):
+        raise TripError("time is not monotonic")
+
+    # find the first sample pair that straddles the level
+    start = int(np.searchsorted(time, after))
+    shifted = direction * (values[start:] - level)
+    below = shifted[:-1] < 0
+    reached = shifted[1:] >= 0
+    hits = np.nonzero(below & reached)[0]
+    if len(hits) == 0:
+        raise TripError(f"no {'rising' if direction > 0 else 'falling'} crossing of {level:g} after {after:g}")
+    index = start + hits[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
