@@ -19,7 +19,7 @@ STATES = ("x1p", "x1n", "x2p", "x2n", "sump", "sumn")
 RS1 = 35e3
 RS2 = 21e3
 UNIT = 175e3
-RS0 = 200e3
+RS0 = 166e3
 C1 = 0.4
 
 
