@@ -3,32 +3,22 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sim import measure, modulator, spice, trim  # noqa: E402
+from sim import measure, modulator, pulse, spice, trim  # noqa: E402
 
-PATTERN = (1, -1, -1, 1)
 SETTLE = 32
 CYCLES = 40
 LATCH_DELAY = 2e-9
 STATES = ("x1p", "x1n", "x2p", "x2n", "sump", "sumn")
 
 # Summer conductances per side, for the unit of the ideal 2, 3, 4 response
-RS1 = 35e3
-RS2 = 21e3
+RS1 = 31.5e3
+RS2 = 18.9e3
 UNIT = 175e3
 RS0 = 166e3
-C1 = 0.4
-
-
-def pattern(inverted=None):
-    """Retimer input bits: the repeated pattern, with one bit inverted."""
-    bits = [PATTERN[index % len(PATTERN)] for index in range(CYCLES)]
-    if inverted is not None:
-        bits[inverted] = -bits[inverted]
-    return bits
+C1 = 0.36
+UNIT_VOLTS = pulse.unit_volts((1 / RS1, 1 / RS2, 1 / RS0), 1 / UNIT, modulator.FULL_SCALE)
 
 
 def drive(bits, vddd):
@@ -50,10 +40,10 @@ def drive(bits, vddd):
     return "\n".join(lines) + "\n"
 
 
-def netlist(vdd, vddd, codes, bits):
+def netlist(vdd, vddd, codes, bits, output):
     """The loop built from its blocks, with the retimer driven by the bench."""
     stop = modulator.FIRST_EDGE + (CYCLES + 0.5) * modulator.PERIOD
-    nodes = ["v(clk)", "v(q)", "v(qb)", "v(xcmp.clki)"] + [f"v({node})" for node in STATES]
+    nodes = ["v(clk)", "v(xdac.drvp)", "v(xcmp.clki)"] + [f"v({node})" for node in STATES]
     return (
         modulator.include("integrator.spice")
         + modulator.supplies(vdd, vddd)
@@ -81,15 +71,10 @@ set wr_singlescale
 set wr_vecnames
 save {' '.join(nodes)}
 run
-wrdata pulse.txt {' '.join(nodes)}
+wrdata {output} {' '.join(nodes)}
 .endc
 """
     )
-
-
-def unit_volts():
-    """Differential summing-node voltage of one unit of the ideal response per volt of DAC."""
-    return (1 / UNIT) / (1 / RS1 + 1 / RS2 + 1 / RS0) * modulator.FULL_SCALE
 
 
 def differential(data, name):
@@ -99,28 +84,9 @@ def differential(data, name):
 def simulate(label, vdd, vddd, codes, bits):
     """Run the opened loop with one bit pattern and return its waveforms."""
     print(f"pulse_response: run {label}", flush=True)
-    spice.run(f"pulse_{label}", netlist(vdd, vddd, codes, bits).replace("pulse.txt", f"pulse_{label}.txt"))
+    spice.run(f"pulse_{label}", netlist(vdd, vddd, codes, bits, f"pulse_{label}.txt"))
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     return spice.read_wrdata(folder / f"pulse_{label}.txt")
-
-
-def choose(base, edges, polarity):
-    """Pick the inverted bit of this polarity that keeps x1 of the inverted run nearest zero."""
-    x1 = differential(base, "x1")
-    best = None
-    for index in range(SETTLE, SETTLE + len(PATTERN)):
-        bit = pattern()[index]
-        if bit != polarity:
-            continue
-        # Predict the inverted run from the base run and the ideal integrator ramp
-        start, stop = edges[index] + modulator.PERIOD / 2, edges[index + 3]
-        window = (base["time"] >= edges[index]) & (base["time"] <= stop)
-        ramp = np.clip((base["time"][window] - start) / modulator.PERIOD, 0, 1)
-        predicted = x1[window] + 2 * bit * C1 * modulator.FULL_SCALE * ramp
-        peak = np.abs(predicted).max()
-        if best is None or peak < best[1]:
-            best = (index, peak)
-    return best[0]
 
 
 def main():
@@ -131,7 +97,7 @@ def main():
     codes = trim.report(trim.search())
 
     # Run the pattern alone
-    base = simulate("base", vdd, vddd, codes, pattern())
+    base = simulate("base", vdd, vddd, codes, pulse.pattern(CYCLES))
     edges = measure.crossings(base["time"], base["v(xcmp.clki)"], vddd / 2, "rising")
     if edges.size < CYCLES:
         raise ValueError(f"{edges.size} sampling edges in {CYCLES} cycles")
@@ -142,10 +108,12 @@ def main():
     # Invert one bit of each polarity, the first response sample against half the third
     errors = []
     for polarity, label in ((1, "up"), (-1, "down")):
-        index = choose(base, edges, polarity)
-        inverted = simulate(label, vdd, vddd, codes, pattern(index))
+        candidates = range(SETTLE, SETTLE + len(pulse.PATTERN))
+        index = pulse.choose_inverted(base["time"], x1, edges, pulse.pattern(CYCLES), candidates,
+                                      polarity, C1 * modulator.FULL_SCALE, modulator.PERIOD)
+        inverted = simulate(label, vdd, vddd, codes, pulse.pattern(CYCLES, index))
         times = edges[index + 1:index + 4]
-        step = 2 * polarity * unit_volts()
+        step = 2 * polarity * UNIT_VOLTS
         result = measure.pulse_response_error(
             (base["time"], differential(base, "sum")),
             (inverted["time"], differential(inverted, "sum")),
@@ -155,8 +123,8 @@ def main():
             spice.figure(name, result[name])
 
         # Check both runs' states from one pattern before the bit to the third sample
-        window = (base["time"] >= edges[index - len(PATTERN)]) & (base["time"] <= times[-1])
-        window_b = (inverted["time"] >= edges[index - len(PATTERN)]) & (inverted["time"] <= times[-1])
+        window = (base["time"] >= edges[index - len(pulse.PATTERN)]) & (base["time"] <= times[-1])
+        window_b = (inverted["time"] >= edges[index - len(pulse.PATTERN)]) & (inverted["time"] <= times[-1])
         peaks = [measure.peak_states(differential(run, "x1")[mask], differential(run, "x2")[mask])
                  for run, mask in ((base, window), (inverted, window_b))]
         for run_label, peak in zip(("base", label), peaks):
@@ -167,7 +135,7 @@ def main():
         errors.append(result["error_pct"])
 
     # Report the DAC edge and the agreement of both polarities
-    dac_edges = measure.crossings(base["time"], base["v(q)"], vddd / 2, "rising")
+    dac_edges = measure.crossings(base["time"], base["v(xdac.drvp)"], modulator.VCM, "rising")
     spice.figure("dac_edge_ns", measure.edge_delays(edges, dac_edges[-1:])[0] * 1e9)
     spice.figure("polarity_gap_pct", abs(errors[0] - errors[1]))
     return 0

@@ -9,7 +9,7 @@ from sim import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 31.25e-9
-NOMINAL_RC = {"integrator1": PERIOD / 0.4, "integrator2": PERIOD / 0.3}
+NOMINAL_RC = {"integrator1": PERIOD / 0.36, "integrator2": PERIOD / 0.3}
 CODES = range(8)
 SEARCH_TEMP = 27
 

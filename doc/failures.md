@@ -2,6 +2,38 @@
 
 Each entry is a failure met while the design was built, with its cause and the fix that was kept.
 
+## Amplifiers and integrators
+
+**DC loop-break latched both OTAs at ground.** An inductor from the output straight to the virtual ground tied the input and output common modes together, which is positive feedback through the input pair. The loop-break now has 1 MOhm in series, so the input common mode stays on the 100 kOhm networks.
+
+**OTA gain of 49 dB.** The second-stage PMOS at l = 0.35 had too little output resistance. The second stage and the first-stage loads now use l = 1, which gives 62.8 dB at tt.
+
+**CMFB tail in triode.** With one shared tail, the 5 kOhm degeneration drop pushed the tail into triode and the output common mode sat 52 mV high. The CMFB pair now has two tails joined by the degeneration resistor, which carries no quiescent current.
+
+**Second stable state.** Splitting the first-stage load onto the VCM-side diode, to lower the common-mode gain, gave a second stable state with both outputs at ground. The split was removed.
+
+**Miller zero below the crossover.** A 1.3 kOhm nulling resistor put the zero below the crossover, and the ss_cold crossover moved to 440 MHz. The resistor is back at 1 kOhm.
+
+**Resonator loading the first virtual ground.** A 50 k + 50 k T-network loaded the first virtual ground with about 51 kOhm, which gave a 5.5% RC error through the OTA bandwidth and widened the trim residual. The arms are now 100 k + 100 k with 5.71 kOhm between the mid nodes, and C0 was centred again.
+
+## Comparator, retimer and DACs
+
+**Comparator memory.** The NAND SR latch loaded the latch nodes differently in its two states, which gave a +3.4 mV trip point at tt with no mismatch and failed the -1 mV delay run at ff_hot. Two inverters now sit between each latch node and the SR latch, so the load does not depend on the held state. The trip point is within 0.05 mV at every corner.
+
+**DAC edge too early.** The first retimer's net path was 0.18 to 0.25 ns, and edges fell to 15.55 ns at ff_cold with 49.2% duty. A long-channel stage (l = 0.8) in the retimer's clock chain moved the net path into 0.32 to 0.63 ns.
+
+**Q and QB apart.** The slave's pull-up was opened by a later clock phase than its pull-down, so Q and QB were up to 33 ps apart at ss_cold. The slave PMOS is now 1.5 um wide, and the skew is 9 to 25 ps.
+
+**dac_k0 later than dac.** Its longer resistor segments carry more capacitance, so its edges were up to 70 ps later at ss_cold. Its inverters are twice as wide, which leaves less than 30 ps between the two DACs.
+
+**Timestep too small.** A rerun of the dac_timing deck with a 2 ps step stopped at the clock's falling edge with a timestep error. The deck uses a 5 ps step.
+
+**Measures printed as figures.** In control mode, meas prints its result as name = value, and the sign-off command reads every such line as a figure. Every meas in a deck is sent to /dev/null, and unlet runs before each one so that a failed measurement cannot reuse an earlier value.
+
+## Loop
+
+**Direct path short at k0 = 0.875.** With Rs0 = 200 kOhm the pulse response at tt read l1 = 1.45 against l3 / 2 = 1.63, an error of -11%, because the integrators and the distributed resistor capacitance delay the k1 and k2 paths. Rs0 was centred to 166 kOhm (k0 = 1.054), which gives -0.5% at tt (doc/centring.md).
+
 ## Measurement code
 
 **Incoherent test tone.** The tone of the SNDR estimator's own test was computed from the length of the whole run, settling samples included, so the 1024-sample record was not coherent and a second-order loop read about 40 dB. The tone is now tied to the 1024-sample record.
