@@ -10,6 +10,7 @@ from sim import measure, modulator, pulse, spice, trim  # noqa: E402
 SETTLE = 32
 CYCLES = 40
 LATCH_DELAY = 2e-9
+SAMPLE_LEVEL = 0.1
 STATES = ("x1p", "x1n", "x2p", "x2n", "sump", "sumn")
 
 # Summer conductances per side, for the unit of the ideal 2, 3, 4 response
@@ -81,6 +82,12 @@ def differential(data, name):
     return data[f"v({name}p)"] - data[f"v({name}n)"]
 
 
+def clock_edges(data, level):
+    """Rising crossings of the comparator's internal clock, from the first CLK edge on."""
+    edges = measure.crossings(data["time"], data["v(xcmp.clki)"], level, "rising")
+    return edges[edges > modulator.FIRST_EDGE - modulator.PERIOD / 2]
+
+
 def simulate(label, vdd, vddd, codes, bits):
     """Run the opened loop with one bit pattern and return its waveforms."""
     print(f"pulse_response: run {label}", flush=True)
@@ -98,7 +105,9 @@ def main():
 
     # Run the pattern alone
     base = simulate("base", vdd, vddd, codes, pulse.pattern(CYCLES))
-    edges = measure.crossings(base["time"], base["v(xcmp.clki)"], vddd / 2, "rising")
+    # Sample where the internal clock starts to rise, because the latch's kickback
+    # reaches the summing node before the clock's midpoint at fast corners
+    edges = clock_edges(base, SAMPLE_LEVEL * vddd)
     if edges.size < CYCLES:
         raise ValueError(f"{edges.size} sampling edges in {CYCLES} cycles")
     x1, x2 = differential(base, "x1"), differential(base, "x2")
@@ -136,7 +145,8 @@ def main():
 
     # Report the DAC edge and the agreement of both polarities
     dac_edges = measure.crossings(base["time"], base["v(xdac.drvp)"], modulator.VCM, "rising")
-    spice.figure("dac_edge_ns", measure.edge_delays(edges, dac_edges[-1:])[0] * 1e9)
+    midpoints = clock_edges(base, vddd / 2)
+    spice.figure("dac_edge_ns", measure.edge_delays(midpoints, dac_edges[-1:])[0] * 1e9)
     spice.figure("polarity_gap_pct", abs(errors[0] - errors[1]))
     return 0
 

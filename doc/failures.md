@@ -33,6 +33,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 ## Loop
 
 **Direct path short at k0 = 0.875.** With Rs0 = 200 kOhm the pulse response at tt read l1 = 1.45 against l3 / 2 = 1.63, an error of -11%, because the integrators and the distributed resistor capacitance delay the k1 and k2 paths. Rs0 was centred to 166 kOhm (k0 = 1.054), which gives -0.5% at tt (doc/centring.md).
+**Pulse-response pattern past the checked swing.** With c1 = 0.4, one inverted bit moves x1 by 2 c1 VFS = 0.8 V differential, so the inverted run's x1 peaked at 0.83 V at ff_cold, where the RC product is 5.4% low after trim, and the bench's 0.82 V peak check failed. The first integrator now has c1 = 0.36 (C0 = 0.874 pF), with Rs1 = 31.5 kOhm and Rs2 = 18.9 kOhm to keep k1 and k2, and the resonator's middle resistor at 6.39 kOhm to keep gamma c2 = 0.0032. The x1 peak at ff_cold is now 0.75 V.
 
 ## Measurement code
 
