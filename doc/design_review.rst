@@ -29,11 +29,11 @@ Findings of the first review
    * - The DAC edge is the CLK high time plus the retimer path less the comparator's clock buffer, so duty error and an unbalanced clock threshold move it out of the 15.6 to 16.6 ns window.
      - medium
      - CLK duty and edge time are stated in the ports. The first clock stages have a threshold near VDDD / 2. The net path stays between 0.25 and 0.65 ns.
-     - dac_timing at every corner, at 49.2, 50 and 50.8% duty (run). Outside CI, dac_timing with the CLK edge doubled at all five corners (run, 15.71 to 16.51 ns).
+     - dac_timing at every corner, at 49.2, 50 and 50.8% duty (run). Outside CI, dac_timing with the CLK edge doubled at all five corners (run, 15.71 to 16.51 ns at both duty ends).
    * - A plain alternating pulse-response pattern drives x1 and x2 past the checked swing before the third sample.
      - medium
      - The pattern has zero first and second integrals (+1, -1, -1, +1), the bench settles 32 cycles and prints both runs' peak states, and it fails beyond 0.82 V (x1) or 0.64 V (x2).
-     - pulse_response at every corner (run). Outside CI, the plain alternating pattern tripped the peak check at tt (x1 1.00 V, x2 1.02 V). Both bit polarities agree within 0.2% at every corner that was run.
+     - pulse_response at every corner (run). Outside CI, the plain alternating pattern tripped the peak check at tt (x1 0.91 V, x2 0.92 V). The bench prints polarity_gap_pct, the difference of the two polarities' errors.
    * - Row 3 is an extracted-layout row, but the feedback DAC's inverters were in an undrawn cell.
      - medium
      - dac is drawn as well as dac_k0.
@@ -41,7 +41,7 @@ Findings of the first review
    * - The integrator's feedback is capacitive, so its loop gain has no DC value and gain_db cannot come from the loop probe.
      - medium
      - gain_db comes from an open-loop AC run at 10 Hz with a bench-only DC loop-break and every real load attached. The phase margins come from the loop probe.
-     - ota1_loop and ota2_loop (run). Outside CI, removing the summer from OTA1's load raised gain_db from 62.8 to 65.0 dB at tt.
+     - ota1_loop and ota2_loop (run). Outside CI, removing the summer from OTA1's load raised gain_db from 62.7 to 65.0 dB at tt.
    * - A 100 kHz tone in a 1024-sample record leaks across the 16 in-band bins, so the loop_tone row can fail a healthy loop.
      - medium
      - A coherent tone of 3 cycles per record (93.75 kHz), fixed phase, Hann window, signal bins 1 to 5 and noise bins 6 to 16 scaled to the band.

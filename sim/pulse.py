@@ -1,8 +1,24 @@
-"""Bit patterns and arithmetic of the pulse-response bench."""
+"""Loop pulse response, loop opened at the retimer's input."""
+
+from pathlib import Path
 
 import numpy as np
 
+from sim import measure, modulator, spice
+
 PATTERN = (1, -1, -1, 1)
+SETTLE = 32
+CYCLES = 40
+LATCH_DELAY = 2e-9
+SAMPLE_LEAD = 0.1e-9
+STATES = ("x1p", "x1n", "x2p", "x2n", "sump", "sumn")
+
+# Summer conductances per side, for the unit of the ideal 2, 3, 4 response
+RS1 = 31.5e3
+RS2 = 18.9e3
+UNIT = 175e3
+RS0 = 160e3
+C1 = 0.36
 
 
 def pattern(cycles, inverted=None):
@@ -57,3 +73,134 @@ def choose_inverted(time, x1, edges, bits, candidates, polarity, step, period):
     if best is None:
         raise ValueError(f"no candidate bit of polarity {polarity}")
     return best[0]
+
+
+UNIT_VOLTS = unit_volts((1 / RS1, 1 / RS2, 1 / RS0), 1 / UNIT, modulator.FULL_SCALE)
+
+
+def drive(bits, vddd):
+    """PWL sources on D and DB, each bit settling 2 ns after its sampling edge."""
+    points = {"d": [(0, 0)], "db": [(0, 0)]}
+    for index, bit in enumerate(bits):
+        at = modulator.FIRST_EDGE + index * modulator.PERIOD + LATCH_DELAY
+        for node, level in (("d", bit > 0), ("db", bit < 0)):
+            previous = points[node][-1][1]
+            value = vddd if level else 0.0
+            if index == 0:
+                points[node] = [(0, value)]
+            elif value != previous:
+                points[node] += [(at, previous), (at + modulator.EDGE, value)]
+    lines = []
+    for node, series in points.items():
+        text = " ".join(f"{t:.6g} {v:.6g}" for t, v in series)
+        lines.append(f"V{node} {node}_s 0 pwl({text})\nR{node} {node}_s {node} 200")
+    return "\n".join(lines) + "\n"
+
+
+def netlist(vdd, vddd, codes, bits, output):
+    """The loop built from its blocks, with the retimer driven by the bench."""
+    stop = modulator.FIRST_EDGE + (CYCLES + 0.5) * modulator.PERIOD
+    nodes = ["v(clk)", "v(xdac.drvp)", "v(xcmp.clki)"] + [f"v({node})" for node in STATES]
+    return (
+        modulator.include("integrator.spice")
+        + modulator.supplies(vdd, vddd)
+        + modulator.trim_pins("t1_", codes[0])
+        + modulator.trim_pins("t2_", codes[1])
+        + modulator.dc_input(0)
+        + drive(bits, vddd)
+        + f"""
+* loop opened at the retimer's input
+XBIAS ibias ib1 ib2 vdda 0 bias
+XINT1 inp inn vg1p vg1n x2p x2n x1p x1n t1_0 t1_1 t1_2 vcm ib1 vdda 0 integrator1
+XINT2 x1p x1n x2p x2n t2_0 t2_1 t2_2 vcm ib2 vdda 0 integrator2
+XSUM x1p x1n x2p x2n sump sumn 0 summer
+XCMP sump sumn clk cmpp cmpn vddd 0 comparator
+XRET d db clk q qb vddd 0 retimer
+XDAC q qb vg1p vg1n vrefp vrefn vdda 0 dac
+XDK0 q qb sump sumn vrefp vrefn vdda 0 dac_k0
+
+* retimer input load that the comparator would see
+XLOAD cmpp cmpn clk lq lqb vddd 0 retimer
+
+.tran 50p {stop:.6g} 0 100p
+.control
+set wr_singlescale
+set wr_vecnames
+save {' '.join(nodes)}
+run
+wrdata {output} {' '.join(nodes)}
+.endc
+"""
+    )
+
+
+def differential(data, name):
+    return data[f"v({name}p)"] - data[f"v({name}n)"]
+
+
+def clock_edges(data, node, level):
+    """Rising crossings of a clock node, from the first CLK edge on."""
+    edges = measure.crossings(data["time"], data[node], level, "rising")
+    return edges[edges > modulator.FIRST_EDGE - modulator.PERIOD / 2]
+
+
+def simulate(label, vdd, vddd, codes, bits, res_scale=None):
+    """Run the opened loop with one bit pattern and return its waveforms."""
+    print(f"pulse_response: run {label}", flush=True)
+    spice.run(f"pulse_{label}", netlist(vdd, vddd, codes, bits, f"pulse_{label}.txt"),
+              res_scale=res_scale)
+    folder = Path(spice.environment()["SIGNOFF_DIR"])
+    return spice.read_wrdata(folder / f"pulse_{label}.txt")
+
+
+def respond(vdd, vddd, codes, res_scale=None):
+    """Measure the pulse response in both bit polarities and print the figures."""
+
+    # Run the pattern alone
+    base = simulate("base", vdd, vddd, codes, pattern(CYCLES), res_scale)
+
+    # Sample 0.1 ns ahead of the CLK pin's midpoint, a buffer delay and more before
+    # the comparator's own edge. The latch's kickback depends on its decision, and
+    # on the 100 ps output grid it already leaks into values taken at the edge.
+    edges = clock_edges(base, "v(clk)", vddd / 2) - SAMPLE_LEAD
+    if edges.size < CYCLES:
+        raise ValueError(f"{edges.size} sampling edges in {CYCLES} cycles")
+    x1, x2 = differential(base, "x1"), differential(base, "x2")
+    print(f"pulse_response: base x1 {x1.min():.3f} to {x1.max():.3f} V, "
+          f"x2 {x2.min():.3f} to {x2.max():.3f} V", flush=True)
+
+    # Invert one bit of each polarity, the first response sample against half the third
+    errors = []
+    for polarity, label in ((1, "up"), (-1, "down")):
+        candidates = range(SETTLE, SETTLE + len(PATTERN))
+        index = choose_inverted(base["time"], x1, edges, pattern(CYCLES), candidates,
+                                polarity, C1 * modulator.FULL_SCALE, modulator.PERIOD)
+        inverted = simulate(label, vdd, vddd, codes, pattern(CYCLES, index), res_scale)
+        times = edges[index + 1:index + 4]
+        step = 2 * polarity * UNIT_VOLTS
+        result = measure.pulse_response_error(
+            (base["time"], differential(base, "sum")),
+            (inverted["time"], differential(inverted, "sum")),
+            times, step)
+        print(f"pulse_response: bit {index} inverted ({label})", flush=True)
+        for name in ("l1", "l2", "l3", "error_pct"):
+            spice.figure(name, result[name])
+
+        # Check both runs' states from one pattern before the bit to the third sample
+        peaks = []
+        for run in (base, inverted):
+            mask = (run["time"] >= edges[index - len(PATTERN)]) & (run["time"] <= times[-1])
+            peaks.append(measure.peak_states(differential(run, "x1")[mask],
+                                             differential(run, "x2")[mask]))
+        for run_label, peak in zip(("base", label), peaks):
+            spice.figure(f"x1_peak_{run_label}", peak["x1_peak"])
+            spice.figure(f"x2_peak_{run_label}", peak["x2_peak"])
+        if any(peak["exceeded"] for peak in peaks):
+            raise ValueError("a state passed its peak limit, so the response includes compression")
+        errors.append(result["error_pct"])
+
+    # Report the DAC edge and the agreement of both polarities
+    dac_edges = measure.crossings(base["time"], base["v(xdac.drvp)"], modulator.VCM, "rising")
+    midpoints = clock_edges(base, "v(xcmp.clki)", vddd / 2)
+    spice.figure("dac_edge_ns", measure.edge_delays(midpoints, dac_edges[-1:])[0] * 1e9)
+    spice.figure("polarity_gap_pct", abs(errors[0] - errors[1]))

@@ -34,13 +34,33 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def header(temp=None):
-    """Return the corner header, with its temperature replaced when temp is given."""
-    text = Path(environment()["SIGNOFF_HEADER"]).read_text()
+def header(temp=None, res_scale=None):
+    """Return the corner header.
+
+    temp replaces the corner's temperature. res_scale multiplies the sheet
+    resistance of res_high_po, through a copy of the corner's resistor
+    parameters in the run folder.
+    """
+    env = environment()
+    text = Path(env["SIGNOFF_HEADER"]).read_text()
     if temp is not None:
         text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp}", text)
         if count != 1:
             raise SimulationError("header has no single .temp line")
+    if res_scale is not None:
+        found = re.search(r"(?m)^\.include\s+(\S*parameters_res_\w+\.spice)\s*$", text)
+        if not found:
+            raise SimulationError("header includes no resistor parameters")
+        parameters, count = re.subn(
+            r"(?m)^(\.param\s+sw_sky130_fd_pr__res_high_po_rs\s*=\s*)\{([^}]*)\}",
+            lambda match: f"{match.group(1)}{{{res_scale:.6g}*({match.group(2)})}}",
+            Path(found.group(1)).read_text(),
+        )
+        if count != 1:
+            raise SimulationError("resistor parameters have no single res_high_po sheet value")
+        copy = Path(env["SIGNOFF_DIR"]) / "parameters_res_scaled.spice"
+        copy.write_text(parameters)
+        text = text.replace(found.group(1), str(copy))
     return text
 
 
@@ -52,7 +72,7 @@ def parameter(name):
     return float(value)
 
 
-def run(name, body, temp=None):
+def run(name, body, temp=None, res_scale=None):
     """Write deck NAME from the corner header, the cells and BODY, run it and return its log."""
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -60,7 +80,7 @@ def run(name, body, temp=None):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(
-        f"* {name}\n" + header(temp) + f".include {env['SIGNOFF_NETLIST']}\n" + body + "\n.end\n"
+        f"* {name}\n" + header(temp, res_scale) + f".include {env['SIGNOFF_NETLIST']}\n" + body + "\n.end\n"
     )
     result = subprocess.run(
         ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True

@@ -174,14 +174,14 @@ def ratios_from_file(path):
     return result
 
 
-def measure(name, runs, temp):
+def measure(name, runs, temp, res_scale=None):
     """Run the transients and return {label: {integrator: ratio}}."""
-    spice.run(name, netlist() + "\n" + control(runs), temp=temp)
+    spice.run(name, netlist() + "\n" + control(runs), temp=temp, res_scale=res_scale)
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     return {label: ratios_from_file(folder / f"ramp_{label}.txt") for label, _, _ in runs}
 
 
-def search():
+def search(res_scale=None):
     """Choose each integrator's code at 27 C and measure its residual at the corner.
 
     Returns a dict per integrator with the code, the RC ratio of every code at
@@ -190,7 +190,7 @@ def search():
     """
     print("trim search: 8 codes at 27 C", flush=True)
     runs = [(f"code{code}", code, code) for code in CODES]
-    swept = measure("trim_search", runs, SEARCH_TEMP)
+    swept = measure("trim_search", runs, SEARCH_TEMP, res_scale)
     result = {}
     for key in NOMINAL_RC:
         ratios = [swept[f"code{code}"][key] for code in CODES]
@@ -207,6 +207,7 @@ def search():
         "trim_kept",
         [("kept", result["integrator1"]["code"], result["integrator2"]["code"])],
         None,
+        res_scale,
     )["kept"]
     for key in NOMINAL_RC:
         result[key]["error_pct"] = error_pct(kept[key])
@@ -221,3 +222,28 @@ def report(result):
         spice.figure(f"trim{index}_search_error_pct", result[key]["search_error_pct"])
         spice.figure(f"trim{index}_error_pct", result[key]["error_pct"])
     return result["integrator1"]["code"], result["integrator2"]["code"]
+
+
+def midway_scale(ratios, code, colder, margin=0.005):
+    """Resistor scale that puts the RC product midway between code and the next one.
+
+    ratios are the RC ratios of codes 0 to 7 at the search temperature, rising
+    with the code because the capacitance does. The pair is code and code + 1
+    (6 and 7 at the top). The scale leans by margin towards the code that the
+    corner's temperature drift makes worse: the lower code, whose RC is low,
+    when colder is true, else the higher one. Returns the scale and the code
+    that the search will then choose.
+    """
+    ratios = [float(ratio) for ratio in ratios]
+    if len(ratios) != len(CODES) or not all(math.isfinite(r) and r > 0 for r in ratios):
+        raise TrimError("need eight positive RC ratios")
+    if any(later <= earlier for earlier, later in zip(ratios, ratios[1:])):
+        raise TrimError("RC ratios do not rise with the code")
+    if code not in CODES:
+        raise TrimError(f"trim code {code} out of range")
+    low = min(code, len(CODES) - 2)
+    high = low + 1
+    scale = 2 / (ratios[low] + ratios[high])
+    if colder:
+        return scale * (1 + margin), low
+    return scale * (1 - margin), high

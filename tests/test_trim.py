@@ -204,3 +204,43 @@ def test_ratios_from_file_missing_column(tmp_path):
     write_ramps(path, RC1, RC2, columns=["v(o1pp)", "v(o1np)", "v(o1pn)", "v(o1nn)"])
     with pytest.raises(trim.TrimError):
         trim.ratios_from_file(path)
+
+
+# midway passive case
+RATIOS = [(0.755 + 0.07 * code) / 0.97 for code in range(8)]
+
+
+def test_midway_scale_puts_the_pair_either_side_of_nominal():
+    scale, code = trim.midway_scale(RATIOS, 0, colder=True, margin=0)
+    assert 1 - scale * RATIOS[0] == pytest.approx(scale * RATIOS[1] - 1)
+    assert scale * RATIOS[0] < 1 < scale * RATIOS[1]
+
+
+def test_midway_scale_leans_towards_the_code_that_drift_makes_worse():
+    # Cold lowers the resistors, so the code that leaves RC low is the worse one
+    scale, code = trim.midway_scale(RATIOS, 0, colder=True)
+    assert code == 0
+    assert scale * RATIOS[0] < 1
+    assert trim.nearest_code([scale * r for r in RATIOS]) == 0
+    scale, code = trim.midway_scale(RATIOS, 0, colder=False)
+    assert code == 1
+    assert scale * RATIOS[1] > 1
+    assert trim.nearest_code([scale * r for r in RATIOS]) == 1
+
+
+def test_midway_scale_stays_inside_the_range_at_the_top_code():
+    scale, code = trim.midway_scale(RATIOS, 7, colder=True)
+    assert code == 6
+    scale, code = trim.midway_scale(RATIOS, 7, colder=False)
+    assert code == 7
+
+
+def test_midway_scale_rejects_garbled_ratios():
+    with pytest.raises(trim.TrimError):
+        trim.midway_scale(RATIOS[:7], 0, colder=True)
+    with pytest.raises(trim.TrimError):
+        trim.midway_scale(list(reversed(RATIOS)), 0, colder=True)
+    with pytest.raises(trim.TrimError):
+        trim.midway_scale(RATIOS[:6] + [float("nan"), 0.9], 0, colder=True)
+    with pytest.raises(trim.TrimError):
+        trim.midway_scale(RATIOS, 8, colder=True)

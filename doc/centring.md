@@ -10,17 +10,17 @@ The k0 step settles 14 ns before the sample, so it adds only to the first sample
 
 k0,new = k0,old + (l3 / 2 - l1)
 
-with l1 and l3 measured at k0,old. Rs1 was left at 35 kOhm, because l2 / l3 already matches the ideal 3 / 4 within 2%.
+with l1 and l3 measured at k0,old. Rs1 was left at 35 kOhm, because l2 / l3 already matches the ideal 3 / 4 within 1%.
 
 | quantity | Rs0 = 200 kOhm (k0 = 0.875) | Rs0 = 166 kOhm (k0 = 1.054) |
 |---|---|---|
-| l1 | 1.450 to 1.454 | 1.617 to 1.621 |
-| l2 | 2.401 to 2.483 | 2.385 to 2.473 |
-| l3 | 3.254 to 3.267 | 3.249 to 3.262 |
-| error_pct | -11.0 to -10.9 | -0.62 to -0.46 |
+| l1 | 1.589 to 1.590 | 1.776 to 1.777 |
+| l2 | 2.625 to 2.676 | 2.621 to 2.643 |
+| l3 | 3.531 to 3.533 | 3.532 to 3.534 |
+| error_pct | -10.0 | +0.54 to +0.57 |
 
-Each range spans the two inverted-bit polarities. Both columns come from `signoff sim signoff/maydel.toml pulse_response --corner tt`, with the trim search at code 3 for both integrators. The result is k0 = 175 kOhm / 166 kOhm = 1.054, so Rs0 = 166 kOhm.
+Each range spans the two inverted-bit polarities. The summing node is sampled where the comparator's internal clock crosses 10% of VDDD, before the latch's kickback reaches it. Both columns come from `signoff sim signoff/maydel.toml pulse_response --corner tt`, with the trim search at code 3 for both integrators. The fit gives k0 = 0.875 + (1.766 - 1.590) = 1.051, which rounds to Rs0 = 166 kOhm (k0 = 175 kOhm / 166 kOhm = 1.054).
 
 The fit gives a larger k0 than the 0.97 to 1.0 that was expected from the amplifier lag and the summing node alone. The 100 kOhm strings are written as five segments each, so their distributed capacitance delays the k1 and k2 paths as well. The share of each cause was not isolated.
 
-The absolute scale of l1, l2 and l3 is about 0.82 of the ideal, in units set by the summer's nominal conductances. Its cause was not isolated. A single-bit quantizer has no defined gain, so only the ratios among the three paths matter to the loop.
+The absolute scale of l1, l2 and l3 is about 0.88 of the ideal, in units set by the summer's nominal conductances. Its cause was not isolated. A single-bit quantizer has no defined gain, so only the ratios among the three paths matter to the loop.
