@@ -10,7 +10,7 @@ XINP drvn DB VREFP VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 p
 XINN drvn DB VREFN VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * Rs0, 160 kOhm each side as 5 x 32 kOhm, k0 = 1.094 after centring
-* The loop's pulse response at tt sets this value (doc/centring.md).
+* The pulse response over the corners and the midway trim cases sets this value.
 XRP1 drvp rp1 VSS sky130_fd_pr__res_high_po w=1.41 l=137.5
 XRP2 rp1 rp2 VSS sky130_fd_pr__res_high_po w=1.41 l=137.5
 XRP3 rp2 rp3 VSS sky130_fd_pr__res_high_po w=1.41 l=137.5

@@ -20,12 +20,12 @@ Findings of the first review
      - loop_tone at tt (run, 59.3 dB). model_tone at every corner is not built yet and stands in signoff/pending.
    * - k0 = 0.875 assumes ideal integrators. The amplifier lag and the summing node put the first pulse-response sample 8 to 11% below half the third, so rows 1 and 4 fail.
      - high
-     - The direct path is centred on the schematic at tt with the closed-loop fit of the design-centering reference. Rs0 = 166 kOhm (k0 = 1.054). Every OTA loop crossover stays between 100 and 300 MHz.
+     - The direct path is fitted on the schematic at tt with the closed-loop fit of the design-centering reference (Rs0 = 165 kOhm), then centred over the corners and the midway trim cases at Rs0 = 160 kOhm (k0 = 1.094). Every OTA loop crossover stays between 100 and 300 MHz.
      - pulse_response at every corner, printing l1, l2, l3, trim codes and the DAC edge (run). The centring run is recorded in doc/centring.md. ota1_loop and ota2_loop print crossover_mhz (run). model_tone is not built yet.
    * - The RC product spreads +32% at ss and 85 C and -27% at ff and -40 C, wider than the trim's span, and the first corner set never ran those two cases.
      - medium
      - CI corners are ss and ff at both temperature ends. Integrator resistors are 1.41 um wide. Each trim switch is an nfet_01v8_lvt sized alone.
-     - The trim search inside pulse_response, loop_dc and loop_tone prints codes and residuals at every corner (run). Integrator1's residual is +5.3% at ss_hot and -5.4% at ff_cold, over the 5% budget, and stands in signoff/pending.
+     - The trim search inside pulse_response, pulse_midway, loop_dc and loop_tone prints codes and residuals at every corner (run). Integrator1's residual is +4.6% at ss_hot and -5.7% at ff_cold, and up to 7.9% in the midway cases, over the 5% budget, and stands in signoff/pending.
    * - The DAC edge is the CLK high time plus the retimer path less the comparator's clock buffer, so duty error and an unbalanced clock threshold move it out of the 15.6 to 16.6 ns window.
      - medium
      - CLK duty and edge time are stated in the ports. The first clock stages have a threshold near VDDD / 2. The net path stays between 0.25 and 0.65 ns.
@@ -77,7 +77,7 @@ Cases of the second review
    * - Benches trimmed again at each temperature, although the trim pins are static.
      - medium
      - The trim search runs at 27 C for the corner's process and passives, and the code is kept at -40 and 85 C.
-     - The trim search in every loop bench prints the residual at the corner's temperature (run). The passive case midway between codes is not built yet and stands in signoff/pending.
+     - The trim search in every loop bench prints the residual at the corner's temperature (run). The passive case midway between codes is the pulse_midway bench, held to row 4's limit at every corner as the project's row pulse_response_midway (run, -6.9% to +6.6%).
    * - The model has no amplifier distortion, so model_tone cannot see a third harmonic from OTA compression.
      - medium
      - The model takes each OTA's gain against output voltage and its first-stage current against input voltage at each corner.

@@ -8,13 +8,13 @@ The loop filter is two active-RC integrators with a passive resistive summer at 
 
 With an NRZ DAC delayed by td = 0.5 Ts, the coefficients that give the sampled pulse response 2, 3, 4 of the discrete-time loop are k2 = 1, k1 = 1.5 + td = 2.0 and k0 = 1.5 td + 0.5 td^2 = 0.875 ("Excess Loop Delay in CT Delta-Sigma Modulators: Analysis and Compensation", section 9.1, whose section 9.1.2 prints k1 = 1.5 - td). The textbook loop alone reaches only 55.1 dB of ideal SQNR at -6 dBFS, so a resonator from x2 back into the first integrator places the NTF zeros near 290 kHz ("CIFB and CRFB Feedback Loop-Filter Topologies", section 4.7.1).
 
-The value k0 = 0.875 assumes ideal integrators. The amplifiers' lag, the distributed capacitance of the poly resistors and the summing node delay the k1 and k2 paths, so with k0 = 0.875 the first pulse-response sample fell 10% below half the third at typical, against the 8% that row 4 allows. The direct path was therefore centred on the schematic with the closed-loop fit of Pavan's design-centering paper (section III) to k0 = 1.054, which sets Rs0 = 166 kOhm. doc/centring.md records the fit's inputs and result.
+The value k0 = 0.875 assumes ideal integrators. The amplifiers' lag, the distributed capacitance of the poly resistors and the summing node delay the k1 and k2 paths, so with k0 = 0.875 the first pulse-response sample fell 10% below half the third at typical, against the 8% that row 4 allows. The direct path was therefore fitted on the schematic at typical with the closed-loop fit of Pavan's design-centering paper (section III), which gave k0 = 1.061, and then raised to k0 = 1.094 (Rs0 = 160 kOhm) to centre the error over the five corners and the passive cases whose RC sits midway between two trim codes. doc/centring.md records the fit's inputs and result.
 
 | coefficient | ideal loop | implemented |
 |---|---|---|
 | k2 | 1 | 1 (Rs2 = 18.9 kOhm) |
 | k1 | 2.0 | 2.0 (Rs1 = 31.5 kOhm) |
-| k0 | 0.875 | 1.054 (Rs0 = 166 kOhm) |
+| k0 | 0.875 | 1.094 (Rs0 = 160 kOhm) |
 | c1 = Ts / (Rin C1) | 0.4 in the first plan | 0.36 |
 | c2 = Ts / (R2 C2) | 0.3 | 0.3 |
 | gamma c2 (resonator) | 0.0032 | 0.0032 (Rg = 3.33 MOhm equivalent) |
@@ -32,7 +32,7 @@ The first integrator is scaled to c1 = 0.36 in place of 0.4, because a single in
 | comparator | clock buffer, StrongARM latch with an nfet_01v8 input pair, two inverters per side, NAND SR latch |
 | retimer | four-stage local clock chain, C2MOS master-slave flip-flop on the falling edge, matched Q and QB drivers |
 | dac | two inverters between VREFP and VREFN driving Rdac = 100 kOhm into the first virtual ground |
-| dac_k0 | the same inverters at twice the width driving Rs0 = 166 kOhm into the summing node |
+| dac_k0 | the same inverters at twice the width driving Rs0 = 160 kOhm into the summing node |
 | bias | NMOS and PMOS mirrors from IBIAS to 20 uA for each OTA |
 
 Every resistor is res_high_po 1.41 um wide, and every resistor of 20 kOhm or more is five series segments, so that its distributed capacitance delays the signal as a drawn resistor would. Each trim switch is an nfet_01v8_lvt sized on its own, because the switches sit at the 0.9 V virtual ground.

@@ -32,7 +32,12 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 ## Loop
 
-**Direct path short at k0 = 0.875.** With Rs0 = 200 kOhm the pulse response at tt read l1 = 1.45 against l3 / 2 = 1.63, an error of -11%, because the integrators and the distributed resistor capacitance delay the k1 and k2 paths. Rs0 was centred to 166 kOhm (k0 = 1.054), which gives -0.5% at tt (doc/centring.md).
+**Direct path short at k0 = 0.875.** With Rs0 = 200 kOhm the pulse response at tt read l1 = 1.61 against l3 / 2 = 1.80, an error of -10%, because the integrators and the distributed resistor capacitance delay the k1 and k2 paths. The closed-loop fit at tt gave Rs0 = 165 kOhm (doc/centring.md).
+
+**Midway trim case past row 4.** With the direct path centred at tt (Rs0 = 166 kOhm), the passive case whose RC sits midway between codes 0 and 1 at 27 C, kept at -40 C, read -9.4% at ss_cold. The trim's steps near code 0 are 9% of the capacitance, and the resistors fall 3.4% from 27 C to -40 C, so the RC error reached -7.0%. Rs0 was lowered to 160 kOhm (k0 = 1.094), which centres the span of all corners and midway cases at -6.9% to +6.6%.
+
+**Kickback in the pulse-response samples.** Sampled at the midpoint of the comparator's internal clock, the two bit polarities disagreed by 2.5% at ff_hot, because the latch's kickback depends on its decision and had already reached the summing node. Sampled at 10% of the internal clock they still disagreed where the 100 ps output grid put a point inside the kickback. The bench now samples 0.1 ns ahead of the CLK pin's midpoint, and both polarities agree within 0.01% at every corner.
+
 **Pulse-response pattern past the checked swing.** With c1 = 0.4, one inverted bit moves x1 by 2 c1 VFS = 0.8 V differential, so the inverted run's x1 peaked at 0.83 V at ff_cold, where the RC product is 5.4% low after trim, and the bench's 0.82 V peak check failed. The first integrator now has c1 = 0.36 (C0 = 0.874 pF), with Rs1 = 31.5 kOhm and Rs2 = 18.9 kOhm to keep k1 and k2, and the resonator's middle resistor at 6.39 kOhm to keep gamma c2 = 0.0032. The x1 peak at ff_cold is now 0.75 V.
 
 ## Measurement code
