@@ -76,17 +76,23 @@ def closed_loop(vdd, vddd, codes, stimulus, cycles, save=(), duty=0.5):
 Xdut inp inn vrefp vrefn vcm ibias clk t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 dout vdda vddd 0 maydel
 Cdout dout 0 10f
 """
-        + f"""
+        + transient(stop, nodes, "loop.txt")
+    )
+
+
+def transient(stop, nodes, output):
+    """Transient to stop with a 100 ps step limit, writing nodes to output."""
+    names = " ".join(nodes)
+    return f"""
 .tran 50p {stop:.6g} 0 100p
 .control
 set wr_singlescale
 set wr_vecnames
-save {' '.join(nodes)}
+save {names}
 run
-wrdata loop.txt {' '.join(nodes)}
+wrdata {output} {names}
 .endc
 """
-    )
 
 
 def dc_input(value):

@@ -121,16 +121,8 @@ XDK0 q qb sump sumn vrefp vrefn vdda 0 dac_k0
 
 * retimer input load that the comparator would see
 XLOAD cmpp cmpn clk lq lqb vddd 0 retimer
-
-.tran 50p {stop:.6g} 0 100p
-.control
-set wr_singlescale
-set wr_vecnames
-save {' '.join(nodes)}
-run
-wrdata {output} {' '.join(nodes)}
-.endc
 """
+        + modulator.transient(stop, nodes, output)
     )
 
 
