@@ -17,7 +17,7 @@ Findings of the first review
    * - The specified loop reaches only 55.1 dB ideal SQNR at -6 dBFS, 100 kHz, OSR 32, below the 56 dB row before any circuit noise.
      - high
      - A resonator from x2 into the first integrator puts the NTF zeros at the band edge over root 3. k0, k1 and k2 are unchanged.
-     - loop_tone at tt (run, 59.3 dB). model_tone at every corner is not built yet and stands in signoff/pending.
+     - loop_tone at tt (run, 62.07 dB). model_tone at every corner is not built yet and stands in signoff/pending.
    * - k0 = 0.875 assumes ideal integrators. The amplifier lag and the summing node put the first pulse-response sample 8 to 11% below half the third, so rows 1 and 4 fail.
      - high
      - The direct path is fitted on the schematic at tt with the closed-loop fit of the design-centering reference (Rs0 = 165 kOhm), then centred over the corners and the midway trim cases at Rs0 = 160 kOhm (k0 = 1.094). Every OTA loop crossover stays between 100 and 300 MHz.

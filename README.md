@@ -19,18 +19,47 @@ Every block is hand-written SPICE on the kit's devices, one block a file in cell
 
 ## Results
 
-RESULTS
+The table below is build/signoff/maydel/spec/table.md of `make test` (`signoff run signoff/maydel.toml -j 8`), run by .ci/run on commit 97b15d0 in a clean clone on 2026-12-22. Every figure comes from the schematic, simulated on the kit's devices. The two rows marked extracted layout are judged on the schematic until the layout is drawn. The verdict of that run is SIGNOFF OPEN: every row that is not measured stands in signoff/pending, because the real-number model and the decimator are not built yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| SNDR, -6 dBFS 100 kHz tone, 500 kHz band, after RC trim (model) | at least 56 |  | dB |  |  |  | not measured |
+| SNDR stretch, -6 dBFS 100 kHz tone (model) | at least 60 |  | dB |  |  |  | not measured (stretch) |
+| SFDR stretch, -6 dBFS 100 kHz tone (model) | at least 70 |  | dB |  |  |  | not measured (stretch) |
+| comparator output valid at the SR latch after the sampling edge, 1 mV beyond the trip point (extracted layout) | at most 8 | 0.9752 | ns | ss_cold | 0.6142 | 0.9752 | met on the schematic |
+| feedback and direct-path DAC transitions after the sampling edge (extracted layout) | at least 15.6, at most 16.6 | 15.691 | ns | ff_cold | 15.691 | 16.505 | met on the schematic |
+| first loop pulse-response sample at the summing node against half the third, DAC driven through the retiming flip-flop, after RC trim (schematic) | at least -8, at most 8 | 4.508 | % | ff_hot | -2.931 | 4.508 | met on the schematic |
+| comparator offset sigma, untrimmed (schematic mismatch) | at most 10 | 4.2304 | mV | tt, sigma of 30 samples | 4.2304 | 4.2304 | met on the schematic |
+| first OTA DC gain under its real load (schematic) | at least 50 | 60.87 | dB | ff_hot | 60.87 | 63.354 | met on the schematic |
+| first OTA differential phase margin (schematic) | at least 60 | 68.269 | deg | ff_hot | 68.269 | 96.965 | met on the schematic |
+| first OTA common-mode phase margin (schematic) | at least 45 | 57.289 | deg | ff_hot | 57.289 | 73.774 | met on the schematic |
+| second OTA DC gain under its real load (schematic) | at least 50 | 60.751 | dB | ff_hot | 60.751 | 63.228 | met on the schematic |
+| second OTA differential phase margin (schematic) | at least 60 | 64.374 | deg | ff_hot | 64.374 | 89.673 | met on the schematic |
+| second OTA common-mode phase margin (schematic) | at least 45 | 57.573 | deg | ff_hot | 57.573 | 74.275 | met on the schematic |
+| modulator power from every supply and reference, decimator excluded (transistors) | at most 6.6 | 2.677 | mW | tt | 2.677 | 2.677 | met on the schematic |
+| whole modulator on transistors, -6 dBFS 93.75 kHz tone, 1024-sample Hann record (transistors) | at least 50 | 62.07 | dB | tt | 62.07 | 62.07 | met on the schematic |
+| whole modulator on transistors, DC input 0.3 of full scale, bitstream mean over cycles 32 to 287 (transistors) | at least 0.28, at most 0.32 | 0.3125 |  | tt | 0.3047 | 0.3125 | met on the schematic |
+| clock cycles from the supply ramp to settled amplifier common modes and a toggling bitstream (transistors) | at most 32 | 6.8 |  | ss_cold | 5.8 | 6.8 | met on the schematic |
+| bitstream means of model and transistors, DC input 0.3 of full scale, 256 cycles after 32 settling, in full scale | at most 0.04 |  |  |  |  |  | not measured |
+| self-checking sinc3 bench against its reference model | at most 0 |  |  |  |  |  | not measured |
+| outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
+| setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| first pulse-response sample against half the third, resistors scaled so that the first integrator's RC sits midway between two trim codes at 27 C, code kept at the corner (schematic) | at least -8, at most 8 | -6.942 | % | ss_cold | -6.942 | 6.572 | met on the schematic |
+
+The whole modulator reaches 62.1 dB SNDR on transistors at typical with a -6 dBFS tone, at 2.68 mW.
 
 ## Getting started
 
-You need the machine's SKY130 kit under PDK_ROOT, ngspice, Python 3 with numpy, and the sign-off command `signoff`. Then:
+You need the machine's SKY130 kit under PDK_ROOT, ngspice, Python 3 with numpy, pytest and matplotlib (.ci/run installs the Python packages), and the sign-off command `signoff`. Then:
 
 ```
 make run     # whole modulator at typical, -6 dBFS tone: prints SNDR, writes build/spectrum.png
 make test    # unit tests, signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-`make run` takes about 6 minutes of one core. `make test` runs every bench at the five corners on all cores and takes about 15 minutes on 8 cores.
+`make run` takes about 6 minutes of one core. `make test` runs every bench at the five corners on all cores and took 16 minutes on 8 cores.
 
 ## Ports
 

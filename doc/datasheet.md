@@ -41,11 +41,53 @@ Every resistor is res_high_po 1.41 um wide, and every resistor of 20 kOhm or mor
 
 Each integrating capacitor is C0 (0.755 + 0.07 code) for code 0 to 7. The benches search the code at 27 C for the corner's process and passives by measuring each integrator's ramp for a known input, choose the code nearest nominal, and keep it at the corner's own temperature, because the trim pins are static.
 
-TRIM
+| corner | integrator1 code | error at 27 C | error at the corner | integrator2 code | error at 27 C | error at the corner |
+|---|---|---|---|---|---|---|
+| tt | 3 | +0.92% | +0.92% | 3 | +1.48% | +1.48% |
+| ss_cold | 0 | +0.93% | -2.32% | 0 | +1.07% | -1.89% |
+| ss_hot | 0 | +0.93% | +4.59% | 0 | +1.07% | +4.51% |
+| ff_cold | 7 | -2.63% | -5.69% | 7 | -1.72% | -4.58% |
+| ff_hot | 7 | -2.63% | +0.87% | 7 | -1.72% | +1.62% |
+
+The codes and residuals come from the pulse_response bench of the run named under Performance. Integrator1's residual exceeds the 5% budget at ff_cold, and the passive cases midway between codes (pulse_midway) reach 7.9%. Row 4 still holds in every one of those cases, at -6.9% to +6.6%. The residual stands in signoff/pending.
 
 ## Performance
 
-PERFORMANCE
+The table is build/signoff/maydel/spec/table.md of `make test` (`signoff run signoff/maydel.toml -j 8`), run by .ci/run on commit 97b15d0 in a clean clone on 2026-12-22. The words in parentheses in each row say where its figure comes from: the model, the schematic or an extracted layout. Every figure of this run comes from the schematic, and the two rows marked extracted layout are held on the schematic until the layout is drawn.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| SNDR, -6 dBFS 100 kHz tone, 500 kHz band, after RC trim (model) | at least 56 |  | dB |  |  |  | not measured |
+| SNDR stretch, -6 dBFS 100 kHz tone (model) | at least 60 |  | dB |  |  |  | not measured (stretch) |
+| SFDR stretch, -6 dBFS 100 kHz tone (model) | at least 70 |  | dB |  |  |  | not measured (stretch) |
+| comparator output valid at the SR latch after the sampling edge, 1 mV beyond the trip point (extracted layout) | at most 8 | 0.9752 | ns | ss_cold | 0.6142 | 0.9752 | met on the schematic |
+| feedback and direct-path DAC transitions after the sampling edge (extracted layout) | at least 15.6, at most 16.6 | 15.691 | ns | ff_cold | 15.691 | 16.505 | met on the schematic |
+| first loop pulse-response sample at the summing node against half the third, DAC driven through the retiming flip-flop, after RC trim (schematic) | at least -8, at most 8 | 4.508 | % | ff_hot | -2.931 | 4.508 | met on the schematic |
+| comparator offset sigma, untrimmed (schematic mismatch) | at most 10 | 4.2304 | mV | tt, sigma of 30 samples | 4.2304 | 4.2304 | met on the schematic |
+| first OTA DC gain under its real load (schematic) | at least 50 | 60.87 | dB | ff_hot | 60.87 | 63.354 | met on the schematic |
+| first OTA differential phase margin (schematic) | at least 60 | 68.269 | deg | ff_hot | 68.269 | 96.965 | met on the schematic |
+| first OTA common-mode phase margin (schematic) | at least 45 | 57.289 | deg | ff_hot | 57.289 | 73.774 | met on the schematic |
+| second OTA DC gain under its real load (schematic) | at least 50 | 60.751 | dB | ff_hot | 60.751 | 63.228 | met on the schematic |
+| second OTA differential phase margin (schematic) | at least 60 | 64.374 | deg | ff_hot | 64.374 | 89.673 | met on the schematic |
+| second OTA common-mode phase margin (schematic) | at least 45 | 57.573 | deg | ff_hot | 57.573 | 74.275 | met on the schematic |
+| modulator power from every supply and reference, decimator excluded (transistors) | at most 6.6 | 2.677 | mW | tt | 2.677 | 2.677 | met on the schematic |
+| whole modulator on transistors, -6 dBFS 93.75 kHz tone, 1024-sample Hann record (transistors) | at least 50 | 62.07 | dB | tt | 62.07 | 62.07 | met on the schematic |
+| whole modulator on transistors, DC input 0.3 of full scale, bitstream mean over cycles 32 to 287 (transistors) | at least 0.28, at most 0.32 | 0.3125 |  | tt | 0.3047 | 0.3125 | met on the schematic |
+| clock cycles from the supply ramp to settled amplifier common modes and a toggling bitstream (transistors) | at most 32 | 6.8 |  | ss_cold | 5.8 | 6.8 | met on the schematic |
+| bitstream means of model and transistors, DC input 0.3 of full scale, 256 cycles after 32 settling, in full scale | at most 0.04 |  |  |  |  |  | not measured |
+| self-checking sinc3 bench against its reference model | at most 0 |  |  |  |  |  | not measured |
+| outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
+| setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| first pulse-response sample against half the third, resistors scaled so that the first integrator's RC sits midway between two trim codes at 27 C, code kept at the corner (schematic) | at least -8, at most 8 | -6.942 | % | ss_cold | -6.942 | 6.572 | met on the schematic |
+
+| figure | value | bench |
+|---|---|---|
+| SFDR on transistors, -6 dBFS, tt | 67.0 dB | loop_tone |
+| bitstream mean, DC input 0.3 of full scale | 0.3047 to 0.3125 over the five corners | loop_dc |
+| start-up from the supply ramp | 5.8 to 6.8 cycles | loop_dc |
+| OTA loop crossover | 113 to 249 MHz over both OTAs, five corners and the trim's end codes | ota1_loop, ota2_loop |
 
 ## Noise
 
@@ -55,7 +97,7 @@ No noise figure is given yet. ngspice has no periodic noise analysis and its dev
 
 ![Bitstream spectrum at typical](spectrum.png)
 
-The spectrum comes from the loop_tone bench at tt (SPECTRUM_RUN), drawn by scripts/plot_spectrum.py from the bench's bitstream.
+The spectrum comes from the loop_tone bench at tt (the run named under Performance), drawn by scripts/plot_spectrum.py from the bench's bitstream.
 
 ## Not built yet
 
