@@ -13,7 +13,8 @@ LATCH_DELAY = 2e-9
 SAMPLE_LEAD = 0.1e-9
 STATES = ("x1p", "x1n", "x2p", "x2n", "sump", "sumn")
 
-# Summer conductances per side, for the unit of the ideal 2, 3, 4 response
+# Summer resistors per side, for the unit of the ideal 2, 3, 4 response. They
+# follow cells/summer.spice and cells/dac_k0.spice.
 RS1 = 31.5e3
 RS2 = 18.9e3
 UNIT = 175e3
@@ -80,19 +81,15 @@ UNIT_VOLTS = unit_volts((1 / RS1, 1 / RS2, 1 / RS0), 1 / UNIT, modulator.FULL_SC
 
 def drive(bits, vddd):
     """PWL sources on D and DB, each bit settling 2 ns after its sampling edge."""
-    points = {"d": [(0, 0)], "db": [(0, 0)]}
-    for index, bit in enumerate(bits):
-        at = modulator.FIRST_EDGE + index * modulator.PERIOD + LATCH_DELAY
-        for node, level in (("d", bit > 0), ("db", bit < 0)):
-            previous = points[node][-1][1]
-            value = vddd if level else 0.0
-            if index == 0:
-                points[node] = [(0, value)]
-            elif value != previous:
-                points[node] += [(at, previous), (at + modulator.EDGE, value)]
     lines = []
-    for node, series in points.items():
-        text = " ".join(f"{t:.6g} {v:.6g}" for t, v in series)
+    for node, sign in (("d", 1), ("db", -1)):
+        levels = [vddd if bit * sign > 0 else 0.0 for bit in bits]
+        points = [(0, levels[0])]
+        for index in range(1, len(levels)):
+            if levels[index] != levels[index - 1]:
+                at = modulator.FIRST_EDGE + index * modulator.PERIOD + LATCH_DELAY
+                points += [(at, levels[index - 1]), (at + modulator.EDGE, levels[index])]
+        text = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
         lines.append(f"V{node} {node}_s 0 pwl({text})\nR{node} {node}_s {node} 200")
     return "\n".join(lines) + "\n"
 
