@@ -22,7 +22,7 @@ def main():
 
     # Trim at 27 C with the scaled resistors, and correct the scale where the
     # search lands on the other code, because RC does not follow R exactly
-    for attempt in range(ATTEMPTS):
+    for _ in range(ATTEMPTS):
         print(f"pulse_midway: resistors scaled by {scale:.4f}, code {code} expected", flush=True)
         result = trim.search(res_scale=scale)
         if result["integrator1"]["code"] == code:

@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 31.25e-9
 RAMP = 100e-9
@@ -12,6 +14,10 @@ VREFN = 0.4
 VCM = 0.9
 IBIAS = 10e-6
 FULL_SCALE = VREFP - VREFN
+
+# integrator coefficients, Ts / (R C)
+C1 = 0.36
+C2 = 0.3
 
 SUPPLY_PINS = ("vdda", "vddd", "vrefp", "vrefn", "vcm")
 
@@ -24,7 +30,6 @@ def include(name):
 def supplies(vdd, vddd, duty=0.5):
     """Supplies, references, bias and clock, each ramped from zero through a real source impedance."""
     high = duty * PERIOD - EDGE
-    low = PERIOD - high - 2 * EDGE
     return f"""
 * supplies and references, ramped
 Vvdda vdda_s 0 pwl(0 0 {RAMP} {vdd})
@@ -121,8 +126,6 @@ Rinn inn_s inn 1k
 
 def bits(data, cycles):
     """Bitstream as +-1, DOUT taken at each rising clock edge."""
-    import numpy as np
-
     times = sample_times(cycles)
     level = np.interp(times, data["time"], data["v(dout)"])
     high = data["v(vddd)"].max() / 2

@@ -19,7 +19,6 @@ RS1 = 31.5e3
 RS2 = 18.9e3
 UNIT = 175e3
 RS0 = 160e3
-C1 = 0.36
 
 
 def pattern(cycles, inverted=None):
@@ -163,7 +162,7 @@ def respond(vdd, vddd, codes, res_scale=None):
     for polarity, label in ((1, "up"), (-1, "down")):
         candidates = range(SETTLE, SETTLE + len(PATTERN))
         index = choose_inverted(base["time"], x1, edges, pattern(CYCLES), candidates,
-                                polarity, C1 * modulator.FULL_SCALE, modulator.PERIOD)
+                                polarity, modulator.C1 * modulator.FULL_SCALE, modulator.PERIOD)
         inverted = simulate(label, vdd, vddd, codes, pattern(CYCLES, index), res_scale)
         times = edges[index + 1:index + 4]
         step = 2 * polarity * UNIT_VOLTS

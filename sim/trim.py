@@ -5,11 +5,12 @@ from pathlib import Path
 
 import numpy as np
 
-from sim import spice
+from sim import modulator, spice
 
-ROOT = Path(__file__).resolve().parents[1]
-PERIOD = 31.25e-9
-NOMINAL_RC = {"integrator1": PERIOD / 0.36, "integrator2": PERIOD / 0.3}
+NOMINAL_RC = {
+    "integrator1": modulator.PERIOD / modulator.C1,
+    "integrator2": modulator.PERIOD / modulator.C2,
+}
 CODES = range(8)
 SEARCH_TEMP = 27
 
@@ -103,7 +104,7 @@ def netlist():
     vdd = spice.parameter("vdd")
     ramp = f"pwl(0 0 {RAMP_TIME} {{level}})"
     lines = [
-        f".include {ROOT / 'cells' / 'integrator.spice'}",
+        modulator.include("integrator.spice").rstrip(),
         f"VDDA vdda 0 {ramp.format(level=vdd)}",
         f"VCMS vcms 0 {ramp.format(level=0.9)}",
         "RCM vcms vcm 1k",
