@@ -41,8 +41,11 @@ Vinn inn_src 0 {side(-1)}
 Rinp inp_src inp {SOURCE_OHMS:g}
 Rinn inn_src inn {SOURCE_OHMS:g}
 
+* comparator loaded by the retimer and the wire estimate of the quantizer level
 Xcmp inp inn clk outp outn vddd 0 comparator
-Xret outp outn clk q qb vddd 0 retimer
+Xret outp outn clk q qb dout vddd 0 retimer
+Cwp outp 0 2f
+Cwn outn 0 2f
 
 .control
 set wr_singlescale

@@ -47,8 +47,4 @@ XS2NA sn setn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XS2NB OUTN OUTP sn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS2PA OUTN setn VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS2PB OUTN OUTP VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wiring to the retimer, estimate
-CWP OUTP VSS 2f
-CWN OUTN VSS 2f
 .ends comparator

@@ -21,8 +21,4 @@ XRN2 rn1 rn2 VSS sky130_fd_pr__res_high_po w=1.41 l=137.5
 XRN3 rn2 rn3 VSS sky130_fd_pr__res_high_po w=1.41 l=137.5
 XRN4 rn3 rn4 VSS sky130_fd_pr__res_high_po w=1.41 l=137.5
 XRN5 rn4 SUMN VSS sky130_fd_pr__res_high_po w=1.41 l=137.5
-
-* wiring to the summing node, estimate
-CWP SUMP VSS 2f
-CWN SUMN VSS 2f
 .ends dac_k0

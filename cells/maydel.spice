@@ -10,17 +10,10 @@ XINT1 INP INN vg1p vg1n x2p x2n x1p x1n TRIM1_0 TRIM1_1 TRIM1_2 VCM ib1 VDDA VSS
 XINT2 x1p x1n x2p x2n TRIM2_0 TRIM2_1 TRIM2_2 VCM ib2 VDDA VSS integrator2
 XSUM x1p x1n x2p x2n sump sumn VSS summer
 
-* quantizer and retiming
-XCMP sump sumn CLK cmpp cmpn VDDD VSS comparator
-XRET cmpp cmpn CLK DOUT doutb VDDD VSS retimer
-
-* feedback DAC into the first virtual ground, direct path into the summing node
-XDAC DOUT doutb vg1p vg1n VREFP VREFN VDDA VSS dac
-XDK0 DOUT doutb sump sumn VREFP VREFN VDDA VSS dac_k0
+* quantizer, retimer, feedback DAC into the first virtual ground and direct path into the summing node
+XQ sump sumn CLK cmpp cmpn cmpp cmpn DOUT vg1p vg1n VREFP VREFN VDDA VDDD VSS quantizer
 
 * wiring between blocks, estimate
-CWQ DOUT VSS 10f
-CWQB doutb VSS 10f
 CWG1P vg1p VSS 5f
 CWG1N vg1n VSS 5f
 CWX1P x1p VSS 5f

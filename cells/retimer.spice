@@ -1,5 +1,5 @@
 * Falling-edge retimer
-.subckt retimer D DB CLK Q QB VDDD VSS
+.subckt retimer D DB CLK Q QB DOUT VDDD VSS
 
 * local clock chain
 * first stage matches the comparator's clock buffer, threshold near VDDD/2
@@ -42,14 +42,17 @@ XS2PC s2 ck2 ps2 VDDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 XS2NC s2 ck1 ns2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS2ND ns2 m2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* output drivers, one per side so that Q and QB see the same path
-* sized for two DAC inverter gates and the wire, about 10 fF
+* DAC drivers, one per side so that Q and QB see the same path
+* sized for the gates of both DACs and the wire, about 25 fF
 XQN Q s2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQP Q s2 VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQBN QB s1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQBP QB s1 VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wiring to both DACs and DOUT, estimate
-CWQ Q VSS 5f
-CWQB QB VSS 5f
+* DOUT driver from QB, so the decimator and its wire load nothing on the DAC drive
+XON DOUT QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOP DOUT QB VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* matching gate load on Q, output unused
+XDN doutn Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP doutn Q VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends retimer

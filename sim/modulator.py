@@ -71,6 +71,7 @@ def closed_loop(vdd, vddd, codes, stimulus, cycles, save=(), duty=0.5):
              "v(ibias)", "i(vvdda)", "i(vvddd)", "i(vvrefp)", "i(vvrefn)", "i(vvcm)"] + list(save)
     return (
         include("integrator.spice")
+        + include("quantizer.spice")
         + include("maydel.spice")
         + supplies(vdd, vddd, duty)
         + trim_pins("t1_", codes[0])

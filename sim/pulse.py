@@ -96,9 +96,10 @@ def drive(bits, vddd):
 def netlist(vdd, vddd, codes, bits, output):
     """The loop built from its blocks, with the retimer driven by the bench."""
     stop = modulator.FIRST_EDGE + (CYCLES + 0.5) * modulator.PERIOD
-    nodes = ["v(clk)", "v(xdac.drvp)", "v(xcmp.clki)"] + [f"v({node})" for node in STATES]
+    nodes = ["v(clk)", "v(xq.xdac.drvp)", "v(xq.xcmp.clki)"] + [f"v({node})" for node in STATES]
     return (
         modulator.include("integrator.spice")
+        + modulator.include("quantizer.spice")
         + modulator.supplies(vdd, vddd)
         + modulator.trim_pins("t1_", codes[0])
         + modulator.trim_pins("t2_", codes[1])
@@ -110,13 +111,11 @@ XBIAS ibias ib1 ib2 vdda 0 bias
 XINT1 inp inn vg1p vg1n x2p x2n x1p x1n t1_0 t1_1 t1_2 vcm ib1 vdda 0 integrator1
 XINT2 x1p x1n x2p x2n t2_0 t2_1 t2_2 vcm ib2 vdda 0 integrator2
 XSUM x1p x1n x2p x2n sump sumn 0 summer
-XCMP sump sumn clk cmpp cmpn vddd 0 comparator
-XRET d db clk q qb vddd 0 retimer
-XDAC q qb vg1p vg1n vrefp vrefn vdda 0 dac
-XDK0 q qb sump sumn vrefp vrefn vdda 0 dac_k0
+XQ sump sumn clk cmpp cmpn d db dout vg1p vg1n vrefp vrefn vdda vddd 0 quantizer
+Cdout dout 0 10f
 
 * retimer input load that the comparator would see
-XLOAD cmpp cmpn clk lq lqb vddd 0 retimer
+XLOAD cmpp cmpn clk lq lqb ldout vddd 0 retimer
 """
         + modulator.transient(stop, nodes, output)
     )
@@ -188,7 +187,7 @@ def respond(vdd, vddd, codes, res_scale=None):
         errors.append(result["error_pct"])
 
     # Report the DAC edge and the agreement of both polarities
-    dac_edges = measure.crossings(base["time"], base["v(xdac.drvp)"], modulator.VCM, "rising")
-    midpoints = clock_edges(base, "v(xcmp.clki)", vddd / 2)
+    dac_edges = measure.crossings(base["time"], base["v(xq.xdac.drvp)"], modulator.VCM, "rising")
+    midpoints = clock_edges(base, "v(xq.xcmp.clki)", vddd / 2)
     spice.figure("dac_edge_ns", measure.edge_delays(midpoints, dac_edges[-1:])[0] * 1e9)
     spice.figure("polarity_gap_pct", abs(errors[0] - errors[1]))
