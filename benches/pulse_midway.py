@@ -34,8 +34,9 @@ def main():
     spice.figure("res_scale", scale)
     codes = trim.report(result)
 
-    # Measure the response in both bit polarities
-    pulse.respond(vdd, vddd, codes, res_scale=scale)
+    # Measure the response in both bit polarities at both ends of the CLK duty
+    for duty in pulse.DUTIES:
+        pulse.respond(vdd, vddd, codes, duty, res_scale=scale)
     return 0
 
 

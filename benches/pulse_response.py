@@ -15,8 +15,9 @@ def main():
     print("pulse_response: trim search", flush=True)
     codes = trim.report(trim.search())
 
-    # Measure the response in both bit polarities
-    pulse.respond(vdd, vddd, codes)
+    # Measure the response in both bit polarities at both ends of the CLK duty
+    for duty in pulse.DUTIES:
+        pulse.respond(vdd, vddd, codes, duty)
     return 0
 
 

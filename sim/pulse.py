@@ -10,7 +10,9 @@ PATTERN = (1, -1, -1, 1)
 SETTLE = 32
 CYCLES = 40
 LATCH_DELAY = 2e-9
-SAMPLE_LEAD = 0.1e-9
+DUTIES = (0.492, 0.508)
+LIMIT_PCT = 8
+FIT_WINDOW = (1.0e-9, 0.4e-9)
 STATES = ("x1p", "x1n", "x2p", "x2n", "sump", "sumn")
 
 # Summer resistors per side, for the unit of the ideal 2, 3, 4 response. They
@@ -93,14 +95,14 @@ def drive(bits, vddd):
     return "\n".join(lines) + "\n"
 
 
-def netlist(vdd, vddd, codes, bits, output):
+def netlist(vdd, vddd, codes, bits, output, duty):
     """The loop built from its blocks, with the retimer driven by the bench."""
     stop = modulator.FIRST_EDGE + (CYCLES + 0.5) * modulator.PERIOD
     nodes = ["v(clk)", "v(xq.xdac.drvp)", "v(xq.xcmp.clki)"] + [f"v({node})" for node in STATES]
     return (
         modulator.include("integrator.spice")
         + modulator.include("quantizer.spice")
-        + modulator.supplies(vdd, vddd)
+        + modulator.supplies(vdd, vddd, duty)
         + modulator.trim_pins("t1_", codes[0])
         + modulator.trim_pins("t2_", codes[1])
         + modulator.dc_input(0)
@@ -131,25 +133,27 @@ def clock_edges(data, node, level):
     return edges[edges > modulator.FIRST_EDGE - modulator.PERIOD / 2]
 
 
-def simulate(label, vdd, vddd, codes, bits, res_scale=None):
+def simulate(label, vdd, vddd, codes, bits, duty, res_scale=None):
     """Run the opened loop with one bit pattern and return its waveforms."""
     print(f"pulse_response: run {label}", flush=True)
-    spice.run(f"pulse_{label}", netlist(vdd, vddd, codes, bits, f"pulse_{label}.txt"),
+    spice.run(f"pulse_{label}", netlist(vdd, vddd, codes, bits, f"pulse_{label}.txt", duty),
               res_scale=res_scale)
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     return spice.read_wrdata(folder / f"pulse_{label}.txt")
 
 
-def respond(vdd, vddd, codes, res_scale=None):
+def respond(vdd, vddd, codes, duty, res_scale=None):
     """Measure the pulse response in both bit polarities and print the figures."""
+    tag = f"{duty * 1000:.0f}"
+    print(f"pulse_response: CLK duty {duty * 100:.1f}%", flush=True)
 
     # Run the pattern alone
-    base = simulate("base", vdd, vddd, codes, pattern(CYCLES), res_scale)
+    base = simulate(f"base_{tag}", vdd, vddd, codes, pattern(CYCLES), duty, res_scale)
 
-    # Sample 0.1 ns ahead of the CLK pin's midpoint, a buffer delay and more before
-    # the comparator's own edge. The latch's kickback depends on its decision, and
-    # on the 100 ps output grid it already leaks into values taken at the edge.
-    edges = clock_edges(base, "v(clk)", vddd / 2) - SAMPLE_LEAD
+    # Sample at the comparator's own clock edge. The latch's kickback depends on
+    # its decision and reaches the summing node within the edge, so each value is
+    # extrapolated from a line fitted over the nanosecond ahead of the CLK edge.
+    edges = clock_edges(base, "v(xq.xcmp.clki)", vddd / 2)
     if edges.size < CYCLES:
         raise ValueError(f"{edges.size} sampling edges in {CYCLES} cycles")
     x1, x2 = differential(base, "x1"), differential(base, "x2")
@@ -162,16 +166,17 @@ def respond(vdd, vddd, codes, res_scale=None):
         candidates = range(SETTLE, SETTLE + len(PATTERN))
         index = choose_inverted(base["time"], x1, edges, pattern(CYCLES), candidates,
                                 polarity, modulator.C1 * modulator.FULL_SCALE, modulator.PERIOD)
-        inverted = simulate(label, vdd, vddd, codes, pattern(CYCLES, index), res_scale)
+        inverted = simulate(f"{label}_{tag}", vdd, vddd, codes, pattern(CYCLES, index), duty, res_scale)
         times = edges[index + 1:index + 4]
         step = 2 * polarity * UNIT_VOLTS
         result = measure.pulse_response_error(
             (base["time"], differential(base, "sum")),
             (inverted["time"], differential(inverted, "sum")),
-            times, step)
+            times, step, window=FIT_WINDOW)
         print(f"pulse_response: bit {index} inverted ({label})", flush=True)
         for name in ("l1", "l2", "l3", "error_pct"):
             spice.figure(name, result[name])
+        spice.figure("error_margin_pct", LIMIT_PCT - abs(result["error_pct"]))
 
         # Check both runs' states from one pattern before the bit to the third sample
         peaks = []
@@ -188,6 +193,5 @@ def respond(vdd, vddd, codes, res_scale=None):
 
     # Report the DAC edge and the agreement of both polarities
     dac_edges = measure.crossings(base["time"], base["v(xq.xdac.drvp)"], modulator.VCM, "rising")
-    midpoints = clock_edges(base, "v(xq.xcmp.clki)", vddd / 2)
-    spice.figure("dac_edge_ns", measure.edge_delays(midpoints, dac_edges[-1:])[0] * 1e9)
+    spice.figure("dac_edge_ns", measure.edge_delays(edges, dac_edges[-1:])[0] * 1e9)
     spice.figure("polarity_gap_pct", abs(errors[0] - errors[1]))

@@ -294,6 +294,38 @@ def test_pulse_response_rejects_missing_run():
         measure.pulse_response_error(run_a, (run_b[0], run_b[1][:-1]), [1.0, 2.0, 3.0], 0.05)
 
 
+def test_extrapolated_line_ignores_a_step_after_the_window():
+    # A ramp 2 t + 1 with a kick of 0.5 from 0.98 on: the fit ends at 0.9
+    t = np.linspace(0, 2, 2001)
+    v = 2 * t + 1 + np.where(t >= 0.98, 0.5, 0.0)
+    value = measure.extrapolated(t, v, [1.0], (0.3, 0.1))
+    assert value == pytest.approx([3.0], abs=1e-9)
+    assert np.interp(1.0, t, v) == pytest.approx(3.5)
+
+
+def test_extrapolated_follows_the_slope_sign():
+    t = np.linspace(0, 2, 2001)
+    assert measure.extrapolated(t, -3 * t, [1.0, 1.5], (0.3, 0.1)) == pytest.approx([-3.0, -4.5])
+
+
+@pytest.mark.parametrize("window", [(0.1, 0.3), (0.3, -0.1), (0.001, 0.0), None, (0.3,)])
+def test_extrapolated_rejects_a_bad_window(window):
+    t = np.linspace(0, 2, 2001)
+    with pytest.raises(ValueError):
+        measure.extrapolated(t, 2 * t, [1.0], window)
+
+
+def test_pulse_response_with_window_skips_a_kick_at_the_samples():
+    # The inverted run has a kick at every sample time that interpolation would read
+    run_a, run_b = runs(0.5, 0.05)
+    t_b, v_b = run_b
+    kicked = v_b + sum(np.where((t_b >= edge - 0.01) & (t_b < edge + 0.05), 0.02, 0.0) for edge in (1.0, 2.0, 3.0))
+    plain = measure.pulse_response_error(run_a, (t_b, kicked), [1.0, 2.0, 3.0], 0.05)
+    fitted = measure.pulse_response_error(run_a, (t_b, kicked), [1.0, 2.0, 3.0], 0.05, window=(0.1, 0.02))
+    assert abs(plain["error_pct"]) > 5
+    assert [fitted["l1"], fitted["l2"], fitted["l3"]] == pytest.approx([2, 3, 4], abs=5e-3)
+
+
 def state(positive, negative, negative_first):
     t = np.linspace(0, 1, 1001)
     first, second = (negative, positive) if negative_first else (positive, negative)
