@@ -26,6 +26,12 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 **dac_k0 later than dac.** Its longer resistor segments carry more capacitance, so its edges were up to 70 ps later at ss_cold. Its inverters are twice as wide, which leaves less than 30 ps between the two DACs.
 
+**DAC switches far above their stated resistance.** The feedback DAC's switches were sized by their comment for 2 kOhm but measured 6.3 kOhm (PMOS) and 2.4 kOhm (NMOS), so the DAC levels were 1.371 and 0.412 V and full scale was 4% below VREFP - VREFN. The switches are now 3 / 0.35 um (pfet_01v8_lvt) and 0.7 / 0.15 um (nfet_01v8), 2.0 kOhm each at tt, and Rdac is 98 kOhm, so the DAC arm is 100 kOhm like Rin. dac_timing prints the levels (1.390 and 0.410 V at tt).
+
+**DAC edge past 16.6 ns under the modulator's loads.** dac_timing loaded Q and QB with the DAC gates and 5 fF, but in the modulator DOUT was Q itself and carried 10 fF of wire and the decimator's 10 fF, so the DAC edges reached 16.65 ns at ss_hot with 50.8% duty. DOUT now has a driver of its own on QB, Q carries a matching dummy gate, the wire estimates sit in the quantizer level that every timing bench places, and the clock chain's long stage went from l = 0.8 to 0.7. The margin to the window is 74 ps at ss_hot and ff_cold on the schematic.
+
+**Direct-path feedback in the comparator bench.** A first comparator_delay bench placed the whole quantizer, whose direct-path DAC feeds the retimed decision back into the comparator's input through Rs0. Against the 12 kOhm source that is about 70 mV, so the trip search found the decision high at the lower end of its bracket. The bench places the comparator with the retimer's input and the quantizer's wire estimate as its load, and no DAC.
+
 **Timestep too small.** A rerun of the dac_timing deck with a 2 ps step stopped at the clock's falling edge with a timestep error. The deck uses a 5 ps step.
 
 **Measures printed as figures.** In control mode, meas prints its result as name = value, and the sign-off command reads every such line as a figure. Every meas in a deck is sent to /dev/null, and unlet runs before each one so that a failed measurement cannot reuse an earlier value.
@@ -39,6 +45,10 @@ Each entry is a failure met while the design was built, with its cause and the f
 **Kickback in the pulse-response samples.** Sampled at the midpoint of the comparator's internal clock, the two bit polarities disagreed by 2.5% at ff_hot, because the latch's kickback depends on its decision and had already reached the summing node. Sampled at 10% of the internal clock they still disagreed where the 100 ps output grid put a point inside the kickback. The bench now samples 0.1 ns ahead of the CLK pin's midpoint, and both polarities agree within 0.01% at every corner.
 
 **Pulse-response pattern past the checked swing.** With c1 = 0.4, one inverted bit moves x1 by 2 c1 VFS = 0.8 V differential, so the inverted run's x1 peaked at 0.83 V at ff_cold, where the RC product is 5.4% low after trim, and the bench's 0.82 V peak check failed. The first integrator now has c1 = 0.36 (C0 = 0.874 pF), with Rs1 = 31.5 kOhm and Rs2 = 18.9 kOhm to keep k1 and k2, and the resonator's middle resistor at 6.39 kOhm to keep gamma c2 = 0.0032. The x1 peak at ff_cold is now 0.75 V.
+
+**Pulse response pushed down by the DAC fix.** With the feedback DAC's full scale raised by 2.4%, the k1 and k2 paths grew against the direct path, and the midway case at ss_cold read -8.9% at 50.8% duty (Rs0 = 160 kOhm). Rs0 was lowered to 155.6 kOhm, which centres the span of all corners, midway cases and both duty ends at -7.4% to +7.6% (doc/centring.md).
+
+**Pulse-response margin short of 1%.** The error moves by about 1% for each 1% of RC error, and the specification's 3-bit trim leaves -6.8% (ss_cold) to +7.9% (ss_hot) of RC error in the midway cases once the code is kept over temperature. With the 1.6% that the CLK duty tolerance adds, the span is about 15%, so the margin to the 8% limit is about 0.4% at each end, not the 1% designed for. Raising the OTA bias by half at ss_cold moved the error by 0.24%, and 1.89 V in place of 1.71 V at ss_cold by 0.3%, so neither the amplifier lag nor the supply is the lever.
 
 ## Measurement code
 
