@@ -1,34 +1,40 @@
 #!/usr/bin/env python3
 """Comparator delay 1 mV beyond the trip point."""
 
-import itertools
 import sys
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from sim import spice, trip  # noqa: E402
 
+ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 31.25e-9
 FIRST_EDGE = 5e-9
 SECOND_EDGE = FIRST_EDGE + PERIOD
 INPUT_STEP = 25e-9
+INPUT_EDGE = 250e-12
 STOP = 50e-9
 COMMON_MODE = 0.9
 SOURCE_OHMS = 12e3
 BRACKET = 50e-3
+DECISIONS = 12
 PRESET = 20e-3
 OVERDRIVE = 1e-3
 
+# The step is left to the truncation-error control with reltol tightened to
+# 1e-5, because the offset lives in microvolt differences that the default
+# reltol does not see. A fixed 100 ps step moved the trip point by 0.4 mV, and
+# this setting matched a fixed 5 ps step within 2 uV of trip point and 2 ps of
+# delay.
+MAX_STEP = 1e-9
+RELTOL = 1e-5
+TAG = "trip_decision"
 
-def body(name, preset, value, vddd):
-    """Return a deck body: the first edge decides PRESET, the second VALUE."""
-    def side(sign):
-        before = COMMON_MODE + sign * preset / 2
-        after = COMMON_MODE + sign * value / 2
-        return (f"PWL(0 {before:.9f} {INPUT_STEP:.4g} {before:.9f} "
-                f"{INPUT_STEP + 250e-12:.6g} {after:.9f})")
 
+def circuit(vddd):
+    """Return the comparator under its modulator load, with both inputs set later by alter."""
     return f"""
 * supply ramp, then CLK from 5 ns with 200 ps edges through 1 kOhm
 Vdd vddd 0 PWL(0 0 2n {vddd})
@@ -36,8 +42,11 @@ Vclk clk_src 0 PULSE(0 {vddd} {FIRST_EDGE:.4g} 250p 250p {PERIOD / 2 - 250e-12:.
 Rclk clk_src clk 1k
 
 * differential input about 0.9 V through the summing node's 12 kOhm
-Vinp inp_src 0 {side(+1)}
-Vinn inn_src 0 {side(-1)}
+* Each side's PWL holds only half the differential level, so that the six
+* digits of a control-language substitution keep sub-microvolt resolution.
+Vcm cm 0 {COMMON_MODE}
+Vinp inp_src cm PWL(0 0 {INPUT_STEP:.4g} 0 {INPUT_STEP + INPUT_EDGE:.6g} 0)
+Vinn inn_src cm PWL(0 0 {INPUT_STEP:.4g} 0 {INPUT_STEP + INPUT_EDGE:.6g} 0)
 Rinp inp_src inp {SOURCE_OHMS:g}
 Rinn inn_src inn {SOURCE_OHMS:g}
 
@@ -46,24 +55,114 @@ Xcmp inp inn clk outp outn vddd 0 comparator
 Xret outp outn clk q qb dout vddd 0 retimer
 Cwp outp 0 2f
 Cwn outn 0 2f
+"""
 
+
+def drive(before, after):
+    """Return alter lines that step the differential input from BEFORE to AFTER at 25 ns."""
+    lines = []
+    for name, sign in (("vinp", 1), ("vinn", -1)):
+        points = (0, sign * before / 2, INPUT_STEP, sign * before / 2, INPUT_STEP + INPUT_EDGE, sign * after / 2)
+        lines.append(f"alter @{name}[pwl] = [ " + " ".join(f"{point:.9g}" for point in points) + " ]")
+    return "\n".join(lines)
+
+
+def search_control(vddd):
+    """Return a control block that runs the whole bisection, one two-edge transient per decision.
+
+    The first edge decides the lower bracket end, which presets the latch to
+    OUTN. The loop echoes every decision for trip.replay, which repeats the
+    bisection in Python and rejects any step that differs.
+    """
+    preset = -BRACKET / 2
+    return f"""
 .control
-set wr_singlescale
-set wr_vecnames
-save v(xcmp.clki) v(outp) v(outn)
-tran 5p {STOP:.4g}
-wrdata {name}.txt v(xcmp.clki) v(outp) v(outn)
+option reltol={RELTOL}
+save v(outp) v(outn)
+let low = {-BRACKET}
+let high = {BRACKET}
+let count = 0
+while count < {DECISIONS}
+  * bracket ends first, then midpoints
+  let level = (low + high) / 2
+  if count = 0
+    let level = low
+  end
+  if count = 1
+    let level = high
+  end
+
+  * step the input from the preset level to the decision level
+  let side = level / 2
+  alter @vinp[pwl] = [ 0 {preset} {INPUT_STEP} {preset} {INPUT_STEP + INPUT_EDGE} $&side ]
+  let side = 0 - level / 2
+  alter @vinn[pwl] = [ 0 {-preset} {INPUT_STEP} {-preset} {INPUT_STEP + INPUT_EDGE} $&side ]
+  tran {MAX_STEP} {STOP}
+
+  * read both decisions and halve the bracket
+  meas tran preset_outp find v(outp) at={SECOND_EDGE - 1e-9}
+  meas tran preset_outn find v(outn) at={SECOND_EDGE - 1e-9}
+  let outp = v(outp)[length(v(outp)) - 1]
+  let outn = v(outn)[length(v(outn)) - 1]
+  echo {TAG} $&count $&level $&preset_outp $&preset_outn $&outp $&outn
+  if count > 1
+    if outp > outn
+      let const.high = level
+    else
+      let const.low = level
+    end
+  end
+  let const.count = count + 1
+  destroy all
+end
 .endc
 """
 
 
-def simulate(name, preset, value):
-    """Run one two-edge transient and return its waveforms."""
+def progress(value, high):
+    print(f"decision at {value * 1e3:+.4f} mV: {'OUTP' if high else 'OUTN'}", file=sys.stderr, flush=True)
+
+
+def find_trip(label):
+    """Return the trip point in volts, searched in one simulator run of 12 decisions."""
     vddd = spice.parameter("vddd")
-    spice.run(name, body(name, preset, value, vddd))
-    wave = spice.read_wrdata(Path(spice.environment()["SIGNOFF_DIR"]) / f"{name}.txt")
-    wave["vddd"] = vddd
-    return wave
+    log = spice.run(label, circuit(vddd) + search_control(vddd))
+    point, resolution = trip.replay(trip.read_decisions(log, TAG), -BRACKET, BRACKET, vddd,
+                                    count=DECISIONS, report=progress)
+    print(f"trip point {point * 1e3:+.4f} mV, resolution {resolution * 1e3:.4f} mV", file=sys.stderr, flush=True)
+    return point
+
+
+def delay_limit():
+    """Return the locked limit of the comparator delay row in ns."""
+    limits = tomllib.loads((ROOT / "signoff" / "maydel.limits.toml").read_text())
+    rows = [row for row in limits.get("spec", []) if row.get("figure") == "comparator_delay.delay_ns"]
+    if len(rows) != 1 or "max" not in rows[0]:
+        raise trip.TripError("the limits hold no single comparator_delay row with a max")
+    return float(rows[0]["max"])
+
+
+def delay_runs(point):
+    """Run both overdrives from the opposite preset and return {sign: waveforms}."""
+    vddd = spice.parameter("vddd")
+    names = {1: "delay_plus", -1: "delay_minus"}
+    lines = [".control", f"option reltol={RELTOL}", "set wr_singlescale", "set wr_vecnames",
+             "save v(xcmp.clki) v(outp) v(outn)"]
+    for sign, name in names.items():
+        lines += [
+            drive(point - sign * PRESET, point + sign * OVERDRIVE),
+            f"tran {MAX_STEP} {STOP}",
+            f"wrdata {name}.txt v(xcmp.clki) v(outp) v(outn)",
+            "destroy all",
+        ]
+    lines.append(".endc")
+    spice.run("delay", circuit(vddd) + "\n".join(lines) + "\n")
+    folder = Path(spice.environment()["SIGNOFF_DIR"])
+    waves = {}
+    for sign, name in names.items():
+        waves[sign] = spice.read_wrdata(folder / f"{name}.txt")
+        waves[sign]["vddd"] = vddd
+    return waves
 
 
 def state(wave, at):
@@ -72,33 +171,8 @@ def state(wave, at):
     return trip.decision(wave["v(outp)"][index], wave["v(outn)"][index], wave["vddd"])
 
 
-def searcher(label):
-    """Return a decision function for trip.bisect, each call one transient."""
-    runs = itertools.count(1)
-
-    def decide(value):
-        wave = simulate(f"{label}_{next(runs):02d}", -BRACKET, value)
-        if state(wave, SECOND_EDGE - 1e-9):
-            raise trip.TripError("the first edge did not leave OUTN high")
-        return state(wave, STOP)
-
-    return decide
-
-
-def progress(value, high):
-    print(f"decision at {value * 1e3:+.4f} mV: {'OUTP' if high else 'OUTN'}", file=sys.stderr, flush=True)
-
-
-def find_trip(label):
-    """Return the trip point in volts, searched in at most 12 decisions."""
-    point, resolution = trip.bisect(searcher(label), -BRACKET, BRACKET, decisions=12, report=progress)
-    print(f"trip point {point * 1e3:+.4f} mV, resolution {resolution * 1e3:.4f} mV", file=sys.stderr, flush=True)
-    return point
-
-
-def delay(point, sign):
-    """Return the delay from the sampling edge to the SR latch output for the trip point plus sign * 1 mV."""
-    wave = simulate(f"delay_{'plus' if sign > 0 else 'minus'}", point - sign * PRESET, point + sign * OVERDRIVE)
+def delay(wave, sign):
+    """Return the delay from the sampling edge to the SR latch output for an overdrive of SIGN."""
     half = wave["vddd"] / 2
     if state(wave, SECOND_EDGE - 1e-9) != (sign < 0):
         raise trip.TripError("the first edge did not set the opposite state")
@@ -111,11 +185,18 @@ def delay(point, sign):
 
 
 def main():
+    limit = delay_limit()
     point = find_trip("trip")
+
+    # both overdrives, worst against the locked limit
+    waves = delay_runs(point)
+    delays = []
     for sign in (+1, -1):
-        value = delay(point, sign)
-        print(f"delay for {sign:+d} mV: {value * 1e9:.4f} ns", file=sys.stderr, flush=True)
-        spice.figure("delay_ns", value * 1e9)
+        value = delay(waves[sign], sign) * 1e9
+        print(f"delay for {sign:+d} mV: {value:.4f} ns", file=sys.stderr, flush=True)
+        spice.figure("delay_ns", value)
+        delays.append(value)
+    spice.figure("delay_margin_ns", trip.margin(limit, delays))
 
 
 if __name__ == "__main__":

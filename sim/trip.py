@@ -1,12 +1,17 @@
 """Comparator trip-point search and edge timing."""
 
 import math
+import re
+from collections import namedtuple
 
 import numpy as np
 
 
 class TripError(RuntimeError):
     pass
+
+
+Decision = namedtuple("Decision", "level preset_outp preset_outn outp outn")
 
 
 def _finite(value, what):
@@ -76,6 +81,62 @@ def bisect(decide, low, high, decisions=12, report=None):
         else:
             low = middle
     return 0.5 * (low + high), 0.5 * (high - low)
+
+
+def read_decisions(log, tag):
+    """Return the decisions that a search deck echoed as lines starting with TAG.
+
+    Each line holds the decision's index, the input level, OUTP and OUTN after
+    the preset edge, and OUTP and OUTN after the decision edge. The indices
+    must run 0, 1, 2 and so on.
+    """
+    decisions = []
+    for line in re.findall(rf"(?m)^{re.escape(tag)}\b(.*)$", log):
+        fields = line.split()
+        if len(fields) != 6:
+            raise TripError(f"garbled {tag} line: {line.strip()!r}")
+        index = _finite(fields[0], f"{tag} index")
+        if index != len(decisions):
+            raise TripError(f"{tag} {fields[0]} out of order, expected {len(decisions)}")
+        decisions.append(Decision(*(_finite(field, f"{tag} field") for field in fields[1:])))
+    if not decisions:
+        raise TripError(f"no {tag} lines in the log")
+    return decisions
+
+
+def replay(decisions, low, high, vddd, count=12, report=None):
+    """Check a search that ran inside the simulator and return (trip, resolution).
+
+    The search is bisect's, so bisect is run again on the recorded decisions.
+    Every preset must have left OUTN high, every output must be resolved, and
+    each recorded level must be the one that bisect asks for, within 0.1 uV
+    (the log prints six digits). A missing or extra decision fails.
+    """
+    pending = list(decisions)
+
+    def decide(value):
+        if not pending:
+            raise TripError(f"the search stopped after {len(decisions)} decisions")
+        step = pending.pop(0)
+        if abs(step.level - value) > 1e-7:
+            raise TripError(f"the search decided at {step.level:g} where bisection asks for {value:g}")
+        if decision(step.preset_outp, step.preset_outn, vddd):
+            raise TripError(f"the preset before the decision at {value:g} did not leave OUTN high")
+        return decision(step.outp, step.outn, vddd)
+
+    result = bisect(decide, low, high, decisions=count, report=report)
+    if pending:
+        raise TripError(f"{len(pending)} decisions beyond the {count} of the search")
+    return result
+
+
+def margin(limit, delays):
+    """Return LIMIT less the longest of DELAYS."""
+    limit = _finite(limit, "limit")
+    delays = [_finite(value, "delay") for value in delays]
+    if not delays:
+        raise TripError("no delays to compare with the limit")
+    return limit - max(delays)
 
 
 def crossing(time, values, level, after, direction):

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from sim.trip import TripError, bisect, crossing, decision
+from sim.trip import Decision, TripError, bisect, crossing, decision, margin, read_decisions, replay
 
 
 def comparator(trip_point):
@@ -112,3 +112,105 @@ def test_crossing_rejects_bad_waveform(case):
         time = time[::-1]
     with pytest.raises(TripError):
         crossing(time, values, 0.9, 0.0, direction)
+
+
+def search_records(trip_point, count=12, low=-50e-3, high=50e-3, vddd=1.8):
+    """Return the decisions that the deck's search would echo for an ideal comparator."""
+    records = []
+    outputs = {True: (vddd, 0.0), False: (0.0, vddd)}
+    for index in range(count):
+        level = low if index == 0 else high if index == 1 else 0.5 * (low + high)
+        answer = level > trip_point
+        records.append(Decision(level, 0.0, vddd, *outputs[answer]))
+        if index > 1:
+            if answer:
+                high = level
+            else:
+                low = level
+    return records
+
+
+@pytest.mark.parametrize("trip_point", [3.37e-3, -17.2e-3])
+def test_replay_finds_known_trip(trip_point):
+    point, resolution = replay(search_records(trip_point), -50e-3, 50e-3, 1.8)
+    assert resolution == pytest.approx(100e-3 / 2**10 / 2)
+    assert abs(point - trip_point) <= resolution
+
+
+def test_replay_agrees_with_bisect():
+    decide, _ = comparator(-4.1e-3)
+    assert replay(search_records(-4.1e-3), -50e-3, 50e-3, 1.8) == bisect(decide, -50e-3, 50e-3)
+
+
+def test_replay_catches_a_wrong_level():
+    records = search_records(3.37e-3)
+    records[5] = records[5]._replace(level=-records[5].level)
+    with pytest.raises(TripError, match="bisection asks"):
+        replay(records, -50e-3, 50e-3, 1.8)
+
+
+def test_replay_catches_a_swapped_bracket():
+    records = search_records(3.37e-3)
+    records[0], records[1] = records[1], records[0]
+    with pytest.raises(TripError):
+        replay(records, -50e-3, 50e-3, 1.8)
+
+
+def test_replay_catches_a_failed_preset():
+    records = search_records(3.37e-3)
+    records[7] = records[7]._replace(preset_outp=1.8, preset_outn=0.0)
+    with pytest.raises(TripError, match="preset"):
+        replay(records, -50e-3, 50e-3, 1.8)
+
+
+def test_replay_catches_an_unresolved_decision():
+    records = search_records(3.37e-3)
+    records[-1] = records[-1]._replace(outp=0.9, outn=0.9)
+    with pytest.raises(TripError, match="unresolved"):
+        replay(records, -50e-3, 50e-3, 1.8)
+
+
+@pytest.mark.parametrize("count", [0, 11, 13])
+def test_replay_needs_exactly_the_search(count):
+    records = search_records(3.37e-3, count=count)
+    with pytest.raises(TripError):
+        replay(records, -50e-3, 50e-3, 1.8)
+
+
+LOG = """No. of Data Rows : 501
+trip_decision 0 -0.05 9.65181E-07 1.8 1.60027E-06 1.80001
+trip_decision 1 0.05 9.65281E-07 1.8 1.8 -1.25495E-05
+"""
+
+
+def test_read_decisions_parses_the_log():
+    decisions = read_decisions(LOG, "trip_decision")
+    assert decisions == [
+        Decision(-0.05, 9.65181e-07, 1.8, 1.60027e-06, 1.80001),
+        Decision(0.05, 9.65281e-07, 1.8, 1.8, -1.25495e-05),
+    ]
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "trip_decisions 0 -0.05 0 1.8 0 1.8\n",
+    "trip_decision 0 -0.05 0 1.8 0\n",
+    "trip_decision 0 -0.05 0 1.8 0 nan\n",
+    "trip_decision 0 -0.05 0 1.8 0 x\n",
+    "trip_decision 1 -0.05 0 1.8 0 1.8\n",
+    LOG.replace("decision 1", "decision 0"),
+])
+def test_read_decisions_rejects_missing_or_garbled_lines(log):
+    with pytest.raises(TripError):
+        read_decisions(log, "trip_decision")
+
+
+@pytest.mark.parametrize("delays", [[0.7, 1.2], [1.2, 0.7]])
+def test_margin_takes_the_longest_delay(delays):
+    assert margin(8, delays) == pytest.approx(6.8)
+
+
+@pytest.mark.parametrize("delays", [[], [0.7, math.nan], [0.7, None]])
+def test_margin_rejects_missing_delays(delays):
+    with pytest.raises(TripError):
+        margin(8, delays)
