@@ -25,9 +25,7 @@ OVERDRIVE = 1e-3
 
 # The step is left to the truncation-error control with reltol tightened to
 # 1e-5, because the offset lives in microvolt differences that the default
-# reltol does not see. A fixed 100 ps step moved the trip point by 0.4 mV, and
-# this setting matched a fixed 5 ps step within 2 uV of trip point and 2 ps of
-# delay.
+# reltol does not see.
 MAX_STEP = 1e-9
 RELTOL = 1e-5
 TAG = "trip_decision"

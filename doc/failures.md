@@ -20,6 +20,8 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 **Comparator memory.** The NAND SR latch loaded the latch nodes differently in its two states, which gave a +3.4 mV trip point at tt with no mismatch and failed the -1 mV delay run at ff_hot. Two inverters now sit between each latch node and the SR latch, so the load does not depend on the held state. The trip point is within 0.05 mV at every corner.
 
+**Trip point moved by the time step.** With the step of the trip search's transients raised from a fixed 5 ps to a fixed 100 ps, one sample's trip point moved by 0.4 mV at tt, because the offset lives in microvolt differences that the default reltol does not see. The search and the delay runs now leave the step to the truncation-error control with reltol = 1e-5. Against the 5 ps step this gives the same trip point within 2 uV at tt, ss_cold and ff_hot, the delay within 2 ps at tt, and the same 30-sample offset sigma at tt.
+
 **DAC edge too early.** The first retimer's net path was 0.18 to 0.25 ns, and edges fell to 15.55 ns at ff_cold with 49.2% duty. A long-channel stage (l = 0.8) in the retimer's clock chain moved the net path into 0.32 to 0.63 ns.
 
 **Q and QB apart.** The slave's pull-up was opened by a later clock phase than its pull-down, so Q and QB were up to 33 ps apart at ss_cold. The slave PMOS is now 1.5 um wide, and the skew is 9 to 25 ps.
