@@ -65,7 +65,7 @@ def drive(before, after):
     return "\n".join(lines)
 
 
-def search_control(vddd):
+def search_control():
     """Return a control block that runs the whole bisection, one two-edge transient per decision.
 
     The first edge decides the lower bracket end, which presets the latch to
@@ -124,7 +124,7 @@ def progress(value, high):
 def find_trip(label):
     """Return the trip point in volts, searched in one simulator run of 12 decisions."""
     vddd = spice.parameter("vddd")
-    log = spice.run(label, circuit(vddd) + search_control(vddd))
+    log = spice.run(label, circuit(vddd) + search_control())
     point, resolution = trip.replay(trip.read_decisions(log, TAG), -BRACKET, BRACKET, vddd,
                                     count=DECISIONS, report=progress)
     print(f"trip point {point * 1e3:+.4f} mV, resolution {resolution * 1e3:.4f} mV", file=sys.stderr, flush=True)
