@@ -2,37 +2,35 @@
 
 The loop coefficients k0 = 0.875, k1 = 2 and k2 = 1 hold for ideal integrators and an ideal summing node. In the circuit, each integrator lags its ideal ramp by its OTA's closed-loop bandwidth, the 100 kOhm poly strings delay the current into each virtual ground by their distributed capacitance, and the summing node settles with its own time constant. The k1 and k2 paths therefore reach the quantizer later than the half-period delay that the coefficients assume, while the k0 step has settled long before the sample. The first pulse-response sample then falls short of half the third.
 
-The coefficients are centred on the schematic with the closed-loop fit of "Systematic Design Centering of Continuous-Time Oversampling Converters" (Pavan, IEEE TCAS-II, 2010, section III, read here through the reference note "Pavan 2010, Systematic Design Centering of CT Oversampling Converters, in depth"). The sampled pulse response of the opened loop is taken from the pulse_response bench, and the direct-path weight is solved so that the loop's response matches the ideal 2, 3, 4 in the ratio that row 4 holds (l1 against l3 / 2).
+The coefficients are centred on the schematic with the closed-loop fit of "Systematic Design Centering of Continuous-Time Oversampling Converters" (Pavan, IEEE TCAS-II, 2010, section III, read here through the reference note "Pavan 2010, Systematic Design Centering of CT Oversampling Converters, in depth"). The sampled pulse response of the opened loop is taken from the pulse_response and pulse_midway benches, and the direct-path weight is set so that the loop's response matches the ideal 2, 3, 4 in the ratio that row 4 holds (l1 against l3 / 2).
 
-## Fit at typical
+## Fit
 
-The k0 step settles 14 ns before the sample, so it adds only to the first sample, and it adds exactly k0 in the bench's units. The x1 and x2 paths are driven by the OTA outputs, whose impedance is low, so their contributions do not move when Rs0 changes. The summing node's total conductance scales every sample alike and drops out of the ratio. The fit is then linear:
+The k0 step settles 14 ns before the sample, so it adds only to the first sample, and it adds exactly k0 in the bench's units. The x1 and x2 paths are driven by the OTA outputs, whose impedance is low, so their contributions do not move when Rs0 changes. The fit is therefore linear in k0:
 
 k0,new = k0,old + (l3 / 2 - l1)
 
-with l1 and l3 measured at k0,old. Rs1 was left at its nominal value, because l2 / l3 already matches the ideal 3 / 4 within 1%.
+with l1 and l3 measured at k0,old. At one corner this zeroes the error. Over the corners the error moves by about 0.5% for each 0.01 of k0 (0.62% at ss_hot and 0.50% at ss_cold, where l3 is larger), so k0 is set to place the most negative and the most positive case symmetric about zero. Rs1 is left at its nominal value, because l2 / l3 already matches the ideal 3 / 4 within 1%.
 
-At tt with Rs0 = 200 kOhm (k0 = 0.875), the bench's waveforms give l1 = 1.613, l3 = 3.597 and an error of -10.3%. The fit gives k0 = 0.875 + (1.799 - 1.613) = 1.061, or Rs0 = 165 kOhm.
+Each bench samples the summing node at the comparator's own clock edge (the midpoint of its internal clock). The latch's kickback depends on its decision and reaches the summing node within that edge, so each value is extrapolated from a straight line fitted over the nanosecond ahead of the CLK edge. Both bit polarities agree within 0.04%.
 
-The summing node is sampled 0.1 ns ahead of the CLK pin's midpoint, before the comparator's kickback reaches it. The error moves by about 3% for each nanosecond that the sample moves, because the k1 path is still ramping at the first sample.
+## Balance over the corners and the CLK duty
 
-## Balance over the corners
+The worst cases are the midway passive cases of pulse_midway, in which the first integrator's RC sits midway between two trim codes at 27 C and the code is kept at the corner's temperature. The trim leaves -6.8% (ss_cold) to +7.9% (ss_hot) of RC error there, and the error moves by about 1% for each 1% of RC error. The CLK duty tolerance adds 1.6% between 49.2% and 50.8% duty, because the falling edge moves the DAC by 0.5 ns. The span is therefore about 15%, which leaves about 0.4% to the 8% limit at each end.
 
-The fit at typical leaves the error spread over the corners, because the distributed resistor delay and the amplifier lag move with process and temperature, and the trim leaves up to 7.9% of RC error once the code is kept over temperature. The worst cases are the midway passive cases of the pulse_midway bench, in which the first integrator's RC sits midway between two trim codes at 27 C. With Rs0 = 166 kOhm they span -9.4% (ss_cold) to +4.5% (ff_hot), past the 8% limit at ss_cold. The error moves by about 0.59% for each 0.01 of k0, so k0 was raised to 1.094 (Rs0 = 160 kOhm) to centre that span.
+| case | Rs0 = 160 kOhm, 49.2% | Rs0 = 160 kOhm, 50.8% | Rs0 = 155.6 kOhm, 49.2% | Rs0 = 155.6 kOhm, 50.8% |
+|---|---|---|---|---|
+| tt | +1.95 | +0.39 | +3.60 | +2.05 |
+| ss_cold | -3.39 | -4.98 | -1.73 | -3.30 |
+| ss_hot | +1.52 | -0.13 | +3.40 | +1.77 |
+| ff_cold | -1.55 | -3.08 | -0.10 | -1.63 |
+| ff_hot | +3.65 | +2.09 | +5.27 | +3.71 |
+| tt, midway | +1.42 | -0.10 | +3.06 | +1.55 |
+| ss_cold, midway | -7.36 | -8.92 | -5.83 | -7.36 |
+| ss_hot, midway | +5.69 | +4.04 | +7.62 | +6.00 |
+| ff_cold, midway | -1.84 | -3.37 | -0.38 | -1.91 |
+| ff_hot, midway | +5.62 | +4.06 | +7.30 | +5.75 |
 
-| case | Rs0 = 166 kOhm (k0 = 1.054) | Rs0 = 160 kOhm (k0 = 1.094) |
-|---|---|---|
-| tt | +0.3 | +2.7 |
-| ss_cold | -5.3 | -2.9 |
-| ss_hot | -0.6 | +2.2 |
-| ff_cold | -3.0 | -1.0 |
-| ff_hot | +2.3 | +4.5 |
-| tt, midway | -0.1 | +2.3 |
-| ss_cold, midway | -9.4 | -6.9 |
-| ss_hot, midway | +3.8 | +6.6 |
-| ff_cold, midway | -3.4 | -1.4 |
-| ff_hot, midway | +4.5 | +6.5 |
+The figures are error_pct in percent of the first bit polarity, from `signoff sim signoff/maydel.toml pulse_response --corner CORNER` and `signoff sim signoff/maydel.toml pulse_midway --corner CORNER`. The 160 kOhm columns ran on commit e193074 and the 155.6 kOhm columns on commit 669d78b, both with the DAC switches sized for 2 kOhm and the quantizer's wire estimates. Rs0 = 155.6 kOhm gives k0 = 175 / 155.6 = 1.125.
 
-The figures are error_pct in percent, the two bit polarities agreeing within 0.01%. The column for 160 kOhm comes from `signoff sim signoff/maydel.toml pulse_response --corner CORNER` and `signoff sim signoff/maydel.toml pulse_midway --corner CORNER` at each corner. The column for 166 kOhm and the fit at 200 kOhm come from the same benches, which ran before the sampling point was moved off the clock edge. Their saved waveforms were sampled again at the present sampling point by a script outside the repository.
-
-The absolute scale of l1, l2 and l3 is about 0.9 of the ideal, in units set by the summer's nominal conductances. Its cause was not isolated. A single-bit quantizer has no defined gain, so only the ratios among the three paths matter to the loop.
+Two other sources were tried at ss_cold. Half as much again OTA bias current moved the error by +0.24%, and 1.89 V in place of 1.71 V by +0.3%. The spread is set by the trim residual, which the specification's 3-bit trim fixes.
