@@ -82,3 +82,35 @@ Cases of the second review
      - medium
      - The model takes each OTA's gain against output voltage and its first-stage current against input voltage at each corner.
      - Not built yet. The rule is in the model's row of signoff/pending.
+
+Cases of the review of the landed loop
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - dac_timing loaded Q and QB with the DAC gates and 5 fF, but the modulator added 10 fF of wire on DOUT and doutb and the decimator's 10 fF on DOUT, the net that drove both DACs. With those loads the DAC edges reached 16.65 ns at ss_hot with 50.8% duty.
+     - high
+     - DOUT has a driver of its own on QB, and Q carries a matching dummy gate. The wire estimates sit in the quantizer level (cells/quantizer.spice), which maydel.spice, dac_timing and the pulse benches all place, with the decimator's 10 fF on DOUT. The retimer's long clock stage went from l = 0.8 to 0.7 to re-centre the net path.
+     - dac_timing at every corner, at 49.2, 50 and 50.8% duty, on the extracted comparator, retimer, dac and dac_k0, printing edge_margin_ns and q_skew_ps. dac_edge_mismatch with 8 mismatch samples at tt.
+   * - pulse_response and pulse_midway ran at 50% duty only, without the real loads, and sampled about 0.2 ns before the comparator's own clock. The midway cases then read -8.0% and +7.1% at the duty ends.
+     - high
+     - Both benches run at 49.2% and 50.8% duty through the quantizer level, and sample at the comparator's internal clock edge, each value extrapolated from a line fitted over the nanosecond before the CLK edge, ahead of the kickback. Rs0 was centred again to 155.6 kOhm over all corners, midway cases and both duty ends (doc/centring.md). The 1% margin designed for is not reached: the error moves by about 1% per 1% of RC error, and the specification's trim leaves up to 7.9% in the midway cases, so about 0.4% remains at each end.
+     - pulse_response and pulse_midway at every corner and both duty ends, on the extracted quantizer cells, printing error_margin_pct (CI). The centring runs in doc/centring.md. The measurement's unit tests include a kick at every sample time that the fitted line must not read.
+   * - The four cells to be drawn held ideal wire capacitors, which fail LVS, and rows 2 and 3 were timed from inner nets.
+     - medium
+     - The wire estimates moved to the quantizer level. The layout labels clki in the comparator and drvp and drvn in both DACs in each cell's top level.
+     - LVS of each drawn cell in its own configuration of kind analog (signoff/comparator.toml, retimer.toml, dac.toml, dac_k0.toml). comparator_delay and dac_timing on the extracted netlists (CI).
+   * - README and the datasheet quoted 62.1 dB SNDR and 67.0 dB SFDR from one 1024-sample transistor record, whose estimate spreads by about 3 dB between records, and the SFDR was the largest noise bin.
+     - medium
+     - The transistor SNDR is quoted only with the spread of a longer record, which the make target long-tone runs (4096 samples, with the SNDR of each 1024-sample quarter). The headline stays with the model.
+     - make long-tone, recorded in doc/long_tone.md with its run and spread.
+   * - The DAC switches were about 6.3 kOhm (PMOS) and 2.4 kOhm (NMOS) against the 2 kOhm of their comments, so full scale was 4% below 1.0 V.
+     - medium
+     - The switches are 3 / 0.35 um and 0.7 / 0.15 um, 2.0 kOhm each at tt, and Rdac is 98 kOhm, so each DAC arm is 100 kOhm like Rin.
+     - dac_timing prints dac_high_v, dac_low_v and dac_swing_v at every corner. loop_dc's mean against the 0.3 input at every corner and with 8 mismatch samples (loop_dc_mean_mismatch).
