@@ -1,0 +1,294 @@
+#!/usr/bin/env python3
+"""Draw the comparator, retimer, dac and dac_k0 layouts of Maydel from SKY130 layers.
+
+Usage: draw.py OUTDIR. Placement and wiring are typed in below, in um.
+MOS rows: every source/drain strip and every gate contact is a column of its
+own (strip to gate pitch 0.4 um or more), with first metal over it. Nets join
+on horizontal second-metal tracks, reached by first-metal stubs and vias.
+"""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
+    "label": (68, 5), "via": (68, 44), "m2": (69, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
+    "polyres": (66, 13),
+}
+LAYOUT = db.Layout()
+LAYOUT.dbu = 0.001
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+class Cell:
+    def __init__(self, name):
+        self.cell = LAYOUT.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = LAYOUT.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+    def cut(self, layer, x, y, size=0.17):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def vline(self, x, y1, y2, layer="m1", width=0.23):
+        self.box(layer, x - width / 2, y1, x + width / 2, y2)
+
+    def hline(self, y, x1, x2, layer="m1", width=0.26):
+        self.box(layer, x1, y - width / 2, x2, y + width / 2)
+
+    def via(self, x, y):
+        """Via 1 with a vertical first-metal pad and a horizontal second-metal pad."""
+        self.cut("via", x, y, 0.15)
+        self.box("m1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        self.box("m2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+    def mcon_column(self, x, y1, y2):
+        """Local-interconnect strip from y1 to y2 with contacts up to a first-metal strip."""
+        count = max(1, int((y2 - y1 - 0.17) / 0.36 + 1e-6) + 1)
+        start = (y1 + y2) / 2 - (count - 1) * 0.18
+        for k in range(count):
+            self.cut("mcon", x, start + k * 0.36)
+        self.box("m1", x - 0.115, start - 0.145, x + 0.115, start + (count - 1) * 0.36 + 0.145)
+
+    def label(self, net, x, y):
+        self.cell.shapes(LAYOUT.layer(*LAYERS["label"])).insert(db.Text(net, um(x), um(y)))
+
+
+def mos(c, x, y0, w, l, nets, up=1, p=False, lvt=False, pitch=0.40):
+    """Draw one diffusion with nets = [strip, gate, strip, ..., strip], first strip at x.
+
+    y0 is the diffusion edge on the gate-contact side; up = +1 puts the gate
+    contacts above the diffusion, -1 below. Returns {net: [(x, y), ...]} with
+    the centre of each terminal's first metal, and the diffusion box.
+    """
+    d = max(pitch, round((0.14 + l / 2) * 200) / 200)
+    yc = y0 + up * (0.32 if p else 0.275)  # gate contacts 0.19 um from n, 0.235 um from p diffusion
+    far = y0 - up * w
+    ylo, yhi = min(y0, far), max(y0, far)
+    ym = (ylo + yhi) / 2
+    xs = [x + i * d for i in range(len(nets))]
+    c.box("diff", xs[0] - 0.145, ylo, xs[-1] + 0.145, yhi)
+    pins = {}
+    for i, (xi, net) in enumerate(zip(xs, nets)):
+        if i % 2 == 0:
+            count = max(1, int((w - 0.12 + 0.17) / 0.34 + 1e-6))
+            for k in range(count):
+                c.cut("licon", xi, ym + (k - (count - 1) / 2) * 0.34)
+            half = max(count * 0.34 - 0.17 + 0.16, 0.33) / 2
+            c.box("li", xi - 0.085, ym - half, xi + 0.085, ym + half)
+            c.mcon_column(xi, ym - half, ym + half)
+            pins.setdefault(net, []).append((xi, ym))
+        else:
+            c.box("poly", xi - l / 2, far - up * 0.13, xi + l / 2, yc)
+            c.box("poly", xi - max(l / 2, 0.165), yc - 0.165, xi + max(l / 2, 0.165), yc + 0.165)
+            c.cut("licon", xi, yc)
+            c.box("li", xi - 0.085, yc - 0.165, xi + 0.085, yc + 0.165)
+            c.cut("mcon", xi, yc)
+            c.box("m1", xi - 0.115, yc - 0.145, xi + 0.115, yc + 0.145)
+            pins.setdefault(net, []).append((xi, yc))
+    gates = xs[1::2]
+    c.box("npc", gates[0] - 0.2, yc - 0.185, gates[-1] + 0.2, yc + 0.185)
+    c.box("psdm" if p else "nsdm", xs[0] - 0.4, ylo - 0.125, xs[-1] + 0.4, yhi + 0.125)  # abuts the next island
+    if lvt:
+        c.box("lvtn", xs[0] - 0.325, ylo - 0.18, xs[-1] + 0.325, yhi + 0.18)
+    return pins, (xs[0] - 0.145, ylo, xs[-1] + 0.145, yhi)
+
+
+def row(c, y0, up, p, islands):
+    """Islands (x, w, l, nets[, lvt]) on one row; returns {net: [(x, y), ...]}."""
+    pins = {}
+    for x, w, l, nets, *lvt in islands:
+        found, _ = mos(c, x, y0, w, l, nets, up=up, p=p, lvt=bool(lvt))
+        for net, places in found.items():
+            pins.setdefault(net, []).extend(places)
+    return pins
+
+
+def wire(c, pins, rails, tracks, y_track):
+    """Join pins: rail nets straight to their rail's y, the others by first-metal
+    stubs to their second-metal track at y_track + 0.4 * index."""
+    for net, places in pins.items():
+        if net in rails:
+            for x, y in places:
+                c.vline(x, y, rails[net])
+            continue
+        if net not in tracks:
+            continue
+        y = y_track + 0.4 * tracks[net]
+        xs = sorted({x for x, _ in places})
+        if len(xs) == 1:
+            c.vline(xs[0], min(yp for _, yp in places), max(yp for _, yp in places))
+            continue
+        for x, yp in places:
+            c.vline(x, yp, y)
+            c.via(x, y)
+        if len(xs) > 1:
+            c.hline(y, xs[0] - 0.16, xs[-1] + 0.16, layer="m2")
+
+
+def rail(c, net, x1, x2, y, tap=None):
+    """Horizontal first-metal rail of 0.48 um centred at y, over a substrate ("p") or well ("n") tap."""
+    c.box("m1", x1, y - 0.24, x2, y + 0.24)
+    if tap:
+        c.box("tap", x1, y - 0.205, x2, y + 0.205)
+        c.box("psdm" if tap == "p" else "nsdm", x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
+        c.box("li", x1 + 0.04, y - 0.085, x2 - 0.04, y + 0.085)
+        count = int((x2 - x1 - 0.41) / 0.34) + 1
+        x0 = (x1 + x2) / 2 - (count - 1) * 0.17
+        for k in range(count):
+            c.cut("licon", x0 + k * 0.34, y)
+        count = int((x2 - x1 - 0.41) / 0.36) + 1
+        x0 = (x1 + x2) / 2 - (count - 1) * 0.18
+        for k in range(count):
+            c.cut("mcon", x0 + k * 0.36, y)
+    c.label(net, (x1 + x2) / 2, y)
+
+
+def resistor(c, x, y, length, ends=("bottom", "top")):
+    """Vertical res_high_po, 1.41 um wide, body from y to y + length, with two
+    0.19 x 2.0 um contact slots and first metal at each end. Implants and
+    the rpm marker are drawn by the caller over the whole array."""
+    c.box("poly", x - 0.705, y - 2.08, x + 0.705, y + length + 2.08)
+    c.box("polyres", x - 0.705, y, x + 0.705, y + length)
+    for y1, y2 in ((y - 2.0, y), (y + length, y + length + 2.0)):
+        for dx in (-0.355, 0.355):
+            c.box("licon", x + dx - 0.095, y1, x + dx + 0.095, y2)
+    for t0, t1 in ((y - 2.08, y + 0.08), (y + length - 0.08, y + length + 2.08)):
+        c.box("li", x - 0.705, t0, x + 0.705, t1)
+        for dx in (-0.54, -0.18, 0.18, 0.54):
+            for k in range(6):
+                c.cut("mcon", x + dx, t0 + 0.18 + k * 0.36)
+        c.box("m1", x - 0.655, t0 + 0.035, x + 0.655, t1 - 0.035)
+
+
+def dac(name, wp, wn, length):
+    """Two reference inverters under an interleaved pair of five-segment
+    res_high_po strings, with a dummy segment at each end.
+
+    Array columns 0..11 at 2 um: dummy, P1, N1, P2, N2, ..., P5, N5, dummy.
+    P links are first metal beyond the pads, N links second metal over them.
+    """
+    c = Cell(name)
+    # reference inverters: drvp, D, VREF, DB, drvn at x = 2.0 .. 4.0
+    yn = 1.5 + wn
+    yp = yn + 1.3
+    pn, _ = mos(c, 2.0, yn, wn, 0.15, ["drvp", "D", "VREFN", "DB", "drvn"], up=1, pitch=0.5)
+    pp, _ = mos(c, 2.0, yp, wp, 0.35, ["drvp", "D", "VREFP", "DB", "drvn"], up=-1, p=True, lvt=True, pitch=0.5)
+    for net in ("drvp", "D", "DB", "drvn"):
+        (x, y1), (_, y2) = pn[net][0], pp[net][0]
+        c.vline(x, y1, y2)
+        c.label(net, x, (y1 + y2) / 2)
+    yrefp = yp + wp + 0.6
+    yvdda = yrefp + 0.8
+    rail(c, "VSS", -1.5, 23.5, 0, tap="p")
+    rail(c, "VREFN", 1.6, 4.4, 0.9)
+    c.vline(3.0, 0.9, pn["VREFN"][0][1])
+    rail(c, "VREFP", 1.6, 4.4, yrefp)
+    c.vline(3.0, pp["VREFP"][0][1], yrefp)
+    rail(c, "VDDA", 1.6, 4.4, yvdda, tap="n")
+    c.box("nwell", 1.4, yp - 0.18, 4.6, yvdda + 0.385)
+
+    # resistor array
+    ya = yvdda + 3.0
+    yb, yt = ya - 1.0, ya + length + 1.0  # centres of the bottom and top pads
+    for i in range(12):
+        resistor(c, 2.0 * i, ya, length)
+    for layer, margin in (("rpm", 0.2), ("psdm", 0.11), ("npc", 0.095)):
+        c.box(layer, -0.705 - margin, ya - 2.08 - margin, 22.705 + margin, ya + length + 2.08 + margin)
+    # dummies: both ends to VSS, down the sides
+    for xd, xs in ((0.0, -1.2), (22.0, 23.2)):
+        c.vline(xs, 0, yt, width=0.4)
+        for y in (yb, yt):
+            c.hline(y, min(xd, xs), max(xd, xs), width=0.4)
+    # drivers to the first segments, on second metal
+    for net, x in (("drvp", 2.0), ("drvn", 4.0)):
+        c.via(x, pp[net][0][1])
+        c.vline(x, pp[net][0][1], yb, layer="m2", width=0.26)
+        c.via(x, yb)
+    # P links: first metal beyond the pads, bottom (3,5) (7,9), top (1,3) (5,7)
+    for y, pairs in ((ya - 2.35, ((3, 5), (7, 9))), (ya + length + 2.35, ((1, 3), (5, 7)))):
+        for a, b in pairs:
+            c.hline(y, 2.0 * a - 0.25, 2.0 * b + 0.25, width=0.3)
+            for k in (a, b):
+                c.vline(2.0 * k, min(y, yb if y < ya else yt), max(y, yb if y < ya else yt), width=0.5)
+    # N links: second metal over the pads, bottom (4,6) (8,10), top (2,4) (6,8)
+    for y, pairs in ((yb, ((4, 6), (8, 10))), (yt, ((2, 4), (6, 8)))):
+        for a, b in pairs:
+            c.hline(y, 2.0 * a - 0.3, 2.0 * b + 0.3, layer="m2", width=1.4)
+            for k in (a, b):
+                for dy in (-0.5, 0, 0.5):
+                    c.via(2.0 * k, y + dy)
+    c.label("OUTP" if name == "dac" else "SUMP", 18.0, yt)
+    c.label("OUTN" if name == "dac" else "SUMN", 20.0, yt)
+    return c
+
+
+def comparator():
+    """Clock buffer at the left, the StrongARM latch mirrored about x = 0 with its
+    input pair common-centroid (fingers A A B B B B A A between dummies), the
+    output buffers and SR latch halves outside it, and the tail switch at the right.
+    Inverter-like pairs share columns between the rows."""
+    c = Cell("comparator")
+    yn, yp = 2.8, 8.7
+    array = ["tail", "INP", "xa", "INP", "tail", "INN", "xb", "INN", "tail",
+             "INN", "xb", "INN", "tail", "INP", "xa", "INP", "tail"]
+    dummy = ["VSS", "VSS", "VSS"]
+    pins = row(c, yn, 1, False, [
+        (-14.4, 0.6, 0.15, ["clkb", "CLK", "VSS"]),                 # XC1N
+        (-12.8, 1, 0.15, ["clki", "clkb", "VSS"]),                  # XC2N
+        (-11.2, 1, 0.15, ["VSS", "setp", "sp", "OUTN", "OUTP"]),    # XS1NA, XS1NB
+        (-8.8, 0.5, 0.15, ["setp", "lnb", "VSS", "ln", "lnb"]),     # XB2PN, XB1NN
+        (-6.4, 2, 0.15, ["ln", "lp", "xa"]),                        # XM3
+        (-4.8, 2, 0.3, dummy),
+        (-3.2, 2, 0.3, array),                                      # XM1, XM2
+        (4.0, 2, 0.3, dummy),
+        (5.6, 2, 0.15, ["xb", "ln", "lp"]),                         # XM4
+        (7.2, 0.5, 0.15, ["lpb", "lp", "VSS", "lpb", "setn"]),      # XB1PN, XB2NN
+        (9.6, 1, 0.15, ["OUTN", "OUTP", "sn", "setn", "VSS"]),      # XS2NB, XS2NA
+        (12.0, 2, 0.15, ["VSS", "clki", "tail"]),                   # XMT
+    ])
+    top = row(c, yp, -1, True, [
+        (-14.4, 0.7, 0.35, ["clkb", "CLK", "VDDD"], "lvt"),        # XC1P
+        (-12.8, 2, 0.15, ["clki", "clkb", "VDDD"]),                 # XC2P
+        (-11.2, 1, 0.15, ["VDDD", "setp", "OUTP", "OUTN", "VDDD"]), # XS1PA, XS1PB
+        (-8.8, 1, 0.15, ["setp", "lnb", "VDDD", "ln", "lnb"]),      # XB2PP, XB1NP
+        (-6.4, 2, 0.15, ["ln", "lp", "VDDD"]),                      # XM5
+        (-4.8, 1, 0.15, ["ln", "clki", "VDDD", "clki", "xa"]),      # XM7, XM9
+        (3.2, 1, 0.15, ["xb", "clki", "VDDD", "clki", "lp"]),       # XM10, XM8
+        (5.6, 2, 0.15, ["VDDD", "ln", "lp"]),                       # XM6
+        (7.2, 1, 0.15, ["lpb", "lp", "VDDD", "lpb", "setn"]),       # XB1PP, XB2NP
+        (9.6, 1, 0.15, ["VDDD", "OUTP", "OUTN", "setn", "VDDD"]),   # XS2PB, XS2PA
+    ])
+    for net, places in top.items():
+        pins.setdefault(net, []).extend(places)
+    yvdd = yp + 2.8
+    rail(c, "VSS", -15.0, 13.4, 0, tap="p")
+    rail(c, "VDDD", -15.0, 11.8, yvdd, tap="n")
+    c.box("nwell", -15.2, yp - 0.18, 12.0, yvdd + 0.385)
+    tracks = {"tail": 0, "INP": 1, "INN": 2, "xa": 3, "xb": 4, "ln": 5, "lp": 6,
+              "lnb": 7, "lpb": 7, "clkb": 7, "setp": 8, "setn": 8, "OUTP": 9, "OUTN": 10, "clki": 11, "CLK": 0}
+    wire(c, pins, {"VSS": 0, "VDDD": yvdd}, tracks, yn + 0.9)
+    for net, x in (("INP", -2.8), ("INN", -1.2), ("OUTP", -9.6), ("OUTN", 9.6), ("clki", 12.4)):
+        c.label(net, x, yn + 0.5)
+    c.label("CLK", -14.0, (yn + yp) / 2)
+    return c
+
+
+def main():
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
+    out.mkdir(parents=True, exist_ok=True)
+    cells = [comparator(), dac("dac", 3.0, 0.7, 83.9), dac("dac_k0", 2.0, 1.2, 137.5)]
+    for c in cells:
+        c.cell.write(str(out / f"{c.cell.name}.gds"))
+
+
+if __name__ == "__main__":
+    main()
