@@ -62,16 +62,18 @@ class Cell:
         self.cell.shapes(LAYOUT.layer(*LAYERS["label"])).insert(db.Text(net, um(x), um(y)))
 
 
-def mos(c, x, y0, w, l, nets, up=1, p=False, lvt=False, pitch=0.40):
+def mos(c, x, y0, w, l, nets, up=1, p=False, lvt=False, pitch=0.40, far_gates=False):
     """Draw one diffusion with nets = [strip, gate, strip, ..., strip], first strip at x.
 
-    y0 is the diffusion edge on the gate-contact side; up = +1 puts the gate
-    contacts above the diffusion, -1 below. Returns {net: [(x, y), ...]} with
-    the centre of each terminal's first metal, and the diffusion box.
+    y0 is the diffusion edge on the channel side; up = +1 puts the channel
+    above the diffusion, -1 below. Gate contacts face the channel, or the other
+    way with far_gates. Returns {net: [(x, y), ...]} with the centre of each
+    terminal's first metal, and the diffusion box.
     """
     d = max(pitch, round((0.14 + l / 2) * 200) / 200)
-    yc = y0 + up * (0.32 if p else 0.275)  # gate contacts 0.19 um from n, 0.235 um from p diffusion
     far = y0 - up * w
+    side, edge, end = (-up, far, y0) if far_gates else (up, y0, far)
+    yc = edge + side * (0.32 if p else 0.275)  # gate contacts 0.19 um from n, 0.235 um from p diffusion
     ylo, yhi = min(y0, far), max(y0, far)
     ym = (ylo + yhi) / 2
     xs = [x + i * d for i in range(len(nets))]
@@ -87,7 +89,7 @@ def mos(c, x, y0, w, l, nets, up=1, p=False, lvt=False, pitch=0.40):
             c.mcon_column(xi, ym - half, ym + half)
             pins.setdefault(net, []).append((xi, ym))
         else:
-            c.box("poly", xi - l / 2, far - up * 0.13, xi + l / 2, yc)
+            c.box("poly", xi - l / 2, end - side * 0.13, xi + l / 2, yc)
             c.box("poly", xi - max(l / 2, 0.165), yc - 0.165, xi + max(l / 2, 0.165), yc + 0.165)
             c.cut("licon", xi, yc)
             c.box("li", xi - 0.085, yc - 0.165, xi + 0.085, yc + 0.165)
@@ -105,16 +107,20 @@ def mos(c, x, y0, w, l, nets, up=1, p=False, lvt=False, pitch=0.40):
 def row(c, y0, up, p, islands):
     """Islands (x, w, l, nets[, lvt]) on one row; returns {net: [(x, y), ...]}."""
     pins = {}
-    for x, w, l, nets, *lvt in islands:
-        found, _ = mos(c, x, y0, w, l, nets, up=up, p=p, lvt=bool(lvt))
+    for x, w, l, nets, *flags in islands:
+        found, _ = mos(c, x, y0, w, l, nets, up=up, p=p, lvt="lvt" in flags, far_gates="far" in flags)
         for net, places in found.items():
             pins.setdefault(net, []).extend(places)
     return pins
 
 
-def wire(c, pins, rails, tracks, y_track):
+def wire(c, pins, rails, tracks, y_track, pairs=()):
     """Join pins: rail nets straight to their rail's y, the others by first-metal
-    stubs to their second-metal track at y_track + 0.4 * index."""
+    stubs to their second-metal track at y_track + 0.4 * index. A track given as
+    (index, x1, x2) reaches at least from x1 to x2, so that a net and its mirror
+    partner run equal lengths. In each pair (a, b) on tracks k and k + 1, a's
+    stubs from below and b's from above run on to the partner's track, so that
+    both nets have stubs of equal length."""
     for net, places in pins.items():
         if net in rails:
             for x, y in places:
@@ -122,16 +128,31 @@ def wire(c, pins, rails, tracks, y_track):
             continue
         if net not in tracks:
             continue
-        y = y_track + 0.4 * tracks[net]
-        xs = sorted({x for x, _ in places})
+        index, *reach = tracks[net] if isinstance(tracks[net], tuple) else (tracks[net],)
+        y = y_track + 0.4 * index
+        xs = sorted({x for x, _ in places} | set(reach))
         if len(xs) == 1:
             c.vline(xs[0], min(yp for _, yp in places), max(yp for _, yp in places))
             continue
         for x, yp in places:
-            c.vline(x, yp, y)
+            end = y
+            if (net, yp < y) in [(a, True) for a, _ in pairs] + [(b, False) for _, b in pairs]:
+                end = y + (0.56 if yp < y else -0.56)
+            c.vline(x, yp, end)
             c.via(x, y)
-        if len(xs) > 1:
-            c.hline(y, xs[0] - 0.16, xs[-1] + 0.16, layer="m2")
+        c.hline(y, xs[0] - 0.16, xs[-1] + 0.16, layer="m2")
+
+
+def shields(c, indices, y_track, x1, x2, y_rail):
+    """Second-metal VSS lines between track groups, tied down to the rail at both ends."""
+    for index in indices:
+        y = y_track + 0.4 * index
+        c.hline(y, x1 - 0.16, x2 + 0.16, layer="m2")
+        c.via(x1, y)
+        c.via(x2, y)
+    top = y_track + 0.4 * max(indices)
+    c.vline(x1, y_rail, top)
+    c.vline(x2, y_rail, top)
 
 
 def rail(c, net, x1, x2, y, tap=None):
@@ -237,7 +258,9 @@ def comparator():
     output buffers and SR latch halves outside it, and the tail switch at the right.
     Inverter-like pairs share columns between the rows."""
     c = Cell("comparator")
-    yn, yp = 2.8, 8.7
+    yn = 4.6
+    ytr = yn + 0.9  # track 0
+    yp = ytr + 0.4 * 14 + 1.0
     array = ["tail", "INP", "xa", "INP", "tail", "INN", "xb", "INN", "tail",
              "INN", "xb", "INN", "tail", "INP", "xa", "INP", "tail"]
     dummy = ["VSS", "VSS", "VSS"]
@@ -248,7 +271,7 @@ def comparator():
         (-8.8, 0.5, 0.15, ["setp", "lnb", "VSS", "ln", "lnb"]),     # XB2PN, XB1NN
         (-6.4, 2, 0.15, ["ln", "lp", "xa"]),                        # XM3
         (-4.8, 2, 0.3, dummy),
-        (-3.2, 2, 0.3, array),                                      # XM1, XM2
+        (-3.2, 2, 0.3, array, "far"),                               # XM1, XM2, gates below
         (4.0, 2, 0.3, dummy),
         (5.6, 2, 0.15, ["xb", "ln", "lp"]),                         # XM4
         (7.2, 0.5, 0.15, ["lpb", "lp", "VSS", "lpb", "setn"]),      # XB1PN, XB2NN
@@ -270,13 +293,32 @@ def comparator():
     for net, places in top.items():
         pins.setdefault(net, []).extend(places)
     yvdd = yp + 2.8
-    rail(c, "VSS", -15.0, 13.4, 0, tap="p")
+    rail(c, "VSS", -15.6, 13.7, 0, tap="p")
     rail(c, "VDDD", -15.0, 11.8, yvdd, tap="n")
     c.box("nwell", -15.2, yp - 0.18, 12.0, yvdd + 0.385)
-    tracks = {"tail": 0, "INP": 1, "INN": 2, "xa": 3, "xb": 4, "ln": 5, "lp": 6,
-              "lnb": 7, "lpb": 7, "clkb": 7, "setp": 8, "setn": 8, "OUTP": 9, "OUTN": 10, "clki": 11, "CLK": 0}
-    wire(c, pins, {"VSS": 0, "VDDD": yvdd}, tracks, yn + 0.9)
-    for net, x in (("INP", -2.8), ("INN", -1.2), ("OUTP", -9.6), ("OUTN", 9.6), ("clki", 12.4)):
+    # Mirror partners take neighbouring tracks with equal reaches, between VSS shields.
+    tracks = {"tail": (0, -12.8, 12.8), "xa": 2, "xb": (3, -2.4), "ln": 5, "lp": 6,
+              "lnb": 8, "lpb": 8, "clkb": 8, "setp": 9, "setn": 9, "OUTP": 11, "OUTN": 12, "clki": 14, "CLK": 0}
+    inputs = {net: pins.pop(net) for net in ("INP", "INN")}
+    wire(c, pins, {"VSS": 0, "VDDD": yvdd}, tracks, ytr, pairs=[("xa", "xb"), ("ln", "lp"), ("OUTP", "OUTN")])
+    shields(c, [1, 4, 7, 10, 13], ytr, -15.3, 13.3, 0)
+    # Input gates face away from the drains. Both inputs take second-metal lines
+    # across the pair between VSS lines, each reached by four equal drops. The
+    # inner INN drops are flanked by INP's, the outer INP drops by open field, so
+    # INN's line runs on, to give both inputs the same capacitance.
+    yg = inputs["INN"][0][1]
+    for k, (net, reach) in enumerate((("INP", 2.96), ("INN", 3.4))):
+        y = yg - 0.75 - 0.4 * k
+        c.hline(y, -reach, reach, layer="m2")
+        for x, _ in inputs[net]:
+            c.vline(x, yg - 1.31, yg)
+            c.via(x, y)
+        c.label(net, inputs[net][0][0], yg - 0.4)
+    for y in (yg - 0.35, yg - 1.55):
+        c.hline(y, -4.16, 4.16, layer="m2")
+        c.via(-4.0, y)
+        c.via(4.0, y)
+    for net, x in (("OUTP", -9.6), ("OUTN", 9.6), ("clki", 12.4)):
         c.label(net, x, yn + 0.5)
     c.label("CLK", -14.0, (yn + yp) / 2)
     return c
