@@ -56,7 +56,8 @@ class Cell:
         start = (y1 + y2) / 2 - (count - 1) * 0.18
         for k in range(count):
             self.cut("mcon", x, start + k * 0.36)
-        self.box("m1", x - 0.115, start - 0.145, x + 0.115, start + (count - 1) * 0.36 + 0.145)
+        half = max((count - 1) * 0.18 + 0.145, 0.185)  # 0.083 um2 at least
+        self.box("m1", x - 0.115, (y1 + y2) / 2 - half, x + 0.115, (y1 + y2) / 2 + half)
 
     def label(self, net, x, y):
         self.cell.shapes(LAYOUT.layer(*LAYERS["label"])).insert(db.Text(net, um(x), um(y)))
@@ -76,7 +77,7 @@ def mos(c, x, y0, w, l, nets, up=1, p=False, lvt=False, pitch=0.40, far_gates=Fa
     yc = edge + side * (0.32 if p else 0.275)  # gate contacts 0.19 um from n, 0.235 um from p diffusion
     ylo, yhi = min(y0, far), max(y0, far)
     ym = (ylo + yhi) / 2
-    xs = [x + i * d for i in range(len(nets))]
+    xs = [round(x + i * d, 3) for i in range(len(nets))]
     c.box("diff", xs[0] - 0.145, ylo, xs[-1] + 0.145, yhi)
     pins = {}
     for i, (xi, net) in enumerate(zip(xs, nets)):
@@ -114,13 +115,16 @@ def row(c, y0, up, p, islands):
     return pins
 
 
-def wire(c, pins, rails, tracks, y_track, pairs=()):
+def wire(c, pins, rails, tracks, levels, y_mid, pairs=()):
     """Join pins: rail nets straight to their rail's y, the others by first-metal
-    stubs to their second-metal track at y_track + 0.4 * index. A track given as
-    (index, x1, x2) reaches at least from x1 to x2, so that a net and its mirror
-    partner run equal lengths. In each pair (a, b) on tracks k and k + 1, a's
-    stubs from below and b's from above run on to the partner's track, so that
-    both nets have stubs of equal length."""
+    stubs to their second-metal track at y = levels[index].
+
+    A track given as (index, x1, x2) reaches at least from x1 to x2, so that a
+    net and its mirror partner run equal lengths. A net given as
+    {"below": i, "above": j} takes track i from the row under y_mid and track j
+    from the row over it, joined where both rows have a pin in one column. In
+    each pair (a, b) on tracks k and k + 1, a's stubs from below and b's from
+    above run on to the partner's track, so that both nets have equal stubs."""
     for net, places in pins.items():
         if net in rails:
             for x, y in places:
@@ -128,19 +132,32 @@ def wire(c, pins, rails, tracks, y_track, pairs=()):
             continue
         if net not in tracks:
             continue
-        index, *reach = tracks[net] if isinstance(tracks[net], tuple) else (tracks[net],)
-        y = y_track + 0.4 * index
-        xs = sorted({x for x, _ in places} | set(reach))
-        if len(xs) == 1:
-            c.vline(xs[0], min(yp for _, yp in places), max(yp for _, yp in places))
+        if isinstance(tracks[net], dict):
+            for side, index in tracks[net].items():
+                group = [(x, y) for x, y in places if (y < y_mid) == (side == "below")]
+                run(c, net, group, levels[index], (), pairs)
+            for x in {x for x, _ in places}:
+                ys = [y for xp, y in places if xp == x]
+                if min(ys) < y_mid < max(ys):
+                    c.vline(x, min(ys), max(ys))
             continue
-        for x, yp in places:
-            end = y
-            if (net, yp < y) in [(a, True) for a, _ in pairs] + [(b, False) for _, b in pairs]:
-                end = y + (0.56 if yp < y else -0.56)
-            c.vline(x, yp, end)
-            c.via(x, y)
-        c.hline(y, xs[0] - 0.16, xs[-1] + 0.16, layer="m2")
+        index, *reach = tracks[net] if isinstance(tracks[net], tuple) else (tracks[net],)
+        run(c, net, places, levels[index], reach, pairs)
+
+
+def run(c, net, places, y, reach, pairs):
+    """One second-metal track at y with a stub and via from each pin."""
+    xs = sorted({x for x, _ in places} | set(reach))
+    if len(xs) == 1:
+        c.vline(xs[0], min(yp for _, yp in places), max(yp for _, yp in places))
+        return
+    for x, yp in places:
+        end = y
+        if (net, yp < y) in [(a, True) for a, _ in pairs] + [(b, False) for _, b in pairs]:
+            end = y + (0.56 if yp < y else -0.56)
+        c.vline(x, yp, end)
+        c.via(x, y)
+    c.hline(y, xs[0] - 0.16, xs[-1] + 0.16, layer="m2")
 
 
 def shields(c, indices, y_track, x1, x2, y_rail):
@@ -300,7 +317,8 @@ def comparator():
     tracks = {"tail": (0, -12.8, 12.8), "xa": 2, "xb": (3, -2.4), "ln": 5, "lp": 6,
               "lnb": 8, "lpb": 8, "clkb": 8, "setp": 9, "setn": 9, "OUTP": 11, "OUTN": 12, "clki": 14, "CLK": 0}
     inputs = {net: pins.pop(net) for net in ("INP", "INN")}
-    wire(c, pins, {"VSS": 0, "VDDD": yvdd}, tracks, ytr, pairs=[("xa", "xb"), ("ln", "lp"), ("OUTP", "OUTN")])
+    levels = [ytr + 0.4 * i for i in range(15)]
+    wire(c, pins, {"VSS": 0, "VDDD": yvdd}, tracks, levels, ytr, pairs=[("xa", "xb"), ("ln", "lp"), ("OUTP", "OUTN")])
     shields(c, [1, 4, 7, 10, 13], ytr, -15.3, 13.3, 0)
     # Input gates face away from the drains. Both inputs take second-metal lines
     # across the pair between VSS lines, each reached by four equal drops. The
@@ -324,10 +342,81 @@ def comparator():
     return c
 
 
+def local(c, pins, net, x_out, x_in):
+    """An inverter-like output: one first-metal line from the n to the p drain at
+    x_out, and a jog along each gate-contact row to the next stage's gates at x_in."""
+    ys = [y for x, y in pins[net] if x == x_out]
+    c.vline(x_out, min(ys), max(ys))
+    for x, y in pins[net]:
+        if x == x_in:
+            c.hline(y, min(x, x_out), max(x, x_out), width=0.23)
+    pins[net] = [(x, y) for x, y in pins[net] if x != x_in]
+
+
+def retimer():
+    """Clock chain in the middle, the QB path (D, m1, s1, QB, DOUT) flowing out
+    to the left and the Q path (DB, m2, s2, Q, doutn) mirrored to the right.
+    Each stage's output joins the next gate by a jog at the gate-contact rows;
+    only the clock phases take second-metal tracks. In the C2MOS stacks the n
+    and p clock gates share a column, so each phase has a track for each row."""
+    c = Cell("retimer")
+    yn = 2.2
+    yp = yn + 2.0
+    pins = row(c, yn, 1, False, [
+        (-10.89, 1, 0.15, ["DOUT", "QB", "VSS"]),                   # XON
+        (-9.29, 1, 0.15, ["QB", "s1", "VSS"]),                      # XQBN
+        (-7.69, 0.5, 0.15, ["s1", "ck1", "ns1", "m1", "VSS"]),      # XS1NC, XS1ND
+        (-5.29, 0.42, 0.15, ["m1", "ck2", "nm1", "D", "VSS"]),      # XM1NC, XM1ND
+        (-2.89, 0.6, 0.15, ["VSS", "CLK", "c1"]),                   # XC1N
+        (-1.29, 0.42, 0.7, ["VSS", "c1", "c2"]),                    # XC2N
+        (0.49, 0.5, 0.15, ["VSS", "c2", "ck1"]),                    # XC3N
+        (2.09, 1, 0.15, ["VSS", "ck1", "ck2"]),                     # XC4N
+        (3.69, 0.42, 0.15, ["VSS", "DB", "nm2", "ck2", "m2"]),      # XM2ND, XM2NC
+        (6.09, 0.5, 0.15, ["VSS", "m2", "ns2", "ck1", "s2"]),       # XS2ND, XS2NC
+        (8.49, 1, 0.15, ["VSS", "s2", "Q"]),                        # XQN
+        (10.09, 1, 0.15, ["VSS", "Q", "doutn"]),                    # XDN
+    ])
+    top = row(c, yp, -1, True, [
+        (-10.89, 2, 0.15, ["DOUT", "QB", "VDDD"]),                  # XOP
+        (-9.29, 2, 0.15, ["QB", "s1", "VDDD"]),                     # XQBP
+        (-7.69, 1.5, 0.15, ["s1", "ck2", "ps1", "m1", "VDDD"]),     # XS1PC, XS1PD
+        (-5.29, 0.84, 0.15, ["m1", "ck1", "pm1", "D", "VDDD"]),     # XM1PC, XM1PD
+        (-2.89, 0.7, 0.35, ["VDDD", "CLK", "c1"], "lvt"),          # XC1P
+        (-1.29, 0.84, 0.7, ["VDDD", "c1", "c2"]),                   # XC2P
+        (0.49, 1, 0.15, ["VDDD", "c2", "ck1"]),                     # XC3P
+        (2.09, 2, 0.15, ["VDDD", "ck1", "ck2"]),                    # XC4P
+        (3.69, 0.84, 0.15, ["VDDD", "DB", "pm2", "ck1", "m2"]),     # XM2PD, XM2PC
+        (6.09, 1.5, 0.15, ["VDDD", "m2", "ps2", "ck2", "s2"]),      # XS2PD, XS2PC
+        (8.49, 2, 0.15, ["VDDD", "s2", "Q"]),                       # XQP
+        (10.09, 2, 0.15, ["VDDD", "Q", "doutn"]),                   # XDP
+    ])
+    for net, places in top.items():
+        pins.setdefault(net, []).extend(places)
+    yvdd = yp + 3.0
+    rail(c, "VSS", -11.5, 11.5, 0, tap="p")
+    rail(c, "VDDD", -11.5, 11.5, yvdd, tap="n")
+    c.box("nwell", -11.7, yp - 0.18, 11.7, yvdd + 0.385)
+    for net, x_out, x_in in (("c1", -2.09, -0.8), ("c2", -0.31, 0.89), ("ck1", 1.29, 2.49),
+                             ("m1", -5.29, -6.49), ("s1", -7.69, -8.89), ("QB", -9.29, -10.49),
+                             ("m2", 5.29, 6.49), ("s2", 7.69, 8.89), ("Q", 9.29, 10.49)):
+        local(c, pins, net, x_out, x_in)
+    # Clock tracks along the gate contacts and outside the rows, so that the two
+    # phases, which swing in opposite ways, run apart: ck1 along the n gate
+    # contacts and over the p row, ck2 under the n row and along the p contacts.
+    levels = [yn + 0.275, yn - 1.45, yp - 0.32, yp + 2.45]
+    tracks = {"ck1": {"below": 0, "above": 3}, "ck2": {"below": 1, "above": 2},
+              "c1": 0, "c2": 0, "m1": 0, "m2": 0, "s1": 0, "s2": 0, "QB": 0, "Q": 0, "D": 0, "DB": 0, "DOUT": 0, "doutn": 0, "CLK": 0}
+    ymid = (yn + yp) / 2
+    wire(c, pins, {"VSS": 0, "VDDD": yvdd}, tracks, levels, ymid)
+    for net, x in (("DOUT", -10.89), ("QB", -9.29), ("D", -4.09), ("CLK", -2.49), ("DB", 4.09), ("Q", 9.29)):
+        c.label(net, x, ymid)
+    return c
+
+
 def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     out.mkdir(parents=True, exist_ok=True)
-    cells = [comparator(), dac("dac", 3.0, 0.7, 83.9), dac("dac_k0", 2.0, 1.2, 137.5)]
+    cells = [comparator(), retimer(), dac("dac", 3.0, 0.7, 83.9), dac("dac_k0", 2.0, 1.2, 137.5)]
     for c in cells:
         c.cell.write(str(out / f"{c.cell.name}.gds"))
 
