@@ -1,11 +1,12 @@
 # Maydel build
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all run test unit signoff pending clean
+.PHONY: all run test unit layout signoff pending clean
 
 all: test
 
@@ -17,7 +18,11 @@ run:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Draw the comparator, retimer, dac and dac_k0 GDS from layout/draw.py
+layout:
+	$(PYTHON_EXE) layout/draw.py build/gds
+
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \
