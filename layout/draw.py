@@ -4,7 +4,8 @@
 Usage: draw.py OUTDIR. Placement and wiring are typed in below, in um.
 MOS rows: every source/drain strip and every gate contact is a column of its
 own (strip to gate pitch 0.4 um or more), with first metal over it. Nets join
-on horizontal second-metal tracks, reached by first-metal stubs and vias.
+on horizontal second-metal tracks chosen by hand, reached by first-metal stubs
+and vias, or, from one stage to the next, by first-metal jogs.
 """
 
 import sys
@@ -69,7 +70,7 @@ def mos(c, x, y0, w, l, nets, up=1, p=False, lvt=False, pitch=0.40, far_gates=Fa
     y0 is the diffusion edge on the channel side; up = +1 puts the channel
     above the diffusion, -1 below. Gate contacts face the channel, or the other
     way with far_gates. Returns {net: [(x, y), ...]} with the centre of each
-    terminal's first metal, and the diffusion box.
+    terminal's first metal.
     """
     d = max(pitch, round((0.14 + l / 2) * 200) / 200)
     far = y0 - up * w
@@ -102,14 +103,15 @@ def mos(c, x, y0, w, l, nets, up=1, p=False, lvt=False, pitch=0.40, far_gates=Fa
     c.box("psdm" if p else "nsdm", xs[0] - 0.4, ylo - 0.125, xs[-1] + 0.4, yhi + 0.125)  # abuts the next island
     if lvt:
         c.box("lvtn", xs[0] - 0.325, ylo - 0.18, xs[-1] + 0.325, yhi + 0.18)
-    return pins, (xs[0] - 0.145, ylo, xs[-1] + 0.145, yhi)
+    return pins
 
 
 def row(c, y0, up, p, islands):
-    """Islands (x, w, l, nets[, lvt]) on one row; returns {net: [(x, y), ...]}."""
+    """Islands (x, w, l, nets, *flags) on one row, flags "lvt" and "far" (gate
+    contacts away from the channel); returns {net: [(x, y), ...]}."""
     pins = {}
     for x, w, l, nets, *flags in islands:
-        found, _ = mos(c, x, y0, w, l, nets, up=up, p=p, lvt="lvt" in flags, far_gates="far" in flags)
+        found = mos(c, x, y0, w, l, nets, up=up, p=p, lvt="lvt" in flags, far_gates="far" in flags)
         for net, places in found.items():
             pins.setdefault(net, []).extend(places)
     return pins
@@ -151,10 +153,11 @@ def run(c, net, places, y, reach, pairs):
     if len(xs) == 1:
         c.vline(xs[0], min(yp for _, yp in places), max(yp for _, yp in places))
         return
+    lower, upper = [a for a, _ in pairs], [b for _, b in pairs]
     for x, yp in places:
         end = y
-        if (net, yp < y) in [(a, True) for a, _ in pairs] + [(b, False) for _, b in pairs]:
-            end = y + (0.56 if yp < y else -0.56)
+        if (net in lower and yp < y) or (net in upper and yp > y):
+            end = y + (0.56 if yp < y else -0.56)  # on past the partner's track
         c.vline(x, yp, end)
         c.via(x, y)
     c.hline(y, xs[0] - 0.16, xs[-1] + 0.16, layer="m2")
@@ -190,7 +193,7 @@ def rail(c, net, x1, x2, y, tap=None):
     c.label(net, (x1 + x2) / 2, y)
 
 
-def resistor(c, x, y, length, ends=("bottom", "top")):
+def resistor(c, x, y, length):
     """Vertical res_high_po, 1.41 um wide, body from y to y + length, with two
     0.19 x 2.0 um contact slots and first metal at each end. Implants and
     the rpm marker are drawn by the caller over the whole array."""
@@ -218,8 +221,8 @@ def dac(name, wp, wn, length):
     # reference inverters: drvp, D, VREF, DB, drvn at x = 2.0 .. 4.0
     yn = 1.5 + wn
     yp = yn + 1.3
-    pn, _ = mos(c, 2.0, yn, wn, 0.15, ["drvp", "D", "VREFN", "DB", "drvn"], up=1, pitch=0.5)
-    pp, _ = mos(c, 2.0, yp, wp, 0.35, ["drvp", "D", "VREFP", "DB", "drvn"], up=-1, p=True, lvt=True, pitch=0.5)
+    pn = mos(c, 2.0, yn, wn, 0.15, ["drvp", "D", "VREFN", "DB", "drvn"], up=1, pitch=0.5)
+    pp = mos(c, 2.0, yp, wp, 0.35, ["drvp", "D", "VREFP", "DB", "drvn"], up=-1, p=True, lvt=True, pitch=0.5)
     for net in ("drvp", "D", "DB", "drvn"):
         (x, y1), (_, y2) = pn[net][0], pp[net][0]
         c.vline(x, y1, y2)
@@ -271,9 +274,9 @@ def dac(name, wp, wn, length):
 
 def comparator():
     """Clock buffer at the left, the StrongARM latch mirrored about x = 0 with its
-    input pair common-centroid (fingers A A B B B B A A between dummies), the
-    output buffers and SR latch halves outside it, and the tail switch at the right.
-    Inverter-like pairs share columns between the rows."""
+    input pair common-centroid (fingers A A B B B B A A between dummies, gate
+    contacts below), the output buffers and SR latch halves outside it, and the
+    tail switch at the right. Inverter-like pairs share columns between the rows."""
     c = Cell("comparator")
     yn = 4.6
     ytr = yn + 0.9  # track 0
