@@ -1,0 +1,428 @@
+#!/usr/bin/env python3
+"""Draw the comparator, retimer, dac and dac_k0 layouts of Maydel from SKY130 layers.
+
+Usage: draw.py OUTDIR. Placement and wiring are typed in below, in um.
+MOS rows: every source/drain strip and every gate contact is a column of its
+own (strip to gate pitch 0.4 um or more), with first metal over it. Nets join
+on horizontal second-metal tracks chosen by hand, reached by first-metal stubs
+and vias, or, from one stage to the next, by first-metal jogs.
+"""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
+    "label": (68, 5), "via": (68, 44), "m2": (69, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
+    "polyres": (66, 13),
+}
+LAYOUT = db.Layout()
+LAYOUT.dbu = 0.001
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+class Cell:
+    def __init__(self, name):
+        self.cell = LAYOUT.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = LAYOUT.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+    def cut(self, layer, x, y, size=0.17):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def vline(self, x, y1, y2, layer="m1", width=0.23):
+        self.box(layer, x - width / 2, y1, x + width / 2, y2)
+
+    def hline(self, y, x1, x2, layer="m1", width=0.26):
+        self.box(layer, x1, y - width / 2, x2, y + width / 2)
+
+    def via(self, x, y):
+        """Via 1 with a vertical first-metal pad and a horizontal second-metal pad."""
+        self.cut("via", x, y, 0.15)
+        self.box("m1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        self.box("m2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+    def mcon_column(self, x, y1, y2):
+        """Local-interconnect strip from y1 to y2 with contacts up to a first-metal strip."""
+        count = max(1, int((y2 - y1 - 0.17) / 0.36 + 1e-6) + 1)
+        start = (y1 + y2) / 2 - (count - 1) * 0.18
+        for k in range(count):
+            self.cut("mcon", x, start + k * 0.36)
+        half = max((count - 1) * 0.18 + 0.145, 0.185)  # 0.083 um2 at least
+        self.box("m1", x - 0.115, (y1 + y2) / 2 - half, x + 0.115, (y1 + y2) / 2 + half)
+
+    def label(self, net, x, y):
+        self.cell.shapes(LAYOUT.layer(*LAYERS["label"])).insert(db.Text(net, um(x), um(y)))
+
+
+def mos(c, x, y0, w, l, nets, up=1, p=False, lvt=False, pitch=0.40, far_gates=False):
+    """Draw one diffusion with nets = [strip, gate, strip, ..., strip], first strip at x.
+
+    y0 is the diffusion edge on the channel side; up = +1 puts the channel
+    above the diffusion, -1 below. Gate contacts face the channel, or the other
+    way with far_gates. Returns {net: [(x, y), ...]} with the centre of each
+    terminal's first metal.
+    """
+    d = max(pitch, round((0.14 + l / 2) * 200) / 200)
+    far = y0 - up * w
+    side, edge, end = (-up, far, y0) if far_gates else (up, y0, far)
+    yc = edge + side * (0.32 if p else 0.275)  # gate contacts 0.19 um from n, 0.235 um from p diffusion
+    ylo, yhi = min(y0, far), max(y0, far)
+    ym = (ylo + yhi) / 2
+    xs = [round(x + i * d, 3) for i in range(len(nets))]
+    c.box("diff", xs[0] - 0.145, ylo, xs[-1] + 0.145, yhi)
+    pins = {}
+    for i, (xi, net) in enumerate(zip(xs, nets)):
+        if i % 2 == 0:
+            count = max(1, int((w - 0.12 + 0.17) / 0.34 + 1e-6))
+            for k in range(count):
+                c.cut("licon", xi, ym + (k - (count - 1) / 2) * 0.34)
+            half = max(count * 0.34 - 0.17 + 0.16, 0.33) / 2
+            c.box("li", xi - 0.085, ym - half, xi + 0.085, ym + half)
+            c.mcon_column(xi, ym - half, ym + half)
+            pins.setdefault(net, []).append((xi, ym))
+        else:
+            c.box("poly", xi - l / 2, end - side * 0.13, xi + l / 2, yc)
+            c.box("poly", xi - max(l / 2, 0.165), yc - 0.165, xi + max(l / 2, 0.165), yc + 0.165)
+            c.cut("licon", xi, yc)
+            c.box("li", xi - 0.085, yc - 0.165, xi + 0.085, yc + 0.165)
+            c.cut("mcon", xi, yc)
+            c.box("m1", xi - 0.115, yc - 0.145, xi + 0.115, yc + 0.145)
+            pins.setdefault(net, []).append((xi, yc))
+    gates = xs[1::2]
+    c.box("npc", gates[0] - 0.2, yc - 0.185, gates[-1] + 0.2, yc + 0.185)
+    c.box("psdm" if p else "nsdm", xs[0] - 0.4, ylo - 0.125, xs[-1] + 0.4, yhi + 0.125)  # abuts the next island
+    if lvt:
+        c.box("lvtn", xs[0] - 0.325, ylo - 0.18, xs[-1] + 0.325, yhi + 0.18)
+    return pins
+
+
+def row(c, y0, up, p, islands):
+    """Islands (x, w, l, nets, *flags) on one row, flags "lvt" and "far" (gate
+    contacts away from the channel); returns {net: [(x, y), ...]}."""
+    pins = {}
+    for x, w, l, nets, *flags in islands:
+        found = mos(c, x, y0, w, l, nets, up=up, p=p, lvt="lvt" in flags, far_gates="far" in flags)
+        for net, places in found.items():
+            pins.setdefault(net, []).extend(places)
+    return pins
+
+
+def wire(c, pins, rails, tracks, levels, y_mid, pairs=()):
+    """Join pins: rail nets straight to their rail's y, the others by first-metal
+    stubs to their second-metal track at y = levels[index].
+
+    A track given as (index, x1, x2) reaches at least from x1 to x2, so that a
+    net and its mirror partner run equal lengths. A net given as
+    {"below": i, "above": j} takes track i from the row under y_mid and track j
+    from the row over it, joined where both rows have a pin in one column. In
+    each pair (a, b) on tracks k and k + 1, a's stubs from below and b's from
+    above run on to the partner's track, so that both nets have equal stubs."""
+    for net, places in pins.items():
+        if net in rails:
+            for x, y in places:
+                c.vline(x, y, rails[net])
+            continue
+        if net not in tracks:
+            continue
+        if isinstance(tracks[net], dict):
+            for side, index in tracks[net].items():
+                group = [(x, y) for x, y in places if (y < y_mid) == (side == "below")]
+                run(c, net, group, levels[index], (), pairs)
+            for x in {x for x, _ in places}:
+                ys = [y for xp, y in places if xp == x]
+                if min(ys) < y_mid < max(ys):
+                    c.vline(x, min(ys), max(ys))
+            continue
+        index, *reach = tracks[net] if isinstance(tracks[net], tuple) else (tracks[net],)
+        run(c, net, places, levels[index], reach, pairs)
+
+
+def run(c, net, places, y, reach, pairs):
+    """One second-metal track at y with a stub and via from each pin."""
+    xs = sorted({x for x, _ in places} | set(reach))
+    if len(xs) == 1:
+        c.vline(xs[0], min(yp for _, yp in places), max(yp for _, yp in places))
+        return
+    lower, upper = [a for a, _ in pairs], [b for _, b in pairs]
+    for x, yp in places:
+        end = y
+        if (net in lower and yp < y) or (net in upper and yp > y):
+            end = y + (0.56 if yp < y else -0.56)  # on past the partner's track
+        c.vline(x, yp, end)
+        c.via(x, y)
+    c.hline(y, xs[0] - 0.16, xs[-1] + 0.16, layer="m2")
+
+
+def shields(c, indices, y_track, x1, x2, y_rail):
+    """Second-metal VSS lines between track groups, tied down to the rail at both ends."""
+    for index in indices:
+        y = y_track + 0.4 * index
+        c.hline(y, x1 - 0.16, x2 + 0.16, layer="m2")
+        c.via(x1, y)
+        c.via(x2, y)
+    top = y_track + 0.4 * max(indices)
+    c.vline(x1, y_rail, top)
+    c.vline(x2, y_rail, top)
+
+
+def rail(c, net, x1, x2, y, tap=None):
+    """Horizontal first-metal rail of 0.48 um centred at y, over a substrate ("p") or well ("n") tap."""
+    c.box("m1", x1, y - 0.24, x2, y + 0.24)
+    if tap:
+        c.box("tap", x1, y - 0.205, x2, y + 0.205)
+        c.box("psdm" if tap == "p" else "nsdm", x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
+        c.box("li", x1 + 0.04, y - 0.085, x2 - 0.04, y + 0.085)
+        count = int((x2 - x1 - 0.41) / 0.34) + 1
+        x0 = (x1 + x2) / 2 - (count - 1) * 0.17
+        for k in range(count):
+            c.cut("licon", x0 + k * 0.34, y)
+        count = int((x2 - x1 - 0.41) / 0.36) + 1
+        x0 = (x1 + x2) / 2 - (count - 1) * 0.18
+        for k in range(count):
+            c.cut("mcon", x0 + k * 0.36, y)
+    c.label(net, (x1 + x2) / 2, y)
+
+
+def resistor(c, x, y, length):
+    """Vertical res_high_po, 1.41 um wide, body from y to y + length, with two
+    0.19 x 2.0 um contact slots and first metal at each end. Implants and
+    the rpm marker are drawn by the caller over the whole array."""
+    c.box("poly", x - 0.705, y - 2.08, x + 0.705, y + length + 2.08)
+    c.box("polyres", x - 0.705, y, x + 0.705, y + length)
+    for y1, y2 in ((y - 2.0, y), (y + length, y + length + 2.0)):
+        for dx in (-0.355, 0.355):
+            c.box("licon", x + dx - 0.095, y1, x + dx + 0.095, y2)
+    for t0, t1 in ((y - 2.08, y + 0.08), (y + length - 0.08, y + length + 2.08)):
+        c.box("li", x - 0.705, t0, x + 0.705, t1)
+        for dx in (-0.54, -0.18, 0.18, 0.54):
+            for k in range(6):
+                c.cut("mcon", x + dx, t0 + 0.18 + k * 0.36)
+        c.box("m1", x - 0.655, t0 + 0.035, x + 0.655, t1 - 0.035)
+
+
+def dac(name, wp, wn, length):
+    """Two reference inverters under an interleaved pair of five-segment
+    res_high_po strings, with a dummy segment at each end.
+
+    Array columns 0..11 at 2 um: dummy, P1, N1, P2, N2, ..., P5, N5, dummy.
+    P links are first metal beyond the pads, N links second metal over them.
+    """
+    c = Cell(name)
+    # reference inverters: drvp, D, VREF, DB, drvn at x = 2.0 .. 4.0
+    yn = 1.5 + wn
+    yp = yn + 1.3
+    pn = mos(c, 2.0, yn, wn, 0.15, ["drvp", "D", "VREFN", "DB", "drvn"], up=1, pitch=0.5)
+    pp = mos(c, 2.0, yp, wp, 0.35, ["drvp", "D", "VREFP", "DB", "drvn"], up=-1, p=True, lvt=True, pitch=0.5)
+    for net in ("drvp", "D", "DB", "drvn"):
+        (x, y1), (_, y2) = pn[net][0], pp[net][0]
+        c.vline(x, y1, y2)
+        c.label(net, x, (y1 + y2) / 2)
+    yrefp = yp + wp + 0.6
+    yvdda = yrefp + 0.8
+    rail(c, "VSS", -1.5, 23.5, 0, tap="p")
+    rail(c, "VREFN", 1.6, 4.4, 0.9)
+    c.vline(3.0, 0.9, pn["VREFN"][0][1])
+    rail(c, "VREFP", 1.6, 4.4, yrefp)
+    c.vline(3.0, pp["VREFP"][0][1], yrefp)
+    rail(c, "VDDA", 1.6, 4.4, yvdda, tap="n")
+    c.box("nwell", 1.4, yp - 0.18, 4.6, yvdda + 0.385)
+
+    # resistor array
+    ya = yvdda + 3.0
+    yb, yt = ya - 1.0, ya + length + 1.0  # centres of the bottom and top pads
+    for i in range(12):
+        resistor(c, 2.0 * i, ya, length)
+    for layer, margin in (("rpm", 0.2), ("psdm", 0.11), ("npc", 0.095)):
+        c.box(layer, -0.705 - margin, ya - 2.08 - margin, 22.705 + margin, ya + length + 2.08 + margin)
+    # dummies: both ends to VSS, down the sides
+    for xd, xs in ((0.0, -1.2), (22.0, 23.2)):
+        c.vline(xs, 0, yt, width=0.4)
+        for y in (yb, yt):
+            c.hline(y, min(xd, xs), max(xd, xs), width=0.4)
+    # drivers to the first segments, on second metal
+    for net, x in (("drvp", 2.0), ("drvn", 4.0)):
+        c.via(x, pp[net][0][1])
+        c.vline(x, pp[net][0][1], yb, layer="m2", width=0.26)
+        c.via(x, yb)
+    # P links: first metal beyond the pads, bottom (3,5) (7,9), top (1,3) (5,7)
+    for y, pairs in ((ya - 2.35, ((3, 5), (7, 9))), (ya + length + 2.35, ((1, 3), (5, 7)))):
+        for a, b in pairs:
+            c.hline(y, 2.0 * a - 0.25, 2.0 * b + 0.25, width=0.3)
+            for k in (a, b):
+                c.vline(2.0 * k, min(y, yb if y < ya else yt), max(y, yb if y < ya else yt), width=0.5)
+    # N links: second metal over the pads, bottom (4,6) (8,10), top (2,4) (6,8)
+    for y, pairs in ((yb, ((4, 6), (8, 10))), (yt, ((2, 4), (6, 8)))):
+        for a, b in pairs:
+            c.hline(y, 2.0 * a - 0.3, 2.0 * b + 0.3, layer="m2", width=1.4)
+            for k in (a, b):
+                for dy in (-0.5, 0, 0.5):
+                    c.via(2.0 * k, y + dy)
+    c.label("OUTP" if name == "dac" else "SUMP", 18.0, yt)
+    c.label("OUTN" if name == "dac" else "SUMN", 20.0, yt)
+    return c
+
+
+def comparator():
+    """Clock buffer at the left, the StrongARM latch mirrored about x = 0 with its
+    input pair common-centroid (fingers A A B B B B A A between dummies, gate
+    contacts below), the output buffers and SR latch halves outside it, and the
+    tail switch at the right. Inverter-like pairs share columns between the rows."""
+    c = Cell("comparator")
+    yn = 4.6
+    ytr = yn + 0.9  # track 0
+    yp = ytr + 0.4 * 14 + 1.0
+    array = ["tail", "INP", "xa", "INP", "tail", "INN", "xb", "INN", "tail",
+             "INN", "xb", "INN", "tail", "INP", "xa", "INP", "tail"]
+    dummy = ["VSS", "VSS", "VSS"]
+    pins = row(c, yn, 1, False, [
+        (-14.4, 0.6, 0.15, ["clkb", "CLK", "VSS"]),                 # XC1N
+        (-12.8, 1, 0.15, ["clki", "clkb", "VSS"]),                  # XC2N
+        (-11.2, 1, 0.15, ["VSS", "setp", "sp", "OUTN", "OUTP"]),    # XS1NA, XS1NB
+        (-8.8, 0.5, 0.15, ["setp", "lnb", "VSS", "ln", "lnb"]),     # XB2PN, XB1NN
+        (-6.4, 2, 0.15, ["ln", "lp", "xa"]),                        # XM3
+        (-4.8, 2, 0.3, dummy),
+        (-3.2, 2, 0.3, array, "far"),                               # XM1, XM2, gates below
+        (4.0, 2, 0.3, dummy),
+        (5.6, 2, 0.15, ["xb", "ln", "lp"]),                         # XM4
+        (7.2, 0.5, 0.15, ["lpb", "lp", "VSS", "lpb", "setn"]),      # XB1PN, XB2NN
+        (9.6, 1, 0.15, ["OUTN", "OUTP", "sn", "setn", "VSS"]),      # XS2NB, XS2NA
+        (12.0, 2, 0.15, ["VSS", "clki", "tail"]),                   # XMT
+    ])
+    top = row(c, yp, -1, True, [
+        (-14.4, 0.7, 0.35, ["clkb", "CLK", "VDDD"], "lvt"),        # XC1P
+        (-12.8, 2, 0.15, ["clki", "clkb", "VDDD"]),                 # XC2P
+        (-11.2, 1, 0.15, ["VDDD", "setp", "OUTP", "OUTN", "VDDD"]), # XS1PA, XS1PB
+        (-8.8, 1, 0.15, ["setp", "lnb", "VDDD", "ln", "lnb"]),      # XB2PP, XB1NP
+        (-6.4, 2, 0.15, ["ln", "lp", "VDDD"]),                      # XM5
+        (-4.8, 1, 0.15, ["ln", "clki", "VDDD", "clki", "xa"]),      # XM7, XM9
+        (3.2, 1, 0.15, ["xb", "clki", "VDDD", "clki", "lp"]),       # XM10, XM8
+        (5.6, 2, 0.15, ["VDDD", "ln", "lp"]),                       # XM6
+        (7.2, 1, 0.15, ["lpb", "lp", "VDDD", "lpb", "setn"]),       # XB1PP, XB2NP
+        (9.6, 1, 0.15, ["VDDD", "OUTP", "OUTN", "setn", "VDDD"]),   # XS2PB, XS2PA
+    ])
+    for net, places in top.items():
+        pins.setdefault(net, []).extend(places)
+    yvdd = yp + 2.8
+    rail(c, "VSS", -15.6, 13.7, 0, tap="p")
+    rail(c, "VDDD", -15.0, 11.8, yvdd, tap="n")
+    c.box("nwell", -15.2, yp - 0.18, 12.0, yvdd + 0.385)
+    # Mirror partners take neighbouring tracks with equal reaches, between VSS shields.
+    tracks = {"tail": (0, -12.8, 12.8), "xa": 2, "xb": (3, -2.4), "ln": 5, "lp": 6,
+              "lnb": 8, "lpb": 8, "clkb": 8, "setp": 9, "setn": 9, "OUTP": 11, "OUTN": 12, "clki": 14, "CLK": 0}
+    inputs = {net: pins.pop(net) for net in ("INP", "INN")}
+    levels = [ytr + 0.4 * i for i in range(15)]
+    wire(c, pins, {"VSS": 0, "VDDD": yvdd}, tracks, levels, ytr, pairs=[("xa", "xb"), ("ln", "lp"), ("OUTP", "OUTN")])
+    shields(c, [1, 4, 7, 10, 13], ytr, -15.3, 13.3, 0)
+    # Input gates face away from the drains. Both inputs take second-metal lines
+    # across the pair between VSS lines, each reached by four equal drops. The
+    # inner INN drops are flanked by INP's, the outer INP drops by open field, so
+    # INN's line runs on, to give both inputs the same capacitance.
+    yg = inputs["INN"][0][1]
+    for k, (net, reach) in enumerate((("INP", 2.96), ("INN", 3.4))):
+        y = yg - 0.75 - 0.4 * k
+        c.hline(y, -reach, reach, layer="m2")
+        for x, _ in inputs[net]:
+            c.vline(x, yg - 1.31, yg)
+            c.via(x, y)
+        c.label(net, inputs[net][0][0], yg - 0.4)
+    for y in (yg - 0.35, yg - 1.55):
+        c.hline(y, -4.16, 4.16, layer="m2")
+        c.via(-4.0, y)
+        c.via(4.0, y)
+    for net, x in (("OUTP", -9.6), ("OUTN", 9.6), ("clki", 12.4)):
+        c.label(net, x, yn + 0.5)
+    c.label("CLK", -14.0, (yn + yp) / 2)
+    return c
+
+
+def local(c, pins, net, x_out, x_in):
+    """An inverter-like output: one first-metal line from the n to the p drain at
+    x_out, and a jog along each gate-contact row to the next stage's gates at x_in."""
+    ys = [y for x, y in pins[net] if x == x_out]
+    c.vline(x_out, min(ys), max(ys))
+    for x, y in pins[net]:
+        if x == x_in:
+            c.hline(y, min(x, x_out), max(x, x_out), width=0.23)
+    pins[net] = [(x, y) for x, y in pins[net] if x != x_in]
+
+
+def retimer():
+    """Clock chain in the middle, the QB path (D, m1, s1, QB, DOUT) flowing out
+    to the left and the Q path (DB, m2, s2, Q, doutn) mirrored to the right.
+    Each stage's output joins the next gate by a jog at the gate-contact rows;
+    only the clock phases take second-metal tracks. In the C2MOS stacks the n
+    and p clock gates share a column, so each phase has a track for each row."""
+    c = Cell("retimer")
+    yn = 2.2
+    yp = yn + 2.0
+    pins = row(c, yn, 1, False, [
+        (-10.89, 1, 0.15, ["DOUT", "QB", "VSS"]),                   # XON
+        (-9.29, 1, 0.15, ["QB", "s1", "VSS"]),                      # XQBN
+        (-7.69, 0.5, 0.15, ["s1", "ck1", "ns1", "m1", "VSS"]),      # XS1NC, XS1ND
+        (-5.29, 0.42, 0.15, ["m1", "ck2", "nm1", "D", "VSS"]),      # XM1NC, XM1ND
+        (-2.89, 0.6, 0.15, ["VSS", "CLK", "c1"]),                   # XC1N
+        (-1.29, 0.42, 0.7, ["VSS", "c1", "c2"]),                    # XC2N
+        (0.49, 0.5, 0.15, ["VSS", "c2", "ck1"]),                    # XC3N
+        (2.09, 1, 0.15, ["VSS", "ck1", "ck2"]),                     # XC4N
+        (3.69, 0.42, 0.15, ["VSS", "DB", "nm2", "ck2", "m2"]),      # XM2ND, XM2NC
+        (6.09, 0.5, 0.15, ["VSS", "m2", "ns2", "ck1", "s2"]),       # XS2ND, XS2NC
+        (8.49, 1, 0.15, ["VSS", "s2", "Q"]),                        # XQN
+        (10.09, 1, 0.15, ["VSS", "Q", "doutn"]),                    # XDN
+    ])
+    top = row(c, yp, -1, True, [
+        (-10.89, 2, 0.15, ["DOUT", "QB", "VDDD"]),                  # XOP
+        (-9.29, 2, 0.15, ["QB", "s1", "VDDD"]),                     # XQBP
+        (-7.69, 1.5, 0.15, ["s1", "ck2", "ps1", "m1", "VDDD"]),     # XS1PC, XS1PD
+        (-5.29, 0.84, 0.15, ["m1", "ck1", "pm1", "D", "VDDD"]),     # XM1PC, XM1PD
+        (-2.89, 0.7, 0.35, ["VDDD", "CLK", "c1"], "lvt"),          # XC1P
+        (-1.29, 0.84, 0.7, ["VDDD", "c1", "c2"]),                   # XC2P
+        (0.49, 1, 0.15, ["VDDD", "c2", "ck1"]),                     # XC3P
+        (2.09, 2, 0.15, ["VDDD", "ck1", "ck2"]),                    # XC4P
+        (3.69, 0.84, 0.15, ["VDDD", "DB", "pm2", "ck1", "m2"]),     # XM2PD, XM2PC
+        (6.09, 1.5, 0.15, ["VDDD", "m2", "ps2", "ck2", "s2"]),      # XS2PD, XS2PC
+        (8.49, 2, 0.15, ["VDDD", "s2", "Q"]),                       # XQP
+        (10.09, 2, 0.15, ["VDDD", "Q", "doutn"]),                   # XDP
+    ])
+    for net, places in top.items():
+        pins.setdefault(net, []).extend(places)
+    yvdd = yp + 3.0
+    rail(c, "VSS", -11.5, 11.5, 0, tap="p")
+    rail(c, "VDDD", -11.5, 11.5, yvdd, tap="n")
+    c.box("nwell", -11.7, yp - 0.18, 11.7, yvdd + 0.385)
+    for net, x_out, x_in in (("c1", -2.09, -0.8), ("c2", -0.31, 0.89), ("ck1", 1.29, 2.49),
+                             ("m1", -5.29, -6.49), ("s1", -7.69, -8.89), ("QB", -9.29, -10.49),
+                             ("m2", 5.29, 6.49), ("s2", 7.69, 8.89), ("Q", 9.29, 10.49)):
+        local(c, pins, net, x_out, x_in)
+    # Clock tracks along the gate contacts and outside the rows, so that the two
+    # phases, which swing in opposite ways, run apart: ck1 along the n gate
+    # contacts and over the p row, ck2 under the n row and along the p contacts.
+    levels = [yn + 0.275, yn - 1.45, yp - 0.32, yp + 2.45]
+    tracks = {"ck1": {"below": 0, "above": 3}, "ck2": {"below": 1, "above": 2},
+              "c1": 0, "c2": 0, "m1": 0, "m2": 0, "s1": 0, "s2": 0, "QB": 0, "Q": 0, "D": 0, "DB": 0, "DOUT": 0, "doutn": 0, "CLK": 0}
+    ymid = (yn + yp) / 2
+    wire(c, pins, {"VSS": 0, "VDDD": yvdd}, tracks, levels, ymid)
+    for net, x in (("DOUT", -10.89), ("QB", -9.29), ("D", -4.09), ("CLK", -2.49), ("DB", 4.09), ("Q", 9.29)):
+        c.label(net, x, ymid)
+    return c
+
+
+def main():
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
+    out.mkdir(parents=True, exist_ok=True)
+    cells = [comparator(), retimer(), dac("dac", 3.0, 0.7, 83.9), dac("dac_k0", 2.0, 1.2, 133.7)]
+    for c in cells:
+        c.cell.write(str(out / f"{c.cell.name}.gds"))
+
+
+if __name__ == "__main__":
+    main()
