@@ -371,7 +371,7 @@ def retimer():
         (-7.69, 0.5, 0.15, ["s1", "ck1", "ns1", "m1", "VSS"]),      # XS1NC, XS1ND
         (-5.29, 0.42, 0.15, ["m1", "ck2", "nm1", "D", "VSS"]),      # XM1NC, XM1ND
         (-2.89, 0.6, 0.15, ["VSS", "CLK", "c1"]),                   # XC1N
-        (-1.29, 0.42, 0.7, ["VSS", "c1", "c2"]),                    # XC2N
+        (-1.29, 0.42, 0.21, ["VSS", "c1", "c2"]),                    # XC2N
         (0.49, 0.5, 0.15, ["VSS", "c2", "ck1"]),                    # XC3N
         (2.09, 1, 0.15, ["VSS", "ck1", "ck2"]),                     # XC4N
         (3.69, 0.42, 0.15, ["VSS", "DB", "nm2", "ck2", "m2"]),      # XM2ND, XM2NC
@@ -385,7 +385,7 @@ def retimer():
         (-7.69, 1.5, 0.15, ["s1", "ck2", "ps1", "m1", "VDDD"]),     # XS1PC, XS1PD
         (-5.29, 0.84, 0.15, ["m1", "ck1", "pm1", "D", "VDDD"]),     # XM1PC, XM1PD
         (-2.89, 0.7, 0.35, ["VDDD", "CLK", "c1"], "lvt"),          # XC1P
-        (-1.29, 0.84, 0.7, ["VDDD", "c1", "c2"]),                   # XC2P
+        (-1.29, 0.84, 0.21, ["VDDD", "c1", "c2"]),                   # XC2P
         (0.49, 1, 0.15, ["VDDD", "c2", "ck1"]),                     # XC3P
         (2.09, 2, 0.15, ["VDDD", "ck1", "ck2"]),                    # XC4P
         (3.69, 0.84, 0.15, ["VDDD", "DB", "pm2", "ck1", "m2"]),     # XM2PD, XM2PC
@@ -395,11 +395,14 @@ def retimer():
     ])
     for net, places in top.items():
         pins.setdefault(net, []).extend(places)
+    # Join the implants across the gap after the short delay stage XC2
+    c.box("nsdm", -0.2, yn - 0.545, 0.2, yn + 0.125)
+    c.box("psdm", -0.2, yp - 0.125, 0.2, yp + 0.965)
     yvdd = yp + 3.0
     rail(c, "VSS", -11.5, 11.5, 0, tap="p")
     rail(c, "VDDD", -11.5, 11.5, yvdd, tap="n")
     c.box("nwell", -11.7, yp - 0.18, 11.7, yvdd + 0.385)
-    for net, x_out, x_in in (("c1", -2.09, -0.8), ("c2", -0.31, 0.89), ("ck1", 1.29, 2.49),
+    for net, x_out, x_in in (("c1", -2.09, -0.89), ("c2", -0.49, 0.89), ("ck1", 1.29, 2.49),
                              ("m1", -5.29, -6.49), ("s1", -7.69, -8.89), ("QB", -9.29, -10.49),
                              ("m2", 5.29, 6.49), ("s2", 7.69, 8.89), ("Q", 9.29, 10.49)):
         local(c, pins, net, x_out, x_in)
