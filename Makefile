@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all run test unit layout signoff pending clean
+.PHONY: all run test unit layout layout-plots signoff pending clean
 
 all: test
 
@@ -21,6 +21,10 @@ unit:
 # Draw the comparator, retimer, dac and dac_k0 GDS from layout/draw.py
 layout:
 	$(PYTHON_EXE) layout/draw.py build/gds
+
+# Draw the layout pictures of the datasheet from the GDS
+layout-plots: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds doc
 
 signoff: layout
 	@for config in $(CONFIGS); do \

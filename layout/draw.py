@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the comparator, retimer, dac and dac_k0 layouts of Maydel from SKY130 layers.
-
-Usage: draw.py OUTDIR. Placement and wiring are typed in below, in um.
-MOS rows: every source/drain strip and every gate contact is a column of its
-own (strip to gate pitch 0.4 um or more), with first metal over it. Nets join
-on horizontal second-metal tracks chosen by hand, reached by first-metal stubs
-and vias, or, from one stage to the next, by first-metal jogs.
-"""
+"""Maydel drawn cells."""
 
 import sys
 from pathlib import Path

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Render each drawn cell's GDS to a small PNG in doc/ with KLayout's layout view.
-
-Usage: plot_layout.py [GDS_DIR] [DOC_DIR]   (defaults build/gds and doc)
-Layer colours come from the kit's KLayout layer properties.
-"""
+"""Layout pictures."""
 
 import os
 import sys
