@@ -91,7 +91,19 @@ The table is build/signoff/maydel/spec/table.md of `make test` (`signoff run sig
 
 ## Noise
 
-No noise figure is given yet. ngspice has no periodic noise analysis and its devices are silent in transient, so the thermal noise of the loop must be estimated from .noise on the integrators, and that estimate has not been run.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise below is an estimate from .noise, not a measurement of the clocked loop. The noise bench (benches/noise.sp) runs .noise on the first integrator under its loads: the input resistors, the feedback DAC's resistor arms idle at 0.9 V, the resonator T-network from x2, the second integrator and the summer, with CMFB and bias from the bias cell, at trim code 3. It prints the input-referred differential density at 100 kHz, and the thermal SNR that this white density implies for a -6 dBFS sine (0.354 V rms) over the 500 kHz band. The figures come from `signoff sim signoff/maydel.toml noise --corner CORNER --out build/noise_CORNER` on commit f207d05, on the schematic.
+
+| corner | density (nV/rtHz) | without the T-network | T-network's far end quiet | at 10 kHz, T-network's far end quiet | thermal SNR (dB) |
+|---|---|---|---|---|---|
+| tt | 106.0 | 83.4 | 102.8 | 117.1 | 73.5 |
+| ss_cold | 96.5 | 76.9 | 94.6 | 108.1 | 74.3 |
+| ss_hot | 123.4 | 98.4 | 121.2 | 136.5 | 72.2 |
+| ff_cold | 87.6 | 67.3 | 82.9 | 96.3 | 75.1 |
+| ff_hot | 111.6 | 86.2 | 106.4 | 122.0 | 73.0 |
+
+The resistors dominate. Rin and the feedback DAC's arms (100 kOhm a side each) give 81 nV/rtHz at 27 C, and the T-network's inner arms put a third 100 kOhm on each virtual ground, which raises the density from 83 to 103 nV/rtHz at tt. The worst corner, ss_hot, is inside the 0.2 uV/rtHz budget.
+
+Note that at x1 the second integrator's own noise returns through the T-network as if it entered at the input, which adds 3 to 5 nV/rtHz at 100 kHz and dominates below 30 kHz (294 nV/rtHz at 10 kHz at tt). In the closed loop that noise enters at the second integrator and is referred to the input by s tau1, so the column with the T-network's far end on a quiet 0.9 V node is the better guide at low frequency. Every res_high_po makes thermal noise in .noise: one 20 kOhm resistor reads 4kTR within 0.01% at every corner.
 
 ## Plots
 
