@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all run test unit signoff pending clean
+.PHONY: all run test unit signoff pending crossings long-tone clean
 
 all: test
 
@@ -13,6 +13,14 @@ all: test
 run:
 	signoff sim signoff/maydel.toml loop_tone --corner tt
 	$(PYTHON) scripts/plot_spectrum.py build/signoff/maydel.sim.loop_tone/spec/loop_tone/tt build/spectrum.png
+
+# Block benches at the corner crossings, outside CI
+crossings:
+	signoff run sweeps/crossings.toml -j 3 --out build/crossings
+
+# Whole modulator at typical, 4096-sample record and its four quarters
+long-tone:
+	signoff run sweeps/long_tone.toml -j 1 --out build/long_tone
 
 unit:
 	$(PYTHON) -m pytest -q tests

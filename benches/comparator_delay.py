@@ -5,9 +5,11 @@ import itertools
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sim import spice, trip  # noqa: E402
+from sim import measure, modulator, spice, trip  # noqa: E402
 
 PERIOD = 31.25e-9
 FIRST_EDGE = 5e-9
@@ -21,8 +23,11 @@ PRESET = 20e-3
 OVERDRIVE = 1e-3
 
 
-def body(name, preset, value, vddd):
-    """Return a deck body: the first edge decides PRESET, the second VALUE."""
+def body(name, preset, value, vddd, edge):
+    """Return a deck body: the first edge decides PRESET, the second VALUE.
+
+    edge is the length of the clock's linear ramp.
+    """
     def side(sign):
         before = COMMON_MODE + sign * preset / 2
         after = COMMON_MODE + sign * value / 2
@@ -30,9 +35,9 @@ def body(name, preset, value, vddd):
                 f"{INPUT_STEP + 250e-12:.6g} {after:.9f})")
 
     return f"""
-* supply ramp, then CLK from 5 ns with 200 ps edges through 1 kOhm
+* supply ramp, then CLK from 5 ns through 1 kOhm
 Vdd vddd 0 PWL(0 0 2n {vddd})
-Vclk clk_src 0 PULSE(0 {vddd} {FIRST_EDGE:.4g} 250p 250p {PERIOD / 2 - 250e-12:.6g} {PERIOD:.6g})
+Vclk clk_src 0 PULSE(0 {vddd} {FIRST_EDGE:.4g} {edge:.6g} {edge:.6g} {PERIOD / 2 - edge:.6g} {PERIOD:.6g})
 Rclk clk_src clk 1k
 
 * differential input about 0.9 V through the summing node's 12 kOhm
@@ -50,9 +55,9 @@ Cwn outn 0 2f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xcmp.clki) v(outp) v(outn)
+save v(clk) v(xcmp.clki) v(outp) v(outn)
 tran 5p {STOP:.4g}
-wrdata {name}.txt v(xcmp.clki) v(outp) v(outn)
+wrdata {name}.txt v(clk) v(xcmp.clki) v(outp) v(outn)
 .endc
 """
 
@@ -60,7 +65,8 @@ wrdata {name}.txt v(xcmp.clki) v(outp) v(outn)
 def simulate(name, preset, value):
     """Run one two-edge transient and return its waveforms."""
     vddd = spice.parameter("vddd")
-    spice.run(name, body(name, preset, value, vddd))
+    edge = modulator.ramp(spice.parameter("clk_edge", modulator.RISE))
+    spice.run(name, body(name, preset, value, vddd, edge))
     wave = spice.read_wrdata(Path(spice.environment()["SIGNOFF_DIR"]) / f"{name}.txt")
     wave["vddd"] = vddd
     return wave
@@ -107,20 +113,22 @@ def delay(point, sign):
     valid = trip.crossing(wave["time"], output, half, edge, +1)
     if state(wave, STOP) != (sign > 0):
         raise trip.TripError("the second decision has the wrong sign")
-    return valid - edge
+    rise = measure.transition_times(wave["time"], wave["v(clk)"], 0.1 * wave["vddd"], 0.9 * wave["vddd"], "rising")
+    return valid - edge, np.median(rise)
 
 
 def main():
     point = find_trip("trip")
     for sign in (+1, -1):
-        value = delay(point, sign)
+        value, rise = delay(point, sign)
         print(f"delay for {sign:+d} mV: {value * 1e9:.4f} ns", file=sys.stderr, flush=True)
         spice.figure("delay_ns", value * 1e9)
+    spice.figure("clk_rise_ps", rise * 1e12)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, trip.TripError) as error:
+    except (spice.SimulationError, trip.TripError, ValueError) as error:
         print(f"comparator_delay failed: {error}", file=sys.stderr)
         sys.exit(1)

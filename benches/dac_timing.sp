@@ -1,6 +1,7 @@
 * DAC timing after the sampling edge
 .include cells/quantizer.spice
 .param duty=0.5
+.param clk_edge=200p
 
 * supplies and references, ramped from zero
 Vdd vdd_cr 0 PWL(0 0 2n {vddd})
@@ -8,8 +9,8 @@ Vdda vdda 0 PWL(0 0 2n {vdd})
 Vrefp vrefp 0 PWL(0 0 2n 1.4)
 Vrefn vrefn 0 PWL(0 0 2n 0.4)
 
-* 32 MHz clock, 200 ps 10-90% edges, first rising edge at 5 ns, through 50 Ohm as in the loop benches
-Vclk clk_src 0 PULSE(0 {vddd} 5n 250p 250p {duty*31.25n-250p} 31.25n)
+* 32 MHz clock, clk_edge 10-90% from a linear ramp, first rising edge at 5 ns, through 50 Ohm as in the loop benches
+Vclk clk_src 0 PULSE(0 {vddd} 5n {clk_edge/0.8} {clk_edge/0.8} {duty*31.25n-clk_edge/0.8} 31.25n)
 Rclk clk_src clk 50
 
 * integrator outputs: x1 at common mode, x2 toggling between the sampling edges
@@ -89,6 +90,15 @@ foreach duty 0.492 0.5 0.508
     let irefp_ua = -irefp*1e6
     echo "comparator_retimer_ua = $&icr_ua"
     echo "dac_refp_ua = $&irefp_ua"
+
+    * CLK edge at the cells' pin, 10-90%
+    unlet t10 t90
+    let low10 = supply/10
+    let high90 = supply*0.9
+    meas tran t10 when v(clk)=low10 rise=2 > /dev/null
+    meas tran t90 when v(clk)=high90 rise=2 > /dev/null
+    let rise_ps = (t90 - t10)*1e12
+    echo "clk_rise_ps = $&rise_ps"
   end
 end
 .endc

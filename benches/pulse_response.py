@@ -5,18 +5,21 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sim import pulse, spice, trim  # noqa: E402
+from sim import modulator, pulse, spice, trim  # noqa: E402
 
 
 def main():
     vdd, vddd = spice.parameter("vdd"), spice.parameter("vddd")
+    duty = spice.parameter("clk_duty", modulator.DUTY)
+    rise = spice.parameter("clk_edge", modulator.RISE)
+    print(f"pulse_response: CLK duty {duty:.3f}, 10-90% edge {rise * 1e12:.0f} ps", flush=True)
 
     # Trim both integrators
     print("pulse_response: trim search", flush=True)
     codes = trim.report(trim.search())
 
     # Measure the response in both bit polarities
-    pulse.respond(vdd, vddd, codes)
+    pulse.respond(vdd, vddd, codes, clock=(duty, modulator.ramp(rise)))
     return 0
 
 

@@ -115,6 +115,29 @@ def record_sfdr(record, signal_bins=(1, 5), band_bins=16, length=1024):
     return 10 * np.log10(power[first:last + 1].max() / spur)
 
 
+def scaled_bins(length, reference=1024, signal_last=5, band_bins=16):
+    """Return signal bins, noise bins and band bins of a record that span the reference's frequencies.
+
+    The reference record of reference samples has signal bins 1 to signal_last and
+    band_bins in the band. A record of length samples, a whole multiple of reference,
+    gets the bins that cover the same frequencies, so that its figures compare with
+    those of its own reference-length parts.
+    """
+    length, reference = _scalar(length, "length"), _scalar(reference, "reference")
+    if reference < 1 or int(reference) != reference or int(length) != length:
+        raise ValueError("record lengths must be whole samples")
+    factor = length / reference
+    if factor < 1 or int(factor) != factor:
+        raise ValueError(f"record of {length:g} samples is not a whole multiple of {reference:g}")
+    factor = int(factor)
+    if not 1 <= signal_last < band_bins:
+        raise ValueError(f"signal bins 1 to {signal_last} do not leave noise bins in a band of {band_bins}")
+
+    # Bin k of the reference covers bins k f - f/2 to k f + f/2 of the longer record
+    last = int(np.ceil((signal_last + 0.5) * factor)) - 1
+    return (1, last), (last + 1, band_bins * factor), band_bins * factor
+
+
 def sndr(bits, signal_bins=(1, 5), noise_bins=(6, 16), band_bins=16, length=1024):
     """Return the SNDR in dB of a coherent-tone record of a +-1 or 0/1 bitstream."""
     return record_sndr(_bipolar(bits), signal_bins, noise_bins, band_bins, length)
@@ -143,6 +166,40 @@ def crossings(t, v, level, direction):
         index = np.flatnonzero(high[:-1] & ~high[1:])
     fraction = (level - v[index]) / (v[index + 1] - v[index])
     return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def transition_times(t, v, low, high, direction):
+    """Return the duration of each whole transition between levels low and high.
+
+    A rising transition runs from a rising crossing of low to the next rising
+    crossing of high, a falling one from a falling crossing of high to the next
+    falling crossing of low. A transition cut off by the end of the record is
+    left out.
+    """
+    low, high = _scalar(low, "low"), _scalar(high, "high")
+    if not low < high:
+        raise ValueError(f"low level {low} is not below high level {high}")
+    if direction == "rising":
+        starts = crossings(t, v, low, "rising")
+        ends = crossings(t, v, high, "rising")
+    elif direction == "falling":
+        starts = crossings(t, v, high, "falling")
+        ends = crossings(t, v, low, "falling")
+    else:
+        raise ValueError(f"direction {direction!r} is neither rising nor falling")
+
+    # Pair each start with the first end after it, before the next start
+    durations = []
+    for index, start in enumerate(starts):
+        later = ends[ends > start]
+        if later.size == 0:
+            break
+        if index + 1 < starts.size and later[0] > starts[index + 1]:
+            continue
+        durations.append(later[0] - start)
+    if not durations:
+        raise ValueError(f"no whole {direction} transition between {low:g} and {high:g}")
+    return np.array(durations)
 
 
 def edge_delays(reference_times, event_times):

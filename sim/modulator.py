@@ -8,7 +8,11 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 31.25e-9
 RAMP = 100e-9
 FIRST_EDGE = 150e-9
-EDGE = 0.25e-9
+DUTY = 0.5
+RISE = 200e-12
+
+# A linear ramp's 10-90% time is 0.8 of its length
+EDGE = RISE / 0.8
 VREFP = 1.4
 VREFN = 0.4
 VCM = 0.9
@@ -27,9 +31,21 @@ def include(name):
     return f".include {ROOT / 'cells' / name}\n"
 
 
-def supplies(vdd, vddd, duty=0.5):
-    """Supplies, references, bias and clock, each ramped from zero through a real source impedance."""
-    high = duty * PERIOD - EDGE
+def ramp(rise):
+    """Length of the linear clock ramp whose 10-90% time is rise."""
+    if not rise > 0 or rise >= PERIOD / 4:
+        raise ValueError(f"clock rise time {rise} s is not between 0 and a quarter period")
+    return rise / 0.8
+
+
+def supplies(vdd, vddd, duty=DUTY, edge=EDGE):
+    """Supplies, references, bias and clock, each ramped from zero through a real source impedance.
+
+    edge is the length of the clock's linear ramp, from ramp().
+    """
+    if not 0.4 < duty < 0.6:
+        raise ValueError(f"clock duty {duty} is outside 0.4 to 0.6")
+    high = duty * PERIOD - edge
     return f"""
 * supplies and references, ramped
 Vvdda vdda_s 0 pwl(0 0 {RAMP} {vdd})
@@ -45,7 +61,7 @@ Rvcm vcm_s vcm 100
 Ibias vdda_s ibias pwl(0 0 {RAMP} {IBIAS})
 
 * clock, 32 MHz through 50 Ohm
-Vclk clk_s 0 pulse(0 {vddd} {FIRST_EDGE} {EDGE} {EDGE} {high} {PERIOD})
+Vclk clk_s 0 pulse(0 {vddd} {FIRST_EDGE} {edge:.6g} {edge:.6g} {high:.6g} {PERIOD})
 Rclk clk_s clk 50
 """
 
@@ -59,12 +75,12 @@ def trim_pins(prefix, code):
     return "\n".join(lines) + "\n"
 
 
-def sample_times(cycles):
+def sample_times(cycles, edge=EDGE):
     """Rising clock edges, at the 50% point, from the first edge."""
-    return [FIRST_EDGE + EDGE / 2 + n * PERIOD for n in range(cycles)]
+    return [FIRST_EDGE + edge / 2 + n * PERIOD for n in range(cycles)]
 
 
-def closed_loop(vdd, vddd, codes, stimulus, cycles, save=(), duty=0.5):
+def closed_loop(vdd, vddd, codes, stimulus, cycles, save=(), duty=DUTY, edge=EDGE):
     """Netlist and analysis of the whole modulator for cycles clock periods."""
     stop = FIRST_EDGE + (cycles + 0.5) * PERIOD
     nodes = ["v(clk)", "v(dout)", "v(vdda)", "v(vddd)", "v(vrefp)", "v(vrefn)", "v(vcm)",
@@ -73,7 +89,7 @@ def closed_loop(vdd, vddd, codes, stimulus, cycles, save=(), duty=0.5):
         include("integrator.spice")
         + include("quantizer.spice")
         + include("maydel.spice")
-        + supplies(vdd, vddd, duty)
+        + supplies(vdd, vddd, duty, edge)
         + trim_pins("t1_", codes[0])
         + trim_pins("t2_", codes[1])
         + stimulus

@@ -93,14 +93,14 @@ def drive(bits, vddd):
     return "\n".join(lines) + "\n"
 
 
-def netlist(vdd, vddd, codes, bits, output):
+def netlist(vdd, vddd, codes, bits, output, duty=modulator.DUTY, edge=modulator.EDGE):
     """The loop built from its blocks, with the retimer driven by the bench."""
     stop = modulator.FIRST_EDGE + (CYCLES + 0.5) * modulator.PERIOD
     nodes = ["v(clk)", "v(xq.xdac.drvp)", "v(xq.xcmp.clki)"] + [f"v({node})" for node in STATES]
     return (
         modulator.include("integrator.spice")
         + modulator.include("quantizer.spice")
-        + modulator.supplies(vdd, vddd)
+        + modulator.supplies(vdd, vddd, duty, edge)
         + modulator.trim_pins("t1_", codes[0])
         + modulator.trim_pins("t2_", codes[1])
         + modulator.dc_input(0)
@@ -131,20 +131,27 @@ def clock_edges(data, node, level):
     return edges[edges > modulator.FIRST_EDGE - modulator.PERIOD / 2]
 
 
-def simulate(label, vdd, vddd, codes, bits, res_scale=None):
+def simulate(label, vdd, vddd, codes, bits, res_scale=None, clock=(modulator.DUTY, modulator.EDGE)):
     """Run the opened loop with one bit pattern and return its waveforms."""
     print(f"pulse_response: run {label}", flush=True)
-    spice.run(f"pulse_{label}", netlist(vdd, vddd, codes, bits, f"pulse_{label}.txt"),
+    spice.run(f"pulse_{label}", netlist(vdd, vddd, codes, bits, f"pulse_{label}.txt", *clock),
               res_scale=res_scale)
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     return spice.read_wrdata(folder / f"pulse_{label}.txt")
 
 
-def respond(vdd, vddd, codes, res_scale=None):
-    """Measure the pulse response in both bit polarities and print the figures."""
+def respond(vdd, vddd, codes, res_scale=None, clock=(modulator.DUTY, modulator.EDGE)):
+    """Measure the pulse response in both bit polarities and print the figures.
+
+    clock is the CLK duty and the length of its linear ramp.
+    """
 
     # Run the pattern alone
-    base = simulate("base", vdd, vddd, codes, pattern(CYCLES), res_scale)
+    base = simulate("base", vdd, vddd, codes, pattern(CYCLES), res_scale, clock)
+
+    # Report the CLK edge at the pin, 10-90%
+    rise = measure.transition_times(base["time"], base["v(clk)"], 0.1 * vddd, 0.9 * vddd, "rising")
+    spice.figure("clk_rise_ps", np.median(rise) * 1e12)
 
     # Sample 0.1 ns ahead of the CLK pin's midpoint, a buffer delay and more before
     # the comparator's own edge. The latch's kickback depends on its decision, and
@@ -162,7 +169,7 @@ def respond(vdd, vddd, codes, res_scale=None):
         candidates = range(SETTLE, SETTLE + len(PATTERN))
         index = choose_inverted(base["time"], x1, edges, pattern(CYCLES), candidates,
                                 polarity, modulator.C1 * modulator.FULL_SCALE, modulator.PERIOD)
-        inverted = simulate(label, vdd, vddd, codes, pattern(CYCLES, index), res_scale)
+        inverted = simulate(label, vdd, vddd, codes, pattern(CYCLES, index), res_scale, clock)
         times = edges[index + 1:index + 4]
         step = 2 * polarity * UNIT_VOLTS
         result = measure.pulse_response_error(

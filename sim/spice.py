@@ -64,12 +64,17 @@ def header(temp=None, res_scale=None):
     return text
 
 
-def parameter(name):
-    """Return a corner parameter such as vdd or vddd."""
+def parameter(name, default=None):
+    """Return a corner parameter such as vdd or vddd, or default where the corner sets none."""
     value = os.environ.get("SIGNOFF_" + name.upper())
     if value is None:
-        raise SimulationError(f"corner parameter {name} is not set")
-    return float(value)
+        if default is None:
+            raise SimulationError(f"corner parameter {name} is not set")
+        return float(default)
+    try:
+        return float(value)
+    except ValueError:
+        raise SimulationError(f"corner parameter {name} is not a number: {value!r}") from None
 
 
 def run(name, body, temp=None, res_scale=None):

@@ -209,6 +209,102 @@ def test_edge_delays_reject_bad_inputs(reference, events):
         measure.edge_delays(reference, events)
 
 
+# Transition times
+
+def trapezoid(rise, fall, high=1.8, period=31.25e-9, cycles=3, step=5e-12):
+    """Clock of linear ramps, first rising edge at 1 ns, on a uniform grid."""
+    t = np.arange(0, cycles * period + 0.5e-9, step)
+    phase = np.mod(t - 1e-9, period)
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - period / 2) / fall, 0, 1)
+    v = high * np.where(phase < period / 2, up, 1 - down)
+    v[t < 1e-9] = 0
+    return t, v
+
+
+def test_transition_times_of_unequal_edges():
+    # A linear ramp's 10-90% time is 0.8 of its length
+    t, v = trapezoid(rise=500e-12, fall=125e-12)
+    rising = measure.transition_times(t, v, 0.18, 1.62, "rising")
+    falling = measure.transition_times(t, v, 0.18, 1.62, "falling")
+    assert rising == pytest.approx([400e-12] * 3, abs=1e-15)
+    assert falling == pytest.approx([100e-12] * 3, abs=1e-15)
+
+
+def test_transition_times_leave_out_a_cut_edge():
+    t, v = trapezoid(rise=500e-12, fall=125e-12)
+    inside = t < 1e-9 + 2 * 31.25e-9 + 250e-12
+    assert measure.transition_times(t[inside], v[inside], 0.18, 1.62, "rising").size == 2
+
+
+def test_transition_times_skip_a_runt():
+    t = np.arange(8.0)
+    v = np.array([0.0, 0.5, 0.0, 0.5, 1.0, 1.0, 0.0, 0.0])
+    assert measure.transition_times(t, v, 0.25, 0.75, "rising") == pytest.approx([1.0])
+
+
+def test_transition_times_reject_bad_inputs():
+    t, v = trapezoid(rise=500e-12, fall=125e-12)
+    with pytest.raises(ValueError):
+        measure.transition_times(t, v, 1.62, 0.18, "rising")
+    with pytest.raises(ValueError):
+        measure.transition_times(t, v, 0.18, 1.62, "up")
+    with pytest.raises(ValueError):
+        measure.transition_times(t, v, 0.18, 2.0, "rising")
+    with pytest.raises(ValueError):
+        measure.transition_times(t, v[:-1], 0.18, 1.62, "rising")
+    with pytest.raises(ValueError):
+        measure.transition_times(t, None, 0.18, 1.62, "rising")
+
+
+# Bins of a longer record
+
+@pytest.mark.parametrize("length, expected", [
+    (1024, ((1, 5), (6, 16), 16)),
+    (2048, ((1, 10), (11, 32), 32)),
+    (4096, ((1, 21), (22, 64), 64)),
+])
+def test_scaled_bins_cover_the_reference_frequencies(length, expected):
+    assert measure.scaled_bins(length) == expected
+
+
+def test_scaled_bins_of_long_record_in_white_noise():
+    # The in-band SNR of a sine in white noise does not depend on the length: A^2 N / (64 sigma^2) at N = 1024
+    amplitude, sigma, length = 0.5, 0.05, 4096
+    expected = 10 * np.log10(amplitude**2 * 1024 / (64 * sigma**2))
+    signal, noise, band = measure.scaled_bins(length)
+    rng = np.random.default_rng(13)
+    n = np.arange(length)
+    ratios = []
+    for _ in range(100):
+        record = amplitude * np.sin(2 * np.pi * 12 * n / length + 0.3) + rng.normal(0, sigma, length)
+        ratios.append(10 ** (-measure.record_sndr(record, signal, noise, band, length) / 10))
+    assert -10 * np.log10(np.mean(ratios)) == pytest.approx(expected, abs=0.3)
+
+
+def test_scaled_bins_whole_record_agrees_with_quarters():
+    rng = np.random.default_rng(17)
+    n = np.arange(4096)
+    u = 0.5 * np.sin(2 * np.pi * 12 * n / 4096 + 0.1)
+    whole, quarters = [], []
+    for _ in range(20):
+        bits = modulate(u + rng.normal(0, 0.02, 4096), order=2)
+        whole.append(measure.sndr(bits, *measure.scaled_bins(4096), 4096))
+        quarters += [measure.sndr(part) for part in bits.reshape(4, 1024)]
+    assert np.mean(whole) == pytest.approx(np.mean(quarters), abs=1.0)
+
+
+@pytest.mark.parametrize("length, reference", [(3000, 1024), (512, 1024), (4096.5, 1024), (4096, 0)])
+def test_scaled_bins_reject_bad_lengths(length, reference):
+    with pytest.raises(ValueError):
+        measure.scaled_bins(length, reference)
+
+
+def test_scaled_bins_reject_a_band_without_noise_bins():
+    with pytest.raises(ValueError):
+        measure.scaled_bins(4096, signal_last=16, band_bins=16)
+
+
 # Pulse response
 
 K0, K1, K2 = 0.875, 2.0, 1.0

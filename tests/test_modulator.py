@@ -54,3 +54,34 @@ def test_branches_count_the_bias_current_as_delivered():
     pins = modulator.branches(data)
     voltage, current = pins["ibias"]
     assert -np.mean(voltage * current) == pytest.approx(0.7 * modulator.IBIAS)
+
+
+def clock_line(text):
+    return next(line for line in text.splitlines() if line.startswith("Vclk"))
+
+
+def test_ramp_gives_the_rise_time_from_10_to_90_percent():
+    assert modulator.ramp(200e-12) == pytest.approx(250e-12)
+    assert modulator.ramp(400e-12) == pytest.approx(500e-12)
+    for rise in (0, -200e-12, modulator.PERIOD / 4):
+        with pytest.raises(ValueError):
+            modulator.ramp(rise)
+
+
+def test_supplies_put_duty_and_edge_into_the_clock():
+    fields = clock_line(modulator.supplies(1.8, 1.8, 0.492, 500e-12)).split()
+    rise, fall, high, period = (float(x) for x in fields[6:9] + [fields[9].rstrip(")")])
+    assert rise == pytest.approx(500e-12) and fall == pytest.approx(500e-12)
+    assert (high + rise) / period == pytest.approx(0.492)
+
+
+def test_supplies_default_to_the_nominal_clock():
+    fields = clock_line(modulator.supplies(1.8, 1.8)).split()
+    assert float(fields[6]) == pytest.approx(250e-12)
+    assert (float(fields[8]) + float(fields[6])) / modulator.PERIOD == pytest.approx(0.5)
+
+
+def test_supplies_reject_a_garbled_duty():
+    for duty in (49.2, 0.0, float("nan")):
+        with pytest.raises(ValueError):
+            modulator.supplies(1.8, 1.8, duty)

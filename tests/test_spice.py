@@ -73,3 +73,21 @@ def test_measured_fails_on_a_missing_measure():
     assert spice.measured("tpd = 1.5e-9 targ=2e-9\n", "tpd") == pytest.approx(1.5e-9)
     with pytest.raises(spice.SimulationError):
         spice.measured("other = 1\n", "tpd")
+
+
+def test_parameter_falls_back_to_its_default(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CLK_EDGE", raising=False)
+    assert spice.parameter("clk_edge", 200e-12) == 200e-12
+    with pytest.raises(spice.SimulationError):
+        spice.parameter("clk_edge")
+
+
+def test_parameter_of_the_corner_wins(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CLK_EDGE", "4e-10")
+    assert spice.parameter("clk_edge", 200e-12) == 4e-10
+
+
+def test_parameter_rejects_a_garbled_value(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CLK_EDGE", "400ps")
+    with pytest.raises(spice.SimulationError):
+        spice.parameter("clk_edge", 200e-12)
