@@ -61,6 +61,8 @@ make test    # unit tests, signoff run on every configuration in signoff/, then 
 
 `make run` takes about 6 minutes of one core. `make test` runs every bench at the five corners on all cores and took 16 minutes on 8 cores.
 
+Two longer runs are kept outside CI, with configurations in sweeps/. `make crossings` runs each block's shortest bench at the corner crossings and the slow clock edge (about 20 minutes on three cores, recorded in doc/crossings.md). `make long-tone` runs the whole modulator at typical for a 4096-sample record and prints the SNDR and SFDR of the record and of each 1024-sample quarter, so that the record-to-record spread of loop_tone is measured in one run (about four times loop_tone's time).
+
 ## Ports
 
 | pin | direction | level | use |
@@ -89,5 +91,6 @@ The project needs the machine's sign-off command, `signoff`. It judges every row
 | sim/ | the command benches' runner and measurements |
 | tests/ | unit tests of the measurements, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | datasheet, centring record, design review, design failures |
+| sweeps/ | configurations of the runs outside CI |
+| doc/ | datasheet, centring record, corner crossings, design review, design failures |
 | scripts/ | plot generators |
