@@ -5,9 +5,11 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sim import spice, trip  # noqa: E402
+from sim import measure, modulator, spice, trip  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 31.25e-9
@@ -33,10 +35,11 @@ TAG = "trip_decision"
 
 def circuit(vddd):
     """Return the comparator under its modulator load, with both inputs set later by alter."""
+    edge = modulator.ramp(spice.parameter("clk_edge", modulator.RISE))
     return f"""
-* supply ramp, then CLK from 5 ns with 200 ps edges through 1 kOhm
+* supply ramp, then CLK from 5 ns through 1 kOhm
 Vdd vddd 0 PWL(0 0 2n {vddd})
-Vclk clk_src 0 PULSE(0 {vddd} {FIRST_EDGE:.4g} 250p 250p {PERIOD / 2 - 250e-12:.6g} {PERIOD:.6g})
+Vclk clk_src 0 PULSE(0 {vddd} {FIRST_EDGE:.4g} {edge:.6g} {edge:.6g} {PERIOD / 2 - edge:.6g} {PERIOD:.6g})
 Rclk clk_src clk 1k
 
 * differential input about 0.9 V through the summing node's 12 kOhm
@@ -145,12 +148,12 @@ def delay_runs(point):
     vddd = spice.parameter("vddd")
     names = {1: "delay_plus", -1: "delay_minus"}
     lines = [".control", f"option reltol={RELTOL}", "set wr_singlescale", "set wr_vecnames",
-             "save v(xcmp.clki) v(outp) v(outn)"]
+             "save v(clk) v(xcmp.clki) v(outp) v(outn)"]
     for sign, name in names.items():
         lines += [
             drive(point - sign * PRESET, point + sign * OVERDRIVE),
             f"tran {MAX_STEP} {STOP}",
-            f"wrdata {name}.txt v(xcmp.clki) v(outp) v(outn)",
+            f"wrdata {name}.txt v(clk) v(xcmp.clki) v(outp) v(outn)",
             "destroy all",
         ]
     lines.append(".endc")
@@ -196,10 +199,15 @@ def main():
         delays.append(value)
     spice.figure("delay_margin_ns", trip.margin(limit, delays))
 
+    # CLK edge at the pin, 10-90%
+    wave = waves[1]
+    rise = measure.transition_times(wave["time"], wave["v(clk)"], 0.1 * wave["vddd"], 0.9 * wave["vddd"], "rising")
+    spice.figure("clk_rise_ps", np.median(rise) * 1e12)
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, trip.TripError) as error:
+    except (spice.SimulationError, trip.TripError, ValueError) as error:
         print(f"comparator_delay failed: {error}", file=sys.stderr)
         sys.exit(1)

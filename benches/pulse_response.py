@@ -5,11 +5,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sim import pulse, spice, trim  # noqa: E402
+from sim import modulator, pulse, spice, trim  # noqa: E402
 
 
 def main():
     vdd, vddd = spice.parameter("vdd"), spice.parameter("vddd")
+    rise = spice.parameter("clk_edge", modulator.RISE)
+    print(f"pulse_response: CLK 10-90% edge {rise * 1e12:.0f} ps", flush=True)
 
     # Trim both integrators
     print("pulse_response: trim search", flush=True)
@@ -17,7 +19,7 @@ def main():
 
     # Measure the response in both bit polarities at both ends of the CLK duty
     for duty in pulse.DUTIES:
-        pulse.respond(vdd, vddd, codes, duty)
+        pulse.respond(vdd, vddd, codes, duty, edge=modulator.ramp(rise))
     return 0
 
 

@@ -95,14 +95,14 @@ def drive(bits, vddd):
     return "\n".join(lines) + "\n"
 
 
-def netlist(vdd, vddd, codes, bits, output, duty):
+def netlist(vdd, vddd, codes, bits, output, duty, edge=modulator.EDGE):
     """The loop built from its blocks, with the retimer driven by the bench."""
     stop = modulator.FIRST_EDGE + (CYCLES + 0.5) * modulator.PERIOD
     nodes = ["v(clk)", "v(xq.xdac.drvp)", "v(xq.xcmp.clki)"] + [f"v({node})" for node in STATES]
     return (
         modulator.include("integrator.spice")
         + modulator.include("quantizer.spice")
-        + modulator.supplies(vdd, vddd, duty)
+        + modulator.supplies(vdd, vddd, duty, edge)
         + modulator.trim_pins("t1_", codes[0])
         + modulator.trim_pins("t2_", codes[1])
         + modulator.dc_input(0)
@@ -133,22 +133,29 @@ def clock_edges(data, node, level):
     return edges[edges > modulator.FIRST_EDGE - modulator.PERIOD / 2]
 
 
-def simulate(label, vdd, vddd, codes, bits, duty, res_scale=None):
+def simulate(label, vdd, vddd, codes, bits, duty, res_scale=None, edge=modulator.EDGE):
     """Run the opened loop with one bit pattern and return its waveforms."""
     print(f"pulse_response: run {label}", flush=True)
-    spice.run(f"pulse_{label}", netlist(vdd, vddd, codes, bits, f"pulse_{label}.txt", duty),
+    spice.run(f"pulse_{label}", netlist(vdd, vddd, codes, bits, f"pulse_{label}.txt", duty, edge),
               res_scale=res_scale)
     folder = Path(spice.environment()["SIGNOFF_DIR"])
     return spice.read_wrdata(folder / f"pulse_{label}.txt")
 
 
-def respond(vdd, vddd, codes, duty, res_scale=None):
-    """Measure the pulse response in both bit polarities and print the figures."""
+def respond(vdd, vddd, codes, duty, res_scale=None, edge=modulator.EDGE):
+    """Measure the pulse response in both bit polarities and print the figures.
+
+    edge is the length of the CLK pin's linear ramp.
+    """
     tag = f"{duty * 1000:.0f}"
     print(f"pulse_response: CLK duty {duty * 100:.1f}%", flush=True)
 
     # Run the pattern alone
-    base = simulate(f"base_{tag}", vdd, vddd, codes, pattern(CYCLES), duty, res_scale)
+    base = simulate(f"base_{tag}", vdd, vddd, codes, pattern(CYCLES), duty, res_scale, edge)
+
+    # Report the CLK edge at the pin, 10-90%
+    rise = measure.transition_times(base["time"], base["v(clk)"], 0.1 * vddd, 0.9 * vddd, "rising")
+    spice.figure("clk_rise_ps", np.median(rise) * 1e12)
 
     # Sample at the comparator's own clock edge. The latch's kickback depends on
     # its decision and reaches the summing node within the edge, so each value is
@@ -166,7 +173,7 @@ def respond(vdd, vddd, codes, duty, res_scale=None):
         candidates = range(SETTLE, SETTLE + len(PATTERN))
         index = choose_inverted(base["time"], x1, edges, pattern(CYCLES), candidates,
                                 polarity, modulator.C1 * modulator.FULL_SCALE, modulator.PERIOD)
-        inverted = simulate(f"{label}_{tag}", vdd, vddd, codes, pattern(CYCLES, index), duty, res_scale)
+        inverted = simulate(f"{label}_{tag}", vdd, vddd, codes, pattern(CYCLES, index), duty, res_scale, edge)
         times = edges[index + 1:index + 4]
         step = 2 * polarity * UNIT_VOLTS
         result = measure.pulse_response_error(
