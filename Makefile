@@ -16,11 +16,11 @@ run:
 	$(PYTHON) scripts/plot_spectrum.py build/signoff/maydel.sim.loop_tone/spec/loop_tone/tt build/spectrum.png
 
 # Block benches at the corner crossings, outside CI
-crossings:
+crossings: layout
 	signoff run sweeps/crossings.toml -j 3 --out build/crossings
 
 # Whole modulator at typical, 4096-sample record and its four quarters
-long-tone:
+long-tone: layout
 	signoff run sweeps/long_tone.toml -j 1 --out build/long_tone
 
 unit:
