@@ -89,6 +89,18 @@ The table is build/signoff/maydel/spec/table.md of `make test` (`signoff run sig
 | start-up from the supply ramp | 5.8 to 6.8 cycles | loop_dc |
 | OTA loop crossover | 113 to 249 MHz over both OTAs, five corners and the trim's end codes | ota1_loop, ota2_loop |
 
+A 1024-sample record holds only 16 bins in the band, and its SNDR spreads by several dB from record to record. `make long-tone` (sweeps/long_tone.toml) runs the same tone for a 4096-sample record after 32 settling cycles, with 12 tone cycles in the record, and estimates the whole record over the same frequencies as the 1024-sample estimator (signal bins 1 to 21, noise bins 22 to 64) and each quarter as loop_tone does. The run below was made on commit b8e0c1a at tt, on the schematic.
+
+| record | SNDR (dB) | SFDR (dB) |
+|---|---|---|
+| whole, 4096 samples | 57.11 | 62.84 |
+| quarter 1 | 62.77 | 67.94 |
+| quarter 2 | 61.92 | 66.51 |
+| quarter 3 | 59.27 | 61.49 |
+| quarter 4 | 55.90 | 59.78 |
+
+The quarters spread by 6.9 dB, and the whole record reads 5 dB below the 62.07 dB of the loop_tone row. In every quarter the noise estimate is set by the top three bins of the band, where the shaped noise rises steeply, and those bins are about 8 dB higher in the last two quarters than in the first two. The 1024-sample figure is therefore not a reliable guide to the transistor loop's SNDR, and the headline row stays with the model.
+
 ## Noise
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise below is an estimate from .noise, not a measurement of the clocked loop. The noise bench (benches/noise.sp) runs .noise on the first integrator under its loads: the input resistors, the feedback DAC's resistor arms idle at 0.9 V, the resonator T-network from x2, the second integrator and the summer, with CMFB and bias from the bias cell, at trim code 3. It prints the input-referred differential density at 100 kHz, and the thermal SNR that this white density implies for a -6 dBFS sine (0.354 V rms) over the 500 kHz band. The figures come from `signoff sim signoff/maydel.toml noise --corner CORNER --out build/noise_CORNER` on commit f207d05, on the schematic.
