@@ -99,7 +99,7 @@ A 1024-sample record holds only 16 bins in the band, and its SNDR spreads by sev
 | quarter 3 | 59.27 | 61.49 |
 | quarter 4 | 55.90 | 59.78 |
 
-The quarters spread by 6.9 dB, and the whole record reads 5 dB below the 62.07 dB of the loop_tone row. In every quarter the noise estimate is set by the top three bins of the band, where the shaped noise rises steeply, and those bins are about 8 dB higher in the last two quarters than in the first two. The 1024-sample figure is therefore not a reliable guide to the transistor loop's SNDR, and the headline row stays with the model.
+The quarters spread by 6.9 dB, and the whole record reads 5 dB below the 62.07 dB of the loop_tone row. In every quarter most of the noise estimate comes from the bins near the band edge, where the shaped noise rises steeply, and the top three bins are about 7 dB higher in the last two quarters than in the first two. The 1024-sample figure is therefore not a reliable guide to the transistor loop's SNDR, and the headline row stays with the model.
 
 ## Noise
 
