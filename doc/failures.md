@@ -38,6 +38,14 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 **Measures printed as figures.** In control mode, meas prints its result as name = value, and the sign-off command reads every such line as a figure. Every meas in a deck is sent to /dev/null, and unlet runs before each one so that a failed measurement cannot reuse an earlier value.
 
+**Comparator offset from its wiring.** The first drawn comparator had about 10 mV of offset with no mismatch, because INP's line ran beside the tail and INN's did not, so the clock edge's kickback through the 12 kOhm source differed between the inputs. Both inputs now run on second metal between VSS shields, with INN's line lengthened so that each carries 3.22 fF, and the offset is within the 0.05 mV resolution of the trip search.
+
+**Slow extracted retimer.** The first drawn retimer had 0.76 ns from CLK to Q, against 0.45 ns on the schematic, because the two clock phases ran on neighbouring tracks and each stage output crossed the channel. Short jogs between stages and separate tracks for the phases brought it to 0.62 ns. The remaining delay pushed the DAC edge to 16.72 ns at ss_hot, so the delay stage went from l = 0.7 to 0.21, which gives 78 ps of margin at ff_cold and 82 ps at ss_hot on the extracted cells.
+
+**Gate contacts too close to p diffusion.** Magic's DRC flagged the PMOS gate contacts, 0.19 um from the p diffusion where licon.9 with psdm.5a needs 0.235 um. They now sit 0.32 um from it.
+
+**Implant gap after the short delay stage.** With l = 0.21 the delay stage's strips moved in, and the nsdm and psdm of two neighbouring islands stood 0.18 um apart, under the 0.38 um spacing rule. The script joins the implants across that gap.
+
 ## Loop
 
 **Direct path short at k0 = 0.875.** With Rs0 = 200 kOhm the pulse response at tt read l1 = 1.61 against l3 / 2 = 1.80, an error of -10%, because the integrators and the distributed resistor capacitance delay the k1 and k2 paths. The closed-loop fit at tt gave Rs0 = 165 kOhm (doc/centring.md).
@@ -50,9 +58,15 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 **Pulse response pushed down by the DAC fix.** With the feedback DAC's full scale raised by 2.4%, the k1 and k2 paths grew against the direct path, and the midway case at ss_cold read -8.9% at 50.8% duty (Rs0 = 160 kOhm). Rs0 was lowered to 155.6 kOhm, which centres the span of all corners, midway cases and both duty ends at -7.4% to +7.6% (doc/centring.md).
 
+**Extraction moved the pulse response by -2%.** On the extracted core the midway case at ss_cold read -9.4% with Rs0 = 155.6 kOhm, 2% below the schematic. Each drawn DAC string adds about 1 fF of wiring to ground at every joint and 1.4 fF of coupling between neighbouring P and N segments, which swing in opposite ways, so the DAC current reaches the first virtual ground later. Placing only dac as a schematic recovered 1.2% of it, and the comparator 0.1%. Rs0 was centred again on the extracted core, to 151.2 kOhm (k0 = 1.157).
+
 **Pulse-response margin short of 1%.** The error moves by about 1% for each 1% of RC error, and the specification's 3-bit trim leaves -6.8% (ss_cold) to +7.9% (ss_hot) of RC error in the midway cases once the code is kept over temperature. With the 1.6% that the CLK duty tolerance adds, the span is about 15%, so the margin to the 8% limit is about 0.4% at each end, not the 1% designed for. Raising the OTA bias by half at ss_cold moved the error by 0.24%, and 1.89 V in place of 1.71 V at ss_cold by 0.3%, so neither the amplifier lag nor the supply is the lever.
 
 ## Measurement code
+
+**KLU in the noise deck.** This ngspice build has KLU compiled in, and .noise stops with an error under it. The noise deck sets the sparse solver explicitly.
+
+**Integrated noise read as the spectrum.** After a noise analysis ngspice makes the integrated-noise plot current, so the first figures were empty. The deck selects the spectrum's plot before it measures.
 
 **Incoherent test tone.** The tone of the SNDR estimator's own test was computed from the length of the whole run, settling samples included, so the 1024-sample record was not coherent and a second-order loop read about 40 dB. The tone is now tied to the 1024-sample record.
 
