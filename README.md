@@ -1,8 +1,8 @@
 # Maydel
 
-Maydel is a second-order, single-bit continuous-time delta-sigma modulator in SkyWater SKY130. It is receive-baseband IP that digitizes a 500 kHz channel at 32 MHz with an oversampling ratio of 32. A falling-edge retiming flip-flop fixes the excess loop delay at half a clock period, and the loop coefficients are recomputed for that delay (k1 = 2.0, k2 = 1, and a direct path k0 around the quantizer). A resonator from the second integrator back to the first moves the noise-transfer zeros into the band. The direct path is centred on the schematic to k0 = 1.094 (doc/centring.md).
+Maydel is a second-order, single-bit continuous-time delta-sigma modulator in SkyWater SKY130. It is receive-baseband IP that digitizes a 500 kHz channel at 32 MHz with an oversampling ratio of 32. A falling-edge retiming flip-flop fixes the excess loop delay at half a clock period, and the loop coefficients are recomputed for that delay (k1 = 2.0, k2 = 1, and a direct path k0 around the quantizer). A resonator from the second integrator back to the first moves the noise-transfer zeros into the band. The direct path is centred on the extracted core to k0 = 1.157 (doc/centring.md).
 
-Every block is hand-written SPICE on the kit's devices, one block a file in cells/.
+Every block is hand-written SPICE on the kit's devices, one block a file in cells/. The comparator, the retimer and both DACs are drawn by one klayout.db script (layout/draw.py), and every bench simulates their extracted netlists.
 
 ```
  INP,INN --Rin--+--> INT1 --x1--+--R2--> INT2 --x2--+
@@ -19,47 +19,18 @@ Every block is hand-written SPICE on the kit's devices, one block a file in cell
 
 ## Results
 
-The table below is build/signoff/maydel/spec/table.md of `make test` (`signoff run signoff/maydel.toml -j 8`), run by .ci/run on commit 97b15d0 in a clean clone on 2026-12-22. Every figure comes from the schematic, simulated on the kit's devices. The two rows marked extracted layout are judged on the schematic until the layout is drawn. The verdict of that run is SIGNOFF OPEN: every row that is not measured stands in signoff/pending, because the real-number model and the decimator are not built yet.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS 100 kHz tone, 500 kHz band, after RC trim (model) | at least 56 |  | dB |  |  |  | not measured |
-| SNDR stretch, -6 dBFS 100 kHz tone (model) | at least 60 |  | dB |  |  |  | not measured (stretch) |
-| SFDR stretch, -6 dBFS 100 kHz tone (model) | at least 70 |  | dB |  |  |  | not measured (stretch) |
-| comparator output valid at the SR latch after the sampling edge, 1 mV beyond the trip point (extracted layout) | at most 8 | 0.9752 | ns | ss_cold | 0.6142 | 0.9752 | met on the schematic |
-| feedback and direct-path DAC transitions after the sampling edge (extracted layout) | at least 15.6, at most 16.6 | 15.691 | ns | ff_cold | 15.691 | 16.505 | met on the schematic |
-| first loop pulse-response sample at the summing node against half the third, DAC driven through the retiming flip-flop, after RC trim (schematic) | at least -8, at most 8 | 4.508 | % | ff_hot | -2.931 | 4.508 | met on the schematic |
-| comparator offset sigma, untrimmed (schematic mismatch) | at most 10 | 4.2304 | mV | tt, sigma of 30 samples | 4.2304 | 4.2304 | met on the schematic |
-| first OTA DC gain under its real load (schematic) | at least 50 | 60.87 | dB | ff_hot | 60.87 | 63.354 | met on the schematic |
-| first OTA differential phase margin (schematic) | at least 60 | 68.269 | deg | ff_hot | 68.269 | 96.965 | met on the schematic |
-| first OTA common-mode phase margin (schematic) | at least 45 | 57.289 | deg | ff_hot | 57.289 | 73.774 | met on the schematic |
-| second OTA DC gain under its real load (schematic) | at least 50 | 60.751 | dB | ff_hot | 60.751 | 63.228 | met on the schematic |
-| second OTA differential phase margin (schematic) | at least 60 | 64.374 | deg | ff_hot | 64.374 | 89.673 | met on the schematic |
-| second OTA common-mode phase margin (schematic) | at least 45 | 57.573 | deg | ff_hot | 57.573 | 74.275 | met on the schematic |
-| modulator power from every supply and reference, decimator excluded (transistors) | at most 6.6 | 2.677 | mW | tt | 2.677 | 2.677 | met on the schematic |
-| whole modulator on transistors, -6 dBFS 93.75 kHz tone, 1024-sample Hann record (transistors) | at least 50 | 62.07 | dB | tt | 62.07 | 62.07 | met on the schematic |
-| whole modulator on transistors, DC input 0.3 of full scale, bitstream mean over cycles 32 to 287 (transistors) | at least 0.28, at most 0.32 | 0.3125 |  | tt | 0.3047 | 0.3125 | met on the schematic |
-| clock cycles from the supply ramp to settled amplifier common modes and a toggling bitstream (transistors) | at most 32 | 6.8 |  | ss_cold | 5.8 | 6.8 | met on the schematic |
-| bitstream means of model and transistors, DC input 0.3 of full scale, 256 cycles after 32 settling, in full scale | at most 0.04 |  |  |  |  |  | not measured |
-| self-checking sinc3 bench against its reference model | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| first pulse-response sample against half the third, resistors scaled so that the first integrator's RC sits midway between two trim codes at 27 C, code kept at the corner (schematic) | at least -8, at most 8 | -6.942 | % | ss_cold | -6.942 | 6.572 | met on the schematic |
-
-The whole modulator reaches 62.1 dB SNDR on transistors at typical with a -6 dBFS tone, at 2.68 mW.
+{{RESULTS}}
 
 ## Getting started
 
-You need the machine's SKY130 kit under PDK_ROOT, ngspice, Python 3 with numpy, pytest and matplotlib (.ci/run installs the Python packages), and the sign-off command `signoff`. Then:
+You need the machine's SKY130 kit under PDK_ROOT, ngspice, Magic, netgen, Python 3 with numpy, pytest, matplotlib and klayout (.ci/run installs the Python packages; the layout script runs under PYTHON_EXE where it is set), and the sign-off command `signoff`. Then:
 
 ```
 make run     # whole modulator at typical, -6 dBFS tone: prints SNDR, writes build/spectrum.png
-make test    # unit tests, signoff run on every configuration in signoff/, then signoff/pending
+make test    # unit tests, layout, signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-`make run` takes about 6 minutes of one core. `make test` runs every bench at the five corners on all cores and took 16 minutes on 8 cores.
+`make run` takes about 6 minutes of one core. `make test` draws the four cells into build/gds, signs each one off in its own configuration (DRC in KLayout and Magic, LVS in Magic and netgen, extraction and one bench at three corners), and runs every bench of signoff/maydel.toml at the five corners and its mismatch samples on all cores. {{CITIME}} `make layout-plots` redraws the layout pictures in doc/.
 
 Two longer runs are kept outside CI, with configurations in sweeps/. `make crossings` runs each block's shortest bench at the corner crossings and the slow clock edge (about 20 minutes on three cores, recorded in doc/crossings.md). `make long-tone` runs the whole modulator at typical for a 4096-sample record and prints the SNDR and SFDR of the record and of each 1024-sample quarter, so that the record-to-record spread of loop_tone is measured in one run (about four times loop_tone's time).
 
@@ -74,23 +45,24 @@ Two longer runs are kept outside CI, with configurations in sweeps/. `make cross
 | IBIAS | input | 10 uA into the pin | bias current |
 | CLK | input | 32 MHz, duty 50 +- 0.8%, 10 to 90% edges of 200 ps or less | rising edge samples, falling edge retimes |
 | TRIM1_0 to TRIM1_2, TRIM2_0 to TRIM2_2 | input | static, VDDA levels | capacitor trim of each integrator, code 0 to 7 |
-| DOUT | output | VDDD levels | bitstream, changes about 16 ns after the rising edge |
+| DOUT | output | VDDD levels, 20 fF load | bitstream from its own driver, changes about 16 ns after the rising edge |
 
-The top level is the subcircuit `maydel` in cells/maydel.spice.
+The top level is the subcircuit `maydel` in cells/maydel.spice. The comparator, retimer and DACs sit in the level `quantizer` (cells/quantizer.spice) with the wire estimates between them.
 
 ## Sign-off
 
-The project needs the machine's sign-off command, `signoff`. It judges every row of the specification over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and mismatch, from the benches in benches/ and the configuration signoff/maydel.toml, which includes the locked limits signoff/maydel.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make test` prints and which lists every row, block and planted fault that is not met or not built yet.
+The project needs the machine's sign-off command, `signoff`. It judges every row of the specification over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and mismatch, from the benches in benches/ and the configuration signoff/maydel.toml, which includes the locked limits signoff/maydel.limits.toml. Each drawn cell has a configuration of kind analog of its own (signoff/comparator.toml, retimer.toml, dac.toml and dac_k0.toml), which requires zero DRC errors, an LVS match and its own bench on the extracted cell at three corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make test` prints and which lists every row, block and planted fault that is not met or not built yet.
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| cells/ | one subcircuit a block, and the levels above (integrator.spice, maydel.spice) |
+| cells/ | one subcircuit a block, and the levels above (integrator.spice, quantizer.spice, maydel.spice) |
+| layout/ | the layout script of the four drawn cells |
 | benches/ | ngspice decks and command benches, one a bench |
 | sim/ | the command benches' runner and measurements |
 | tests/ | unit tests of the measurements, test inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the modulator's configuration, one configuration for each drawn cell, the locked limits and the pending list |
 | sweeps/ | configurations of the runs outside CI |
-| doc/ | datasheet, centring record, corner crossings, design review, design failures |
-| scripts/ | plot generators |
+| doc/ | datasheet, centring record, corner crossings, design review, design failures, layout pictures |
+| scripts/ | plot generators, for the spectrum and the layout pictures |

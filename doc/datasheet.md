@@ -8,13 +8,13 @@ The loop filter is two active-RC integrators with a passive resistive summer at 
 
 With an NRZ DAC delayed by td = 0.5 Ts, the coefficients that give the sampled pulse response 2, 3, 4 of the discrete-time loop are k2 = 1, k1 = 1.5 + td = 2.0 and k0 = 1.5 td + 0.5 td^2 = 0.875 ("Excess Loop Delay in CT Delta-Sigma Modulators: Analysis and Compensation", section 9.1, whose section 9.1.2 prints k1 = 1.5 - td). The textbook loop alone reaches only 55.1 dB of ideal SQNR at -6 dBFS, so a resonator from x2 back into the first integrator places the NTF zeros near 290 kHz ("CIFB and CRFB Feedback Loop-Filter Topologies", section 4.7.1).
 
-The value k0 = 0.875 assumes ideal integrators. The amplifiers' lag, the distributed capacitance of the poly resistors and the summing node delay the k1 and k2 paths, so with k0 = 0.875 the first pulse-response sample fell 10% below half the third at typical, against the 8% that row 4 allows. The direct path was therefore fitted on the schematic at typical with the closed-loop fit of Pavan's design-centering paper (section III), which gave k0 = 1.061, and then raised to k0 = 1.094 (Rs0 = 160 kOhm) to centre the error over the five corners and the passive cases whose RC sits midway between two trim codes. doc/centring.md records the fit's inputs and result.
+The value k0 = 0.875 assumes ideal integrators. The amplifiers' lag, the distributed capacitance of the poly resistors and the summing node delay the k1 and k2 paths, so with k0 = 0.875 the first pulse-response sample fell 10% below half the third at typical, against the 8% that row 4 allows. The direct path was therefore fitted with the closed-loop fit of Pavan's design-centering paper (section III), and then set to place the error symmetric over the five corners, the passive cases whose RC sits midway between two trim codes and both ends of the CLK duty, on the extracted comparator, retimer and DACs. That gives k0 = 1.157 (Rs0 = 151.2 kOhm). doc/centring.md records the fit and each step of the centring.
 
 | coefficient | ideal loop | implemented |
 |---|---|---|
 | k2 | 1 | 1 (Rs2 = 18.9 kOhm) |
 | k1 | 2.0 | 2.0 (Rs1 = 31.5 kOhm) |
-| k0 | 0.875 | 1.094 (Rs0 = 160 kOhm) |
+| k0 | 0.875 | 1.157 (Rs0 = 151.2 kOhm) |
 | c1 = Ts / (Rin C1) | 0.4 in the first plan | 0.36 |
 | c2 = Ts / (R2 C2) | 0.3 | 0.3 |
 | gamma c2 (resonator) | 0.0032 | 0.0032 (Rg = 3.33 MOhm equivalent) |
@@ -30,12 +30,13 @@ The first integrator is scaled to c1 = 0.36 in place of 0.4, because a single in
 | integrator2 | ota, R2 = 100 kOhm, C2 with a 3-bit trim (C0 = 1.082 pF) |
 | summer | Rs1 and Rs2 per side into the summing node |
 | comparator | clock buffer, StrongARM latch with an nfet_01v8 input pair, two inverters per side, NAND SR latch |
-| retimer | four-stage local clock chain, C2MOS master-slave flip-flop on the falling edge, matched Q and QB drivers |
-| dac | two inverters between VREFP and VREFN driving Rdac = 100 kOhm into the first virtual ground |
-| dac_k0 | the same inverters at twice the width driving Rs0 = 160 kOhm into the summing node |
+| retimer | four-stage local clock chain, C2MOS master-slave flip-flop on the falling edge, matched Q and QB drivers, a DOUT driver of its own on QB with a matching dummy gate on Q |
+| dac | two inverters between VREFP and VREFN, 2.0 kOhm switches (3 / 0.35 um pfet_01v8_lvt, 0.7 / 0.15 um nfet_01v8), driving Rdac = 98 kOhm into the first virtual ground, so that each arm is 100 kOhm like Rin |
+| dac_k0 | the same inverters (2 / 0.35 um and 1.2 / 0.15 um, 3.0 and 1.2 kOhm) driving Rs0 = 151.2 kOhm into the summing node |
+| quantizer | the level above comparator, retimer, dac and dac_k0, with the wire estimates between them (Q and QB 5 fF each, DOUT 10 fF) |
 | bias | NMOS and PMOS mirrors from IBIAS to 20 uA for each OTA |
 
-Every resistor is res_high_po 1.41 um wide, and every resistor of 20 kOhm or more is five series segments, so that its distributed capacitance delays the signal as a drawn resistor would. Each trim switch is an nfet_01v8_lvt sized on its own, because the switches sit at the 0.9 V virtual ground.
+Every resistor in the signal path is res_high_po 1.41 um wide, and every one of 20 kOhm or more is five series segments, so that its distributed capacitance delays the signal as a drawn resistor would. The OTAs' common-mode sense resistors (200 kOhm) are 0.35 um wide, for little poly capacitance. Each trim switch is an nfet_01v8_lvt sized on its own, because the switches sit at the 0.9 V virtual ground.
 
 ## Trim
 
