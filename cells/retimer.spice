@@ -6,7 +6,7 @@
 XC1N c1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XC1P c1 CLK VDDD VDDD sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.203 as=0.203 pd=1.98 ps=1.98
 * delay stage: l = 0.21 centres the DAC edge's net path on the extracted cells,
-* 0.29 ns at ff_cold and 0.65 ns at ss_hot with the quantizer's wiring
+* 0.30 ns at ff_cold and 0.64 ns at ss_hot with the quantizer's wiring
 XC2N c2 c1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XC2P c2 c1 VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.21 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * minimum stage that restores a sharp edge

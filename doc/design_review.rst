@@ -100,7 +100,7 @@ Cases of the review of the landed loop
      - dac_timing at every corner, at 49.2, 50 and 50.8% duty, on the extracted comparator, retimer, dac and dac_k0, printing edge_margin_ns and q_skew_ps. dac_edge_mismatch with 8 mismatch samples at tt.
    * - pulse_response and pulse_midway ran at 50% duty only, without the real loads, and sampled about 0.2 ns before the comparator's own clock. The midway cases then read -8.0% and +7.1% at the duty ends.
      - high
-     - Both benches run at 49.2% and 50.8% duty through the quantizer level, and sample at the comparator's internal clock edge, each value extrapolated from a line fitted over the nanosecond before the CLK edge, ahead of the kickback. Rs0 was centred again to 155.6 kOhm over all corners, midway cases and both duty ends (doc/centring.md). The 1% margin designed for is not reached: the error moves by about 1% per 1% of RC error, and the specification's trim leaves up to 7.9% in the midway cases, so about 0.4% remains at each end.
+     - Both benches run at 49.2% and 50.8% duty through the quantizer level, and sample at the comparator's internal clock edge, each value extrapolated from a line fitted over the nanosecond before the CLK edge, ahead of the kickback. Rs0 was centred again over all corners, midway cases and both duty ends on the extracted core, to 151.2 kOhm (doc/centring.md). The 1% margin designed for is not reached: the error moves by about 1% per 1% of RC error, and the specification's trim leaves up to 7.9% in the midway cases, so 0.24% (ff_hot) and 0.29% (ss_cold) remain in the midway cases on the extracted core (CI run on commit 7aa780a).
      - pulse_response and pulse_midway at every corner and both duty ends, on the extracted quantizer cells, printing error_margin_pct (CI). The centring runs in doc/centring.md. The measurement's unit tests include a kick at every sample time that the fitted line must not read.
    * - The four cells to be drawn held ideal wire capacitors, which fail LVS, and rows 2 and 3 were timed from inner nets.
      - medium

@@ -19,7 +19,39 @@ Every block is hand-written SPICE on the kit's devices, one block a file in cell
 
 ## Results
 
-{{RESULTS}}
+The table below is build/signoff/maydel/spec/table.md of `make test` (`signoff run signoff/maydel.toml -j 8`), run by .ci/run on commit 7aa780a in a clean clone on 2026-12-22. Rows 2 and 3 and every loop bench simulate the extracted comparator, retimer, dac and dac_k0, and the other blocks as schematics with wire estimates, so the sign-off command marks a row "on the schematic" wherever a bench holds any schematic block. The verdict of that run is SIGNOFF OPEN: every row that is not measured stands in signoff/pending, because the real-number model and the decimator are not built yet. The four drawn cells' own configurations ended in SIGNOFF PASS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| SNDR, -6 dBFS 100 kHz tone, 500 kHz band, after RC trim (model) | at least 56 |  | dB |  |  |  | not measured |
+| SNDR stretch, -6 dBFS 100 kHz tone (model) | at least 60 |  | dB |  |  |  | not measured (stretch) |
+| SFDR stretch, -6 dBFS 100 kHz tone (model) | at least 70 |  | dB |  |  |  | not measured (stretch) |
+| comparator output valid at the SR latch after the sampling edge, 1 mV beyond the trip point (extracted layout) | at most 8 | 1.805 | ns | ss_cold | 1.044 | 1.805 | met |
+| feedback and direct-path DAC transitions after the sampling edge (extracted layout) | at least 15.6, at most 16.6 | 15.678 | ns | ff_cold | 15.678 | 16.518 | met on the schematic |
+| first loop pulse-response sample at the summing node against half the third, DAC driven through the retiming flip-flop, after RC trim (schematic) | at least -8, at most 8 | 5.708 | % | ff_hot | -3.712 | 5.708 | met on the schematic |
+| comparator offset sigma, untrimmed, 30 samples at each corner (schematic mismatch) | at most 10 | 4.7245 | mV | ss_hot, sigma of 30 samples | 4.5691 | 4.7245 | met |
+| first OTA DC gain under its real load (schematic) | at least 50 | 60.87 | dB | ff_hot | 60.87 | 63.354 | met on the schematic |
+| first OTA differential phase margin (schematic) | at least 60 | 68.269 | deg | ff_hot | 68.269 | 96.965 | met on the schematic |
+| first OTA common-mode phase margin (schematic) | at least 45 | 57.289 | deg | ff_hot | 57.289 | 73.774 | met on the schematic |
+| second OTA DC gain under its real load (schematic) | at least 50 | 60.751 | dB | ff_hot | 60.751 | 63.228 | met on the schematic |
+| second OTA differential phase margin (schematic) | at least 60 | 64.374 | deg | ff_hot | 64.374 | 89.673 | met on the schematic |
+| second OTA common-mode phase margin (schematic) | at least 45 | 57.573 | deg | ff_hot | 57.573 | 74.275 | met on the schematic |
+| modulator power from every supply and reference, decimator excluded (transistors) | at most 6.6 | 2.686 | mW | tt | 2.686 | 2.686 | met on the schematic |
+| whole modulator on transistors, -6 dBFS 93.75 kHz tone, 1024-sample Hann record (transistors) | at least 50 | 57.48 | dB | tt | 57.48 | 57.48 | met on the schematic |
+| whole modulator on transistors, DC input 0.3 of full scale, bitstream mean over cycles 32 to 287 (transistors) | at least 0.28, at most 0.32 | 0.2891 |  | ff_cold | 0.2891 | 0.2969 | met on the schematic |
+| clock cycles from the supply ramp to settled amplifier common modes and a toggling bitstream (transistors) | at most 32 | 6.8 |  | ss_cold | 5.8 | 6.8 | met on the schematic |
+| bitstream means of model and transistors, DC input 0.3 of full scale, 256 cycles after 32 settling, in full scale | at most 0.04 |  |  |  |  |  | not measured |
+| self-checking sinc3 bench against its reference model | at most 0 |  |  |  |  |  | not measured |
+| outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
+| setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| first pulse-response sample against half the third, resistors scaled so that the first integrator's RC sits midway between two trim codes at 27 C, code kept at the corner (schematic) | at least -8, at most 8 | 7.757 | % | ff_hot | -7.707 | 7.757 | met on the schematic |
+| feedback and direct-path DAC transitions after the sampling edge at both ends of the CLK duty, every one of 8 mismatch samples (schematic mismatch) | at least 15.6, at most 16.6 | 15.745 | ns | tt sample 2 | 15.745 | 16.352 | met on the schematic |
+| whole modulator, DC input 0.3 of full scale, bitstream mean over cycles 32 to 287, every one of 8 mismatch samples (transistors, schematic mismatch) | at least 0.28, at most 0.32 | 0.2812 |  | tt sample 7 | 0.2812 | 0.3125 | met on the schematic |
+| comparator output valid at the SR latch after the sampling edge, 1 mV beyond each sample's own trip point, 8 samples (schematic mismatch) | at most 8 | 1.268 | ns | tt sample 3 | 1.235 | 1.268 | met |
+
+The 1024-sample transistor record of loop_tone spreads by several dB from record to record. The 4096-sample record of `make long-tone` reads 59.5 dB at tt, with its four 1024-sample quarters from 56.1 to 62.2 dB (doc/datasheet.md, Long record). The modulator draws 2.69 mW at typical.
 
 ## Getting started
 
@@ -30,7 +62,7 @@ make run     # whole modulator at typical, -6 dBFS tone: prints SNDR, writes bui
 make test    # unit tests, layout, signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-`make run` takes about 6 minutes of one core. `make test` draws the four cells into build/gds, signs each one off in its own configuration (DRC in KLayout and Magic, LVS in Magic and netgen, extraction and one bench at three corners), and runs every bench of signoff/maydel.toml at the five corners and its mismatch samples on all cores. {{CITIME}} `make layout-plots` redraws the layout pictures in doc/.
+`make run` takes about 6 minutes of one core. `make test` draws the four cells into build/gds, signs each one off in its own configuration (DRC in KLayout and Magic, LVS in Magic and netgen, extraction and one bench at three corners), and runs every bench of signoff/maydel.toml at the five corners and its mismatch samples on all cores. In the run above, .ci/run took 12.5 minutes on 8 cores. `make layout-plots` redraws the layout pictures in doc/.
 
 Two longer runs are kept outside CI, with configurations in sweeps/. `make crossings` runs each block's shortest bench at the corner crossings and the slow clock edge (about 20 minutes on three cores, recorded in doc/crossings.md). `make long-tone` runs the whole modulator at typical for a 4096-sample record and prints the SNDR and SFDR of the record and of each 1024-sample quarter, so that the record-to-record spread of loop_tone is measured in one run (about four times loop_tone's time).
 

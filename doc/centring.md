@@ -14,9 +14,9 @@ with l1 and l3 measured at k0,old. At one corner this zeroes the error. Over the
 
 Each bench samples the summing node at the comparator's own clock edge (the midpoint of its internal clock). The latch's kickback depends on its decision and reaches the summing node within that edge, so each value is extrapolated from a straight line fitted over the nanosecond ahead of the CLK edge. Both bit polarities agree within 0.04%.
 
-## Balance over the corners and the CLK duty
+## Balance over the corners and the CLK duty, on the schematic
 
-The worst cases are the midway passive cases of pulse_midway, in which the first integrator's RC sits midway between two trim codes at 27 C and the code is kept at the corner's temperature. The trim leaves -6.8% (ss_cold) to +7.9% (ss_hot) of RC error there, and the error moves by about 1% for each 1% of RC error. The CLK duty tolerance adds 1.6% between 49.2% and 50.8% duty, because the falling edge moves the DAC by 0.5 ns. The span is therefore about 15%, which leaves about 0.4% to the 8% limit at each end.
+The worst cases are the midway passive cases of pulse_midway, in which the first integrator's RC sits midway between two trim codes at 27 C and the code is kept at the corner's temperature. The trim leaves -6.8% (ss_cold) to +7.9% (ss_hot) of RC error there, and the error moves by about 1% for each 1% of RC error. The CLK duty tolerance adds 1.6% between 49.2% and 50.8% duty, because the falling edge moves the DAC by 0.5 ns. The span is therefore about 15%, which leaves about 0.4% to the 8% limit at each end on the schematic.
 
 | case | Rs0 = 160 kOhm, 49.2% | Rs0 = 160 kOhm, 50.8% | Rs0 = 155.6 kOhm, 49.2% | Rs0 = 155.6 kOhm, 50.8% |
 |---|---|---|---|---|
@@ -34,3 +34,22 @@ The worst cases are the midway passive cases of pulse_midway, in which the first
 The figures are error_pct in percent of the first bit polarity, from `signoff sim signoff/maydel.toml pulse_response --corner CORNER` and `signoff sim signoff/maydel.toml pulse_midway --corner CORNER`. The 160 kOhm columns ran on commit e193074 and the 155.6 kOhm columns on commit 669d78b, both with the DAC switches sized for 2 kOhm and the quantizer's wire estimates. Rs0 = 155.6 kOhm gives k0 = 175 / 155.6 = 1.125.
 
 Two other sources were tried at ss_cold. Half as much again OTA bias current moved the error by +0.24%, and 1.89 V in place of 1.71 V by +0.3%. The spread is set by the trim residual, which the specification's 3-bit trim fixes.
+
+## On the extracted core
+
+Drawing the comparator, retimer and both DACs moved the error down by about 2% at every corner. With Rs0 = 155.6 kOhm, pulse_midway on the extracted core read -9.40% and -7.80% at ss_cold and +5.47% and +3.76% at ss_hot (49.2% and 50.8% duty), from `signoff sim signoff/maydel.toml pulse_midway --corner CORNER --samples 0` on commit 55f9f27. With the feedback DAC alone placed as its schematic the ss_cold case read 1.2% higher, and with the comparator alone as its schematic 0.1% lower, so most of the shift is the drawn DAC strings' wiring and the coupling between their P and N segments. Rs0 was then set to 151.2 kOhm (k0 = 1.157), which places the extreme cases symmetric again.
+
+| case | 49.2% duty | 50.8% duty |
+|---|---|---|
+| tt | +3.76 | +2.21 |
+| ss_cold | -2.09 | -3.71 |
+| ss_hot | +3.11 | +1.43 |
+| ff_cold | +0.24 | -1.28 |
+| ff_hot | +5.71 | +4.17 |
+| tt, midway | +3.35 | +1.84 |
+| ss_cold, midway | -6.14 | -7.71 |
+| ss_hot, midway | +7.57 | +5.90 |
+| ff_cold, midway | -0.11 | -1.63 |
+| ff_hot, midway | +7.76 | +6.23 |
+
+These figures are error_pct of the first bit polarity from the CI run on commit 7aa780a (`signoff run signoff/maydel.toml -j 8` in .ci/run), the two polarities agreeing within 0.04%. The margin to the 8% limit is 0.24% at ff_hot and 0.29% at ss_cold, in the midway cases.

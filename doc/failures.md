@@ -60,7 +60,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 **Extraction moved the pulse response by -2%.** On the extracted core the midway case at ss_cold read -9.4% with Rs0 = 155.6 kOhm, 2% below the schematic. Each drawn DAC string adds about 1 fF of wiring to ground at every joint and 1.4 fF of coupling between neighbouring P and N segments, which swing in opposite ways, so the DAC current reaches the first virtual ground later. Placing only dac as a schematic recovered 1.2% of it, and the comparator 0.1%. Rs0 was centred again on the extracted core, to 151.2 kOhm (k0 = 1.157).
 
-**Pulse-response margin short of 1%.** The error moves by about 1% for each 1% of RC error, and the specification's 3-bit trim leaves -6.8% (ss_cold) to +7.9% (ss_hot) of RC error in the midway cases once the code is kept over temperature. With the 1.6% that the CLK duty tolerance adds, the span is about 15%, so the margin to the 8% limit is about 0.4% at each end, not the 1% designed for. Raising the OTA bias by half at ss_cold moved the error by 0.24%, and 1.89 V in place of 1.71 V at ss_cold by 0.3%, so neither the amplifier lag nor the supply is the lever.
+**Pulse-response margin short of 1%.** The error moves by about 1% for each 1% of RC error, and the specification's 3-bit trim leaves -6.8% (ss_cold) to +7.9% (ss_hot) of RC error in the midway cases once the code is kept over temperature. With the 1.6% that the CLK duty tolerance adds, the span is about 15%, so the margin to the 8% limit is 0.24% (ff_hot) and 0.29% (ss_cold) on the extracted core, not the 1% designed for. Raising the OTA bias by half at ss_cold moved the error by 0.24%, and 1.89 V in place of 1.71 V at ss_cold by 0.3%, so neither the amplifier lag nor the supply is the lever.
 
 ## Measurement code
 
