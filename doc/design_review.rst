@@ -49,7 +49,7 @@ Findings of the first review
    * - A matched pair written with m= shares one mismatch draw, so the offset sigma can read half its true value.
      - low
      - Matched devices are one instance with total width and nf, or repeated instances.
-     - comparator_offset with 30 samples (run). Outside CI at tt with 30 samples each, the input pair as one instance with nf = 4 gave 4.23 mV and as four repeated instances 4.88 mV, which agree within the 13% sampling error of a 30-sample sigma.
+     - comparator_offset with 30 samples (run). Outside CI at tt with 30 samples each, the input pair as one instance with nf = 4 gave 4.23 mV and as four repeated instances 4.88 mV, which agree within the 13% sampling error of a 30-sample sigma. No m= or mult= appears anywhere in cells/ (searched on commit 7aa780a).
 
 Cases of the second review
 --------------------------
