@@ -2,7 +2,6 @@
 """Comparator delay 1 mV beyond the trip point."""
 
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +10,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from sim import measure, modulator, spice, trip  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 31.25e-9
 FIRST_EDGE = 5e-9
 SECOND_EDGE = FIRST_EDGE + PERIOD
@@ -134,15 +132,6 @@ def find_trip(label):
     return point
 
 
-def delay_limit():
-    """Return the locked limit of the comparator delay row in ns."""
-    limits = tomllib.loads((ROOT / "signoff" / "maydel.limits.toml").read_text())
-    rows = [row for row in limits.get("spec", []) if row.get("figure") == "comparator_delay.delay_ns"]
-    if len(rows) != 1 or "max" not in rows[0]:
-        raise trip.TripError("the limits hold no single comparator_delay row with a max")
-    return float(rows[0]["max"])
-
-
 def delay_runs(point):
     """Run both overdrives from the opposite preset and return {sign: waveforms}."""
     vddd = spice.parameter("vddd")
@@ -186,7 +175,7 @@ def delay(wave, sign):
 
 
 def main():
-    limit = delay_limit()
+    limit = spice.locked_limit("comparator_delay.delay_ns", "max")
     point = find_trip("trip")
 
     # both overdrives, worst against the locked limit

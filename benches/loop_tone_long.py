@@ -21,10 +21,11 @@ def main():
     spice.figure("sfdr_db", measure.sfdr(record, signal_bins, band_bins, RECORD))
 
     # Estimate each quarter as loop_tone does, 3 tone cycles in each
-    quarters = [measure.sndr(part) for part in record.reshape(4, QUARTER)]
+    quarters = []
     for index, part in enumerate(record.reshape(4, QUARTER)):
         print(f"loop_tone_long: quarter {index + 1}", flush=True)
-        spice.figure("sndr_quarter_db", quarters[index])
+        quarters.append(measure.sndr(part))
+        spice.figure("sndr_quarter_db", quarters[-1])
         spice.figure("sfdr_quarter_db", measure.sfdr(part))
     spice.figure("sndr_quarter_spread_db", max(quarters) - min(quarters))
     return 0

@@ -10,9 +10,6 @@ RAMP = 100e-9
 FIRST_EDGE = 150e-9
 DUTY = 0.5
 RISE = 200e-12
-
-# A linear ramp's 10-90% time is 0.8 of its length
-EDGE = RISE / 0.8
 VREFP = 1.4
 VREFN = 0.4
 VCM = 0.9
@@ -36,6 +33,9 @@ def ramp(rise):
     if not rise > 0 or rise >= PERIOD / 4:
         raise ValueError(f"clock rise time {rise} s is not between 0 and a quarter period")
     return rise / 0.8
+
+
+EDGE = ramp(RISE)
 
 
 def supplies(vdd, vddd, duty=DUTY, edge=EDGE):
@@ -75,12 +75,12 @@ def trim_pins(prefix, code):
     return "\n".join(lines) + "\n"
 
 
-def sample_times(cycles, edge=EDGE):
+def sample_times(cycles):
     """Rising clock edges, at the 50% point, from the first edge."""
-    return [FIRST_EDGE + edge / 2 + n * PERIOD for n in range(cycles)]
+    return [FIRST_EDGE + EDGE / 2 + n * PERIOD for n in range(cycles)]
 
 
-def closed_loop(vdd, vddd, codes, stimulus, cycles, save=(), duty=DUTY, edge=EDGE):
+def closed_loop(vdd, vddd, codes, stimulus, cycles, save=(), duty=DUTY):
     """Netlist and analysis of the whole modulator for cycles clock periods."""
     stop = FIRST_EDGE + (cycles + 0.5) * PERIOD
     nodes = ["v(clk)", "v(dout)", "v(vdda)", "v(vddd)", "v(vrefp)", "v(vrefn)", "v(vcm)",
@@ -89,7 +89,7 @@ def closed_loop(vdd, vddd, codes, stimulus, cycles, save=(), duty=DUTY, edge=EDG
         include("integrator.spice")
         + include("quantizer.spice")
         + include("maydel.spice")
-        + supplies(vdd, vddd, duty, edge)
+        + supplies(vdd, vddd, duty)
         + trim_pins("t1_", codes[0])
         + trim_pins("t2_", codes[1])
         + stimulus

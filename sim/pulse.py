@@ -11,7 +11,6 @@ SETTLE = 32
 CYCLES = 40
 LATCH_DELAY = 2e-9
 DUTIES = (0.492, 0.508)
-LIMIT_PCT = 8
 FIT_WINDOW = (1.0e-9, 0.4e-9)
 STATES = ("x1p", "x1n", "x2p", "x2n", "sump", "sumn")
 
@@ -168,6 +167,7 @@ def respond(vdd, vddd, codes, duty, res_scale=None, edge=modulator.EDGE):
           f"x2 {x2.min():.3f} to {x2.max():.3f} V", flush=True)
 
     # Invert one bit of each polarity, the first response sample against half the third
+    limit = spice.locked_limit("pulse_response.error_pct", "max")
     errors = []
     for polarity, label in ((1, "up"), (-1, "down")):
         candidates = range(SETTLE, SETTLE + len(PATTERN))
@@ -183,7 +183,7 @@ def respond(vdd, vddd, codes, duty, res_scale=None, edge=modulator.EDGE):
         print(f"pulse_response: bit {index} inverted ({label})", flush=True)
         for name in ("l1", "l2", "l3", "error_pct"):
             spice.figure(name, result[name])
-        spice.figure("error_margin_pct", LIMIT_PCT - abs(result["error_pct"]))
+        spice.figure("error_margin_pct", limit - abs(result["error_pct"]))
 
         # Check both runs' states from one pattern before the bit to the third sample
         peaks = []

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -62,6 +63,15 @@ def header(temp=None, res_scale=None):
         copy.write_text(parameters)
         text = text.replace(found.group(1), str(copy))
     return text
+
+
+def locked_limit(figure, bound):
+    """Return the bound ("min" or "max") of the single locked row that holds figure."""
+    limits = tomllib.loads((Path(__file__).resolve().parents[1] / "signoff" / "maydel.limits.toml").read_text())
+    rows = [row for row in limits.get("spec", []) if row.get("figure") == figure]
+    if len(rows) != 1 or bound not in rows[0]:
+        raise SimulationError(f"the locked limits hold no single {figure} row with a {bound}")
+    return float(rows[0][bound])
 
 
 def parameter(name, default=None):

@@ -81,7 +81,7 @@ def test_delay_deck_catches_a_wrong_sign(tmp_path, monkeypatch):
 
 
 def test_delay_limit_is_the_locked_row():
-    assert bench.delay_limit() == 8
+    assert bench.spice.locked_limit("comparator_delay.delay_ns", "max") == 8
 
 
 def test_bench_prints_both_delays_and_the_margin(tmp_path, monkeypatch, capsys):
