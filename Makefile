@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all run test unit layout layout-plots signoff pending crossings long-tone clean
+.PHONY: all run test unit layout layout-plots signoff pending crossings long-tone model-sweep clean
 
 all: test
 
@@ -22,6 +22,12 @@ crossings: layout
 # Whole modulator at typical, 4096-sample record and its four quarters
 long-tone: layout
 	signoff run sweeps/long_tone.toml -j 1 --out build/long_tone
+
+# Model at every corner: SNDR against amplitude, record spread, long spectrum
+# The plots are drawn from whatever ran, so a failed run is recorded too.
+model-sweep: layout
+	signoff run sweeps/model.toml -j 5 --out build/model_sweep; status=$$?; \
+	$(PYTHON) scripts/plot_model.py build/model_sweep/spec/model_sweep doc; exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -18,8 +18,10 @@ def main():
     spice.figure("sndr_db", measure.sndr(record))
     spice.figure("sfdr_db", measure.sfdr(record))
 
-    # Average the power after settling
+    # Average the power after settling, in total and by supply
     spice.figure("power_mw", tone.power(data) * 1e3)
+    for group, pins in tone.POWER_GROUPS.items():
+        spice.figure(f"{group}_mw", tone.power(data, pins) * 1e3)
     return 0
 
 

@@ -7,8 +7,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from sim import pulse, spice, trim  # noqa: E402
 
-ATTEMPTS = 3
-
 
 def main():
     vdd, vddd = spice.parameter("vdd"), spice.parameter("vddd")
@@ -17,20 +15,7 @@ def main():
     # Place the first integrator's RC midway between its code and the next
     print("pulse_midway: trim search at the corner's passives", flush=True)
     natural = trim.search()["integrator1"]
-    pair = min(natural["code"], len(trim.CODES) - 2)
-    scale, code = trim.midway_scale(natural["ratios"], pair, colder)
-
-    # Trim at 27 C with the scaled resistors, and correct the scale where the
-    # search lands on the other code, because RC does not follow R exactly
-    for _ in range(ATTEMPTS):
-        print(f"pulse_midway: resistors scaled by {scale:.4f}, code {code} expected", flush=True)
-        result = trim.search(res_scale=scale)
-        if result["integrator1"]["code"] == code:
-            break
-        correction, _ = trim.midway_scale(result["integrator1"]["ratios"], pair, colder)
-        scale *= correction
-    else:
-        raise trim.TrimError(f"no scale in {ATTEMPTS} attempts puts the search on code {code}")
+    scale, result = trim.midway(natural["ratios"], natural["code"], colder)
     spice.figure("res_scale", scale)
     codes = trim.report(result)
 

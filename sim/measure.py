@@ -390,3 +390,43 @@ def bitstream_mean(bits, start, count):
     if start < 0 or count < 1 or start + count > bits.size:
         raise ValueError(f"cycles {start} to {start + count - 1} are not all in {bits.size} bits")
     return float(bits[start:start + count].mean())
+
+
+def _band_spectrum(record, tone_bin, band_bins, guard, dc_bins):
+    """Hann power spectrum of a long record, with the signal and noise bins of its band."""
+    record = _series(record, "record", minimum=64)
+    length = record.size
+    tone_bin, band_bins = int(_scalar(tone_bin, "tone bin")), int(_scalar(band_bins, "band bins"))
+    if not 1 <= band_bins < length // 2:
+        raise ValueError(f"band of {band_bins} bins does not fit a record of {length}")
+    if not dc_bins + guard < tone_bin <= band_bins - guard:
+        raise ValueError(f"tone bin {tone_bin} is not inside the band clear of DC")
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(length) / length)
+    power = np.abs(np.fft.rfft(record * window)) ** 2
+    signal = np.arange(tone_bin - guard, tone_bin + guard + 1)
+    noise = np.setdiff1d(np.arange(dc_bins + 1, band_bins + 1), signal)
+    return power, signal, noise
+
+
+def band_sndr(record, tone_bin, band_bins, guard=2, dc_bins=2):
+    """Return the SNDR in dB of a long coherent-tone record.
+
+    The signal is bins tone_bin +- guard. The noise is the mean of every other
+    bin from dc_bins + 1 to band_bins, times band_bins, so the noise under the
+    signal and the DC bins is taken to equal the mean.
+    """
+    power, signal, noise = _band_spectrum(record, tone_bin, band_bins, guard, dc_bins)
+    wanted = power[signal].sum()
+    unwanted = power[noise].mean() * band_bins
+    if wanted <= 0 or unwanted <= 0:
+        raise ValueError("record has no signal or no noise in the band")
+    return 10 * np.log10(wanted / unwanted)
+
+
+def band_sfdr(record, tone_bin, band_bins, guard=2, dc_bins=2):
+    """Return the SFDR in dB: the tone's peak bin over the largest other bin in the band."""
+    power, signal, noise = _band_spectrum(record, tone_bin, band_bins, guard, dc_bins)
+    spur = power[noise].max()
+    if spur <= 0:
+        raise ValueError("record has nothing in the band beside the signal")
+    return 10 * np.log10(power[tone_bin] / spur)

@@ -46,9 +46,18 @@ def run(label, record, cycles):
     return data, kept
 
 
-def power(data):
-    """Average power over POWER_CYCLES cycles after settling."""
+POWER_GROUPS = {
+    "vdda": ("vdda",),
+    "vddd": ("vddd",),
+    "references": ("vrefp", "vrefn"),
+    "bias_pins": ("ibias", "vcm"),
+}
+
+
+def power(data, pins=modulator.SUPPLY_PINS + ("ibias",)):
+    """Average power over POWER_CYCLES cycles after settling, from the given pins."""
     start = modulator.FIRST_EDGE + SETTLE * modulator.PERIOD
     stop = start + POWER_CYCLES * modulator.PERIOD
-    return measure.average_power(data["time"], modulator.branches(data), start, stop,
-                                 pins=modulator.SUPPLY_PINS + ("ibias",))
+    branches = modulator.branches(data)
+    chosen = {name: branches[name] for name in pins}
+    return measure.average_power(data["time"], chosen, start, stop, pins=pins)

@@ -225,6 +225,25 @@ def report(result):
     return result["integrator1"]["code"], result["integrator2"]["code"]
 
 
+def midway(ratios, code, colder, attempts=3):
+    """Trim search with the resistors scaled so that integrator1's RC sits midway between two codes.
+
+    ratios and code are integrator1's from a search at the corner's own passives.
+    The scale is corrected where the search lands on the other code, because
+    RC does not follow R exactly. Returns the scale and the search result.
+    """
+    pair = min(code, len(CODES) - 2)
+    scale, expected = midway_scale(ratios, pair, colder)
+    for _ in range(attempts):
+        print(f"trim midway: resistors scaled by {scale:.4f}, code {expected} expected", flush=True)
+        result = search(res_scale=scale)
+        if result["integrator1"]["code"] == expected:
+            return scale, result
+        correction, _ = midway_scale(result["integrator1"]["ratios"], pair, colder)
+        scale *= correction
+    raise TrimError(f"no scale in {attempts} attempts puts the search on code {expected}")
+
+
 def midway_scale(ratios, code, colder, margin=0.005):
     """Resistor scale that puts the RC product midway between code and the next one.
 

@@ -681,3 +681,74 @@ def test_bitstream_mean_of_modulated_dc():
 def test_bitstream_mean_rejects_bad_inputs(bits, start, count):
     with pytest.raises(ValueError):
         measure.bitstream_mean(bits, start, count)
+
+
+# Long-record SNDR and SFDR
+
+LONG = 16384
+LONG_BAND = 256
+
+
+def long_tone(amplitude, bin_=51, length=LONG):
+    n = np.arange(length)
+    return amplitude * np.sin(2 * np.pi * bin_ * n / length + 0.4)
+
+
+def test_band_sndr_sine_in_white_noise():
+    # The band holds 2 LONG_BAND / LONG of the noise power
+    amplitude, sigma = 0.5, 0.01
+    expected = 10 * np.log10((amplitude**2 / 2) / (sigma**2 * 2 * LONG_BAND / LONG))
+    rng = np.random.default_rng(3)
+    ratios = [10 ** (-measure.band_sndr(long_tone(amplitude) + rng.normal(0, sigma, LONG), 51, LONG_BAND) / 10)
+              for _ in range(20)]
+    assert -10 * np.log10(np.mean(ratios)) == pytest.approx(expected, abs=0.2)
+
+
+def test_band_sndr_follows_noise_level():
+    rng = np.random.default_rng(5)
+    quiet = measure.band_sndr(long_tone(0.5) + rng.normal(0, 0.01, LONG), 51, LONG_BAND)
+    loud = measure.band_sndr(long_tone(0.5) + rng.normal(0, 0.02, LONG), 51, LONG_BAND)
+    assert quiet - loud == pytest.approx(6.02, abs=0.6)
+
+
+def test_band_sndr_ignores_noise_outside_the_band():
+    rng = np.random.default_rng(9)
+    noise = rng.normal(0, 0.01, LONG)
+    spectrum = np.fft.rfft(noise)
+    spectrum[: 2 * LONG_BAND] = 0
+    shaped = np.fft.irfft(spectrum, LONG) * 30
+    clean = measure.band_sndr(long_tone(0.5) + noise, 51, LONG_BAND)
+    assert measure.band_sndr(long_tone(0.5) + noise + shaped, 51, LONG_BAND) == pytest.approx(clean, abs=0.2)
+
+
+def test_band_sfdr_finds_a_harmonic():
+    rng = np.random.default_rng(13)
+    record = long_tone(0.5) + long_tone(0.5e-3, bin_=153) + rng.normal(0, 1e-5, LONG)
+    assert measure.band_sfdr(record, 51, LONG_BAND) == pytest.approx(60.0, abs=0.2)
+
+
+def test_band_sfdr_takes_the_largest_spur_in_either_order():
+    rng = np.random.default_rng(17)
+    base = long_tone(0.5) + rng.normal(0, 1e-6, LONG)
+    first = base + long_tone(0.5e-3, bin_=102) + long_tone(0.5e-2, bin_=153)
+    second = base + long_tone(0.5e-2, bin_=102) + long_tone(0.5e-3, bin_=153)
+    assert measure.band_sfdr(first, 51, LONG_BAND) == pytest.approx(40.0, abs=0.2)
+    assert measure.band_sfdr(second, 51, LONG_BAND) == pytest.approx(40.0, abs=0.2)
+
+
+def test_band_sndr_rejects_a_tone_outside_the_band():
+    with pytest.raises(ValueError):
+        measure.band_sndr(long_tone(0.5, bin_=300), 300, LONG_BAND)
+    with pytest.raises(ValueError):
+        measure.band_sndr(long_tone(0.5, bin_=2), 2, LONG_BAND)
+
+
+def test_band_sndr_rejects_garbled_records():
+    record = long_tone(0.5)
+    record[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.band_sndr(record, 51, LONG_BAND)
+    with pytest.raises(ValueError):
+        measure.band_sndr([], 51, LONG_BAND)
+    with pytest.raises(ValueError):
+        measure.band_sfdr(np.zeros((2, LONG)), 51, LONG_BAND)

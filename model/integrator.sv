@@ -1,0 +1,61 @@
+// Active-RC integrator
+`timescale 1ns / 1fs
+
+// Per side of the differential half-circuit, with vx the virtual-ground error:
+//   C d(x + vx)/dt = G_IN vin + G_DAC vd + G_RES vr - G_VG vx
+// C follows the trim pins from the capacitance measured at the kept code.
+module integrator #(
+    parameter real STEP = 1.0e-10,
+    parameter real RC = 100.0e-9,
+    parameter int KEPT_CODE = 3,
+    parameter real RATIO [8] = '{0.79, 0.86, 0.93, 1.0, 1.07, 1.14, 1.21, 1.28},
+    parameter real G_IN = 1.0e-5,
+    parameter real G_DAC = 0.0,
+    parameter real G_RES = 0.0,
+    parameter real G_VG = 1.0e-5,
+    parameter real WC = 1.0e9,
+    parameter int FIRST_POINTS = 2,
+    parameter real FIRST_LOW = -1.0,
+    parameter real FIRST_HIGH = 1.0,
+    parameter real FIRST [FIRST_POINTS] = '{-1.0, 1.0},
+    parameter int HOLD_POINTS = 2,
+    parameter real HOLD_LOW = -1.0,
+    parameter real HOLD_HIGH = 1.0,
+    parameter real HOLD [HOLD_POINTS] = '{-1.0e-3, 1.0e-3}
+) (
+    input logic tick,
+    input logic [2:0] trim,
+    input real vin,
+    input real vd,
+    input real vr,
+    output real x
+);
+
+    real vx = 0.0;
+    real slope;
+    real capacitance;
+    real current;
+
+    initial x = 0.0;
+
+    ota #(
+        .WC(WC),
+        .FIRST_POINTS(FIRST_POINTS), .FIRST_LOW(FIRST_LOW), .FIRST_HIGH(FIRST_HIGH), .FIRST(FIRST),
+        .HOLD_POINTS(HOLD_POINTS), .HOLD_LOW(HOLD_LOW), .HOLD_HIGH(HOLD_HIGH), .HOLD(HOLD)
+    ) amplifier (
+        .vx(vx),
+        .x(x),
+        .slope(slope)
+    );
+
+    // capacitance at the pins' code
+    always_comb capacitance = RC * G_IN * RATIO[trim] / RATIO[KEPT_CODE];
+
+    // step the amplifier and the capacitor charge
+    always @(posedge tick) begin
+        current = G_IN * vin + G_DAC * vd + G_RES * vr - G_VG * vx;
+        x <= x + slope * STEP;
+        vx <= vx + current * STEP / capacitance - slope * STEP;
+    end
+
+endmodule

@@ -1,0 +1,73 @@
+"""Plot the model's SNDR against amplitude and its long spectrum."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+SAMPLE_RATE = 32e6
+BAND = 500e3
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+
+
+def amplitude_plot(runs, output):
+    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for corner in CORNERS:
+        path = runs / corner / "amplitude.txt"
+        if not path.is_file():
+            print(f"plot_model: {path} is missing", file=sys.stderr)
+            return 1
+        level, sndr, _ = np.loadtxt(path).T
+        axis.plot(level, sndr, marker="o", markersize=3, linewidth=0.8, label=corner)
+    axis.axhline(56, color="grey", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("input level (dBFS)")
+    axis.set_ylabel("SNDR (dB)")
+    axis.set_title("Model SNDR against input level, 100 kHz tone, 500 kHz band")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plot_model: wrote {output}", flush=True)
+    return 0
+
+
+def spectrum_plot(runs, output):
+    path = runs / "tt" / "long_bits.txt"
+    if not path.is_file():
+        print(f"plot_model: {path} is missing", file=sys.stderr)
+        return 1
+    bits = np.loadtxt(path)
+
+    # Compute the Hann-windowed spectrum in dBFS
+    window = np.hanning(bits.size + 1)[:-1]
+    spectrum = np.abs(np.fft.rfft(bits * window)) ** 2
+    full_scale = (bits.size * window.mean() / 2) ** 2
+    level = 10 * np.log10(np.maximum(spectrum / full_scale, 1e-20))
+    frequency = np.arange(spectrum.size) * SAMPLE_RATE / bits.size
+
+    # Draw it with the band edge
+    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    axis.semilogx(frequency[1:] / 1e6, level[1:], linewidth=0.5)
+    axis.axvline(BAND / 1e6, color="grey", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("level (dBFS)")
+    axis.set_title(f"Model bitstream spectrum at tt, -6 dBFS tone, {bits.size} samples")
+    axis.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plot_model: wrote {output}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        print("usage: plot_model.py SWEEP_RUN_FOLDER DOC_FOLDER", file=sys.stderr)
+        sys.exit(2)
+    runs, doc = Path(sys.argv[1]), Path(sys.argv[2])
+    status = amplitude_plot(runs, doc / "model_amplitude.png")
+    status = spectrum_plot(runs, doc / "model_spectrum.png") or status
+    sys.exit(status)

@@ -1,0 +1,100 @@
+"""Tests of the real-number model's package, build and run."""
+
+import json
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sim import measure, model
+
+CASES = Path(__file__).parent / "cases"
+NOMINAL = json.loads((CASES / "model_nominal.json").read_text())
+
+
+# Parameter package
+
+def test_resample_keeps_a_line():
+    table = model.resample([-2.0, 0.0, 2.0], [-4.0, 0.0, 4.0], -1.0, 1.0, 5)
+    assert np.allclose(table, [-2.0, -1.0, 0.0, 1.0, 2.0])
+
+
+def test_resample_rejects_a_short_span():
+    with pytest.raises(model.ModelError):
+        model.resample([-0.5, 0.5], [-1.0, 1.0], -1.0, 1.0, 5)
+
+
+def test_resample_rejects_falling_or_garbled_tables():
+    with pytest.raises(model.ModelError):
+        model.resample([1.0, -1.0], [1.0, -1.0], -1.0, 1.0, 3)
+    with pytest.raises(model.ModelError):
+        model.resample([-1.0, np.nan, 1.0], [0.0, 0.0, 0.0], -1.0, 1.0, 3)
+
+
+def test_package_names_every_parameter():
+    text = model.package(NOMINAL, "test corner")
+    assert text.startswith("// test corner")
+    for name, _ in model.SCALARS:
+        assert f"localparam real {name} = " in text
+    assert "localparam int TRIM1_CODE = 3;" in text
+
+
+def test_package_rejects_a_missing_or_garbled_parameter():
+    missing = dict(NOMINAL)
+    del missing["g_res_s"]
+    with pytest.raises(model.ModelError):
+        model.package(missing, "test")
+    garbled = dict(NOMINAL, dac_high_v="high")
+    with pytest.raises(model.ModelError):
+        model.package(garbled, "test")
+    with pytest.raises(model.ModelError):
+        model.package(dict(NOMINAL, trim2_code=8), "test")
+
+
+def test_rescaled_scales_conductances_only():
+    result = {key: {"code": 4, "ratios": [1.0] * 8, "error_pct": 2.0} for key in ("integrator1", "integrator2")}
+    case = model.rescaled(NOMINAL, result, 1.25)
+    assert case["g_in1_s"] == pytest.approx(NOMINAL["g_in1_s"] / 1.25)
+    assert case["c_sum_f"] == NOMINAL["c_sum_f"]
+    assert case["trim1_code"] == 4
+    assert case["rc2_s"] == pytest.approx(1.02 * 31.25e-9 / 0.3)
+
+
+def test_read_bits_rejects_short_or_garbled_files(tmp_path):
+    path = tmp_path / "bits.txt"
+    path.write_text("1\n0\n1\n")
+    assert list(model.read_bits(path, 3)) == [1, -1, 1]
+    with pytest.raises(model.ModelError):
+        model.read_bits(path, 4)
+    path.write_text("1\n0\nx\n")
+    with pytest.raises(model.ModelError):
+        model.read_bits(path, 3)
+    with pytest.raises(model.ModelError):
+        model.read_bits(tmp_path / "none.txt", 3)
+
+
+# Model behaviour with the design's nominal values
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not on PATH")
+    folder = tmp_path_factory.mktemp("model")
+    return model.build(folder, model.package(NOMINAL, "nominal test values")), folder
+
+
+def test_model_follows_a_dc_input_in_both_signs(binary):
+    path, folder = binary
+    for offset in (0.3, -0.3):
+        bits = model.run(path, folder, 288, offset=offset, name="dc")
+        assert bits[32:].mean() == pytest.approx(offset, abs=0.02)
+
+
+def test_model_tone_reaches_the_loop_sqnr(binary):
+    # A 16384-sample record of the ideal loop with its resonator reads about 59 dB
+    path, folder = binary
+    length, tone_bin = 16384, 51
+    bits = model.run(path, folder, 64 + length, amplitude=0.5, frequency=tone_bin / length / 31.25e-9,
+                     name="tone")[64:]
+    assert measure.band_sndr(bits, tone_bin, length // 64) > 57.0
