@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all run test unit layout layout-plots signoff pending crossings long-tone clean
+.PHONY: all run test unit layout layout-plots signoff pending crossings long-tone decimator decimator-flow clean
 
 all: test
 
@@ -22,6 +22,14 @@ crossings: layout
 # Whole modulator at typical, 4096-sample record and its four quarters
 long-tone: layout
 	signoff run sweeps/long_tone.toml -j 1 --out build/long_tone
+
+# Sinc3 decimator bench and reset test in Icarus, in build/decimator
+decimator:
+	$(PYTHON) benches/decimator_bench.py
+
+# Sinc3 decimator through the stock OpenROAD flow, in build/decimator_flow
+decimator-flow:
+	$(PYTHON) benches/decimator_flow.py
 
 unit:
 	$(PYTHON) -m pytest -q tests

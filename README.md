@@ -55,11 +55,13 @@ The 1024-sample transistor record of loop_tone spreads by several dB from record
 
 ## Getting started
 
-You need the machine's SKY130 kit under PDK_ROOT, ngspice, Magic, netgen, Python 3 with numpy, pytest, matplotlib and klayout (.ci/run installs the Python packages; the layout script runs under PYTHON_EXE where it is set), and the sign-off command `signoff`. Then:
+You need the machine's SKY130 kit under PDK_ROOT, ngspice, Magic, netgen, Python 3 with numpy, pytest, matplotlib and klayout (.ci/run installs the Python packages; the layout script runs under PYTHON_EXE where it is set), Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under FLOW_HOME for the decimator, and the sign-off command `signoff`. Then:
 
 ```
 make run     # whole modulator at typical, -6 dBFS tone: prints SNDR, writes build/spectrum.png
 make test    # unit tests, layout, signoff run on every configuration in signoff/, then signoff/pending
+make decimator        # decimator testbench and reset test in Icarus (doc/decimator.md)
+make decimator-flow   # decimator through the stock OpenROAD flow, slack at both corners
 ```
 
 `make run` takes about 6 minutes of one core. `make test` draws the four cells into build/gds, signs each one off in its own configuration (DRC in KLayout and Magic, LVS in Magic and netgen, extraction and one bench at three corners), and runs every bench of signoff/maydel.toml at the five corners and its mismatch samples on all cores. In the run above, .ci/run took 12.5 minutes on 8 cores. `make layout-plots` redraws the layout pictures in doc/.
@@ -90,8 +92,10 @@ The project needs the machine's sign-off command, `signoff`. It judges every row
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit a block, and the levels above (integrator.spice, quantizer.spice, maydel.spice) |
+| rtl/ | the sinc3 decimator in SystemVerilog |
+| flow/ | the decimator's configuration, constraints and timing script for the stock OpenROAD flow |
 | layout/ | the layout script of the four drawn cells |
-| benches/ | ngspice decks and command benches, one a bench |
+| benches/ | ngspice decks, command benches and the decimator's SystemVerilog testbenches |
 | sim/ | the command benches' runner and measurements |
 | tests/ | unit tests of the measurements, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the modulator's configuration, one configuration for each drawn cell, the locked limits and the pending list |
