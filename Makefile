@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all run test unit layout layout-plots signoff pending crossings long-tone model-sweep clean
+.PHONY: all run test unit layout layout-plots signoff pending crossings long-tone model-sweep decimator decimator-flow clean
 
 all: test
 
@@ -28,6 +28,14 @@ long-tone: layout
 model-sweep: layout
 	signoff run sweeps/model.toml -j 5 --out build/model_sweep; status=$$?; \
 	$(PYTHON) scripts/plot_model.py build/model_sweep/spec/model_sweep doc; exit $$status
+
+# Sinc3 decimator bench and reset test in Icarus, in build/decimator
+decimator:
+	$(PYTHON) benches/decimator_bench.py
+
+# Sinc3 decimator through the stock OpenROAD flow, in build/decimator_flow
+decimator-flow:
+	$(PYTHON) benches/decimator_flow.py
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -15,6 +15,11 @@ BAND_BINS = RECORD // 64
 AMPLITUDE = 0.5
 SEED = 1
 
+# loop_tone's own stimulus: 3 tone cycles in a 1024-sample record after 32
+SHORT_RECORD = 1024
+SHORT_SETTLE = 32
+SHORT_CYCLES = 3
+
 
 def record(binary, folder, label):
     """SNDR and SFDR of one record of the -6 dBFS tone."""
@@ -54,6 +59,13 @@ def main():
         print(f"model_tone: {label}, SNDR {sndr:.2f} dB, SFDR {sfdr:.2f} dB", flush=True)
         spice.figure("sndr_db", sndr)
         spice.figure("sfdr_db", sfdr)
+
+        # Give the figure of loop_tone's short record beside the transistors'
+        if label == "trimmed":
+            frequency = SHORT_CYCLES / SHORT_RECORD / modulator.PERIOD
+            bits = model.run(binary, folder / label, SHORT_SETTLE + SHORT_RECORD, amplitude=AMPLITUDE,
+                             frequency=frequency, seed=SEED, name="short")[SHORT_SETTLE:]
+            spice.figure("short_sndr_db", measure.sndr(bits))
     return 0
 
 

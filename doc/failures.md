@@ -75,3 +75,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 **Start-up test pattern.** In the start-up test with a second stuck run, the repeating bit pattern extended the forced run by two cycles, so the function rightly answered 34 cycles where 32 were meant. The test now forces the other bit level, so the run ends where intended.
 
 **Offset in a signal bin.** The Hann window moves DC into bin 1, which is a signal bin, so excluding the DC bin does not make the SNDR blind to an offset. A loop offset of 0.02 of full scale adds about 0.005 dB. The estimator's docstring says so, and the DC test uses signal bins 2 to 5.
+
+## Real-number model
+
+**White noise floor from the simulator's time.** The first model read 41.8 dB at -6 dBFS with a flat in-band floor near -73 dB a bin, where a difference-equation model of the same loop reads 59.3 dB. Verilator truncates $realtime to whole time units (1 ns) wherever it appears inside an expression, so every DAC edge and every input sample fell up to 1 ns off its time in a pattern close to random. The DAC and the testbench now read $realtime into a variable before they scale it, and the model reads 59.4 dB.
