@@ -1,17 +1,21 @@
 // Resistor DAC drive
 `timescale 1ns / 1fs
 
-// The drive is drvp - drvn: D high puts drvp at LOW and drvn at HIGH. Each edge
-// is a linear ramp of 10-90% time TRANSITION centred RISE_DELAY (drive rising)
-// or FALL_DELAY after the falling CLK edge that moved D. The output is the
+// The drive is drvp - drvn: D high puts drvp at LOW and drvn at HIGH. Each side
+// moves on its own: an edge is a linear ramp of 10-90% time TRANSITION centred
+// the side's rise or fall delay after the falling CLK edge that moved D. A
+// differential edge is thus one side rising while the other falls, and the two
+// directions differ only where the sides' delays do. Each side's output is its
 // ramp's mean over the coming step, so edge times need not fall on the grid.
 // The feedback DAC and the direct-path DAC are both instances of this module.
 module dac #(
     parameter real STEP = 1.0e-10,
     parameter real HIGH = 1.4,
     parameter real LOW = 0.4,
-    parameter real RISE_DELAY = 0.5e-9,
-    parameter real FALL_DELAY = 0.5e-9,
+    parameter real P_RISE_DELAY = 0.5e-9,
+    parameter real P_FALL_DELAY = 0.5e-9,
+    parameter real N_RISE_DELAY = 0.5e-9,
+    parameter real N_FALL_DELAY = 0.5e-9,
     parameter real TRANSITION = 0.2e-9
 ) (
     input logic tick,
@@ -22,18 +26,20 @@ module dac #(
     localparam real NS = 1.0e-9;
     localparam real WIDTH = TRANSITION / 0.8;
 
-    real from = HIGH - LOW;
-    real to = HIGH - LOW;
-    real centre = 0.0;
+    // side 0 is drvp, side 1 is drvn; both start with D low
+    real from [2] = '{HIGH, LOW};
+    real to [2] = '{HIGH, LOW};
+    real centre [2] = '{0.0, 0.0};
+    real side [2] = '{HIGH, LOW};
     real now;
     real moved;
 
     initial drive = HIGH - LOW;
 
-    // area under the unit ramp up to time t
-    function automatic real ramp_area(input real t);
+    // area under the unit ramp centred at c up to time t
+    function automatic real ramp_area(input real t, input real c);
         real u;
-        u = (t - centre) / WIDTH + 0.5;
+        u = (t - c) / WIDTH + 0.5;
         if (u <= 0.0) return 0.0;
         if (u >= 1.0) return WIDTH * (u - 0.5);
         return WIDTH * u * u / 2.0;
@@ -42,19 +48,25 @@ module dac #(
     // Read $realtime into a variable before scaling it, because Verilator
     // truncates it to whole time units inside an expression.
 
-    // schedule the edge
+    // schedule both sides' edges
     always @(d) begin
         moved = $realtime;
+        moved = moved * NS;
         from = to;
-        to = d ? LOW - HIGH : HIGH - LOW;
-        centre = moved * NS + (to > from ? RISE_DELAY : FALL_DELAY);
+        to[0] = d ? LOW : HIGH;
+        to[1] = d ? HIGH : LOW;
+        centre[0] = moved + (d ? P_FALL_DELAY : P_RISE_DELAY);
+        centre[1] = moved + (d ? N_RISE_DELAY : N_FALL_DELAY);
     end
 
-    // average the ramp over the step
+    // average each side's ramp over the step
     always @(posedge tick) begin
         now = $realtime;
         now = now * NS;
-        drive <= from + (to - from) * (ramp_area(now + STEP) - ramp_area(now)) / STEP;
+        for (int k = 0; k < 2; k++)
+            side[k] = from[k] + (to[k] - from[k])
+                * (ramp_area(now + STEP, centre[k]) - ramp_area(now, centre[k])) / STEP;
+        drive <= side[0] - side[1];
     end
 
 endmodule

@@ -79,15 +79,17 @@ module maydel
 
     // feedback and direct-path DACs
     dac #(
-        .STEP(STEP), .HIGH(DAC_HIGH), .LOW(DAC_LOW), .RISE_DELAY(DAC_RISE_DELAY),
-        .FALL_DELAY(DAC_FALL_DELAY), .TRANSITION(DAC_TRANSITION)
+        .STEP(STEP), .HIGH(DAC_HIGH), .LOW(DAC_LOW),
+        .P_RISE_DELAY(DAC_P_RISE_DELAY), .P_FALL_DELAY(DAC_P_FALL_DELAY),
+        .N_RISE_DELAY(DAC_N_RISE_DELAY), .N_FALL_DELAY(DAC_N_FALL_DELAY), .TRANSITION(DAC_TRANSITION)
     ) dac (
         .tick(tick), .d(q), .drive(vd)
     );
 
     dac #(
-        .STEP(STEP), .HIGH(DAC0_HIGH), .LOW(DAC0_LOW), .RISE_DELAY(DAC0_RISE_DELAY),
-        .FALL_DELAY(DAC0_FALL_DELAY), .TRANSITION(DAC0_TRANSITION)
+        .STEP(STEP), .HIGH(DAC0_HIGH), .LOW(DAC0_LOW),
+        .P_RISE_DELAY(DAC0_P_RISE_DELAY), .P_FALL_DELAY(DAC0_P_FALL_DELAY),
+        .N_RISE_DELAY(DAC0_N_RISE_DELAY), .N_FALL_DELAY(DAC0_N_FALL_DELAY), .TRANSITION(DAC0_TRANSITION)
     ) dac_k0 (
         .tick(tick), .d(q), .drive(vk)
     );

@@ -54,8 +54,10 @@ KEYS = (
     "g_s1_s", "g_s2_s", "g_s0_s", "c_sum_f",
     "dac_high_v", "dac_low_v", "dac0_high_v", "dac0_low_v",
     "clk_to_sample_s", "comparator_offset_v", "comparator_delay_s", "comparator_tau_s",
-    "dac_rise_delay_s", "dac_fall_delay_s", "dac_transition_s",
-    "dac0_rise_delay_s", "dac0_fall_delay_s", "dac0_transition_s",
+    "dac_p_rise_delay_s", "dac_p_fall_delay_s", "dac_n_rise_delay_s", "dac_n_fall_delay_s",
+    "dac_transition_s",
+    "dac0_p_rise_delay_s", "dac0_p_fall_delay_s", "dac0_n_rise_delay_s", "dac0_n_fall_delay_s",
+    "dac0_transition_s",
     "noise_density_v",
 )
 
@@ -298,7 +300,7 @@ def read_points(log, tag, names):
 def deck(name):
     """A plain deck of benches/ without its title and .end, ready for spice.run.
 
-    Its cell includes get absolute paths, and each bare {parameter} takes the
+    Its includes of cells/ and benches/ get absolute paths, and each bare {parameter} takes the
     corner's value.
     """
     path = BENCHES / name
@@ -307,6 +309,7 @@ def deck(name):
     lines = path.read_text().splitlines()[1:]
     text = "\n".join(line for line in lines if line.strip().lower() != ".end")
     text = re.sub(r"(?m)^\.include\s+cells/(\S+)\s*$", lambda found: modulator.include(found.group(1)).rstrip(), text)
+    text = re.sub(r"(?m)^\.include\s+benches/(\S+)\s*$", lambda found: f".include {BENCHES / found.group(1)}", text)
     return re.sub(r"\{(\w+)\}", lambda found: f"{spice.parameter(found.group(1)):.6g}", text)
 
 
@@ -611,15 +614,20 @@ def quantizer_timing(data, vddd):
         if feedback_sign(decisions, sampled(time, pair[0] - pair[1], held)) != -1:
             raise BlockError(f"{prefix} drive follows the decision's sign")
 
-        # Average both drives' edges
-        rise, fall, transition = np.mean([edge_timing(time, side, clock_falls, high, low) for side in pair], axis=0)
-        values.update({
-            f"{prefix}_high_v": high, f"{prefix}_low_v": low,
-            f"{prefix}_rise_delay_s": float(rise), f"{prefix}_fall_delay_s": float(fall),
-            f"{prefix}_transition_s": float(transition),
-        })
-        progress(f"{prefix}: levels {high:.4f} and {low:.4f} V, rise {rise * 1e9:.3f} ns and fall "
-                 f"{fall * 1e9:.3f} ns after CLK falls, 10-90% {transition * 1e12:.0f} ps")
+        # Time each side's edges, since a differential edge is one side rising
+        # while the other falls
+        transitions = []
+        for side, node in zip(("p", "n"), pair):
+            rise, fall, transition = edge_timing(time, node, clock_falls, high, low)
+            values[f"{prefix}_{side}_rise_delay_s"] = rise
+            values[f"{prefix}_{side}_fall_delay_s"] = fall
+            transitions.append(transition)
+        values.update({f"{prefix}_high_v": high, f"{prefix}_low_v": low,
+                       f"{prefix}_transition_s": float(np.mean(transitions))})
+        progress(f"{prefix}: levels {high:.4f} and {low:.4f} V; drvp rises {values[prefix + '_p_rise_delay_s'] * 1e9:.3f} "
+                 f"and falls {values[prefix + '_p_fall_delay_s'] * 1e9:.3f} ns, drvn rises "
+                 f"{values[prefix + '_n_rise_delay_s'] * 1e9:.3f} and falls {values[prefix + '_n_fall_delay_s'] * 1e9:.3f} ns "
+                 f"after CLK falls; 10-90% {values[prefix + '_transition_s'] * 1e12:.0f} ps")
     progress(f"CLK to sampling edge {values['clk_to_sample_s'] * 1e12:.0f} ps")
     return values
 

@@ -331,11 +331,11 @@ def quantizer_record(sign=-1):
     data = {"time": time, "v(clk)": clock, "v(xq.xcmp.clki)": internal,
             "v(sump)": 0.9 + summing / 2, "v(sumn)": 0.9 - summing / 2}
     for cell, rise, fall in (("xdac", 0.56e-9, 0.63e-9), ("xdk0", 0.59e-9, 0.60e-9)):
-        for side, polarity in (("p", sign), ("n", -sign)):
+        for side, polarity, skew in (("p", sign, 0.0), ("n", -sign, 0.02e-9)):
             events = []
             for t, decision in zip(falls, decisions):
                 target = HIGH if polarity * decision > 0 else LOW
-                events.append((t + (rise if target == HIGH else fall), target))
+                events.append((t + skew + (rise if target == HIGH else fall), target))
             start = LOW if polarity > 0 else HIGH
             data[f"v(xq.{cell}.drv{side})"] = ramp_wave(time, 0, start, events, SLOPE)
     return data
@@ -344,9 +344,11 @@ def quantizer_record(sign=-1):
 def test_quantizer_timing_known_answer():
     values = blocks.quantizer_timing(quantizer_record(), 1.8)
     assert values["clk_to_sample_s"] == pytest.approx(CLK_TO_SAMPLE, abs=2e-12)
-    assert values["dac_rise_delay_s"] == pytest.approx(0.56e-9, abs=2e-12)
-    assert values["dac_fall_delay_s"] == pytest.approx(0.63e-9, abs=2e-12)
-    assert values["dac0_rise_delay_s"] == pytest.approx(0.59e-9, abs=2e-12)
+    assert values["dac_p_rise_delay_s"] == pytest.approx(0.56e-9, abs=2e-12)
+    assert values["dac_p_fall_delay_s"] == pytest.approx(0.63e-9, abs=2e-12)
+    assert values["dac_n_rise_delay_s"] == pytest.approx(0.58e-9, abs=2e-12)
+    assert values["dac_n_fall_delay_s"] == pytest.approx(0.65e-9, abs=2e-12)
+    assert values["dac0_p_rise_delay_s"] == pytest.approx(0.59e-9, abs=2e-12)
     assert values["dac_transition_s"] == pytest.approx(0.13e-9, abs=2e-12)
     assert values["dac_high_v"] == pytest.approx(HIGH) and values["dac_low_v"] == pytest.approx(LOW)
 
@@ -386,5 +388,5 @@ def test_summer_capacitance_known_answer():
 
 
 def test_keys_are_unique():
-    assert len(set(blocks.KEYS)) == len(blocks.KEYS) == 41
+    assert len(set(blocks.KEYS)) == len(blocks.KEYS) == 45
     assert all(math.isfinite(value) for value in (blocks.DRIVE, blocks.HOLD_SPAN))
