@@ -10,14 +10,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from sim import blocks, measure, model, modulator, spice, trim  # noqa: E402
 
-RECORD = 65536
 SETTLE = 256
-TONE_BIN = 205
-BAND_BINS = RECORD // 64
+SWEEP_RECORD = 65536
+SWEEP_TONE_BIN = 205
+RECORD = 262144
+TONE_BIN = 821
 AMPLITUDES_DBFS = (-60, -50, -40, -30, -20, -14, -10, -8, -6, -5, -4, -3, -2, -1, 0)
 SPREAD_RECORDS = 8
-LONG_RECORD = 262144
-LONG_TONE_BIN = 4 * TONE_BIN + 1
+LONG_RECORD = 1048576
+LONG_TONE_BIN = 4 * TONE_BIN - 1
 
 
 def record(binary, folder, label, amplitude, length, tone_bin, seed=1, phase_cycles=0):
@@ -44,7 +45,8 @@ def main():
     rows = []
     for level in AMPLITUDES_DBFS:
         amplitude = 10 ** (level / 20)
-        sndr, sfdr, _ = record(binary, folder, f"amplitude_{level}", amplitude, RECORD, TONE_BIN)
+        sndr, sfdr, _ = record(binary, folder, f"amplitude_{level}", amplitude, SWEEP_RECORD,
+                                 SWEEP_TONE_BIN)
         print(f"model_sweep: {level} dBFS, SNDR {sndr:.2f} dB, SFDR {sfdr:.2f} dB", flush=True)
         rows.append((level, sndr, sfdr))
     np.savetxt(folder / "amplitude.txt", rows, header="level_dbfs sndr_db sfdr_db", fmt="%.4f")

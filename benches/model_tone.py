@@ -8,9 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from sim import blocks, measure, model, modulator, spice, trim  # noqa: E402
 
-RECORD = 65536
+RECORD = 262144
 SETTLE = 256
-TONE_BIN = 205
+TONE_BIN = 821
 BAND_BINS = RECORD // 64
 AMPLITUDE = 0.5
 SEED = 1

@@ -17,11 +17,11 @@ Findings of the first review
    * - The specified loop reaches only 55.1 dB ideal SQNR at -6 dBFS, 100 kHz, OSR 32, below the 56 dB row before any circuit noise.
      - high
      - A resonator from x2 into the first integrator puts the NTF zeros at the band edge over root 3. k0, k1 and k2 are unchanged.
-     - loop_tone at tt (run), and the 4096-sample record of make long-tone (run, recorded in the datasheet). model_tone at every corner is not built yet and stands in signoff/pending.
+     - model_tone at every corner, after RC trim and in the midway passive case, on a 262144-sample record (CI). loop_tone at tt (CI), and the 4096-sample record of make long-tone (run, recorded in the datasheet).
    * - k0 = 0.875 assumes ideal integrators. The amplifier lag and the summing node put the first pulse-response sample 8 to 11% below half the third, so rows 1 and 4 fail.
      - high
      - The direct path is fitted at tt with the closed-loop fit of the design-centering reference (Rs0 = 165 kOhm), then centred over the corners, the midway trim cases and both CLK duty ends on the extracted core at Rs0 = 151.2 kOhm (k0 = 1.157). Every OTA loop crossover stays between 100 and 300 MHz.
-     - pulse_response at every corner, printing l1, l2, l3, trim codes and the DAC edge (run). The centring run is recorded in doc/centring.md. ota1_loop and ota2_loop print crossover_mhz (run). model_tone is not built yet.
+     - pulse_response at every corner, printing l1, l2, l3, trim codes and the DAC edge (run). The centring run is recorded in doc/centring.md. ota1_loop and ota2_loop print crossover_mhz (run). model_tone at every corner (CI).
    * - The RC product spreads +32% at ss and 85 C and -27% at ff and -40 C, wider than the trim's span, and the first corner set never ran those two cases.
      - medium
      - CI corners are ss and ff at both temperature ends. Integrator resistors are 1.41 um wide. Each trim switch is an nfet_01v8_lvt sized alone.
@@ -45,7 +45,7 @@ Findings of the first review
    * - A 100 kHz tone in a 1024-sample record leaks across the 16 in-band bins, so the loop_tone row can fail a healthy loop.
      - medium
      - A coherent tone of 3 cycles per record (93.75 kHz), fixed phase, Hann window, signal bins 1 to 5 and noise bins 6 to 16 scaled to the band.
-     - The estimator's unit tests (run). loop_tone at tt (run). The model's figure for the same stimulus is not built yet.
+     - The estimator's unit tests (run). loop_tone at tt (run). model_tone prints short_sndr_db, the model's figure for loop_tone's own 1024-sample stimulus, at every corner (CI).
    * - A matched pair written with m= shares one mismatch draw, so the offset sigma can read half its true value.
      - low
      - Matched devices are one instance with total width and nf, or repeated instances.
@@ -81,7 +81,7 @@ Cases of the second review
    * - The model has no amplifier distortion, so model_tone cannot see a third harmonic from OTA compression.
      - medium
      - The model takes each OTA's gain against output voltage and its first-stage current against input voltage at each corner.
-     - Not built yet. The rule is in the model's row of signoff/pending.
+     - model_tone at every corner takes both tables from the block benches at the corner (CI). Outside CI, the same ss_hot parameters with both tables made linear moved the SNDR by less than the record's spread (doc/datasheet.md, Real-number model).
 
 Cases of the review of the landed loop
 --------------------------------------
@@ -114,3 +114,52 @@ Cases of the review of the landed loop
      - medium
      - The switches are 3 / 0.35 um and 0.7 / 0.15 um, 2.0 kOhm each at tt, and Rdac is 98 kOhm, so each DAC arm is 100 kOhm like Rin.
      - dac_timing prints dac_high_v, dac_low_v and dac_swing_v at every corner. loop_dc's mean against the 0.3 input at every corner and with 8 mismatch samples (loop_dc_mean_mismatch).
+
+Cases of the review of the model and the decimator
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The model's DAC applied a side's rising delay to the whole differential drive when it rose and the falling delay when it fell, so the 130 ps between a side's pull-up and pull-down at ss_hot became an edge asymmetry that the circuit does not have, and the model read 54.9 dB with the second harmonic at -57.7 dBc.
+     - high
+     - The block bench times each side's own rising and falling edges, and the DAC module moves each side on its own, so each differential edge is one side rising while the other falls.
+     - model_tone at every corner (CI). The unit test of the quantizer timing gives the two sides different delays and reads each back.
+   * - A 65536-sample record of the model spread by 0.95 dB over 14 records with other noise seeds and start phases at tt, which is not well under 1 dB.
+     - medium
+     - model_tone takes a 262144-sample record, whose SNDR spread 0.25 dB over 7 records at tt.
+     - model_sweep_spread over eight records at every corner in make model-sweep (run, recorded in the datasheet).
+   * - The noise deck's three copies of the first integrator found no joint operating point on mismatch sample 4 at tt, though each copy alone did, so loop_dc's model extraction stopped there.
+     - medium
+     - The model's deck holds the modulator's copy alone, and the two bench-only copies run in noise_parts.
+     - loop_dc_mean_mismatch with 8 samples, each of which builds and runs the model (CI).
+   * - The amplifier benches and the noise deck loaded the summing node with 175 kOhm for Rs0, not the 151.2 kOhm that is drawn.
+     - low
+     - All three load it with 151.2 kOhm.
+     - ota1_loop, ota2_loop at every corner (CI); noise at every corner is outside CI (the noise bench has no row).
+   * - ngspice draws mismatch by instance order, so a block bench at a mismatch sample gets other draws than the modulator deck with the same seed, and the model of a sample is not that sample's circuit.
+     - low
+     - None. gap_fs is judged at the five corners, where no mismatch is drawn, and the mismatch samples of loop_dc judge the transistors alone.
+     - Open. model_agreement at every corner (CI).
+   * - The model's summing node is one capacitance per side, and the single-capacitance fit leaves about 20% of the node current unexplained in its first nanoseconds.
+     - low
+     - None. The node's time constant, C_SUM over the three conductances, is 0.62 ns at tt (model_params), against the 15.6 ns between a DAC edge and the next sample.
+     - Open. model_agreement at every corner, and short_sndr_db beside loop_tone at tt (CI).
+   * - The noise estimate runs at trim code 3, while the trim keeps code 0 at ss and code 7 at ff.
+     - low
+     - None. The input and DAC resistors set the density, and the capacitors enter only through the integrator's gain at 100 kHz.
+     - Outside CI at tt on commit a9d33bc, the noise deck at codes 0 and 7 read 107.96 and 104.75 nV/rtHz against 106.01 at code 3, so the thermal SNR moves by 0.16 dB at most. The other corners were not run at their kept codes.
+   * - The sinc3 integrators overflow in normal operation, and only exact two's-complement wrap-around of every 17-bit register lets the combs recover the word.
+     - medium
+     - Every register is 17 bits and wraps. The bench's all-ones, all-zeros and alternating stimuli must end on +32768, -32768 and 0.
+     - decimator_bench (CI). The planted fault integrator_one_bit_narrow makes the registers 16 bits wide, and the bench catches it with 14 failures (CI).
+   * - After reset, an unknown bitstream or a reset released mid-cycle could leave data or valid unknown.
+     - medium
+     - Every register resets asynchronously to zero, and the phase counter starts at the release.
+     - The reset test in Icarus counts every X or Z bit of data and valid after each clock edge from the first edge in reset (CI, decimator_unknowns).
+
