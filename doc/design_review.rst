@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was designed, a second review of the plan followed, and the landed loop was reviewed in turn. Each finding below was shown with numbers, and each row names the test or run that covers it. A row whose test is not built yet says so.
+The plan was reviewed against the specification before any circuit was designed, a second review of the plan followed, the landed loop was reviewed in turn, and so were the real-number model and the decimator. Each finding below was shown with numbers, and each row names the test or run that covers it. A finding that is still open says so, with the run that shows it.
 
 Findings of the first review
 ----------------------------
@@ -142,6 +142,10 @@ Cases of the review of the model and the decimator
      - low
      - All three load it with 151.2 kOhm.
      - ota1_loop, ota2_loop at every corner (CI); noise at every corner is outside CI (the noise bench has no row).
+   * - Near idle the model and the transistors settle into different patterns. With a 1 mV (-60 dBFS) 187.5 kHz tone, 512 cycles after 288, the transistors at tt toggle on 62% of the cycles in a period-4 pattern, and the model alternates on every cycle, so the direct path holds it there and its SNDR at -60 dBFS reads -24 dB.
+     - medium
+     - None yet. Outside CI, the model stayed locked with its direct-path edges up to 6 ns later and with twice the summing-node capacitance, and left the lock only with eight times that capacitance, so the missing part is not a plain delay of the direct path. The model's SNDR below -50 dBFS is not a prediction of the transistors.
+     - Open. loop_idle at tt prints both alternations (run on the tree of commit 95a304b, 0.6164 against 1). make model-sweep records the model's curve (run).
    * - ngspice draws mismatch by instance order, so a block bench at a mismatch sample gets other draws than the modulator deck with the same seed, and the model of a sample is not that sample's circuit.
      - low
      - None. gap_fs is judged at the five corners, where no mismatch is drawn, and the mismatch samples of loop_dc judge the transistors alone.

@@ -55,18 +55,19 @@ The 1024-sample transistor record of loop_tone spreads by several dB from record
 
 ## Getting started
 
-You need the machine's SKY130 kit under PDK_ROOT, ngspice, Magic, netgen, Python 3 with numpy, pytest, matplotlib and klayout (.ci/run installs the Python packages; the layout script runs under PYTHON_EXE where it is set), Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under FLOW_HOME for the decimator, and the sign-off command `signoff`. Then:
+You need the machine's SKY130 kit under PDK_ROOT, ngspice, Magic, netgen, Python 3 with numpy, pytest, matplotlib and klayout (.ci/run installs the Python packages; the layout script runs under PYTHON_EXE where it is set), Verilator 5 for the real-number model, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under FLOW_HOME for the decimator, and the sign-off command `signoff`. .ci/run installs make, Icarus Verilog and Verilator from apt where they are missing. Then:
 
 ```
 make run     # whole modulator at typical, -6 dBFS tone: prints SNDR, writes build/spectrum.png
 make test    # unit tests, layout, signoff run on every configuration in signoff/, then signoff/pending
 make decimator        # decimator testbench and reset test in Icarus (doc/decimator.md)
 make decimator-flow   # decimator through the stock OpenROAD flow, slack at both corners
+make model-sweep      # real-number model at every corner: SNDR against amplitude, record spread, long spectrum
 ```
 
 `make run` takes about 6 minutes of one core. `make test` draws the four cells into build/gds, signs each one off in its own configuration (DRC in KLayout and Magic, LVS in Magic and netgen, extraction and one bench at three corners), and runs every bench of signoff/maydel.toml at the five corners and its mismatch samples on all cores. In the run above, .ci/run took 12.5 minutes on 8 cores. `make layout-plots` redraws the layout pictures in doc/.
 
-Two longer runs are kept outside CI, with configurations in sweeps/. `make crossings` runs each block's shortest bench at the corner crossings and the slow clock edge (about 20 minutes on three cores, recorded in doc/crossings.md). `make long-tone` runs the whole modulator at typical for a 4096-sample record and prints the SNDR and SFDR of the record and of each 1024-sample quarter, so that the record-to-record spread of loop_tone is measured in one run (about four times loop_tone's time).
+Three longer runs are kept outside CI, with configurations in sweeps/. `make model-sweep` runs the real-number model at the five corners for SNDR against input level from -60 dBFS to 0 dBFS, eight records with other noise seeds and start phases, and one 1048576-sample record, and redraws doc/model_amplitude.png and doc/model_spectrum.png from whatever ran (about 20 minutes on five cores, recorded in doc/datasheet.md). `make crossings` runs each block's shortest bench at the corner crossings and the slow clock edge (about 20 minutes on three cores, recorded in doc/crossings.md). `make long-tone` runs the whole modulator at typical for a 4096-sample record and prints the SNDR and SFDR of the record and of each 1024-sample quarter, so that the record-to-record spread of loop_tone is measured in one run (about four times loop_tone's time).
 
 ## Ports
 
@@ -92,6 +93,7 @@ The project needs the machine's sign-off command, `signoff`. It judges every row
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit a block, and the levels above (integrator.spice, quantizer.spice, maydel.spice) |
+| model/ | the real-number model of the loop in SystemVerilog, one module a block |
 | rtl/ | the sinc3 decimator in SystemVerilog |
 | flow/ | the decimator's configuration, constraints and timing script for the stock OpenROAD flow |
 | layout/ | the layout script of the four drawn cells |
@@ -101,4 +103,4 @@ The project needs the machine's sign-off command, `signoff`. It judges every row
 | signoff/ | the modulator's configuration, one configuration for each drawn cell, the locked limits and the pending list |
 | sweeps/ | configurations of the runs outside CI |
 | doc/ | datasheet, centring record, corner crossings, design review, design failures, layout pictures |
-| scripts/ | plot generators, for the spectrum and the layout pictures |
+| scripts/ | plot generators, for the spectra, the model's curves and the layout pictures |
