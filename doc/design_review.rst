@@ -81,7 +81,7 @@ Cases of the second review
    * - The model has no amplifier distortion, so model_tone cannot see a third harmonic from OTA compression.
      - medium
      - The model takes each OTA's gain against output voltage and its first-stage current against input voltage at each corner.
-     - model_tone at every corner takes both tables from the block benches at the corner (CI). Outside CI, the same ss_hot parameters with both tables made linear moved the SNDR by less than the record's spread (doc/datasheet.md, Real-number model).
+     - model_tone at every corner takes both tables from the block benches at the corner (CI). Outside CI, on the ss_hot parameters of the tree of commit d3ad6ac, both tables made linear moved the SNDR from 58.78 to 58.75 dB, with the second and third harmonics at -89.3 and -85.2 dBc.
 
 Cases of the review of the landed loop
 --------------------------------------
@@ -133,7 +133,7 @@ Cases of the review of the model and the decimator
    * - A 65536-sample record of the model spread by 0.95 dB over 14 records with other noise seeds and start phases at tt, which is not well under 1 dB.
      - medium
      - model_tone takes a 262144-sample record, whose SNDR spread 0.25 dB over 7 records at tt.
-     - model_sweep_spread over eight records at every corner in make model-sweep (run, recorded in the datasheet).
+     - model_sweep_spread over eight records at every corner in make model-sweep on the tree of commit d3ad6ac (run, 0.23 to 0.40 dB over the corners, recorded in the datasheet).
    * - The noise deck's three copies of the first integrator found no joint operating point on mismatch sample 4 at tt, though each copy alone did, so loop_dc's model extraction stopped there.
      - medium
      - The model's deck holds the modulator's copy alone, and the two bench-only copies run in noise_parts.
@@ -158,6 +158,10 @@ Cases of the review of the model and the decimator
      - low
      - None. The input and DAC resistors set the density, and the capacitors enter only through the integrator's gain at 100 kHz.
      - Outside CI at tt on commit a9d33bc, the noise deck at codes 0 and 7 read 107.96 and 104.75 nV/rtHz against 106.01 at code 3, so the thermal SNR moves by 0.16 dB at most. The other corners were not run at their kept codes.
+   * - The planted fault resonator_straight, the T-network's arms run straight, closes a positive DC loop through the loop-breaks of the noise deck and ota2_loop, so the model's block benches give no value at four corners and the sndr row errs instead of failing.
+     - medium
+     - None in the benches. The fault stays in as a listed miss in signoff/pending, and resonator_decimal, the resonator's middle resistor written ten times too long, is caught through the sndr row.
+     - Open for resonator_straight. resonator_decimal in the faults check (CI), 42.86 to 44.96 dB over the corners.
    * - The sinc3 integrators overflow in normal operation, and only exact two's-complement wrap-around of every 17-bit register lets the combs recover the word.
      - medium
      - Every register is 17 bits and wraps. The bench's all-ones, all-zeros and alternating stimuli must end on +32768, -32768 and 0.

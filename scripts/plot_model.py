@@ -9,6 +9,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import plot_spectrum  # noqa: E402
+
 SAMPLE_RATE = 32e6
 BAND = 500e3
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -42,23 +46,9 @@ def spectrum_plot(runs, output):
         return 1
     bits = np.loadtxt(path)
 
-    # Compute the Hann-windowed spectrum in dBFS
-    window = np.hanning(bits.size + 1)[:-1]
-    spectrum = np.abs(np.fft.rfft(bits * window)) ** 2
-    full_scale = (bits.size * window.mean() / 2) ** 2
-    level = 10 * np.log10(np.maximum(spectrum / full_scale, 1e-20))
-    frequency = np.arange(spectrum.size) * SAMPLE_RATE / bits.size
-
-    # Draw it with the band edge
-    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    axis.semilogx(frequency[1:] / 1e6, level[1:], linewidth=0.5)
-    axis.axvline(BAND / 1e6, color="grey", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("level (dBFS)")
-    axis.set_title(f"Model bitstream spectrum at tt, -6 dBFS tone, {bits.size} samples")
-    axis.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(output)
+    # Draw the long record's spectrum with the band edge
+    plot_spectrum.draw(bits, BAND, f"Model bitstream spectrum at tt, -6 dBFS tone, {bits.size} samples", output,
+                       linewidth=0.5)
     print(f"plot_model: wrote {output}", flush=True)
     return 0
 

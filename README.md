@@ -71,18 +71,7 @@ Three longer runs are kept outside CI, with configurations in sweeps/. `make mod
 
 ## Ports
 
-| pin | direction | level | use |
-|---|---|---|---|
-| VDDA, VDDD, VSS | supply | 1.71 to 1.89 V | analog and clocked supplies, one ground |
-| INP, INN | input | 0.9 V common mode, 1.0 V peak differential full scale | signal |
-| VREFP, VREFN | input | 1.4 V, 0.4 V | DAC references |
-| VCM | input | 0.9 V | common-mode reference of both integrators |
-| IBIAS | input | 10 uA into the pin | bias current |
-| CLK | input | 32 MHz, duty 50 +- 0.8%, 10 to 90% edges of 200 ps or less | rising edge samples, falling edge retimes |
-| TRIM1_0 to TRIM1_2, TRIM2_0 to TRIM2_2 | input | static, VDDA levels | capacitor trim of each integrator, code 0 to 7 |
-| DOUT | output | VDDD levels, 20 fF load | bitstream from its own driver, changes about 16 ns after the rising edge |
-
-The top level is the subcircuit `maydel` in cells/maydel.spice. The comparator, retimer and DACs sit in the level `quantizer` (cells/quantizer.spice) with the wire estimates between them.
+The pins, their levels and the decimator's ports are listed in doc/datasheet.md (Ports and levels). The top level is the subcircuit `maydel` in cells/maydel.spice, and the decimator is the module `sinc3_decimator` in rtl/sinc3_decimator.sv.
 
 ## Sign-off
 

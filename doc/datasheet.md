@@ -1,6 +1,6 @@
 # Maydel datasheet
 
-Maydel is a second-order, single-bit continuous-time delta-sigma modulator for the receive baseband of a narrowband radio, built in SkyWater SKY130. It samples at 32 MHz and digitizes a 500 kHz channel with an oversampling ratio of 32. Full scale is the DAC level, 1.0 V peak differential, so -6 dBFS is a 0.5 V peak differential sine.
+Maydel is a second-order, single-bit continuous-time delta-sigma modulator for the receive baseband of a narrowband radio, built in SkyWater SKY130. It samples at 32 MHz and digitizes a 500 kHz channel with an oversampling ratio of 32. Full scale is the DAC level, 1.0 V peak differential, so -6 dBFS is a 0.5 V peak differential sine. A sinc3 decimator in SystemVerilog turns the bitstream into 17-bit words at 1 MS/s, and a real-number model of the loop in SystemVerilog carries the headline SNDR at every corner.
 
 ## Loop
 
@@ -20,6 +20,23 @@ The value k0 = 0.875 assumes ideal integrators. The amplifiers' lag, the distrib
 | gamma c2 (resonator) | 0.0032 | 0.0032 (Rg = 3.33 MOhm equivalent) |
 
 The first integrator is scaled to c1 = 0.36 in place of 0.4, because a single inverted bit moves x1 by 2 c1 VFS, and with c1 = 0.4 the pulse-response bench's x1 passed the checked 0.82 V swing at ff_cold. The summer weights and the resonator were scaled with it, so k1, k2 and gamma c2 are unchanged.
+
+## Ports and levels
+
+| pin | direction | level | use |
+|---|---|---|---|
+| VDDA, VDDD, VSS | supply | 1.71 to 1.89 V | analog and clocked supplies, one ground |
+| INP, INN | input | 0.9 V common mode, 1.0 V peak differential full scale | signal |
+| VREFP, VREFN | input | 1.4 V, 0.4 V | DAC references |
+| VCM | input | 0.9 V | common-mode reference of both integrators |
+| IBIAS | input | 10 uA into the pin | bias current |
+| CLK | input | 32 MHz, duty 50 +- 0.8%, 10 to 90% edges of 200 ps or less | rising edge samples, falling edge retimes |
+| TRIM1_0 to TRIM1_2, TRIM2_0 to TRIM2_2 | input | static, VDDA levels | capacitor trim of each integrator, code 0 to 7 |
+| DOUT | output | VDDD levels, 20 fF load | bitstream from its own driver, changes about 16 ns after the rising edge |
+
+The top level is the subcircuit `maydel` in cells/maydel.spice. The comparator, retimer and DACs sit in the level `quantizer` (cells/quantizer.spice) with the wire estimates between them.
+
+The part is specified from -40 to 85 C. The decimator's ports are listed in doc/decimator.md.
 
 ## Blocks
 
@@ -97,6 +114,20 @@ The table is build/signoff/maydel/spec/table.md of `make test` (`signoff run sig
 | start-up from the supply ramp | 5.8 to 6.8 cycles | loop_dc |
 | OTA loop crossover | 113 to 249 MHz over both OTAs, five corners and the trim's end codes | ota1_loop, ota2_loop |
 
+## Power
+
+loop_tone averages each supply's and pin's power over 64 cycles of the -6 dBFS tone at tt, after settling. The supplies map onto the blocks as below.
+
+| supply or pin | blocks | power (mW) |
+|---|---|---|
+| VDDA | both amplifiers, their CMFB and the bias cell | @@P_VDDA@@ |
+| VDDD | comparator and retimer | @@P_VDDD@@ |
+| VREFP, VREFN | both DACs, into the virtual grounds and the summing node | @@P_REF@@ |
+| IBIAS, VCM | bias current and common-mode reference | @@P_BIAS@@ |
+| total | the modulator, decimator excluded | @@P_TOTAL@@ |
+
+The figures come from the run named under Performance, against the 6.6 mW of the power row.
+
 ## Timing
 
 The comparator samples on the rising edge of its own internal clock (clki), and both DACs switch from the retimer's Q and QB after the falling CLK edge. The DAC edge is the CLK high time (15.625 ns, 15.375 to 15.875 ns over the duty tolerance) plus the net path through the retimer's clock chain, its slave and the DAC inverter, less the comparator's clock buffer. On the extracted cells the net path is 0.30 ns at ff_cold and 0.64 ns at ss_hot, so the DAC edges lie between 15.678 and 16.518 ns at every corner and both duty ends. The path scales with the corner by a factor of about 2.1, which limits the margin that any centring can give to about 80 ps at each end.
@@ -104,6 +135,122 @@ The comparator samples on the rising edge of its own internal clock (clki), and 
 DOUT has a driver of its own, fed from QB, and Q carries a matching dummy gate, so the decimator and the wire to it load nothing on the DAC drive. Q and QB each carry 5 fF of wire in the quantizer level. The comparator is valid at its SR latch 1.04 to 1.81 ns after its clock edge for 1 mV beyond its trip point, against the 8 ns of row 2.
 
 The feedback DAC's switches are 2.0 kOhm at tt, and with Rdac = 98 kOhm each arm is 100 kOhm. The DAC levels at drvp are 1.390 and 0.410 V at tt, a swing of 0.981 V, so full scale is 0.981 x 100 / 98 = 1.001 V. Over the corners the swing is 0.977 to 0.984 V.
+
+## Real-number model
+
+The real-number model (model/maydel.sv) is written in SystemVerilog with one module a block, as in cells/. It models the differential signal path only, steps its continuous-time blocks every T/256 (122 ps) and acts on CLK's edges for the clocked blocks. Verilator builds it with `--binary --timing`, and a command bench runs it on the parameters that its own block benches measured at the same corner. Supplies, references, VCM and IBIAS are taken to be as those benches ran them.
+
+| block | module | behaviour |
+|---|---|---|
+| integrator | integrator.sv | per side, C d(x + vx)/dt = G_IN vin + G_DAC vd + G_RES vr - G_VG vx, with vx the virtual-ground error and C from the trim pins and the capacitance ratio of each code |
+| amplifier | ota.sv | dx/dt = wc (S(vx) - G(x)), where S is the first-stage current against input, normalised by its slope at zero, and G(x) is the input that holds output x in DC under the real load |
+| summer | summer.sv | the summing node settles towards (G_S1 x1 + G_S2 x2 + G_S0 vk) / (G_S1 + G_S2 + G_S0) with the time constant C_SUM / (G_S1 + G_S2 + G_S0) |
+| comparator | comparator.sv | the sign of v minus the trip point, taken CLK_TO_SAMPLE after the rising edge and valid DELAY + TAU ln(1 mV / overdrive) later |
+| retimer | retimer.sv | the decision at the falling CLK edge |
+| DACs | dac.sv | drvp and drvn each ramp to their level with their own rising and falling delay after the falling CLK edge, and the drive is drvp - drvn |
+| noise | thermal_noise.sv | white input-referred noise of the .noise density, from a seeded xorshift64* generator |
+
+The amplifier's two tables carry its distortion. G(x) gives the gain against output voltage (x / G(x)), and S(vx) gives the first stage's compression. The resonator is the conductance G_RES from x2 into the first integrator, negative because the T-network's arms cross over.
+
+### Parameters
+
+sim/blocks.py runs the block benches through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner. The trim code is searched at 27 C and kept at the corner's temperature, as in the transistor benches. Every command bench that uses the model runs its own extraction, so benches share no results.
+
+| parameter | from |
+|---|---|
+| RC1, RC2 and the trim ratios | the trim search's integrator ramps at 27 C, and the ramp at the kept code at the corner |
+| G_IN, G_DAC, G_RES, G_VG, G_S1, G_S2, G_S0 | DC runs of the integrator networks and the summer |
+| wc of each amplifier | the integrator's loop crossover at its kept code, from the ota1_loop and ota2_loop decks |
+| G(x) | a DC sweep of the output held by the amplifier under its real load, -1.4 to +1.4 V |
+| S(vx) | a DC sweep of the first-stage drain currents, -0.4 to +0.4 V |
+| DAC levels and edges, CLK to sampling edge | the quantizer transient at 50% duty, each side's 50% crossings timed from the CLK falls |
+| C_SUM | the summing node's response to two x2 steps with the direct path railed |
+| trip point, DELAY, TAU | a bisection of the comparator's trip point, and its delay at 0.5, 1 and 2 mV of overdrive |
+| noise density | the noise deck's input-referred density at 100 kHz, an estimate from .noise |
+
+The values below were printed by `signoff sim signoff/maydel.toml model_params --corner tt` on commit a9d33bc.
+
+| parameter | tt |
+|---|---|
+| RC1, RC2 at the kept code 3 | 87.61 ns, 105.71 ns |
+| G_IN1, G_DAC1, G_RES, G_VG1 | 9.999, 10.204, -0.300, 29.70 uS |
+| G_IN2, G_VG2 | 9.999, 9.999 uS |
+| wc1, wc2 | 886 and 966 Mrad/s (141 and 154 MHz) |
+| G_S1, G_S2, G_S0 | 31.80, 53.00, 6.624 uS |
+| C_SUM | 56.74 fF per side |
+| DAC levels, feedback and direct path | 1.3902 and 0.4096 V, 1.3915 and 0.4029 V |
+| feedback DAC edges after CLK falls | drvp rises 0.563 and falls 0.629 ns, drvn rises 0.559 and falls 0.627 ns, 10-90% 129 ps |
+| direct-path DAC edges after CLK falls | drvp rises 0.597 and falls 0.605 ns, drvn rises 0.592 and falls 0.602 ns, 10-90% 153 ps |
+| CLK to sampling edge | 174 ps |
+| comparator trip point, DELAY, TAU | +0.049 mV, 1.256 ns, 61 ps |
+| input-referred noise density | 106.0 nV/rtHz |
+
+### Results at the corners
+
+model_tone runs the -6 dBFS tone at 821 cycles in a 262144-sample record (100.22 kHz) after 256 settling cycles, with noise seed 1, and estimates SNDR and SFDR over the 4096 bins of the 500 kHz band with a Hann window. It runs two cases at each corner: the part as trimmed, and the passive case whose resistors are scaled so that the first integrator's RC sits midway between two trim codes at 27 C, with its codes kept at the corner. The sndr row takes the worse of the two. It also runs loop_tone's own stimulus (3 cycles in 1024 samples after 32) and prints short_sndr_db beside the transistors' figure.
+
+@@MODEL_TABLE@@
+
+The figures come from the run named under Performance. SFDR here is the largest in-band bin outside the tone, and at this record length it is a noise bin at every corner, so the harmonics lie below it. Outside CI, the ss_hot parameters of the tree of commit d3ad6ac gave the second and third harmonics at -89.3 and -85.2 dBc, and with both amplifier tables made linear the SNDR moved from 58.78 to 58.75 dB, so the amplifiers' distortion is not what limits the loop.
+
+### Agreement with the transistors
+
+loop_dc runs the transistors and the model of the same corner at 0.3 of full scale, and prints gap_fs, the difference of their bitstream means over 256 cycles after 32, for the model_agreement row (at most 0.04).
+
+@@GAP_TABLE@@
+
+Near idle the two disagree. With a 1 mV (-60 dBFS) tone at 187.5 kHz, loop_idle at tt reads 0.6164 toggling cycles per cycle on the transistors, in a period-4 pattern, and 1 on the model, which stays in the alternating pattern where the direct path holds it (run on the tree of commit 95a304b). The model's SNDR below -50 dBFS is therefore not a prediction of the part.
+
+### Record spread, amplitude and long spectrum
+
+`make model-sweep` (sweeps/model.toml) runs the model at the five corners. It sweeps the input from -60 dBFS to 0 dBFS on 65536-sample records, repeats the -6 dBFS record eight times at 262144 samples with noise seeds 101 to 108 and start phases 97 cycles apart, and takes one 1048576-sample record. The run below was made on the tree of commit d3ad6ac and ended in SIGNOFF PASS, with model_sweep_sndr at 58.82 dB or more and model_sweep_spread at 0.40 dB or less.
+
+| corner | -6 dBFS, 8 records (dB) | spread (dB) | peak SNDR (dB) | at (dBFS) | 0 dBFS (dB) | 1048576 samples, SNDR and SFDR (dB) |
+|---|---|---|---|---|---|---|
+| tt | 58.95 to 59.20 | 0.25 | 59.91 | -5 | 38.23 | 59.20, 84.21 |
+| ss_cold | 59.41 to 59.64 | 0.23 | 60.41 | -4 | 39.17 | 59.43, 84.02 |
+| ss_hot | 58.54 to 58.87 | 0.33 | 60.13 | -3 | 36.95 | 58.69, 82.49 |
+| ff_cold | 59.39 to 59.68 | 0.28 | 60.13 | -5 | 40.13 | 59.57, 85.57 |
+| ff_hot | 58.96 to 59.36 | 0.40 | 59.84 | -3 | 38.00 | 59.00, 83.92 |
+
+The SNDR of a 262144-sample record thus spreads by 0.40 dB or less between records. A 65536-sample record spread by 0.95 dB over 14 records at tt (58.74 to 59.69 dB), which is why model_tone takes the longer one.
+
+| level (dBFS) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| -60 | -24.08 | -24.08 | -9.95 | -24.08 | -24.08 |
+| -50 | 12.37 | 11.82 | 12.56 | 13.34 | 11.74 |
+| -40 | 22.13 | 25.57 | 23.07 | 26.10 | 22.60 |
+| -30 | 33.67 | 34.95 | 33.03 | 36.90 | 33.86 |
+| -20 | 44.84 | 45.88 | 43.83 | 46.29 | 44.52 |
+| -14 | 50.64 | 51.22 | 50.63 | 52.12 | 51.10 |
+| -10 | 55.35 | 55.70 | 55.46 | 56.36 | 55.52 |
+| -8 | 56.95 | 57.83 | 56.90 | 58.09 | 57.36 |
+| -6 | 59.18 | 59.13 | 59.16 | 59.34 | 58.82 |
+| -5 | 59.91 | 59.37 | 59.89 | 60.13 | 59.07 |
+| -4 | 59.55 | 60.41 | 59.76 | 59.35 | 59.37 |
+| -3 | 59.41 | 58.57 | 60.13 | 58.87 | 59.84 |
+| -2 | 59.47 | 59.32 | 59.87 | 57.78 | 58.95 |
+| -1 | 57.49 | 57.33 | 57.23 | 57.49 | 56.63 |
+| 0 | 38.23 | 39.17 | 36.95 | 40.13 | 38.00 |
+
+The table gives SNDR in dB on 65536-sample records, whose spread is about 1 dB. The loop overloads between -1 and 0 dBFS. Below -50 dBFS the figures are the model's locked pattern (see Agreement with the transistors).
+
+![Model SNDR against input level](model_amplitude.png)
+
+![Model bitstream spectrum](model_spectrum.png)
+
+### Stretch rows
+
+The sndr_stretch row (60 dB) is missed at every corner, by @@STRETCH_MISS@@. The loop sets it, not the blocks. The specified second-order single-bit loop with its resonator reaches an ideal SQNR of 58.1 to 59.0 dB at -6 dBFS, depending on the tone's phase (Maydel architecture, section Loop), and the model with its amplifiers made linear, its DAC edges made equal and its noise removed reads 59.18 dB at tt. Three attempts on the tt parameters of commit a9d33bc, each on three 65536-sample records, did not reach 60 dB.
+
+| attempt | SNDR (dB) |
+|---|---|
+| as trimmed | 59.27, 59.32, 58.23 |
+| resonator conductance scaled by 0, 0.5, 1.5 and 2 | 55.23 to 55.71, 57.67 to 58.26, 58.24 to 58.92, 56.26 to 56.72 |
+| direct path at the ideal loop's k0 = 0.875 | 57.18 to 57.85 |
+| ideal blocks, no noise | 59.18 |
+
+The resonator is at its optimum, and the centred direct path gains 2 dB over the ideal loop's, so 60 dB needs another loop order or quantizer. The sfdr_stretch row (70 dB) is met at every corner.
 
 ## Long record
 
@@ -121,7 +268,7 @@ The quarters spread by 6.1 dB with no trend from first to last, so a single 1024
 
 ## Noise
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise below is an estimate from .noise, not a measurement of the clocked loop. The noise bench (benches/noise.sp) runs .noise on the first integrator under its loads: the input resistors, the feedback DAC's resistor arms idle at 0.9 V, the resonator T-network from x2, the second integrator and the summer, with CMFB and bias from the bias cell, at trim code 3. It prints the input-referred differential density at 100 kHz, and the thermal SNR that this white density implies for a -6 dBFS sine (0.354 V rms) over the 500 kHz band. The figures come from `signoff sim signoff/maydel.toml noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on commit 7aa780a, on the schematic. The noise bench has no row, so CI does not run it.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise below is an estimate from .noise, not a measurement of the clocked loop. The noise bench (benches/noise.sp) runs .noise on the first integrator under its loads: the input resistors, the feedback DAC's resistor arms idle at 0.9 V, the resonator T-network from x2, the second integrator, the summer and the 151.2 kOhm direct-path string, with CMFB and bias from the bias cell, at trim code 3. It prints the input-referred differential density at 100 kHz, and the thermal SNR that this white density implies for a -6 dBFS sine (0.354 V rms) over the 500 kHz band. The model's noise source takes the same density from the same deck. The bench noise_parts runs two bench-only copies of the integrator, one without the T-network and one with its far end on a quiet 0.9 V node. The figures come from `signoff sim signoff/maydel.toml noise noise_parts --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on commit a9d33bc, on the schematic. Neither bench has a row, so CI does not run them.
 
 | corner | density (nV/rtHz) | without the T-network | T-network's far end quiet | at 10 kHz, T-network's far end quiet | thermal SNR (dB) |
 |---|---|---|---|---|---|
@@ -133,7 +280,22 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The resistors dominate. Rin and the feedback DAC's arms (100 kOhm a side each) give 81 nV/rtHz at 27 C, and the T-network's inner arms put a third 100 kOhm on each virtual ground, which raises the density from 83 to 103 nV/rtHz at tt. The worst corner, ss_hot, is inside the 0.2 uV/rtHz budget.
 
-Note that at x1 the second integrator's own noise returns through the T-network as if it entered at the input, which adds 3 to 5 nV/rtHz at 100 kHz and dominates below 30 kHz (294 nV/rtHz at 10 kHz at tt). In the closed loop that noise enters at the second integrator and is referred to the input by s tau1, so the column with the T-network's far end on a quiet 0.9 V node is the better guide at low frequency. Every res_high_po makes thermal noise in .noise: one 20 kOhm resistor reads 4kTR within 0.01% at every corner.
+Note that at x1 the second integrator's own noise returns through the T-network as if it entered at the input, which adds 3 to 5 nV/rtHz at 100 kHz and dominates below 30 kHz (294 nV/rtHz at 10 kHz at tt). In the closed loop that noise enters at the second integrator and is referred to the input by s tau1, so the column with the T-network's far end on a quiet 0.9 V node is the better guide at low frequency. Every res_high_po makes thermal noise in .noise: one 20 kOhm resistor reads 4kTR within 0.01% at every corner. At tt the deck read 107.96 and 104.75 nV/rtHz at trim codes 0 and 7, against 106.01 at code 3 (on commit a9d33bc, outside CI), so the code moves the thermal SNR by 0.16 dB at most.
+
+## Decimator
+
+The sinc3 decimator (rtl/sinc3_decimator.sv) is a third-order Hogenauer filter that decimates DOUT by 32 to 1 MS/s words, 17-bit signed, with a valid strobe once every 32 clocks. doc/decimator.md describes its ports, output format, latency and reset.
+
+| figure | value |
+|---|---|
+| testbench failures against the reference model | @@DEC_FAIL@@ of @@DEC_WORDS@@ words |
+| unknown output bits after reset, Icarus | @@DEC_X@@ |
+| setup slack, slow and fast corners, 5% derate | @@DEC_SETUP@@ ns |
+| hold slack, slow and fast corners, 5% derate | @@DEC_HOLD@@ ns |
+| routing, DRC, antenna, slew, capacitance and fanout violations | @@DEC_VIOL@@ |
+| cells, cell area, die | @@DEC_AREA@@ |
+
+The figures come from the run named under Performance, in which decimator_flow took the block through the kit's stock OpenROAD flow on sky130hd with the sky130_fd_sc_hd__ss_100C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95 Liberty files. The decimator's power is not part of the modulator's row and was not measured.
 
 ## Layout
 

@@ -85,3 +85,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 ## Benches
 
 **Noise operating point on a mismatch sample.** The noise deck held three copies of the first integrator: the modulator's, one without the T-network and one with its far end on a quiet node. On mismatch sample 4 at tt their joint operating point failed under ngbehavior=hsa, through gmin and source stepping, though each copy alone converged, so loop_dc's model extraction stopped there. A 1 TOhm shunt on every node (rshunt) cured sample 4 and broke sample 2, and 10 GOhm and 1 GOhm broke others: the joint solution was hit or miss. The two bench-only copies now run in a deck of their own (noise_parts), and the model's deck holds the modulator's copy alone, which converged at all five corners and all eight samples at tt with unchanged densities.
+
+## Planted faults
+
+**Resonator fault that the benches could not measure.** The planted fault resonator_straight runs the T-network's arms straight, so the resonator feeds x2 back with the wrong sign. At tt the model read 51.78 dB, but at the other four corners model_tone gave no value: the straight arms close a positive DC loop of gain near 3 through the 1 MOhm loop-breaks of the noise deck and of ota2_loop, whose operating points then latch. A row that errs is not a row that fails, so the fault is not caught, and it stands in signoff/pending. The fault resonator_decimal writes the resonator's middle resistor ten times too long, which keeps the feedback's sign, and the model then reads 42.86 to 44.96 dB over the five corners (model_tone on a patched copy of commit e4bf25d).
