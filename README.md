@@ -19,39 +19,39 @@ Every block is hand-written SPICE on the kit's devices, one block a file in cell
 
 ## Results
 
-The table below is build/signoff/maydel/spec/table.md of `make test` (`signoff run signoff/maydel.toml -j 8`), run by .ci/run on commit 7aa780a in a clean clone on 2026-12-22. Rows 2 and 3 and every loop bench simulate the extracted comparator, retimer, dac and dac_k0, and the other blocks as schematics with wire estimates, so the sign-off command marks a row "on the schematic" wherever a bench holds any schematic block. The verdict of that run is SIGNOFF OPEN: every row that is not measured stands in signoff/pending, because the real-number model and the decimator are not built yet. The four drawn cells' own configurations ended in SIGNOFF PASS.
+The table below is build/signoff/maydel/spec/table.md of `make test` (`signoff run signoff/maydel.toml -j 8`), run by .ci/run on commit c5afee2 in a clean clone on 2026-12-22, which took 23 minutes on 8 cores. The headline row comes from the real-number model at every corner, after RC trim and in the passive case midway between two trim codes. Rows 2 and 3 and every loop bench simulate the extracted comparator, retimer, dac and dac_k0, and the other blocks as schematics with wire estimates, so the sign-off command marks a row "on the schematic" wherever a bench holds any schematic block. Every row is met except the stretch row sndr_stretch, which gates nothing. The verdict of that run is SIGNOFF OPEN, because the planted fault resonator_straight is not caught and stands in signoff/pending. The four drawn cells' own configurations ended in SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS 100 kHz tone, 500 kHz band, after RC trim (model) | at least 56 |  | dB |  |  |  | not measured |
-| SNDR stretch, -6 dBFS 100 kHz tone (model) | at least 60 |  | dB |  |  |  | not measured (stretch) |
-| SFDR stretch, -6 dBFS 100 kHz tone (model) | at least 70 |  | dB |  |  |  | not measured (stretch) |
+| SNDR, -6 dBFS 100 kHz tone, 500 kHz band, after RC trim (model) | at least 56 | 58.4 | dB | ss_hot | 58.4 | 59.63 | met on the schematic |
+| SNDR stretch, -6 dBFS 100 kHz tone (model) | at least 60 | 58.4 | dB | ss_hot | 58.4 | 59.63 | missed on the schematic (stretch) |
+| SFDR stretch, -6 dBFS 100 kHz tone (model) | at least 70 | 77.27 | dB | ss_hot | 77.27 | 81.15 | met on the schematic (stretch) |
 | comparator output valid at the SR latch after the sampling edge, 1 mV beyond the trip point (extracted layout) | at most 8 | 1.805 | ns | ss_cold | 1.044 | 1.805 | met |
 | feedback and direct-path DAC transitions after the sampling edge (extracted layout) | at least 15.6, at most 16.6 | 15.678 | ns | ff_cold | 15.678 | 16.518 | met on the schematic |
 | first loop pulse-response sample at the summing node against half the third, DAC driven through the retiming flip-flop, after RC trim (schematic) | at least -8, at most 8 | 5.708 | % | ff_hot | -3.712 | 5.708 | met on the schematic |
 | comparator offset sigma, untrimmed, 30 samples at each corner (schematic mismatch) | at most 10 | 4.7245 | mV | ss_hot, sigma of 30 samples | 4.5691 | 4.7245 | met |
-| first OTA DC gain under its real load (schematic) | at least 50 | 60.87 | dB | ff_hot | 60.87 | 63.354 | met on the schematic |
-| first OTA differential phase margin (schematic) | at least 60 | 68.269 | deg | ff_hot | 68.269 | 96.965 | met on the schematic |
-| first OTA common-mode phase margin (schematic) | at least 45 | 57.289 | deg | ff_hot | 57.289 | 73.774 | met on the schematic |
-| second OTA DC gain under its real load (schematic) | at least 50 | 60.751 | dB | ff_hot | 60.751 | 63.228 | met on the schematic |
-| second OTA differential phase margin (schematic) | at least 60 | 64.374 | deg | ff_hot | 64.374 | 89.673 | met on the schematic |
-| second OTA common-mode phase margin (schematic) | at least 45 | 57.573 | deg | ff_hot | 57.573 | 74.275 | met on the schematic |
+| first OTA DC gain under its real load (schematic) | at least 50 | 60.84 | dB | ff_hot | 60.84 | 63.331 | met on the schematic |
+| first OTA differential phase margin (schematic) | at least 60 | 68.274 | deg | ff_hot | 68.274 | 96.966 | met on the schematic |
+| first OTA common-mode phase margin (schematic) | at least 45 | 57.292 | deg | ff_hot | 57.292 | 73.776 | met on the schematic |
+| second OTA DC gain under its real load (schematic) | at least 50 | 60.698 | dB | ff_hot | 60.698 | 63.184 | met on the schematic |
+| second OTA differential phase margin (schematic) | at least 60 | 64.388 | deg | ff_hot | 64.388 | 89.676 | met on the schematic |
+| second OTA common-mode phase margin (schematic) | at least 45 | 57.583 | deg | ff_hot | 57.583 | 74.279 | met on the schematic |
 | modulator power from every supply and reference, decimator excluded (transistors) | at most 6.6 | 2.686 | mW | tt | 2.686 | 2.686 | met on the schematic |
 | whole modulator on transistors, -6 dBFS 93.75 kHz tone, 1024-sample Hann record (transistors) | at least 50 | 57.48 | dB | tt | 57.48 | 57.48 | met on the schematic |
 | whole modulator on transistors, DC input 0.3 of full scale, bitstream mean over cycles 32 to 287 (transistors) | at least 0.28, at most 0.32 | 0.2891 |  | ff_cold | 0.2891 | 0.2969 | met on the schematic |
 | clock cycles from the supply ramp to settled amplifier common modes and a toggling bitstream (transistors) | at most 32 | 6.8 |  | ss_cold | 5.8 | 6.8 | met on the schematic |
-| bitstream means of model and transistors, DC input 0.3 of full scale, 256 cycles after 32 settling, in full scale | at most 0.04 |  |  |  |  |  | not measured |
-| self-checking sinc3 bench against its reference model | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| bitstream means of model and transistors, DC input 0.3 of full scale, 256 cycles after 32 settling, in full scale | at most 0.04 | 0.007812 |  | ff_cold | 0 | 0.007812 | met on the schematic |
+| self-checking sinc3 bench against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| setup slack at the slow and fast corners with a 5% derate | at least 0 | 8.4775 | ns | tt | 8.4775 | 12.307 | met |
+| hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.2219 | ns | tt | 0.2219 | 0.8074 | met |
+| routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | first pulse-response sample against half the third, resistors scaled so that the first integrator's RC sits midway between two trim codes at 27 C, code kept at the corner (schematic) | at least -8, at most 8 | 7.757 | % | ff_hot | -7.707 | 7.757 | met on the schematic |
 | feedback and direct-path DAC transitions after the sampling edge at both ends of the CLK duty, every one of 8 mismatch samples (schematic mismatch) | at least 15.6, at most 16.6 | 15.745 | ns | tt sample 2 | 15.745 | 16.352 | met on the schematic |
 | whole modulator, DC input 0.3 of full scale, bitstream mean over cycles 32 to 287, every one of 8 mismatch samples (transistors, schematic mismatch) | at least 0.28, at most 0.32 | 0.2812 |  | tt sample 7 | 0.2812 | 0.3125 | met on the schematic |
 | comparator output valid at the SR latch after the sampling edge, 1 mV beyond each sample's own trip point, 8 samples (schematic mismatch) | at most 8 | 1.268 | ns | tt sample 3 | 1.235 | 1.268 | met |
 
-The 1024-sample transistor record of loop_tone spreads by several dB from record to record. The 4096-sample record of `make long-tone` reads 59.5 dB at tt, with its four 1024-sample quarters from 56.1 to 62.2 dB (doc/datasheet.md, Long record). The modulator draws 2.69 mW at typical.
+The model's 262144-sample record spreads by 0.40 dB or less between records at every corner (`make model-sweep`, doc/datasheet.md, Real-number model). The 1024-sample transistor record of loop_tone spreads by several dB from record to record, and the 4096-sample record of `make long-tone` reads 59.5 dB at tt, with its four 1024-sample quarters from 56.1 to 62.2 dB (doc/datasheet.md, Long record). The modulator draws 2.69 mW at typical.
 
 ## Getting started
 
@@ -65,7 +65,7 @@ make decimator-flow   # decimator through the stock OpenROAD flow, slack at both
 make model-sweep      # real-number model at every corner: SNDR against amplitude, record spread, long spectrum
 ```
 
-`make run` takes about 6 minutes of one core. `make test` draws the four cells into build/gds, signs each one off in its own configuration (DRC in KLayout and Magic, LVS in Magic and netgen, extraction and one bench at three corners), and runs every bench of signoff/maydel.toml at the five corners and its mismatch samples on all cores. In the run above, .ci/run took 12.5 minutes on 8 cores. `make layout-plots` redraws the layout pictures in doc/.
+`make run` takes about 6 minutes of one core. `make test` draws the four cells into build/gds, signs each one off in its own configuration (DRC in KLayout and Magic, LVS in Magic and netgen, extraction and one bench at three corners), and runs every bench of signoff/maydel.toml at the five corners and its mismatch samples on all cores. In the run above, .ci/run took 23 minutes on 8 cores. `make layout-plots` redraws the layout pictures in doc/.
 
 Three longer runs are kept outside CI, with configurations in sweeps/. `make model-sweep` runs the real-number model at the five corners for SNDR against input level from -60 dBFS to 0 dBFS, eight records with other noise seeds and start phases, and one 1048576-sample record, and redraws doc/model_amplitude.png and doc/model_spectrum.png from whatever ran (about 20 minutes on five cores, recorded in doc/datasheet.md). `make crossings` runs each block's shortest bench at the corner crossings and the slow clock edge (about 20 minutes on three cores, recorded in doc/crossings.md). `make long-tone` runs the whole modulator at typical for a 4096-sample record and prints the SNDR and SFDR of the record and of each 1024-sample quarter, so that the record-to-record spread of loop_tone is measured in one run (about four times loop_tone's time).
 

@@ -71,33 +71,33 @@ The codes and residuals come from the pulse_response bench of the run named unde
 
 ## Performance
 
-The table is build/signoff/maydel/spec/table.md of `make test` (`signoff run signoff/maydel.toml -j 8`), run by .ci/run on commit 7aa780a in a clean clone on 2026-12-22. The words in parentheses in each row say where its figure comes from: the model, the schematic or an extracted layout. comparator_delay, dac_timing, the pulse benches and the loop benches simulate the extracted comparator, retimer, dac and dac_k0, and the OTAs, bias and summer as schematics with wire estimates. The sign-off command marks a row "on the schematic" wherever its bench holds any schematic block.
+The table is build/signoff/maydel/spec/table.md of `make test` (`signoff run signoff/maydel.toml -j 8`), run by .ci/run on commit c5afee2 in a clean clone on 2026-12-22. The words in parentheses in each row say where its figure comes from: the model, the schematic or an extracted layout. The model's rows come from model_tone and loop_dc, whose block benches run at the corner on the extracted comparator, retimer and DACs. comparator_delay, dac_timing, the pulse benches and the loop benches simulate the extracted comparator, retimer, dac and dac_k0, and the OTAs, bias and summer as schematics with wire estimates. The sign-off command marks a row "on the schematic" wherever its bench holds any schematic block.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS 100 kHz tone, 500 kHz band, after RC trim (model) | at least 56 |  | dB |  |  |  | not measured |
-| SNDR stretch, -6 dBFS 100 kHz tone (model) | at least 60 |  | dB |  |  |  | not measured (stretch) |
-| SFDR stretch, -6 dBFS 100 kHz tone (model) | at least 70 |  | dB |  |  |  | not measured (stretch) |
+| SNDR, -6 dBFS 100 kHz tone, 500 kHz band, after RC trim (model) | at least 56 | 58.4 | dB | ss_hot | 58.4 | 59.63 | met on the schematic |
+| SNDR stretch, -6 dBFS 100 kHz tone (model) | at least 60 | 58.4 | dB | ss_hot | 58.4 | 59.63 | missed on the schematic (stretch) |
+| SFDR stretch, -6 dBFS 100 kHz tone (model) | at least 70 | 77.27 | dB | ss_hot | 77.27 | 81.15 | met on the schematic (stretch) |
 | comparator output valid at the SR latch after the sampling edge, 1 mV beyond the trip point (extracted layout) | at most 8 | 1.805 | ns | ss_cold | 1.044 | 1.805 | met |
 | feedback and direct-path DAC transitions after the sampling edge (extracted layout) | at least 15.6, at most 16.6 | 15.678 | ns | ff_cold | 15.678 | 16.518 | met on the schematic |
 | first loop pulse-response sample at the summing node against half the third, DAC driven through the retiming flip-flop, after RC trim (schematic) | at least -8, at most 8 | 5.708 | % | ff_hot | -3.712 | 5.708 | met on the schematic |
 | comparator offset sigma, untrimmed, 30 samples at each corner (schematic mismatch) | at most 10 | 4.7245 | mV | ss_hot, sigma of 30 samples | 4.5691 | 4.7245 | met |
-| first OTA DC gain under its real load (schematic) | at least 50 | 60.87 | dB | ff_hot | 60.87 | 63.354 | met on the schematic |
-| first OTA differential phase margin (schematic) | at least 60 | 68.269 | deg | ff_hot | 68.269 | 96.965 | met on the schematic |
-| first OTA common-mode phase margin (schematic) | at least 45 | 57.289 | deg | ff_hot | 57.289 | 73.774 | met on the schematic |
-| second OTA DC gain under its real load (schematic) | at least 50 | 60.751 | dB | ff_hot | 60.751 | 63.228 | met on the schematic |
-| second OTA differential phase margin (schematic) | at least 60 | 64.374 | deg | ff_hot | 64.374 | 89.673 | met on the schematic |
-| second OTA common-mode phase margin (schematic) | at least 45 | 57.573 | deg | ff_hot | 57.573 | 74.275 | met on the schematic |
+| first OTA DC gain under its real load (schematic) | at least 50 | 60.84 | dB | ff_hot | 60.84 | 63.331 | met on the schematic |
+| first OTA differential phase margin (schematic) | at least 60 | 68.274 | deg | ff_hot | 68.274 | 96.966 | met on the schematic |
+| first OTA common-mode phase margin (schematic) | at least 45 | 57.292 | deg | ff_hot | 57.292 | 73.776 | met on the schematic |
+| second OTA DC gain under its real load (schematic) | at least 50 | 60.698 | dB | ff_hot | 60.698 | 63.184 | met on the schematic |
+| second OTA differential phase margin (schematic) | at least 60 | 64.388 | deg | ff_hot | 64.388 | 89.676 | met on the schematic |
+| second OTA common-mode phase margin (schematic) | at least 45 | 57.583 | deg | ff_hot | 57.583 | 74.279 | met on the schematic |
 | modulator power from every supply and reference, decimator excluded (transistors) | at most 6.6 | 2.686 | mW | tt | 2.686 | 2.686 | met on the schematic |
 | whole modulator on transistors, -6 dBFS 93.75 kHz tone, 1024-sample Hann record (transistors) | at least 50 | 57.48 | dB | tt | 57.48 | 57.48 | met on the schematic |
 | whole modulator on transistors, DC input 0.3 of full scale, bitstream mean over cycles 32 to 287 (transistors) | at least 0.28, at most 0.32 | 0.2891 |  | ff_cold | 0.2891 | 0.2969 | met on the schematic |
 | clock cycles from the supply ramp to settled amplifier common modes and a toggling bitstream (transistors) | at most 32 | 6.8 |  | ss_cold | 5.8 | 6.8 | met on the schematic |
-| bitstream means of model and transistors, DC input 0.3 of full scale, 256 cycles after 32 settling, in full scale | at most 0.04 |  |  |  |  |  | not measured |
-| self-checking sinc3 bench against its reference model | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| bitstream means of model and transistors, DC input 0.3 of full scale, 256 cycles after 32 settling, in full scale | at most 0.04 | 0.007812 |  | ff_cold | 0 | 0.007812 | met on the schematic |
+| self-checking sinc3 bench against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| setup slack at the slow and fast corners with a 5% derate | at least 0 | 8.4775 | ns | tt | 8.4775 | 12.307 | met |
+| hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.2219 | ns | tt | 0.2219 | 0.8074 | met |
+| routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | first pulse-response sample against half the third, resistors scaled so that the first integrator's RC sits midway between two trim codes at 27 C, code kept at the corner (schematic) | at least -8, at most 8 | 7.757 | % | ff_hot | -7.707 | 7.757 | met on the schematic |
 | feedback and direct-path DAC transitions after the sampling edge at both ends of the CLK duty, every one of 8 mismatch samples (schematic mismatch) | at least 15.6, at most 16.6 | 15.745 | ns | tt sample 2 | 15.745 | 16.352 | met on the schematic |
 | whole modulator, DC input 0.3 of full scale, bitstream mean over cycles 32 to 287, every one of 8 mismatch samples (transistors, schematic mismatch) | at least 0.28, at most 0.32 | 0.2812 |  | tt sample 7 | 0.2812 | 0.3125 | met on the schematic |
@@ -120,11 +120,11 @@ loop_tone averages each supply's and pin's power over 64 cycles of the -6 dBFS t
 
 | supply or pin | blocks | power (mW) |
 |---|---|---|
-| VDDA | both amplifiers, their CMFB and the bias cell | @@P_VDDA@@ |
-| VDDD | comparator and retimer | @@P_VDDD@@ |
-| VREFP, VREFN | both DACs, into the virtual grounds and the summing node | @@P_REF@@ |
-| IBIAS, VCM | bias current and common-mode reference | @@P_BIAS@@ |
-| total | the modulator, decimator excluded | @@P_TOTAL@@ |
+| VDDA | both amplifiers, their CMFB and the bias cell | 2.649 |
+| VDDD | comparator and retimer | 0.0201 |
+| VREFP, VREFN | both DACs, into the virtual grounds and the summing node | 0.0096 |
+| IBIAS, VCM | bias current and common-mode reference | 0.0076 |
+| total | the modulator, decimator excluded | 2.686 |
 
 The figures come from the run named under Performance, against the 6.6 mW of the power row.
 
@@ -189,15 +189,29 @@ The values below were printed by `signoff sim signoff/maydel.toml model_params -
 
 model_tone runs the -6 dBFS tone at 821 cycles in a 262144-sample record (100.22 kHz) after 256 settling cycles, with noise seed 1, and estimates SNDR and SFDR over the 4096 bins of the 500 kHz band with a Hann window. It runs two cases at each corner: the part as trimmed, and the passive case whose resistors are scaled so that the first integrator's RC sits midway between two trim codes at 27 C, with its codes kept at the corner. The sndr row takes the worse of the two. It also runs loop_tone's own stimulus (3 cycles in 1024 samples after 32) and prints short_sndr_db beside the transistors' figure.
 
-@@MODEL_TABLE@@
+| corner | trimmed: codes, RC error | SNDR, SFDR (dB) | midway: resistor scale, codes, RC error | SNDR, SFDR (dB) | loop_tone's stimulus (dB) |
+|---|---|---|---|---|---|
+| tt | 3, 3; +0.92%, +1.48% | 59.06, 79.55 | 0.9525; 4, 3; +3.10%, -3.22% | 59.52, 80.28 | 55.64 |
+| ss_cold | 0, 0; -2.32%, -1.89% | 59.17, 80.58 | 0.9523; 0, 0; -6.75%, -6.46% | 59.4, 81.15 | 61.1 |
+| ss_hot | 0, 0; +4.59%, +4.51% | 58.78, 77.27 | 0.9429; 1, 1; +7.92%, +7.90% | 58.4, 78.05 | 64.09 |
+| ff_cold | 7, 7; -5.69%, -4.58% | 59.52, 80.39 | 1.061; 6, 6; -5.60%, -4.48% | 59.63, 79.53 | 59.75 |
+| ff_hot | 7, 7; +0.87%, +1.62% | 59.12, 79.55 | 1.05; 7, 6; +5.68%, +0.73% | 58.88, 79.16 | 54 |
 
-The figures come from the run named under Performance. SFDR here is the largest in-band bin outside the tone, and at this record length it is a noise bin at every corner, so the harmonics lie below it. Outside CI, the ss_hot parameters of the tree of commit d3ad6ac gave the second and third harmonics at -89.3 and -85.2 dBc, and with both amplifier tables made linear the SNDR moved from 58.78 to 58.75 dB, so the amplifiers' distortion is not what limits the loop.
+The figures come from the run named under Performance. SFDR here is the largest in-band bin outside the tone. Outside CI, on the ss_hot parameters of the tree of commit d3ad6ac and the same record, the second and third harmonics lay at -89.3 and -85.2 dBc, below that bin (77.27 dB), and with both amplifier tables made linear the SNDR moved from 58.78 to 58.75 dB. The amplifiers' distortion therefore does not limit the loop at the worst corner. The other corners' harmonics were not run.
 
 ### Agreement with the transistors
 
 loop_dc runs the transistors and the model of the same corner at 0.3 of full scale, and prints gap_fs, the difference of their bitstream means over 256 cycles after 32, for the model_agreement row (at most 0.04).
 
-@@GAP_TABLE@@
+| corner | transistors | model | gap_fs |
+|---|---|---|---|
+| tt | 0.2969 | 0.2969 | 0 |
+| ss_cold | 0.2969 | 0.2969 | 0 |
+| ss_hot | 0.2969 | 0.2969 | 0 |
+| ff_cold | 0.2891 | 0.2969 | 0.007812 |
+| ff_hot | 0.2969 | 0.2969 | 0 |
+
+A 256-cycle mean moves in steps of 1/128 of full scale (0.0078), so the two agree to within one step at every corner. At tt the transistors' 1024-sample loop_tone record reads 57.48 dB, and the model on the same stimulus 55.64 dB. A 1024-sample figure spreads by several dB from record to record (see Long record), so the two agree within that spread.
 
 Near idle the two disagree. With a 1 mV (-60 dBFS) tone at 187.5 kHz, loop_idle at tt reads 0.6164 toggling cycles per cycle on the transistors, in a period-4 pattern, and 1 on the model, which stays in the alternating pattern where the direct path holds it (run on the tree of commit 95a304b). The model's SNDR below -50 dBFS is therefore not a prediction of the part.
 
@@ -241,7 +255,7 @@ The table gives SNDR in dB on 65536-sample records, whose spread is about 1 dB. 
 
 ### Stretch rows
 
-The sndr_stretch row (60 dB) is missed at every corner, by @@STRETCH_MISS@@. The loop sets it, not the blocks. The specified second-order single-bit loop with its resonator reaches an ideal SQNR of 58.1 to 59.0 dB at -6 dBFS, depending on the tone's phase (Maydel architecture, section Loop), and the model with its amplifiers made linear, its DAC edges made equal and its noise removed reads 59.18 dB at tt. Three attempts on the tt parameters of commit a9d33bc, each on three 65536-sample records, did not reach 60 dB.
+The sndr_stretch row (60 dB) is missed at every corner, by 0.37 dB (ff_cold) to 1.60 dB (ss_hot). The loop sets it, not the blocks. The specified second-order single-bit loop with its resonator reaches an ideal SQNR of 58.1 to 59.0 dB at -6 dBFS, depending on the tone's phase (Maydel architecture, section Loop), and the model with its amplifiers made linear, its DAC edges made equal and its noise removed reads 59.18 dB at tt. Three attempts on the tt parameters of commit a9d33bc, each on three 65536-sample records, did not reach 60 dB.
 
 | attempt | SNDR (dB) |
 |---|---|
@@ -288,12 +302,12 @@ The sinc3 decimator (rtl/sinc3_decimator.sv) is a third-order Hogenauer filter t
 
 | figure | value |
 |---|---|
-| testbench failures against the reference model | @@DEC_FAIL@@ of @@DEC_WORDS@@ words |
-| unknown output bits after reset, Icarus | @@DEC_X@@ |
-| setup slack, slow and fast corners, 5% derate | @@DEC_SETUP@@ ns |
-| hold slack, slow and fast corners, 5% derate | @@DEC_HOLD@@ ns |
-| routing, DRC, antenna, slew, capacitance and fanout violations | @@DEC_VIOL@@ |
-| cells, cell area, die | @@DEC_AREA@@ |
+| testbench failures against the reference model | 0 of 891 words |
+| unknown output bits after reset, Icarus | 0, over 1021 clock edges |
+| setup slack, slow and fast corners, 5% derate | 8.4775 (slow), 12.3075 (fast) ns |
+| hold slack, slow and fast corners, 5% derate | 0.8074 (slow), 0.2219 (fast) ns |
+| routing, DRC, antenna, slew, capacitance and fanout violations | 0 |
+| cells, cell area, die | 927 cells without fill and taps, 9109 um2 of cells, 146.14 x 146.14 um die (21357 um2) |
 
 The figures come from the run named under Performance, in which decimator_flow took the block through the kit's stock OpenROAD flow on sky130hd with the sky130_fd_sc_hd__ss_100C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95 Liberty files. The decimator's power is not part of the modulator's row and was not measured.
 
@@ -308,7 +322,7 @@ The comparator, the retimer and both DACs are drawn by layout/draw.py with klayo
 | dac | 2465 | 25 | P and N strings interleaved segment by segment, with a dummy segment at each end |
 | dac_k0 | 3614 | 25 | as dac |
 
-The areas and wiring capacitances come from the run named under Performance. The planted layout fault (tests/faults/retimer_no_lvtn.patch) draws the retimer's first clock inverter without its lvtn marker, and retimer.toml's LVS catches it. The nets that the benches probe (clki in the comparator, drvp and drvn in both DACs) are labelled in each cell's top level, so that they survive extraction.
+The areas come from the run named under Performance. The wiring capacitances come from the extracted netlists of the CI run on commit 7aa780a, and neither the layout script nor the four cells' devices have changed since. The planted layout fault (tests/faults/retimer_no_lvtn.patch) draws the retimer's first clock inverter without its lvtn marker, and retimer.toml's LVS catches it. The nets that the benches probe (clki in the comparator, drvp and drvn in both DACs) are labelled in each cell's top level, so that they survive extraction.
 
 ![Comparator layout](layout_comparator.png)
 
@@ -324,10 +338,16 @@ The pictures are drawn from the GDS by scripts/plot_layout.py (`make layout-plot
 
 ![Bitstream spectrum at typical](spectrum.png)
 
-The spectrum comes from the loop_tone bench at tt, drawn by scripts/plot_spectrum.py from the bench's bitstream (the run named under Performance, 57.48 dB on this record). It is one 1024-sample record, whose SNDR spreads by several dB between records (see Long record).
+The spectrum comes from the loop_tone bench at tt, drawn by scripts/plot_spectrum.py from the bench's bitstream (the run named under Performance, 57.48 dB on this record). It is one 1024-sample record, whose SNDR spreads by several dB between records (see Long record). The model's SNDR against input level and its long spectrum are under Real-number model.
 
 ## Not signed off
 
-The real-number model and the sinc3 decimator are not built yet. The model's rows (sndr, model_agreement and the two stretch rows), the decimator's five rows, and the model and logic faults stand in signoff/pending with their reasons, so `make test` ends in SIGNOFF OPEN.
+The planted fault resonator_straight is not caught, and stands in signoff/pending, so `make test` ends in SIGNOFF OPEN. With the T-network's arms run straight, the DC loop-breaks of the noise deck and of ota2_loop latch, so model_tone gives no value at four corners and the sndr row errs instead of failing. The fault resonator_decimal catches a resonator slip through the same row.
+
+The stretch row sndr_stretch (60 dB) is missed at every corner, by 0.37 to 1.60 dB, because the specified loop's quantization noise sets it (see Stretch rows). A stretch row gates nothing.
+
+Near idle the model does not follow the transistors (see Agreement with the transistors), so the model's SNDR below -50 dBFS is not a prediction of the part.
 
 The pulse response was designed for 1% of margin to row 4's limit on the extracted core, and reaches 0.24% in the midway case at ff_hot (+7.76%) and 0.29% at ss_cold (-7.71%). The error moves by about 1% for each 1% of RC error, and the specification's 3-bit trim leaves up to 7.9% of RC error in the midway cases once the code is kept over temperature, so the span of the error is set by the trim (doc/centring.md). Row 4 and the project's row pulse_response_midway are met at every corner and both duty ends.
+
+The OTAs, the bias cell and the summer are not drawn, and every bench simulates them as schematics with wire estimates.
