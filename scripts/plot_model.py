@@ -13,7 +13,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import plot_spectrum  # noqa: E402
 
-SAMPLE_RATE = 32e6
 BAND = 500e3
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 
