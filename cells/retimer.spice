@@ -2,16 +2,17 @@
 .subckt retimer D DB CLK Q QB DOUT VDDD VSS
 
 * local clock chain
-* first stage matches the comparator's clock buffer, threshold near VDDD/2
-XC1N c1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XC1P c1 CLK VDDD VDDD sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.203 as=0.203 pd=1.98 ps=1.98
-* delay stage: l = 0.21 centres the DAC edge's net path on the extracted cells,
-* 0.30 ns at ff_cold and 0.64 ns at ss_hot with the quantizer's wiring
-XC2N c2 c1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* first stage balanced like the comparator's clock buffer, threshold near VDDD/2
+* Its lengths are longer than the buffer's to add delay ahead of the delay stage.
+XC1N c1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XC1P c1 CLK VDDD VDDD sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.52 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* delay stage: the long XC2N and the heavy XC3 gate centre the DAC edges on
+* the sampling instant, 15.64 ns at ff_cold and 16.55 ns at ss_hot
+XC2N c2 c1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XC2P c2 c1 VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.21 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* minimum stage that restores a sharp edge
-XC3N ck1 c2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XC3P ck1 c2 VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* restores a sharp edge, since a slow ck1 skews Q against QB
+XC3N ck1 c2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.25 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XC3P ck1 c2 VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78
 * true phase, so that both slave halves open within one gate delay
 XC4N ck2 ck1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC4P ck2 ck1 VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

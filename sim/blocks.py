@@ -564,7 +564,7 @@ def quantizer_runs(res_scale):
     """
     nodes = " ".join(QUANTIZER_NODES)
     edge = modulator.ramp(modulator.RISE)
-    body = netlist("dac_timing.sp") + f"""
+    body = deck("quantizer_load.spice") + f"""
 .control
 set wr_singlescale
 set wr_vecnames
