@@ -412,10 +412,51 @@ def retimer():
     return c
 
 
+def bias():
+    """NMOS pair XMN0 and XMN1 sharing a source, PMOS fingers mirrored about
+    XMP0 in the order XMP1 XMP2 | XMP0 | XMP2 XMP1, each row between dummy
+    islands. Every finger has one contact strip on either side before its
+    diffusion ends, so all see the same stress. Islands sit 0.8 um apart,
+    where their implants abut."""
+    c = Cell("bias")
+    yn = 5.5
+    ytr = yn + 0.9
+    yp = ytr + 0.6 * 3 + 1.0
+    pins = row(c, yn, 1, False, [
+        (-5.36, 4, 2, ["VSS", "VSS", "VSS"]),
+        (-2.28, 4, 2, ["IBIAS", "IBIAS", "VSS", "IBIAS", "pref"]),  # XMN0, XMN1
+        (3.08, 4, 2, ["VSS", "VSS", "VSS"]),
+    ])
+    top = row(c, yp, -1, True, [
+        (-9.58, 4, 2, ["VDDA", "VDDA", "VDDA"]),
+        (-6.5, 4, 2, ["IB1", "pref", "VDDA", "pref", "IB2"]),       # XMP1, XMP2
+        (-1.14, 4, 2, ["pref", "pref", "VDDA"]),                    # XMP0
+        (1.94, 4, 2, ["IB2", "pref", "VDDA", "pref", "IB1"]),       # XMP2, XMP1
+        (7.3, 4, 2, ["VDDA", "VDDA", "VDDA"]),
+    ])
+    for net, places in top.items():
+        pins.setdefault(net, []).extend(places)
+
+    # Draw one lvtn over the whole row, since per-island markers would sit closer than their spacing rule
+    c.box("lvtn", -9.905, yp - 0.18, 9.905, yp + 4.18)
+    yvdda = yp + 4.8
+    rail(c, "VSS", -10.0, 10.0, 0, tap="p")
+    rail(c, "VDDA", -10.0, 10.0, yvdda, tap="n")
+    c.box("nwell", -10.2, yp - 0.18, 10.2, yvdda + 0.385)
+
+    # Tracks at 0.6 um, so that via pads of two rows may share a column
+    levels = [ytr + 0.6 * i for i in range(4)]
+    wire(c, pins, {"VSS": 0, "VDDA": yvdda}, {"IBIAS": 0, "pref": 1, "IB1": 2, "IB2": 3}, levels, ytr)
+    ym = yn - 2
+    for net, x, y in (("IBIAS", -2.28, ym), ("pref", 2.28, ym), ("IB1", -6.5, yp + 2), ("IB2", -1.94, yp + 2)):
+        c.label(net, x, y)
+    return c
+
+
 def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     out.mkdir(parents=True, exist_ok=True)
-    cells = [comparator(), retimer(), dac("dac", 3.0, 0.7, 83.9), dac("dac_k0", 2.0, 1.2, 129.9)]
+    cells = [comparator(), retimer(), dac("dac", 3.0, 0.7, 83.9), dac("dac_k0", 2.0, 1.2, 129.9), bias()]
     for c in cells:
         c.cell.write(str(out / f"{c.cell.name}.gds"))
 
