@@ -25,6 +25,9 @@ VCM vcms 0 0.9
 RCM vcms vcm 1k
 IBIAS VDDA ibias 10u
 XBIAS ibias ib1 ib2 VDDA 0 bias
+CWR ibias 0 10f
+CW1 ib1 0 10f
+CW2 ib2 0 10f
 
 XA1 VG1P VG1N X1P X1N X1P X1N vcm ib1 VDDA 0 ota
 CW1P X1P 0 10f

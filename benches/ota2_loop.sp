@@ -7,6 +7,9 @@ VCM vcms 0 dc 0.9 pwl(0 0 1u 0.9)
 RCM vcms vcm 1k
 IBIAS vdda ibias dc 10u pwl(0 0 1u 10u)
 XBIAS ibias ib1 ib2 vdda 0 bias
+CWR ibias 0 10f
+CW1 ib1 0 10f
+CW2 ib2 0 10f
 
 * trim pins, code 3 until the control section changes them
 VT0 st0 0 dc {vdd} pwl(0 0 1u {vdd})
