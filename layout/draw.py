@@ -204,13 +204,21 @@ def resistor(c, x, y, length):
 
 
 def dac(name, wp, wn, length):
-    """Two reference inverters under an interleaved pair of five-segment
+    """Two reference inverters under a common-centroid pair of five-segment
     res_high_po strings, with a dummy segment at each end.
 
-    Array columns 0..11 at 2 um: dummy, P1, N1, P2, N2, ..., P5, N5, dummy.
-    P links are first metal beyond the pads, N links second metal over them.
+    Array columns 0..12 at 2 um hold D P N P N N D P N P P N D, so that both
+    strings have their centroid at column 6. Five segments a side cannot share
+    a centroid in ten neighbouring columns, hence the dummy in the middle.
+    Each string runs from its lowest column up, linked alternately at the top
+    and bottom pads: P links in first metal beyond the pads, N links in
+    second metal over them.
     """
     c = Cell(name)
+    order = "DPNPNNDPNPPND"
+    columns = {kind: [i for i, k in enumerate(order) if k == kind] for kind in "PN"}
+    right = 2.0 * (len(order) - 1)
+
     # reference inverters: drvp, D, VREF, DB, drvn at x = 2.0 .. 4.0
     yn = 1.5 + wn
     yp = yn + 1.3
@@ -222,7 +230,7 @@ def dac(name, wp, wn, length):
         c.label(net, x, (y1 + y2) / 2)
     yrefp = yp + wp + 0.6
     yvdda = yrefp + 0.8
-    rail(c, "VSS", -1.5, 23.5, 0, tap="p")
+    rail(c, "VSS", -1.5, right + 1.5, 0, tap="p")
     rail(c, "VREFN", 1.6, 4.4, 0.9)
     c.vline(3.0, 0.9, pn["VREFN"][0][1])
     rail(c, "VREFP", 1.6, 4.4, yrefp)
@@ -233,35 +241,53 @@ def dac(name, wp, wn, length):
     # resistor array
     ya = yvdda + 3.0
     yb, yt = ya - 1.0, ya + length + 1.0  # centres of the bottom and top pads
-    for i in range(12):
+    ylow, yhigh = ya - 2.35, ya + length + 2.35  # P links
+    for i in range(len(order)):
         resistor(c, 2.0 * i, ya, length)
     for layer, margin in (("rpm", 0.2), ("psdm", 0.11), ("npc", 0.095)):
-        c.box(layer, -0.705 - margin, ya - 2.08 - margin, 22.705 + margin, ya + length + 2.08 + margin)
-    # dummies: both ends to VSS, down the sides
-    for xd, xs in ((0.0, -1.2), (22.0, 23.2)):
-        c.vline(xs, 0, yt, width=0.4)
+        c.box(layer, -0.705 - margin, ya - 2.08 - margin, right + 0.705 + margin, ya + length + 2.08 + margin)
+
+    # end dummies to VSS down the sides
+    for xd, xs in ((0.0, -1.2), (right, right + 1.2)):
+        c.vline(xs, 0, yhigh + 0.6, width=0.4)
         for y in (yb, yt):
             c.hline(y, min(xd, xs), max(xd, xs), width=0.4)
+
+    # Tie the middle dummy over the top P links to the right side, and under
+    # the array on second metal to the VSS rail, because P links cross it below
+    # and N links above.
+    xm = 2.0 * order.index("D", 1)
+    c.vline(xm, yt, yhigh + 0.6, width=0.5)
+    c.hline(yhigh + 0.6, xm - 0.25, right + 1.4, width=0.4)
+    for dy in (-0.5, 0, 0.5):
+        c.via(xm, yb + dy)
+    c.vline(xm, 0, yb, layer="m2", width=0.26)
+    c.via(xm, 0)
+
     # drivers to the first segments, on second metal
-    for net, x in (("drvp", 2.0), ("drvn", 4.0)):
+    for net, kind in (("drvp", "P"), ("drvn", "N")):
+        x = 2.0 * columns[kind][0]
         c.via(x, pp[net][0][1])
         c.vline(x, pp[net][0][1], yb, layer="m2", width=0.26)
         c.via(x, yb)
-    # P links: first metal beyond the pads, bottom (3,5) (7,9), top (1,3) (5,7)
-    for y, pairs in ((ya - 2.35, ((3, 5), (7, 9))), (ya + length + 2.35, ((1, 3), (5, 7)))):
-        for a, b in pairs:
-            c.hline(y, 2.0 * a - 0.25, 2.0 * b + 0.25, width=0.3)
-            for k in (a, b):
-                c.vline(2.0 * k, min(y, yb if y < ya else yt), max(y, yb if y < ya else yt), width=0.5)
-    # N links: second metal over the pads, bottom (4,6) (8,10), top (2,4) (6,8)
-    for y, pairs in ((yb, ((4, 6), (8, 10))), (yt, ((2, 4), (6, 8)))):
-        for a, b in pairs:
-            c.hline(y, 2.0 * a - 0.3, 2.0 * b + 0.3, layer="m2", width=1.4)
-            for k in (a, b):
-                for dy in (-0.5, 0, 0.5):
-                    c.via(2.0 * k, y + dy)
-    c.label("OUTP" if name == "dac" else "SUMP", 18.0, yt)
-    c.label("OUTN" if name == "dac" else "SUMN", 20.0, yt)
+
+    # links between successive segments, top and bottom in turn
+    for kind in "PN":
+        chain = columns[kind]
+        for k, (a, b) in enumerate(zip(chain, chain[1:])):
+            y = yt if k % 2 == 0 else yb
+            if kind == "P":
+                ylink = yhigh if y == yt else ylow
+                c.hline(ylink, 2.0 * a - 0.25, 2.0 * b + 0.25, width=0.3)
+                for i in (a, b):
+                    c.vline(2.0 * i, min(y, ylink), max(y, ylink), width=0.5)
+            else:
+                c.hline(y, 2.0 * a - 0.3, 2.0 * b + 0.3, layer="m2", width=1.4)
+                for i in (a, b):
+                    for dy in (-0.5, 0, 0.5):
+                        c.via(2.0 * i, y + dy)
+    c.label("OUTP" if name == "dac" else "SUMP", 2.0 * columns["P"][-1], yt)
+    c.label("OUTN" if name == "dac" else "SUMN", 2.0 * columns["N"][-1], yt)
     return c
 
 
