@@ -20,8 +20,28 @@ Cwn outn 0 2f
 
 Xdut inp inn clk outp outn vddd 0 comparator
 
+* An unpowered copy with every pin grounded reads the coupling capacitance
+* from clki to setp and to setn. clki is driven and every other net of the
+* copy is held by an ideal source, because a floating net (clkb above all)
+* would pass on part of the drive through device capacitance, which the
+* working circuit, where each net is driven, does not.
+Xcap 0 0 0 0 0 0 0 comparator
+Vclki xcap.clki 0 dc 0 ac 1
+Vsetp xcap.setp 0 0
+Vsetn xcap.setn 0 0
+Vclkb xcap.clkb 0 0
+Vtail xcap.tail 0 0
+Vxa xcap.xa 0 0
+Vxb xcap.xb 0 0
+Vln xcap.ln 0 0
+Vlp xcap.lp 0 0
+Vlnb xcap.lnb 0 0
+Vlpb xcap.lpb 0 0
+Vsp xcap.sp 0 0
+Vsn xcap.sn 0 0
+
 .control
-save v(xdut.clki) v(outp) v(outn) v(vddd)
+save v(xdut.clki) v(outp) v(outn) v(vddd) i(vsetp) i(vsetn)
 tran 5p 80n
 meas tran supply find v(vddd) at=4n > /dev/null
 let half = supply/2
@@ -33,5 +53,14 @@ let dp = (tp - tc2)*1e9
 let dn = (tn - tc3)*1e9
 echo "delay_ns = $&dp"
 echo "delay_ns = $&dn"
+
+* coupling capacitance at 100 MHz
+ac lin 1 100meg 100meg
+let csetp = imag(i(vsetp))/(2*pi*100e6)*1e15
+let csetn = imag(i(vsetn))/(2*pi*100e6)*1e15
+let cratio = csetn/csetp
+echo "clki_setp_ff = $&csetp"
+echo "clki_setn_ff = $&csetn"
+echo "clki_setn_setp_ratio = $&cratio"
 .endc
 .end

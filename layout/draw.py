@@ -315,7 +315,7 @@ def comparator():
         (5.6, 2, 0.15, ["xb", "ln", "lp"]),                         # XM4
         (7.2, 0.5, 0.15, ["lpb", "lp", "VSS", "lpb", "setn"]),      # XB1PN, XB2NN
         (9.6, 1, 0.15, ["OUTN", "OUTP", "sn", "setn", "VSS"]),      # XS2NB, XS2NA
-        (12.0, 2, 0.15, ["VSS", "clki", "tail"]),                   # XMT
+        (12.4, 2, 0.15, ["VSS", "clki", "tail"]),                   # XMT
     ])
     top = row(c, yp, -1, True, [
         (-14.4, 0.7, 0.35, ["clkb", "CLK", "VDDD"], "lvt"),        # XC1P
@@ -332,16 +332,16 @@ def comparator():
     for net, places in top.items():
         pins.setdefault(net, []).extend(places)
     yvdd = yp + 2.8
-    rail(c, "VSS", -15.6, 13.7, 0, tap="p")
+    rail(c, "VSS", -15.6, 14.1, 0, tap="p")
     rail(c, "VDDD", -15.0, 11.8, yvdd, tap="n")
     c.box("nwell", -15.2, yp - 0.18, 12.0, yvdd + 0.385)
     # Mirror partners take neighbouring tracks with equal reaches, between VSS shields.
-    tracks = {"tail": (0, -12.8, 12.8), "xa": 2, "xb": (3, -2.4), "ln": 5, "lp": 6,
+    tracks = {"tail": (0, -13.2, 13.2), "xa": 2, "xb": (3, -2.4), "ln": 5, "lp": 6,
               "lnb": 8, "lpb": 8, "clkb": 8, "setp": 9, "setn": 9, "OUTP": 11, "OUTN": 12, "clki": 14, "CLK": 0}
     inputs = {net: pins.pop(net) for net in ("INP", "INN")}
     levels = [ytr + 0.4 * i for i in range(15)]
     wire(c, pins, {"VSS": 0, "VDDD": yvdd}, tracks, levels, ytr, pairs=[("xa", "xb"), ("ln", "lp"), ("OUTP", "OUTN")])
-    shields(c, [1, 4, 7, 10, 13], ytr, -15.3, 13.3, 0)
+    shields(c, [1, 4, 7, 10, 13], ytr, -15.3, 13.7, 0)
     # Input gates face away from the drains. Both inputs take second-metal lines
     # across the pair between VSS lines, each reached by four equal drops. The
     # inner INN drops are flanked by INP's, the outer INP drops by open field, so
@@ -358,7 +358,12 @@ def comparator():
         c.hline(y, -4.16, 4.16, layer="m2")
         c.via(-4.0, y)
         c.via(4.0, y)
-    for net, x in (("OUTP", -9.6), ("OUTN", 9.6), ("clki", 12.4)):
+    # Run XMT's source strip up to the p gate row in first metal, and past its
+    # gate contact in local interconnect. It then stands between clki and setn
+    # as clkb does between clki and setp, so that clki couples to both alike.
+    c.vline(12.4, yn, yp - 0.32)
+    c.box("li", 12.315, yn - 0.5, 12.485, yn + 0.6)
+    for net, x in (("OUTP", -9.6), ("OUTN", 9.6), ("clki", 12.8), ("setp", -8.8), ("setn", 8.8)):
         c.label(net, x, yn + 0.5)
     c.label("CLK", -14.0, (yn + yp) / 2)
     return c
