@@ -204,13 +204,21 @@ def resistor(c, x, y, length):
 
 
 def dac(name, wp, wn, length):
-    """Two reference inverters under an interleaved pair of five-segment
+    """Two reference inverters under a common-centroid pair of five-segment
     res_high_po strings, with a dummy segment at each end.
 
-    Array columns 0..11 at 2 um: dummy, P1, N1, P2, N2, ..., P5, N5, dummy.
-    P links are first metal beyond the pads, N links second metal over them.
+    Array columns 0..12 at 2 um hold D P N P N N D P N P P N D, so that both
+    strings have their centroid at column 6. Five segments a side cannot share
+    a centroid in ten neighbouring columns, hence the dummy in the middle.
+    Each string runs from its lowest column up, linked alternately at the top
+    and bottom pads: P links in first metal beyond the pads, N links in
+    second metal over them.
     """
     c = Cell(name)
+    order = "DPNPNNDPNPPND"
+    columns = {kind: [i for i, k in enumerate(order) if k == kind] for kind in "PN"}
+    right = 2.0 * (len(order) - 1)
+
     # reference inverters: drvp, D, VREF, DB, drvn at x = 2.0 .. 4.0
     yn = 1.5 + wn
     yp = yn + 1.3
@@ -222,7 +230,7 @@ def dac(name, wp, wn, length):
         c.label(net, x, (y1 + y2) / 2)
     yrefp = yp + wp + 0.6
     yvdda = yrefp + 0.8
-    rail(c, "VSS", -1.5, 23.5, 0, tap="p")
+    rail(c, "VSS", -1.5, right + 1.5, 0, tap="p")
     rail(c, "VREFN", 1.6, 4.4, 0.9)
     c.vline(3.0, 0.9, pn["VREFN"][0][1])
     rail(c, "VREFP", 1.6, 4.4, yrefp)
@@ -233,35 +241,53 @@ def dac(name, wp, wn, length):
     # resistor array
     ya = yvdda + 3.0
     yb, yt = ya - 1.0, ya + length + 1.0  # centres of the bottom and top pads
-    for i in range(12):
+    ylow, yhigh = ya - 2.35, ya + length + 2.35  # P links
+    for i in range(len(order)):
         resistor(c, 2.0 * i, ya, length)
     for layer, margin in (("rpm", 0.2), ("psdm", 0.11), ("npc", 0.095)):
-        c.box(layer, -0.705 - margin, ya - 2.08 - margin, 22.705 + margin, ya + length + 2.08 + margin)
-    # dummies: both ends to VSS, down the sides
-    for xd, xs in ((0.0, -1.2), (22.0, 23.2)):
-        c.vline(xs, 0, yt, width=0.4)
+        c.box(layer, -0.705 - margin, ya - 2.08 - margin, right + 0.705 + margin, ya + length + 2.08 + margin)
+
+    # end dummies to VSS down the sides
+    for xd, xs in ((0.0, -1.2), (right, right + 1.2)):
+        c.vline(xs, 0, yhigh + 0.6, width=0.4)
         for y in (yb, yt):
             c.hline(y, min(xd, xs), max(xd, xs), width=0.4)
+
+    # Tie the middle dummy over the top P links to the right side, and under
+    # the array on second metal to the VSS rail, because P links cross it below
+    # and N links above.
+    xm = 2.0 * order.index("D", 1)
+    c.vline(xm, yt, yhigh + 0.6, width=0.5)
+    c.hline(yhigh + 0.6, xm - 0.25, right + 1.4, width=0.4)
+    for dy in (-0.5, 0, 0.5):
+        c.via(xm, yb + dy)
+    c.vline(xm, 0, yb, layer="m2", width=0.26)
+    c.via(xm, 0)
+
     # drivers to the first segments, on second metal
-    for net, x in (("drvp", 2.0), ("drvn", 4.0)):
+    for net, kind in (("drvp", "P"), ("drvn", "N")):
+        x = 2.0 * columns[kind][0]
         c.via(x, pp[net][0][1])
         c.vline(x, pp[net][0][1], yb, layer="m2", width=0.26)
         c.via(x, yb)
-    # P links: first metal beyond the pads, bottom (3,5) (7,9), top (1,3) (5,7)
-    for y, pairs in ((ya - 2.35, ((3, 5), (7, 9))), (ya + length + 2.35, ((1, 3), (5, 7)))):
-        for a, b in pairs:
-            c.hline(y, 2.0 * a - 0.25, 2.0 * b + 0.25, width=0.3)
-            for k in (a, b):
-                c.vline(2.0 * k, min(y, yb if y < ya else yt), max(y, yb if y < ya else yt), width=0.5)
-    # N links: second metal over the pads, bottom (4,6) (8,10), top (2,4) (6,8)
-    for y, pairs in ((yb, ((4, 6), (8, 10))), (yt, ((2, 4), (6, 8)))):
-        for a, b in pairs:
-            c.hline(y, 2.0 * a - 0.3, 2.0 * b + 0.3, layer="m2", width=1.4)
-            for k in (a, b):
-                for dy in (-0.5, 0, 0.5):
-                    c.via(2.0 * k, y + dy)
-    c.label("OUTP" if name == "dac" else "SUMP", 18.0, yt)
-    c.label("OUTN" if name == "dac" else "SUMN", 20.0, yt)
+
+    # links between successive segments, top and bottom in turn
+    for kind in "PN":
+        chain = columns[kind]
+        for k, (a, b) in enumerate(zip(chain, chain[1:])):
+            y = yt if k % 2 == 0 else yb
+            if kind == "P":
+                ylink = yhigh if y == yt else ylow
+                c.hline(ylink, 2.0 * a - 0.25, 2.0 * b + 0.25, width=0.3)
+                for i in (a, b):
+                    c.vline(2.0 * i, min(y, ylink), max(y, ylink), width=0.5)
+            else:
+                c.hline(y, 2.0 * a - 0.3, 2.0 * b + 0.3, layer="m2", width=1.4)
+                for i in (a, b):
+                    for dy in (-0.5, 0, 0.5):
+                        c.via(2.0 * i, y + dy)
+    c.label("OUTP" if name == "dac" else "SUMP", 2.0 * columns["P"][-1], yt)
+    c.label("OUTN" if name == "dac" else "SUMN", 2.0 * columns["N"][-1], yt)
     return c
 
 
@@ -289,7 +315,7 @@ def comparator():
         (5.6, 2, 0.15, ["xb", "ln", "lp"]),                         # XM4
         (7.2, 0.5, 0.15, ["lpb", "lp", "VSS", "lpb", "setn"]),      # XB1PN, XB2NN
         (9.6, 1, 0.15, ["OUTN", "OUTP", "sn", "setn", "VSS"]),      # XS2NB, XS2NA
-        (12.0, 2, 0.15, ["VSS", "clki", "tail"]),                   # XMT
+        (12.4, 2, 0.15, ["VSS", "clki", "tail"]),                   # XMT
     ])
     top = row(c, yp, -1, True, [
         (-14.4, 0.7, 0.35, ["clkb", "CLK", "VDDD"], "lvt"),        # XC1P
@@ -306,16 +332,16 @@ def comparator():
     for net, places in top.items():
         pins.setdefault(net, []).extend(places)
     yvdd = yp + 2.8
-    rail(c, "VSS", -15.6, 13.7, 0, tap="p")
+    rail(c, "VSS", -15.6, 14.1, 0, tap="p")
     rail(c, "VDDD", -15.0, 11.8, yvdd, tap="n")
     c.box("nwell", -15.2, yp - 0.18, 12.0, yvdd + 0.385)
     # Mirror partners take neighbouring tracks with equal reaches, between VSS shields.
-    tracks = {"tail": (0, -12.8, 12.8), "xa": 2, "xb": (3, -2.4), "ln": 5, "lp": 6,
+    tracks = {"tail": (0, -13.2, 13.2), "xa": 2, "xb": (3, -2.4), "ln": 5, "lp": 6,
               "lnb": 8, "lpb": 8, "clkb": 8, "setp": 9, "setn": 9, "OUTP": 11, "OUTN": 12, "clki": 14, "CLK": 0}
     inputs = {net: pins.pop(net) for net in ("INP", "INN")}
     levels = [ytr + 0.4 * i for i in range(15)]
     wire(c, pins, {"VSS": 0, "VDDD": yvdd}, tracks, levels, ytr, pairs=[("xa", "xb"), ("ln", "lp"), ("OUTP", "OUTN")])
-    shields(c, [1, 4, 7, 10, 13], ytr, -15.3, 13.3, 0)
+    shields(c, [1, 4, 7, 10, 13], ytr, -15.3, 13.7, 0)
     # Input gates face away from the drains. Both inputs take second-metal lines
     # across the pair between VSS lines, each reached by four equal drops. The
     # inner INN drops are flanked by INP's, the outer INP drops by open field, so
@@ -332,7 +358,12 @@ def comparator():
         c.hline(y, -4.16, 4.16, layer="m2")
         c.via(-4.0, y)
         c.via(4.0, y)
-    for net, x in (("OUTP", -9.6), ("OUTN", 9.6), ("clki", 12.4)):
+    # Run XMT's source strip up to the p gate row in first metal, and past its
+    # gate contact in local interconnect. It then stands between clki and setn
+    # as clkb does between clki and setp, so that clki couples to both alike.
+    c.vline(12.4, yn, yp - 0.32)
+    c.box("li", 12.315, yn - 0.5, 12.485, yn + 0.6)
+    for net, x in (("OUTP", -9.6), ("OUTN", 9.6), ("clki", 12.8), ("setp", -8.8), ("setn", 8.8)):
         c.label(net, x, yn + 0.5)
     c.label("CLK", -14.0, (yn + yp) / 2)
     return c
@@ -412,10 +443,51 @@ def retimer():
     return c
 
 
+def bias():
+    """NMOS pair XMN0 and XMN1 sharing a source, PMOS fingers mirrored about
+    XMP0 in the order XMP1 XMP2 | XMP0 | XMP2 XMP1, each row between dummy
+    islands. Every finger has one contact strip on either side before its
+    diffusion ends, so all see the same stress. Islands sit 0.8 um apart,
+    where their implants abut."""
+    c = Cell("bias")
+    yn = 5.5
+    ytr = yn + 0.9
+    yp = ytr + 0.6 * 3 + 1.0
+    pins = row(c, yn, 1, False, [
+        (-5.36, 4, 2, ["VSS", "VSS", "VSS"]),
+        (-2.28, 4, 2, ["IBIAS", "IBIAS", "VSS", "IBIAS", "pref"]),  # XMN0, XMN1
+        (3.08, 4, 2, ["VSS", "VSS", "VSS"]),
+    ])
+    top = row(c, yp, -1, True, [
+        (-9.58, 4, 2, ["VDDA", "VDDA", "VDDA"]),
+        (-6.5, 4, 2, ["IB1", "pref", "VDDA", "pref", "IB2"]),       # XMP1, XMP2
+        (-1.14, 4, 2, ["pref", "pref", "VDDA"]),                    # XMP0
+        (1.94, 4, 2, ["IB2", "pref", "VDDA", "pref", "IB1"]),       # XMP2, XMP1
+        (7.3, 4, 2, ["VDDA", "VDDA", "VDDA"]),
+    ])
+    for net, places in top.items():
+        pins.setdefault(net, []).extend(places)
+
+    # Draw one lvtn over the whole row, since per-island markers would sit closer than their spacing rule
+    c.box("lvtn", -9.905, yp - 0.18, 9.905, yp + 4.18)
+    yvdda = yp + 4.8
+    rail(c, "VSS", -10.0, 10.0, 0, tap="p")
+    rail(c, "VDDA", -10.0, 10.0, yvdda, tap="n")
+    c.box("nwell", -10.2, yp - 0.18, 10.2, yvdda + 0.385)
+
+    # Tracks at 0.6 um, so that via pads of two rows may share a column
+    levels = [ytr + 0.6 * i for i in range(4)]
+    wire(c, pins, {"VSS": 0, "VDDA": yvdda}, {"IBIAS": 0, "pref": 1, "IB1": 2, "IB2": 3}, levels, ytr)
+    ym = yn - 2
+    for net, x, y in (("IBIAS", -2.28, ym), ("pref", 2.28, ym), ("IB1", -6.5, yp + 2), ("IB2", -1.94, yp + 2)):
+        c.label(net, x, y)
+    return c
+
+
 def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     out.mkdir(parents=True, exist_ok=True)
-    cells = [comparator(), retimer(), dac("dac", 3.0, 0.7, 83.9), dac("dac_k0", 2.0, 1.2, 129.9)]
+    cells = [comparator(), retimer(), dac("dac", 3.0, 0.7, 83.9), dac("dac_k0", 2.0, 1.2, 129.9), bias()]
     for c in cells:
         c.cell.write(str(out / f"{c.cell.name}.gds"))
 
