@@ -11,7 +11,8 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
     "label": (68, 5), "via": (68, 44), "m2": (69, 20), "nsdm": (93, 44),
     "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
-    "polyres": (66, 13),
+    "polyres": (66, 13), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44),
+    "m4": (71, 20), "capm": (89, 44),
 }
 LAYOUT = db.Layout()
 LAYOUT.dbu = 0.001
@@ -201,6 +202,67 @@ def resistor(c, x, y, length):
             for k in range(6):
                 c.cut("mcon", x + dx, t0 + 0.18 + k * 0.36)
         c.box("m1", x - 0.655, t0 + 0.035, x + 0.655, t1 - 0.035)
+
+
+def strip_resistor(c, x, y, length):
+    """Vertical res_high_po, 0.35 um wide, body from y to y + length, with one
+    0.19 x 2.0 um contact slot and first metal at each end. Implants and the
+    rpm marker are drawn by the caller over the whole array."""
+    c.box("poly", x - 0.175, y - 2.08, x + 0.175, y + length + 2.08)
+    c.box("polyres", x - 0.175, y, x + 0.175, y + length)
+    for y1, y2 in ((y - 2.0, y), (y + length, y + length + 2.0)):
+        c.box("licon", x - 0.095, y1, x + 0.095, y2)
+    for t0, t1 in ((y - 2.08, y + 0.08), (y + length - 0.08, y + length + 2.08)):
+        c.box("li", x - 0.175, t0, x + 0.175, t1)
+        for k in range(6):
+            c.cut("mcon", x, t0 + 0.18 + k * 0.36)
+        c.box("m1", x - 0.175, t0 + 0.035, x + 0.175, t1 - 0.035)
+
+
+def implants(c, x1, y1, x2, y2):
+    """rpm, psdm and npc over a poly resistor array whose poly spans the box."""
+    for layer, margin in (("rpm", 0.2), ("psdm", 0.11), ("npc", 0.095)):
+        c.box(layer, x1 - margin, y1 - margin, x2 + margin, y2 + margin)
+
+
+def via2(c, x, y):
+    """Via 2 with a second-metal pad that fits a track and a third-metal pad."""
+    c.cut("via2", x, y, 0.2)
+    c.box("m2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+    c.box("m3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def via3(c, x, y):
+    """Via 3 with third- and fourth-metal pads."""
+    c.cut("via3", x, y, 0.2)
+    c.box("m3", x - 0.19, y - 0.16, x + 0.19, y + 0.16)
+    c.box("m4", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def drop(c, x, ys):
+    """Third-metal line at x through every y in ys, with a via 2 at each."""
+    c.vline(x, min(ys) - 0.165, max(ys) + 0.165, layer="m3", width=0.3)
+    for y in ys:
+        via2(c, x, y)
+
+
+def stack(c, x, y):
+    """First metal up to third metal at one point."""
+    c.via(x, y)
+    via2(c, x, y)
+
+
+def mim(c, x, y, side):
+    """cap_mim_m3_1 of side x side with its corner at (x, y): the bottom plate on
+    third metal, the top plate on fourth metal over a via 3 array."""
+    c.box("capm", x, y, x + side, y + side)
+    c.box("m3", x - 0.14, y - 0.14, x + side + 0.14, y + side + 0.14)
+    c.box("m4", x, y, x + side, y + side)
+    count = int((side - 0.68) / 1.0) + 1
+    start = side / 2 - (count - 1) * 0.5
+    for i in range(count):
+        for j in range(count):
+            c.cut("via3", x + start + i, y + start + j, 0.2)
 
 
 def dac(name, wp, wn, length):
@@ -412,10 +474,157 @@ def retimer():
     return c
 
 
+def weave(strips, gates):
+    """Net list [strip, gate, strip, ..., strip] for mos()."""
+    return [net for pair in zip(strips, gates) for net in pair] + strips[-1:]
+
+
+def ota():
+    """The n row over VSS and the p row under VDDA face a channel of second-metal
+    tracks, the n row's below the p row's, which third-metal drops join. The
+    Miller capacitors and nulling resistors sit above, mirrored about x = 0, and
+    the common-mode sense strings, their bypass capacitors and the CMFB
+    degeneration resistor below. The input pair is common-centroid between
+    dummies with its gates below, the other pairs alternate drains along one
+    diffusion, and the CMFB pair is four islands A B B A."""
+    c = Cell("ota")
+    yn = 12.6
+    yp = yn + 9.0
+    yvdd = yp + 10.8
+
+    # n row: CMFB pair, its tails, bias diode, tail, input pair, output sinks
+    dummy = ["VSS", "VSS", "VSS"]
+    pair = ["tail", "INP", "d1", "INP", "tail", "INN", "d2", "INN", "tail",
+            "INN", "d2", "INN", "tail", "INP", "d1", "INP", "tail"]
+    sinks = ["VSS" if j % 2 else ("OUTP" if j % 4 == 0 else "OUTN") for j in range(11)]
+    pins = row(c, yn, 1, False, [
+        (-21.0, 5, 0.5, ["cmc", "cms", "sc1"], "lvt"),             # XMC1
+        (-19.4, 5, 0.5, ["sc2", "VCM", "cmd"], "lvt"),             # XMC2
+        (-17.8, 5, 0.5, ["cmd", "VCM", "sc2"], "lvt"),             # XMC2
+        (-16.2, 5, 0.5, ["sc1", "cms", "cmc"], "lvt"),             # XMC1
+        (-14.2, 7.5, 1, ["sc1", "IBN", "VSS", "IBN", "sc2"]),       # XMTC1, XMTC2
+        (-10.84, 5, 1, ["IBN", "IBN", "VSS"]),                      # XMB
+        (-8.76, 10, 1, weave(["VSS", "tail"] * 2 + ["VSS"], ["IBN"] * 4)),  # XMT
+        (-2.44, 10, 0.5, dummy, "lvt"),
+        (-0.84, 10, 0.5, pair, "lvt", "far"),                       # XM1, XM2
+        (6.36, 10, 0.5, dummy, "lvt"),
+        (8.36, 11, 1, weave(sinks, ["IBN"] * 10)),                  # XMN1, XMN2
+    ])
+    # join the lvtn of neighbouring islands
+    c.box("lvtn", -21.325, yn - 5.18, -15.075, yn + 0.18)
+    c.box("lvtn", -2.765, yn - 10.18, 7.485, yn + 0.18)
+
+    # p row: CMFB loads, first-stage loads, output sources
+    loads = ["VDDA" if j % 2 else ("d1" if j % 4 == 0 else "d2") for j in range(9)]
+    sources = ["VDDA" if j % 2 else ("OUTP" if j % 4 == 0 else "OUTN") for j in range(25)]
+    gates = ["d1" if sources[k if k % 2 == 0 else k + 1] == "OUTP" else "d2" for k in range(24)]
+    top = row(c, yp, -1, True, [
+        (-23.84, 7.5, 1, ["cmc", "cmc", "VDDA", "cmd", "cmd", "cmd", "VDDA", "cmc", "cmc"], "lvt"),  # XMD1, XMD2
+        (-17.92, 10, 1, weave(loads, ["cmc"] * 8), "lvt"),         # XML1, XML2
+        (-6.88, 10, 1, weave(sources, gates), "lvt"),              # XMP1, XMP2
+    ])
+    c.box("lvtn", -24.165, yp - 0.18, 24.165, yp + 10.18)
+    rail(c, "VSS", -22.0, 22.0, 0, tap="p")
+    rail(c, "VDDA", -24.4, 24.4, yvdd, tap="n")
+    c.box("nwell", -24.6, yp - 0.18, 24.6, yvdd + 0.385)
+
+    # input gates below the pair on two lines between VSS lines, as in the comparator
+    inputs = {net: pins.pop(net) for net in ("INP", "INN")}
+    middle = 2.36
+    yg = inputs["INN"][0][1]
+    for k, (net, reach) in enumerate((("INP", 2.96), ("INN", 3.4))):
+        y = yg - 0.75 - 0.4 * k
+        c.hline(y, middle - reach, middle + reach, layer="m2")
+        for x, _ in inputs[net]:
+            c.vline(x, yg - 1.31, yg)
+            c.via(x, y)
+        c.label(net, inputs[net][0][0], yg - 0.4)
+    for y in (yg - 0.35, yg - 1.55):
+        c.hline(y, -1.8, 6.52, layer="m2")
+        c.via(-1.64, y)
+        c.via(6.36, y)
+
+    # Third-metal drops: OUTP and OUTN outside the rows, d1 and d2 at the nulling resistors
+    drops = {"OUTP": -31.2, "OUTN": 31.2, "d1": -2.0, "d2": 2.0, "cmc": -14.6, "cmd": -19.8,
+             "cms": -4.0, "sc1": -17.4, "sc2": -16.6}
+    lower = [yn + 0.9 + 0.42 * i for i in range(12)]
+    upper = [yp - 0.9 - 0.42 * j for j in range(6)]
+    tracks = {"VCM": 0, "cms": (1, -4.0), "sc1": 2, "sc2": 3, "cmd": (4, -19.8), "cmc": (5, -14.6),
+              "IBN": 6, "tail": 7, "d1": (8, -2.0, 4.76), "d2": (9, -2.0, 4.76),
+              "OUTP": (10, -31.2, 31.2), "OUTN": (11, -31.2, 31.2)}
+    wire(c, pins, {"VSS": 0}, tracks, lower, yn)
+    tracks = {"OUTP": (0, -31.2, 31.2), "OUTN": (1, -31.2, 31.2), "d1": 2, "d2": 3,
+              "cmc": (4, -14.6), "cmd": (5, -19.8)}
+    wire(c, top, {"VDDA": yvdd}, tracks, upper, yp)
+    for net in ("cmc", "cmd"):
+        drop(c, drops[net], [lower[tracks[net][0] + 1 if net == "cmc" else 4], upper[tracks[net][0]]])
+
+    # Miller capacitors and nulling resistors, mirrored
+    ycap = yvdd + 2.1
+    side = 25.35
+    yr = ycap + 2.3
+    for sign, out, drain, node in ((-1, "OUTP", "d1", "z1"), (1, "OUTN", "d2", "z2")):
+        inner = 4.0
+        mim(c, min(sign * inner, sign * (inner + side)), ycap, side)
+        xr = sign * 2.0
+        resistor(c, xr, yr, 3.14)
+        stack(c, xr, yr - 1.4)
+        drop(c, xr, [lower[8 if drain == "d1" else 9], upper[2 if drain == "d1" else 3], yr - 1.4])
+        stack(c, xr, yr + 3.14 + 1.4)
+        c.box("m3", min(xr, sign * (inner - 0.14)), yr + 4.54 - 0.165,
+              max(xr, sign * (inner - 0.14)), yr + 4.54 + 0.165)
+        xo = drops[out]
+        c.box("m4", min(xo, sign * (inner + side)) - 0.165 * (sign < 0), ycap + 0.75,
+              max(xo, sign * (inner + side)) + 0.165 * (sign > 0), ycap + 1.25)
+        via3(c, xo, ycap + 1.0)
+        drop(c, xo, [lower[10 if out == "OUTP" else 11], upper[0 if out == "OUTP" else 1]])
+        c.vline(xo, upper[0 if out == "OUTP" else 1], ycap + 1.0, layer="m3", width=0.3)
+    implants(c, -2.705, yr - 2.08, 2.705, yr + 3.14 + 2.08)
+
+    # common-mode sense strings below, seven segments a side, cms in the middle
+    segment = 28.57
+    ys = -1.5 - 2.08 - segment
+    ybottom, ytop = ys - 1.4, ys + segment + 1.4
+    for sign, sense in ((-1, "SENSEP"), (1, "SENSEN")):
+        xs = [sign * (6.5 + k) for k in range(7)]
+        for x in xs:
+            strip_resistor(c, x, ys, segment)
+        for k in range(6):
+            y = ybottom if k % 2 == 0 else ytop
+            c.hline(y, min(xs[k], xs[k + 1]), max(xs[k], xs[k + 1]), width=0.35)
+        stack(c, xs[0], ytop)
+        c.box("m3", min(xs[0], sign * 5.5), -2.6, max(xs[0], sign * 5.5), ytop + 0.165)
+        stack(c, xs[6], ybottom)
+        via3(c, xs[6], ybottom)
+        c.box("m3", xs[6] - 0.25, ybottom - 0.25, xs[6] + 0.25, ybottom + 0.25)
+        xc = sign * 3.0
+        c.box("m4", xc - 0.25, ybottom - 0.25, xc + 0.25, -2.5)
+        c.box("m4", min(xc, xs[6]) - 0.25, ybottom - 0.25, max(xc, xs[6]) + 0.25, ybottom + 0.25)
+        mim(c, min(sign * 0.8, sign * 5.65), -7.35, 4.85)
+        c.label(sense, xs[6], ybottom)
+    c.box("m3", -0.8, -7.35, 0.8, -2.5)
+    drop(c, drops["cms"], [lower[1]])
+    c.vline(drops["cms"], -2.5, lower[1], layer="m3", width=0.3)
+
+    # CMFB degeneration between the tails
+    resistor(c, -17.0, ys - 0.62, 29.19)
+    stack(c, drops["sc1"], -2.2)
+    stack(c, drops["sc2"], ys - 0.62 - 1.4)
+    drop(c, drops["sc1"], [lower[2], -2.2])
+    drop(c, drops["sc2"], [lower[3], ys - 0.62 - 1.4])
+    implants(c, -17.705, ys - 0.62 - 2.08, 12.675, -1.5)
+
+    # labels on first metal
+    for net, places in (("OUTP", pins["OUTP"]), ("OUTN", pins["OUTN"]), ("d1", pins["d1"]),
+                        ("d2", pins["d2"]), ("IBN", pins["IBN"]), ("VCM", pins["VCM"])):
+        c.label(net, *places[0])
+    return c
+
+
 def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     out.mkdir(parents=True, exist_ok=True)
-    cells = [comparator(), retimer(), dac("dac", 3.0, 0.7, 83.9), dac("dac_k0", 2.0, 1.2, 129.9)]
+    cells = [comparator(), retimer(), dac("dac", 3.0, 0.7, 83.9), dac("dac_k0", 2.0, 1.2, 129.9), ota()]
     for c in cells:
         c.cell.write(str(out / f"{c.cell.name}.gds"))
 
