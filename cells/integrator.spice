@@ -80,6 +80,10 @@ CWN VGN VSS 5f $ summing wire estimate
 .subckt integrator1 INP INN VGP VGN XRP XRN OUTP OUTN TRIM0 TRIM1 TRIM2 VCM IBN VDDA VSS
 XNET INP INN VGP VGN XRP XRN OUTP OUTN TRIM0 TRIM1 TRIM2 VSS network1
 XOTA VGP VGN OUTP OUTN OUTP OUTN VCM IBN VDDA VSS ota
+CWOB IBN VSS 5f $ amplifier bias wire estimate
+CWOV VCM VSS 5f $ amplifier reference wire estimate
+CWOP OUTP VSS 5f $ amplifier output wire estimate
+CWON OUTN VSS 5f $ amplifier output wire estimate
 CWP OUTP VSS 10f $ route to the summer and integrator2, estimate
 CWN OUTN VSS 10f $ route to the summer and integrator2, estimate
 .ends integrator1
@@ -88,6 +92,10 @@ CWN OUTN VSS 10f $ route to the summer and integrator2, estimate
 .subckt integrator2 INP INN OUTP OUTN TRIM0 TRIM1 TRIM2 VCM IBN VDDA VSS
 XNET INP INN vgp vgn OUTP OUTN TRIM0 TRIM1 TRIM2 VSS network2
 XOTA vgp vgn OUTP OUTN OUTP OUTN VCM IBN VDDA VSS ota
+CWOB IBN VSS 5f $ amplifier bias wire estimate
+CWOV VCM VSS 5f $ amplifier reference wire estimate
+CWOP OUTP VSS 5f $ amplifier output wire estimate
+CWON OUTN VSS 5f $ amplifier output wire estimate
 CWP OUTP VSS 10f $ route to the summer and resonator, estimate
 CWN OUTN VSS 10f $ route to the summer and resonator, estimate
 .ends integrator2
