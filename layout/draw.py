@@ -544,75 +544,72 @@ def ota():
         c.via(-1.64, y)
         c.via(6.36, y)
 
-    # Third-metal drops: OUTP and OUTN outside the rows, d1 and d2 at the nulling resistors
+    # Second-metal tracks, the n row's under the p row's, joined by third-metal drops
     drops = {"OUTP": -31.2, "OUTN": 31.2, "d1": -2.0, "d2": 2.0, "cmc": -14.6, "cmd": -19.8,
              "cms": -4.0, "sc1": -17.4, "sc2": -16.6}
-    lower = [yn + 0.9 + 0.42 * i for i in range(12)]
-    upper = [yp - 0.9 - 0.42 * j for j in range(6)]
-    tracks = {"VCM": 0, "cms": (1, -4.0), "sc1": 2, "sc2": 3, "cmd": (4, -19.8), "cmc": (5, -14.6),
-              "IBN": 6, "tail": 7, "d1": (8, -2.0, 4.76), "d2": (9, -2.0, 4.76),
-              "OUTP": (10, -31.2, 31.2), "OUTN": (11, -31.2, 31.2)}
-    wire(c, pins, {"VSS": 0}, tracks, lower, yn)
-    tracks = {"OUTP": (0, -31.2, 31.2), "OUTN": (1, -31.2, 31.2), "d1": 2, "d2": 3,
-              "cmc": (4, -14.6), "cmd": (5, -19.8)}
-    wire(c, top, {"VDDA": yvdd}, tracks, upper, yp)
+    reach = {"OUTP": (-31.2, 31.2), "OUTN": (-31.2, 31.2), "d1": (-2.0, 4.76), "d2": (-2.0, 4.76),
+             "cms": (-4.0,), "cmd": (-19.8,), "cmc": (-14.6,)}
+    lower = ["VCM", "cms", "sc1", "sc2", "cmd", "cmc", "IBN", "tail", "d1", "d2", "OUTP", "OUTN"]
+    upper = ["OUTP", "OUTN", "d1", "d2", "cmc", "cmd"]
+    ylow = {net: yn + 0.9 + 0.42 * i for i, net in enumerate(lower)}
+    yhigh = {net: yp - 0.9 - 0.42 * j for j, net in enumerate(upper)}
+    for nets, heights, found, rails in ((lower, ylow, pins, {"VSS": 0}), (upper, yhigh, top, {"VDDA": yvdd})):
+        tracks = {net: (i, *reach.get(net, ())) for i, net in enumerate(nets)}
+        wire(c, found, rails, tracks, list(heights.values()), yn)
     for net in ("cmc", "cmd"):
-        drop(c, drops[net], [lower[tracks[net][0] + 1 if net == "cmc" else 4], upper[tracks[net][0]]])
+        drop(c, drops[net], [ylow[net], yhigh[net]])
 
     # Miller capacitors and nulling resistors, mirrored
     ycap = yvdd + 2.1
     side = 25.35
+    inner = 4.0
     yr = ycap + 2.3
-    for sign, out, drain, node in ((-1, "OUTP", "d1", "z1"), (1, "OUTN", "d2", "z2")):
-        inner = 4.0
+    for sign, out, drain in ((-1, "OUTP", "d1"), (1, "OUTN", "d2")):
         mim(c, min(sign * inner, sign * (inner + side)), ycap, side)
-        xr = sign * 2.0
+        xr = drops[drain]
         resistor(c, xr, yr, 3.14)
         stack(c, xr, yr - 1.4)
-        drop(c, xr, [lower[8 if drain == "d1" else 9], upper[2 if drain == "d1" else 3], yr - 1.4])
-        stack(c, xr, yr + 3.14 + 1.4)
-        c.box("m3", min(xr, sign * (inner - 0.14)), yr + 4.54 - 0.165,
-              max(xr, sign * (inner - 0.14)), yr + 4.54 + 0.165)
+        drop(c, xr, [ylow[drain], yhigh[drain], yr - 1.4])
+        stack(c, xr, yr + 4.54)
+        c.box("m3", xr, yr + 4.54 - 0.165, sign * (inner - 0.14), yr + 4.54 + 0.165)
         xo = drops[out]
-        c.box("m4", min(xo, sign * (inner + side)) - 0.165 * (sign < 0), ycap + 0.75,
-              max(xo, sign * (inner + side)) + 0.165 * (sign > 0), ycap + 1.25)
+        c.box("m4", sign * (inner + side), ycap + 0.75, xo + sign * 0.165, ycap + 1.25)
         via3(c, xo, ycap + 1.0)
-        drop(c, xo, [lower[10 if out == "OUTP" else 11], upper[0 if out == "OUTP" else 1]])
-        c.vline(xo, upper[0 if out == "OUTP" else 1], ycap + 1.0, layer="m3", width=0.3)
-    implants(c, -2.705, yr - 2.08, 2.705, yr + 3.14 + 2.08)
+        drop(c, xo, [ylow[out], yhigh[out]])
+        c.vline(xo, yhigh[out], ycap + 1.0, layer="m3", width=0.3)
+    implants(c, -2.705, yr - 2.08, 2.705, yr + 5.22)
 
-    # common-mode sense strings below, seven segments a side, cms in the middle
+    # Common-mode sense strings below, seven segments a side, with cms in the middle
     segment = 28.57
-    ys = -1.5 - 2.08 - segment
+    ys = -3.58 - segment
     ybottom, ytop = ys - 1.4, ys + segment + 1.4
     for sign, sense in ((-1, "SENSEP"), (1, "SENSEN")):
         xs = [sign * (6.5 + k) for k in range(7)]
         for x in xs:
             strip_resistor(c, x, ys, segment)
         for k in range(6):
-            y = ybottom if k % 2 == 0 else ytop
-            c.hline(y, min(xs[k], xs[k + 1]), max(xs[k], xs[k + 1]), width=0.35)
+            c.hline(ybottom if k % 2 == 0 else ytop, xs[k], xs[k + 1], width=0.35)
         stack(c, xs[0], ytop)
-        c.box("m3", min(xs[0], sign * 5.5), -2.6, max(xs[0], sign * 5.5), ytop + 0.165)
+        c.box("m3", xs[0], -2.6, sign * 5.5, ytop + 0.165)
         stack(c, xs[6], ybottom)
         via3(c, xs[6], ybottom)
         c.box("m3", xs[6] - 0.25, ybottom - 0.25, xs[6] + 0.25, ybottom + 0.25)
         xc = sign * 3.0
         c.box("m4", xc - 0.25, ybottom - 0.25, xc + 0.25, -2.5)
-        c.box("m4", min(xc, xs[6]) - 0.25, ybottom - 0.25, max(xc, xs[6]) + 0.25, ybottom + 0.25)
+        c.box("m4", xc, ybottom - 0.25, xs[6] + sign * 0.25, ybottom + 0.25)
         mim(c, min(sign * 0.8, sign * 5.65), -7.35, 4.85)
         c.label(sense, xs[6], ybottom)
     c.box("m3", -0.8, -7.35, 0.8, -2.5)
-    drop(c, drops["cms"], [lower[1]])
-    c.vline(drops["cms"], -2.5, lower[1], layer="m3", width=0.3)
+    drop(c, drops["cms"], [ylow["cms"]])
+    c.vline(drops["cms"], -2.5, ylow["cms"], layer="m3", width=0.3)
 
     # CMFB degeneration between the tails
-    resistor(c, -17.0, ys - 0.62, 29.19)
-    stack(c, drops["sc1"], -2.2)
-    stack(c, drops["sc2"], ys - 0.62 - 1.4)
-    drop(c, drops["sc1"], [lower[2], -2.2])
-    drop(c, drops["sc2"], [lower[3], ys - 0.62 - 1.4])
-    implants(c, -17.705, ys - 0.62 - 2.08, 12.675, -1.5)
+    yd = ys - 0.62
+    resistor(c, -17.0, yd, 29.19)
+    for net, y in (("sc1", -2.2), ("sc2", yd - 1.4)):
+        stack(c, drops[net], y)
+        drop(c, drops[net], [ylow[net], y])
+    implants(c, -17.705, yd - 2.08, 12.675, -1.5)
 
     # labels on first metal
     for net, places in (("OUTP", pins["OUTP"]), ("OUTN", pins["OUTN"]), ("d1", pins["d1"]),
