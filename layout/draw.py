@@ -532,9 +532,9 @@ def ota():
     inputs = {net: pins.pop(net) for net in ("INP", "INN")}
     middle = 2.36
     yg = inputs["INN"][0][1]
-    for k, (net, reach) in enumerate((("INP", 2.96), ("INN", 3.4))):
+    for k, (net, half) in enumerate((("INP", 2.96), ("INN", 3.4))):
         y = yg - 0.75 - 0.4 * k
-        c.hline(y, middle - reach, middle + reach, layer="m2")
+        c.hline(y, middle - half, middle + half, layer="m2")
         for x, _ in inputs[net]:
             c.vline(x, yg - 1.31, yg)
             c.via(x, y)
