@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sim import pulse, spice, trim  # noqa: E402
+from sim import aperture, pulse, spice, trim, trip  # noqa: E402
 
 
 def main():
@@ -19,15 +19,19 @@ def main():
     spice.figure("res_scale", scale)
     codes = trim.report(result)
 
+    # Find the comparator's sampling instant
+    instant = aperture.find()["clki_s"]
+    spice.figure("instant_ps", instant * 1e12)
+
     # Measure the response in both bit polarities at both ends of the CLK duty
     for duty in pulse.DUTIES:
-        pulse.respond(vdd, vddd, codes, duty, res_scale=scale)
+        pulse.respond(vdd, vddd, codes, duty, instant, res_scale=scale)
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, trim.TrimError, ValueError) as error:
+    except (spice.SimulationError, trim.TrimError, trip.TripError, aperture.ApertureError, ValueError) as error:
         print(f"pulse_midway failed: {error}", file=sys.stderr)
         sys.exit(1)

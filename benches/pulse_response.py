@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sim import modulator, pulse, spice, trim  # noqa: E402
+from sim import aperture, modulator, pulse, spice, trim, trip  # noqa: E402
 
 
 def main():
@@ -17,15 +17,19 @@ def main():
     print("pulse_response: trim search", flush=True)
     codes = trim.report(trim.search())
 
+    # Find the comparator's sampling instant
+    instant = aperture.find()["clki_s"]
+    spice.figure("instant_ps", instant * 1e12)
+
     # Measure the response in both bit polarities at both ends of the CLK duty
     for duty in pulse.DUTIES:
-        pulse.respond(vdd, vddd, codes, duty, edge=modulator.ramp(rise))
+        pulse.respond(vdd, vddd, codes, duty, instant, edge=modulator.ramp(rise))
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, trim.TrimError, ValueError) as error:
+    except (spice.SimulationError, trim.TrimError, trip.TripError, aperture.ApertureError, ValueError) as error:
         print(f"pulse_response failed: {error}", file=sys.stderr)
         sys.exit(1)

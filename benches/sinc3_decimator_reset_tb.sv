@@ -84,6 +84,18 @@ module sinc3_decimator_reset_tb;
     $display("reset released at %0.2f ns", $realtime);
     drive_random(200);
 
+    // release reset at every 32nd of the period, edges included
+    for (int step = 0; step < 32; step++) begin
+      @(posedge clk);
+      #(PERIOD / 4);
+      rst_n = 1'b0;
+      repeat (2) @(posedge clk);
+      #(step * PERIOD / 32);
+      rst_n = 1'b1;
+      drive_random(70);
+    end
+    $display("reset released at 32 phases of the clock");
+
     $display("checked %0d clock edges, %0d output strobes", edges, strobes);
     if (edges == 0 || strobes == 0) $fatal(1, "the outputs were never checked or never strobed");
     $display("unknown_outputs = %0d", unknown_outputs);

@@ -14,6 +14,7 @@ module sinc3_decimator_tb;
   // presents that output: one for each pipelined integrator after the first,
   // and one for the output register.
   localparam int LATENCY = 3;
+  localparam int SYNC_EDGES = 2;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
@@ -59,10 +60,16 @@ module sinc3_decimator_tb;
     expect_valid = 1'b0;
   end
 
+  // The design leaves reset SYNC_EDGES clock edges after rst_n rises
+  int released = 0;
+
   always @(posedge clk) begin
     if (rst_n !== 1'b1) begin
       history.delete();
       expect_valid = 1'b0;
+      released = 0;
+    end else if (released < SYNC_EDGES) begin
+      released++;
     end else begin
       history.push_back(bitstream ? 1 : -1);
       expect_valid = history.size() % RATIO == 0;

@@ -18,9 +18,10 @@ set_max_fanout 16 [current_design]
 set_input_delay -clock clk -max 17.0 [get_ports bitstream]
 set_input_delay -clock clk -min 15.0 [get_ports bitstream]
 
-# reset from a register on the same clock
-set_input_delay -clock clk -max 10.0 [get_ports rst_n]
-set_input_delay -clock clk -min 1.0 [get_ports rst_n]
+# Reset may be released at any phase. The design synchronizes the release,
+# so only the two synchronizer flops see rst_n and no path from it is timed.
+set_input_delay -clock clk 0.0 [get_ports rst_n]
+set_false_path -from [get_ports rst_n]
 
 # outputs into registers on the same clock, with a third of the period for the wires
 set_output_delay -clock clk -max 10.0 [all_outputs]

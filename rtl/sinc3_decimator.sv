@@ -20,14 +20,25 @@ module sinc3_decimator (
   logic signed [WIDTH-1:0] delay1, delay2, delay3;
   logic signed [WIDTH-1:0] comb1, comb2, comb3;
   logic [$clog2(RATIO)-1:0] phase;
+  logic [1:0] reset_sync;
+  logic reset_n;
+
+  // Reset is asserted at once and released two clock edges after rst_n rises,
+  // so that every register leaves reset on the same edge.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= '0;
+    else reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign reset_n = reset_sync[1];
 
   // map 1 to +1 and 0 to -1
   assign sample = bitstream ? WIDTH'(1) : WIDTH'(-1);
 
   // Integrators wrap around on overflow. The combs take the differences
   // modulo 2^WIDTH, which recovers the exact output (Hogenauer).
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       integrator1 <= '0;
       integrator2 <= '0;
       integrator3 <= '0;
@@ -45,8 +56,8 @@ module sinc3_decimator (
   assign comb2 = comb1 - delay2;
   assign comb3 = comb2 - delay3;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       delay1 <= '0;
       delay2 <= '0;
       delay3 <= '0;

@@ -215,12 +215,12 @@ def edge_delays(reference_times, event_times):
     return events - reference[index]
 
 
-def extrapolated(t, v, times, window):
-    """Return v at each of times, from a straight line fitted ahead of it.
+def extrapolated(t, v, times, window, ahead=0.0):
+    """Return v ahead of each of times, from a straight line fitted before it.
 
     window is (start, stop), how long before each time the fit begins and ends.
-    The line is fitted to the samples in that span and evaluated at the time
-    itself, so that an event just before the time (a comparator's kickback)
+    The line is fitted to the samples in that span and evaluated ahead of the
+    time, so that an event just after the time (a comparator's kickback)
     does not reach the value.
     """
     t, v = _waveform(t, v)
@@ -228,24 +228,26 @@ def extrapolated(t, v, times, window):
     start, stop = (_scalar(value, "window") for value in _pair(window, "window"))
     if not start > stop >= 0:
         raise ValueError("window must start before it stops, both ahead of the time")
+    ahead = _scalar(ahead, "ahead")
     values = []
     for time in times:
         inside = (t >= time - start) & (t <= time - stop)
         if np.count_nonzero(inside) < 3:
             raise ValueError(f"fewer than three samples in the window before {time:g}")
         slope, offset = np.polyfit(t[inside] - time, v[inside], 1)
-        values.append(offset)
+        values.append(offset + slope * ahead)
     return np.array(values)
 
 
-def pulse_response_error(run_a, run_b, sample_times, step, window=None):
+def pulse_response_error(run_a, run_b, sample_times, step, window=None, ahead=0.0):
     """Return l1, l2, l3 and error_pct of a loop pulse response at the summing node.
 
     run_a and run_b are (t, v) pairs of the differential summing-node voltage, run_b
     being the run with the inverted bit. Their difference at the three sample_times is
     divided by step, the summing-node voltage of one unit of the ideal response (2, 3, 4),
-    signed by the polarity of the inversion. With a window, each run's value at a
-    sample time is extrapolated from a line fitted over that window before it.
+    signed by the polarity of the inversion. With a window, each run's value is
+    extrapolated from a line fitted over that window before each sample time,
+    to ahead after it.
     """
     times = _series(sample_times, "sample times")
     if times.size != 3 or np.any(np.diff(times) <= 0):
@@ -260,9 +262,9 @@ def pulse_response_error(run_a, run_b, sample_times, step, window=None):
         if times[0] < t[0] or times[-1] > t[-1]:
             raise ValueError(f"{name} does not cover the sample times")
         if window is None:
-            samples.append(np.interp(times, t, v))
+            samples.append(np.interp(times + ahead, t, v))
         else:
-            samples.append(extrapolated(t, v, times, window))
+            samples.append(extrapolated(t, v, times, window, ahead))
 
     # Reject a negative response, which means swapped runs or a wrong step sign
     l1, l2, l3 = (samples[1] - samples[0]) / step

@@ -144,10 +144,11 @@ def simulate(label, vdd, vddd, codes, bits, duty, res_scale=None, edge=modulator
     return spice.read_wrdata(folder / f"pulse_{label}.txt")
 
 
-def respond(vdd, vddd, codes, duty, res_scale=None, edge=modulator.EDGE):
+def respond(vdd, vddd, codes, duty, instant, res_scale=None, edge=modulator.EDGE):
     """Measure the pulse response in both bit polarities and print the figures.
 
-    edge is the length of the CLK pin's linear ramp.
+    instant is the comparator's sampling instant after its internal clock's
+    crossing, and edge the length of the CLK pin's linear ramp.
     """
     tag = f"{duty * 1000:.0f}"
     print(f"pulse_response: CLK duty {duty * 100:.1f}%", flush=True)
@@ -159,9 +160,9 @@ def respond(vdd, vddd, codes, duty, res_scale=None, edge=modulator.EDGE):
     rise = measure.transition_times(base["time"], base["v(clk)"], 0.1 * vddd, 0.9 * vddd, "rising")
     spice.figure("clk_rise_ps", np.median(rise) * 1e12)
 
-    # Sample at the comparator's own clock edge. The latch's kickback depends on
-    # its decision and reaches the summing node within the edge, so each value is
-    # extrapolated from a line fitted over the nanosecond ahead of the CLK edge.
+    # Sample at the comparator's sampling instant. The latch's kickback depends
+    # on its decision and reaches the summing node within the clock edge, so each
+    # value is extrapolated from a line fitted ahead of the internal clock edge.
     edges = clock_edges(base, "v(xq.xcmp.clki)", vddd / 2)
     if edges.size < CYCLES:
         raise ValueError(f"{edges.size} sampling edges in {CYCLES} cycles")
@@ -182,7 +183,7 @@ def respond(vdd, vddd, codes, duty, res_scale=None, edge=modulator.EDGE):
         result = measure.pulse_response_error(
             (base["time"], differential(base, "sum")),
             (inverted["time"], differential(inverted, "sum")),
-            times, step, window=FIT_WINDOW)
+            times, step, window=FIT_WINDOW, ahead=instant)
         print(f"pulse_response: bit {index} inverted ({label})", flush=True)
         for name in ("l1", "l2", "l3", "error_pct"):
             spice.figure(name, result[name])
@@ -203,5 +204,5 @@ def respond(vdd, vddd, codes, duty, res_scale=None, edge=modulator.EDGE):
 
     # Report the DAC edge and the agreement of both polarities
     dac_edges = measure.crossings(base["time"], base["v(xq.xdac.drvp)"], modulator.VCM, "rising")
-    spice.figure("dac_edge_ns", measure.edge_delays(edges, dac_edges[-1:])[0] * 1e9)
+    spice.figure("dac_edge_ns", (measure.edge_delays(edges, dac_edges[-1:])[0] - instant) * 1e9)
     spice.figure("polarity_gap_pct", abs(errors[0] - errors[1]))

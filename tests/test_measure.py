@@ -752,3 +752,27 @@ def test_band_sndr_rejects_garbled_records():
         measure.band_sndr([], 51, LONG_BAND)
     with pytest.raises(ValueError):
         measure.band_sfdr(np.zeros((2, LONG)), 51, LONG_BAND)
+
+
+def test_extrapolated_reads_ahead_of_the_time_on_the_fitted_line():
+    # Ramp 2 t + 1, kicked from 0.98 on: the line read 0.2 after t = 1 gives 3.4
+    t = np.linspace(0, 2, 2001)
+    v = 2 * t + 1 + np.where(t >= 0.98, 0.5, 0.0)
+    assert measure.extrapolated(t, v, [1.0], (0.3, 0.1), ahead=0.2) == pytest.approx([3.4], abs=1e-9)
+    assert measure.extrapolated(t, -v, [1.0], (0.3, 0.1), ahead=0.2) == pytest.approx([-3.4], abs=1e-9)
+
+
+def test_pulse_response_reads_ahead_of_the_sample_times():
+    # Difference 0.1 t: read 0.5 after edges 1, 2, 3 it is 0.15, 0.25, 0.35 against a 0.05 unit
+    t = np.linspace(0, 4, 4001)
+    run_a, run_b = (t, 0 * t), (t, 0.1 * t)
+    result = measure.pulse_response_error(run_a, run_b, [1.0, 2.0, 3.0], 0.05, window=(0.3, 0.1), ahead=0.5)
+    assert [result["l1"], result["l2"], result["l3"]] == pytest.approx([3, 5, 7], abs=1e-6)
+    plain = measure.pulse_response_error(run_a, run_b, [1.0, 2.0, 3.0], 0.05, ahead=0.5)
+    assert plain["l1"] == pytest.approx(3, abs=1e-6)
+
+
+def test_extrapolated_rejects_a_garbled_ahead():
+    t = np.linspace(0, 2, 2001)
+    with pytest.raises(ValueError):
+        measure.extrapolated(t, 2 * t, [1.0], (0.3, 0.1), ahead=float("nan"))
