@@ -46,6 +46,12 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 **Implant gap after the short delay stage.** With l = 0.21 the delay stage's strips moved in, and the nsdm and psdm of two neighbouring islands stood 0.18 um apart, under the 0.38 um spacing rule. The script joins the implants across that gap.
 
+**DAC edges early from the sampling instant.** Timed from the comparator's sampling instant, 156 to 249 ps after its internal clock edge, the DAC edges fell to 15.52 ns at ff_cold and 15.53 ns at ff_hot with 49.2% duty, under row 3's 15.6 ns. The retimer's delay stage alone could not move them, because a longer XC2N (l = 0.40) added 20 ps at ff_cold and 50 ps at ss_hot. The first clock stage is now longer at the same balance (l = 0.3 and 0.52), XC2N has l = 0.5 and the restoring stage XC3 a heavier gate (w = 0.8 and 1.6, l = 0.25), and the edges run from 15.64 ns (ff_cold) to 16.55 ns (ss_hot) (dac_timing at each corner on the extracted cells).
+
+**Q and QB apart behind a slow restoring stage.** A first try placed all of the added delay in XC3 (l = 0.5), which slowed ck1 and moved Q against QB by 66 ps at ss_hot on the schematic, past the 50 ps bound. XC3 keeps a shorter channel and a wider gate, and the extracted skew is 5.9 to 21.5 ps.
+
+**Bisection that never moved.** The first sampling-instant search held its bracket at its late end, because `>` in a control-language line is an output redirection, so `let seen = outp > outn` wrote a file and compared nothing. The search compares with gt and lt.
+
 ## Loop
 
 **Direct path short at k0 = 0.875.** With Rs0 = 200 kOhm the pulse response at tt read l1 = 1.61 against l3 / 2 = 1.80, an error of -10%, because the integrators and the distributed resistor capacitance delay the k1 and k2 paths. The closed-loop fit at tt gave Rs0 = 165 kOhm (doc/centring.md).
