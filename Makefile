@@ -40,7 +40,7 @@ decimator-flow:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Draw the comparator, retimer, dac and dac_k0 GDS from layout/draw.py
+# Draw the GDS of every drawn cell from layout/draw.py
 layout:
 	$(PYTHON_EXE) layout/draw.py build/gds
 

@@ -171,3 +171,27 @@ Cases of the review of the model and the decimator
      - Every register resets asynchronously to zero, and the phase counter starts at the release.
      - The reset test in Icarus counts every X or Z bit of data and valid after each clock edge from the first edge in reset (CI, decimator_unknowns).
 
+
+Cases of the review of the sampling instant, the model near idle and the DAC layout
+-----------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Every loop timing ran from the comparator's internal clock crossing, but the comparator decides later. A 2 mV step moved across the clock edge of the extracted comparator flips the decision 124 to 154 ps after that crossing at ff_cold and 239 to 279 ps at ss_cold. Read at that instant, the midway pulse case at ff_hot gave +8.25% against 8%, and the DAC edges at ff_cold moved to about 15.54 ns, under row 3's 15.6 ns.
+     - high
+     - The sampling instant is found on the extracted comparator under its quantizer loads by bisection of a 2 mV step's arrival, 12 runs in each step direction around the comparator's own trip point, and taken as the mean of the two directions. dac_timing, pulse_response, pulse_midway and the model run from it, and dac_timing also prints every edge from the CLK pin. The retimer's clock chain was lengthened to centre the DAC edges on it (doc/failures.md). The midway extremes then stand at -7.51% (ss_cold) and +7.61% (ff_hot), symmetric within 0.1%, so Rs0 stays at 151.2 kOhm.
+     - sampling_instant, dac_timing, pulse_response and pulse_midway at every corner (CI). The search is unit-tested on an ideal comparator with a known aperture.
+   * - The P and N resistor strings of each DAC were interleaved but not common-centroid, their centroids one column (2 um) apart, and clki coupled 0.268 fF to setn against 0.079 fF to setp.
+     - low
+     - Each DAC's array holds the columns D P N P N N D P N P P N D, so both strings have their centroid at column 6. The comparator's tail device moved out by 0.4 um, so that its clki gate mirrors the clock buffer's clki drain, and a local-interconnect piece beside its gate contact screens setn.
+     - comparator_cell prints clki_setp_ff and clki_setn_ff (0.0788 and 0.0826 fF) at three corners, and dac_cell and dac_k0_cell print both strings' resistances (CI, the cells' own configurations). The kit models no gradient across the die, so these figures show that the strings are equal, not what the common-centroid order buys.
+   * - The decimator's reset was asserted and released asynchronously with no synchronizer, while its constraints timed rst_n as a register on the same clock, so a release near a clock edge could leave registers leaving reset on different edges.
+     - low
+     - rst_n asserts reset at once and is released through two flip-flops on the clock, so every register leaves reset on one edge. The constraints take rst_n out of timing, and the internal reset is timed as a register.
+     - The reset test in Icarus releases rst_n at 32 phases of the clock, edges included, and counts every unknown output bit (CI, decimator_unknowns). The self-checking bench follows the two-edge release. The stock flow closes with 8.99 ns (slow) and 12.47 ns (fast) of setup slack and 0.63 and 0.16 ns of hold slack (decimator_flow, CI).
