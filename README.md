@@ -2,7 +2,7 @@
 
 Maydel is a second-order, single-bit continuous-time delta-sigma modulator in SkyWater SKY130. It is receive-baseband IP that digitizes a 500 kHz channel at 32 MHz with an oversampling ratio of 32. A falling-edge retiming flip-flop fixes the excess loop delay at half a clock period, and the loop coefficients are recomputed for that delay (k1 = 2.0, k2 = 1, and a direct path k0 around the quantizer). A resonator from the second integrator back to the first moves the noise-transfer zeros into the band. The direct path is centred on the extracted core to k0 = 1.157 (doc/centring.md).
 
-Every block is hand-written SPICE on the kit's devices, one block a file in cells/. The comparator, the retimer and both DACs are drawn by one klayout.db script (layout/draw.py), and every bench simulates their extracted netlists.
+Every block is hand-written SPICE on the kit's devices, one block a file in cells/. The comparator, the retimer, both DACs, the amplifier and the bias cell are drawn by one klayout.db script (layout/draw.py), and every bench simulates their extracted netlists. The summer and the integrators' passives are still schematics with wire estimates. Every loop timing runs from the comparator's sampling instant, which the benches find by bisection on the extracted comparator.
 
 ```
  INP,INN --Rin--+--> INT1 --x1--+--R2--> INT2 --x2--+
@@ -65,7 +65,7 @@ make decimator-flow   # decimator through the stock OpenROAD flow, slack at both
 make model-sweep      # real-number model at every corner: SNDR against amplitude, record spread, long spectrum
 ```
 
-`make run` takes about 6 minutes of one core. `make test` draws the four cells into build/gds, signs each one off in its own configuration (DRC in KLayout and Magic, LVS in Magic and netgen, extraction and one bench at three corners), and runs every bench of signoff/maydel.toml at the five corners and its mismatch samples on all cores. In the run above, .ci/run took 23 minutes on 8 cores. `make layout-plots` redraws the layout pictures in doc/.
+`make run` takes about 12 minutes of one core. `make test` draws the six cells into build/gds, signs each one off in its own configuration (DRC in KLayout and Magic, LVS in Magic and netgen, extraction and one bench at three corners), and runs every bench of signoff/maydel.toml at the five corners and its mismatch samples on all cores. In the run above, .ci/run took 23 minutes on 8 cores. `make layout-plots` redraws the layout pictures in doc/.
 
 Three longer runs are kept outside CI, with configurations in sweeps/. `make model-sweep` runs the real-number model at the five corners for SNDR against input level from -60 dBFS to 0 dBFS, eight records with other noise seeds and start phases, and one 1048576-sample record, and redraws doc/model_amplitude.png and doc/model_spectrum.png from whatever ran (about 20 minutes on five cores, recorded in doc/datasheet.md). `make crossings` runs each block's shortest bench at the corner crossings and the slow clock edge (about 20 minutes on three cores, recorded in doc/crossings.md). `make long-tone` runs the whole modulator at typical for a 4096-sample record and prints the SNDR and SFDR of the record and of each 1024-sample quarter, so that the record-to-record spread of loop_tone is measured in one run (about four times loop_tone's time).
 
@@ -75,7 +75,7 @@ The pins, their levels and the decimator's ports are listed in doc/datasheet.md 
 
 ## Sign-off
 
-The project needs the machine's sign-off command, `signoff`. It judges every row of the specification over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and mismatch, from the benches in benches/ and the configuration signoff/maydel.toml, which includes the locked limits signoff/maydel.limits.toml. Each drawn cell has a configuration of kind analog of its own (signoff/comparator.toml, retimer.toml, dac.toml and dac_k0.toml), which requires zero DRC errors, an LVS match and its own bench on the extracted cell at three corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make test` prints and which lists every row, block and planted fault that is not met or not built yet.
+The project needs the machine's sign-off command, `signoff`. It judges every row of the specification over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and mismatch, from the benches in benches/ and the configuration signoff/maydel.toml, which includes the locked limits signoff/maydel.limits.toml. Each drawn cell has a configuration of kind analog of its own (signoff/comparator.toml, retimer.toml, dac.toml, dac_k0.toml, ota.toml and bias.toml), which requires zero DRC errors, an LVS match and its own bench on the extracted cell at three corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make test` prints and which lists every row, block and planted fault that is not met or not built yet.
 
 ## Repository
 
@@ -85,7 +85,7 @@ The project needs the machine's sign-off command, `signoff`. It judges every row
 | model/ | the real-number model of the loop in SystemVerilog, one module a block |
 | rtl/ | the sinc3 decimator in SystemVerilog |
 | flow/ | the decimator's configuration, constraints and timing script for the stock OpenROAD flow |
-| layout/ | the layout script of the four drawn cells |
+| layout/ | the layout script of the six drawn cells |
 | benches/ | ngspice decks, command benches and the decimator's SystemVerilog testbenches |
 | sim/ | the command benches' runner and measurements |
 | tests/ | unit tests of the measurements, test inputs in tests/cases/, planted faults in tests/faults/ |
