@@ -7,7 +7,8 @@
 // differential edge is thus one side rising while the other falls, and the two
 // directions differ only where the sides' delays do. Each side's output is its
 // ramp's mean over the coming step, so edge times need not fall on the grid.
-// The feedback DAC and the direct-path DAC are both instances of this module.
+// Both sides sit midway until STARTED, which leaves the drive at zero. The
+// feedback DAC and the direct-path DAC are both instances of this module.
 module dac #(
     parameter real STEP = 1.0e-10,
     parameter real HIGH = 1.4,
@@ -19,22 +20,24 @@ module dac #(
     parameter real TRANSITION = 0.2e-9
 ) (
     input logic tick,
+    input logic started,
     input logic d,
     output real drive
 );
 
     localparam real NS = 1.0e-9;
     localparam real WIDTH = TRANSITION / 0.8;
+    localparam real MIDDLE = (HIGH + LOW) / 2.0;
 
-    // side 0 is drvp, side 1 is drvn; both start with D low
-    real from [2] = '{HIGH, LOW};
-    real to [2] = '{HIGH, LOW};
+    // side 0 is drvp, side 1 is drvn
+    real from [2] = '{MIDDLE, MIDDLE};
+    real to [2] = '{MIDDLE, MIDDLE};
     real centre [2] = '{0.0, 0.0};
-    real side [2] = '{HIGH, LOW};
+    real side [2] = '{MIDDLE, MIDDLE};
     real now;
     real moved;
 
-    initial drive = HIGH - LOW;
+    initial drive = 0.0;
 
     // area under the unit ramp centred at c up to time t
     function automatic real ramp_area(input real t, input real c);
@@ -49,14 +52,18 @@ module dac #(
     // truncates it to whole time units inside an expression.
 
     // schedule both sides' edges
-    always @(d) begin
-        moved = $realtime;
-        moved = moved * NS;
-        from = to;
-        to[0] = d ? LOW : HIGH;
-        to[1] = d ? HIGH : LOW;
-        centre[0] = moved + (d ? P_FALL_DELAY : P_RISE_DELAY);
-        centre[1] = moved + (d ? N_RISE_DELAY : N_FALL_DELAY);
+    // D and STARTED can change in one time step, so a level already
+    // scheduled is not scheduled again.
+    always @(d or started) begin
+        if (started && to[0] != (d ? LOW : HIGH)) begin
+            moved = $realtime;
+            moved = moved * NS;
+            from = to;
+            to[0] = d ? LOW : HIGH;
+            to[1] = d ? HIGH : LOW;
+            centre[0] = moved + (d ? P_FALL_DELAY : P_RISE_DELAY);
+            centre[1] = moved + (d ? N_RISE_DELAY : N_FALL_DELAY);
+        end
     end
 
     // average each side's ramp over the step

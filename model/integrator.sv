@@ -2,7 +2,10 @@
 `timescale 1ns / 1fs
 
 // Per side of the differential half-circuit, with vx the virtual-ground error:
-//   C d(x + vx)/dt = G_IN vin + G_DAC vd + G_RES vr - G_VG vx
+//   C d(x + vx)/dt = G_IN vin' + G_DAC vd' + G_RES vr - G_VG vx
+// where vin' and vd' follow vin and vd through the measured step responses of
+// the currents that the input and DAC strings carry into a held virtual
+// ground, which their own capacitance delays.
 // C follows the trim pins from the capacitance measured at the kept code.
 module integrator #(
     parameter real STEP = 1.0e-10,
@@ -13,6 +16,9 @@ module integrator #(
     parameter real G_DAC = 0.0,
     parameter real G_RES = 0.0,
     parameter real G_VG = 1.0e-5,
+    parameter int RESPONSE_POINTS = 2,
+    parameter real IN_RESPONSE [RESPONSE_POINTS] = '{1.0, 1.0},
+    parameter real DAC_RESPONSE [RESPONSE_POINTS] = '{1.0, 1.0},
     parameter real WC = 1.0e9,
     parameter int FIRST_POINTS = 2,
     parameter real FIRST_LOW = -1.0,
@@ -35,6 +41,8 @@ module integrator #(
     real slope;
     real capacitance;
     real current;
+    real vin_delayed;
+    real vd_delayed;
 
     initial x = 0.0;
 
@@ -48,12 +56,21 @@ module integrator #(
         .slope(slope)
     );
 
+    // string currents behind their drives
+    response #(.POINTS(RESPONSE_POINTS), .TABLE(IN_RESPONSE)) input_string (
+        .tick(tick), .u(vin), .y(vin_delayed));
+    response #(.POINTS(RESPONSE_POINTS), .TABLE(DAC_RESPONSE)) dac_string (
+        .tick(tick), .u(vd), .y(vd_delayed));
+
     // capacitance at the pins' code
-    always_comb capacitance = RC * G_IN * RATIO[trim] / RATIO[KEPT_CODE];
+    // RC is the ramp's, in which the virtual-ground error of the amplifier
+    // already loses G_VG / WC of capacitance-equivalent charge. That share is
+    // taken off here, since the amplifier below loses it again.
+    always_comb capacitance = RC * G_IN * RATIO[trim] / RATIO[KEPT_CODE] - G_VG / WC;
 
     // step the amplifier and the capacitor charge
     always @(posedge tick) begin
-        current = G_IN * vin + G_DAC * vd + G_RES * vr - G_VG * vx;
+        current = G_IN * vin_delayed + G_DAC * vd_delayed + G_RES * vr - G_VG * vx;
         x <= x + slope * STEP;
         vx <= vx + current * STEP / capacitance - slope * STEP;
     end

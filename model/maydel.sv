@@ -30,9 +30,13 @@ module maydel
     real vk;
     logic decision;
     logic q;
+    logic started;
 
     // model time step
+    // The response tables are on the grid of PERIOD / 256, so the model steps on it too.
     always #(STEP / NS / 2) tick = ~tick;
+    initial if (STEP - RESPONSE_STEP > 1.0e-6 * STEP || RESPONSE_STEP - STEP > 1.0e-6 * STEP)
+        $fatal(1, "model step %g s is not the tables' %g s", STEP, RESPONSE_STEP);
 
     // input with its thermal noise
     thermal_noise #(.STEP(STEP), .DENSITY(NOISE_DENSITY)) input_noise (.tick(tick), .v(noise));
@@ -42,6 +46,7 @@ module maydel
     integrator #(
         .STEP(STEP), .RC(RC1), .KEPT_CODE(TRIM1_CODE), .RATIO(TRIM1_RATIO),
         .G_IN(G_IN1), .G_DAC(G_DAC1), .G_RES(G_RES), .G_VG(G_VG1),
+        .RESPONSE_POINTS(RESPONSE_POINTS), .IN_RESPONSE(IN_RESPONSE), .DAC_RESPONSE(DAC_RESPONSE),
         .WC(OTA1_WC),
         .FIRST_POINTS(FIRST_POINTS), .FIRST_LOW(FIRST_LOW), .FIRST_HIGH(FIRST_HIGH), .FIRST(OTA1_FIRST),
         .HOLD_POINTS(HOLD_POINTS), .HOLD_LOW(HOLD_LOW), .HOLD_HIGH(HOLD_HIGH), .HOLD(OTA1_HOLD)
@@ -53,6 +58,7 @@ module maydel
     integrator #(
         .STEP(STEP), .RC(RC2), .KEPT_CODE(TRIM2_CODE), .RATIO(TRIM2_RATIO),
         .G_IN(G_IN2), .G_DAC(0.0), .G_RES(0.0), .G_VG(G_VG2),
+        .RESPONSE_POINTS(RESPONSE_POINTS), .IN_RESPONSE(X1_RESPONSE), .DAC_RESPONSE(X1_RESPONSE),
         .WC(OTA2_WC),
         .FIRST_POINTS(FIRST_POINTS), .FIRST_LOW(FIRST_LOW), .FIRST_HIGH(FIRST_HIGH), .FIRST(OTA2_FIRST),
         .HOLD_POINTS(HOLD_POINTS), .HOLD_LOW(HOLD_LOW), .HOLD_HIGH(HOLD_HIGH), .HOLD(OTA2_HOLD)
@@ -62,7 +68,7 @@ module maydel
 
     // summing node
     summer #(
-        .STEP(STEP), .G_S1(G_S1), .G_S2(G_S2), .G_S0(G_S0), .C_SUM(C_SUM)
+        .G_S1(G_S1), .G_S2(G_S2), .G_S0(G_S0), .POINTS(RESPONSE_POINTS), .RESPONSE(SUM_RESPONSE)
     ) summer (
         .tick(tick), .x1(x1), .x2(x2), .vk(vk), .v(sum)
     );
@@ -75,7 +81,7 @@ module maydel
         .clk(clk), .v(sum), .decision(decision)
     );
 
-    retimer retimer (.clk(clk), .d(decision), .q(q));
+    retimer retimer (.clk(clk), .d(decision), .q(q), .started(started));
 
     // feedback and direct-path DACs
     dac #(
@@ -83,7 +89,7 @@ module maydel
         .P_RISE_DELAY(DAC_P_RISE_DELAY), .P_FALL_DELAY(DAC_P_FALL_DELAY),
         .N_RISE_DELAY(DAC_N_RISE_DELAY), .N_FALL_DELAY(DAC_N_FALL_DELAY), .TRANSITION(DAC_TRANSITION)
     ) dac (
-        .tick(tick), .d(q), .drive(vd)
+        .tick(tick), .started(started), .d(q), .drive(vd)
     );
 
     dac #(
@@ -91,7 +97,7 @@ module maydel
         .P_RISE_DELAY(DAC0_P_RISE_DELAY), .P_FALL_DELAY(DAC0_P_FALL_DELAY),
         .N_RISE_DELAY(DAC0_N_RISE_DELAY), .N_FALL_DELAY(DAC0_N_FALL_DELAY), .TRANSITION(DAC0_TRANSITION)
     ) dac_k0 (
-        .tick(tick), .d(q), .drive(vk)
+        .tick(tick), .started(started), .d(q), .drive(vk)
     );
 
     always_comb dout = q;

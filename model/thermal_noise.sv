@@ -3,7 +3,8 @@
 
 // White Gaussian noise of one-sided density DENSITY, held for each step, so its
 // variance is DENSITY^2 / (2 STEP). The generator is xorshift64* with
-// Box-Muller, seeded by SEED or by the plusarg maydel_noise_seed.
+// Box-Muller, seeded by SEED or by the plusarg maydel_noise_seed. The plusarg
+// maydel_noise_scale scales it, and 0 turns it off.
 module thermal_noise #(
     parameter real STEP = 1.0e-10,
     parameter real DENSITY = 100.0e-9,
@@ -18,6 +19,7 @@ module thermal_noise #(
 
     longint unsigned state;
     longint unsigned seed;
+    real scale = 1.0;
     real first;
     real second;
 
@@ -26,6 +28,7 @@ module thermal_noise #(
         state = SEED;
         if ($value$plusargs("maydel_noise_seed=%d", seed)) state = seed;
         if (state == 0) state = 64'd1;
+        void'($value$plusargs("maydel_noise_scale=%f", scale));
     end
 
     // uniform in (0, 1)
@@ -39,7 +42,7 @@ module thermal_noise #(
     always @(posedge tick) begin
         first = uniform();
         second = uniform();
-        v <= SIGMA * $sqrt(-2.0 * $ln(first)) * $cos(TWO_PI * second);
+        v <= scale * SIGMA * $sqrt(-2.0 * $ln(first)) * $cos(TWO_PI * second);
     end
 
 endmodule

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sim import measure, modulator, spice, trim
+from sim import measure, modulator, spice, trim, trip
 
 sys.path.insert(0, str(modulator.ROOT / "benches"))
 
@@ -34,16 +34,30 @@ FIRST_SLOPE_STEP = 1e-3
 OVERDRIVES = (0.5e-3, 1e-3, 2e-3)
 REFERENCE_OVERDRIVE = 1e-3
 
+# comparator memory: trip bisection after a decision at +-preset
+MEMORY_PRESET = 60e-3
+MEMORY_BRACKET = 10e-3
+MEMORY_DECISIONS = 16
+
 # quantizer transient
 QUANTIZER_STOP = 131e-9
 QUANTIZER_STEP = 5e-12
 LEVEL_LEAD = 0.5e-9
 FIRST_DECISION = 1
 
-# summing-node step
-STEP_STOP = 65e-9
+# summing-node step, tabulated on the model's grid
+STEP_STOP = 75e-9
 STEP_CLOCK_HIGH = 3e-9
-STEP_WINDOW = (-0.5e-9, 4e-9)
+RESPONSE_STEP = PERIOD / 256
+RESPONSE_POINTS = 96
+RESPONSE_BEFORE = (-0.6e-9, -0.3e-9)
+RESPONSE_AGREEMENT = 0.01
+RESPONSE_TAIL = 0.01
+
+# network currents
+NETWORK_DRIVE = 0.1
+NETWORK_EDGE = 0.1e-9
+NETWORK_STOP = 75e-9
 
 KEYS = (
     "trim1_code", "trim2_code", "trim1_ratios", "trim2_ratios", "rc1_s", "rc2_s",
@@ -51,7 +65,7 @@ KEYS = (
     "ota1_wc_rad_s", "ota2_wc_rad_s",
     "ota1_hold_x_v", "ota1_hold_vx_v", "ota2_hold_x_v", "ota2_hold_vx_v",
     "ota1_first_vx_v", "ota1_first_s_v", "ota2_first_vx_v", "ota2_first_s_v",
-    "g_s1_s", "g_s2_s", "g_s0_s", "c_sum_f",
+    "g_s1_s", "g_s2_s", "g_s0_s", "sum_response", "dac_response", "in_response", "x1_response",
     "dac_high_v", "dac_low_v", "dac0_high_v", "dac0_low_v",
     "clk_to_sample_s", "comparator_offset_v", "comparator_delay_s", "comparator_tau_s",
     "dac_p_rise_delay_s", "dac_p_fall_delay_s", "dac_n_rise_delay_s", "dac_n_fall_delay_s",
@@ -158,39 +172,41 @@ def first_stage(v, current, fine_v, fine_current):
     return (current - fine_current[1]) / slope
 
 
-def capacitance(time, v, branches, least_move=1e-3, worst_residual=0.5):
-    """Node capacitance C from C dv/dt = sum of g (u - v), fitted by least squares.
+def step_response(time, v, target, edge, step=RESPONSE_STEP, points=RESPONSE_POINTS,
+                  before=RESPONSE_BEFORE, tail=RESPONSE_TAIL, least=1e-3):
+    """Node's response to one step of its target, normalised to the target's step, on a uniform grid.
 
-    branches holds (g, u) pairs, u a waveform on the time grid or a constant.
-    The node must move by least_move, and the rms of the current that C does
-    not explain must stay within worst_residual of the rms branch current.
+    The table holds points values from the edge (the drive's 50% crossing),
+    step apart. The target must step by least or more and be still ahead of
+    the edge, and over the table's last nanosecond the node must be still and
+    within tail of the target. The target's own settling after the edge goes
+    into the table. A current works as well as a voltage.
     """
-    time, v = _series(time, "time", 3), _series(v, "node voltage", 3)
-    if time.shape != v.shape or np.any(np.diff(time) <= 0):
-        raise BlockError("time and node voltage differ in length or time does not rise")
-    if np.ptp(v) < least_move:
-        raise BlockError(f"node voltage moves by {np.ptp(v) * 1e3:.3g} mV, less than {least_move * 1e3:g} mV")
-    if not branches:
-        raise BlockError("no branches")
+    time, v, target = _series(time, "time", 3), _series(v, "node voltage", 3), _series(target, "target", 3)
+    if not (time.shape == v.shape == target.shape) or np.any(np.diff(time) <= 0):
+        raise BlockError("time, node and target differ in length or time does not rise")
+    edge = _number(edge, "step edge")
+    grid = edge + step * np.arange(points)
+    if edge + before[0] < time[0] or grid[-1] > time[-1]:
+        raise BlockError(f"the record does not hold {-before[0] * 1e9:g} ns before the step and "
+                         f"{grid[-1] - edge:.3g} s after it")
 
-    # Sum the branch currents into the node
-    current = np.zeros_like(v)
-    for g, u in branches:
-        g = _number(g, "branch conductance")
-        u = np.broadcast_to(np.asarray(u, dtype=float), v.shape)
-        if not np.all(np.isfinite(u)):
-            raise BlockError("branch voltage holds a value that is not finite")
-        current += g * (u - v)
+    # Take the levels ahead of the step and over the table's last nanosecond
+    ahead = (time >= edge + before[0]) & (time <= edge + before[1])
+    last = (time >= grid[-1] - 1e-9) & (time <= grid[-1])
+    if np.count_nonzero(ahead) < 2 or np.count_nonzero(last) < 2:
+        raise BlockError("too few points around the step")
+    start, change = v[ahead].mean(), target[last].mean() - target[ahead].mean()
+    if abs(change) < least:
+        raise BlockError(f"the target steps by {change:.3g}, less than {least:g}")
+    if np.ptp(target[ahead]) > 0.01 * abs(change) or np.ptp(v[ahead]) > 0.01 * abs(change):
+        raise BlockError("the node or its target moves ahead of the step")
 
-    # Fit C against the node's slope
-    slope = np.gradient(v, time)
-    fitted = np.trapezoid(current * slope, time) / np.trapezoid(slope * slope, time)
-    if not fitted > 0:
-        raise BlockError(f"fitted capacitance {fitted:.4g} F is not positive")
-    residual = math.sqrt(np.trapezoid((current - fitted * slope) ** 2, time) / np.trapezoid(current ** 2, time))
-    if residual > worst_residual:
-        raise BlockError(f"one capacitance leaves {residual:.0%} of the node current unexplained")
-    return float(fitted)
+    # Check that the node has settled on its target
+    moved = v[last].mean() - start
+    if abs(moved - change) > tail * abs(change) or np.ptp(v[last]) > tail * abs(change):
+        raise BlockError(f"the node ends at {moved / change:.4f} of its target's step, or still moves")
+    return (np.interp(grid, time, v) - start) / change
 
 
 def regeneration(overdrives, delays, reference=REFERENCE_OVERDRIVE):
@@ -347,10 +363,17 @@ DC_PAIRS = (("in", "vinp", "vinn"), ("x1", "vx1p", "vx1n"), ("x2", "vx2p", "vx2n
             ("vg1", "vhg1p", "vhg1n"), ("vg2", "vhg2p", "vhg2n"), ("sum", "vhsp", "vhsn"))
 
 
-def dc_bench(codes, res_scale):
-    """Conductances into the held virtual grounds and summing node, from pairs of operating points."""
+def networks(codes, drives=None):
+    """Integrator networks, summer and DACs with held virtual grounds and summing node.
+
+    drives replaces the value of a driven source (VINP, VINN, VX1P, VX1N, VX2P,
+    VX2N, VD, VDB) with a source specification such as a PWL.
+    """
     vddd = spice.parameter("vddd")
-    body = modulator.include("integrator.spice") + f"""
+    values = {"VINP": VCM, "VINN": VCM, "VX1P": VCM, "VX1N": VCM, "VX2P": VCM, "VX2N": VCM,
+              "VD": 0, "VDB": vddd}
+    values.update(drives or {})
+    return modulator.include("integrator.spice") + f"""
 * supplies, references and trim pins
 VDDA vdda 0 {spice.parameter("vdd")}
 VREFP vrefp 0 {modulator.VREFP}
@@ -358,15 +381,15 @@ VREFN vrefn 0 {modulator.VREFN}
 {trim_pins("t1_", codes[0])}
 {trim_pins("t2_", codes[1])}
 
-* driven nodes at the common mode, D low
-VINP inp 0 {VCM}
-VINN inn 0 {VCM}
-VX1P x1p 0 {VCM}
-VX1N x1n 0 {VCM}
-VX2P x2p 0 {VCM}
-VX2N x2n 0 {VCM}
-VD d 0 0
-VDB db 0 {vddd}
+* driven nodes, at the common mode and D low unless driven
+VINP inp 0 {values["VINP"]}
+VINN inn 0 {values["VINN"]}
+VX1P x1p 0 {values["VX1P"]}
+VX1N x1n 0 {values["VX1N"]}
+VX2P x2p 0 {values["VX2P"]}
+VX2N x2n 0 {values["VX2N"]}
+VD d 0 {values["VD"]}
+VDB db 0 {values["VDB"]}
 
 * virtual grounds and summing node, held by bench sources
 VHG1P vg1p 0 {VCM}
@@ -383,6 +406,12 @@ XDAC d db vg1p vg1n vrefp vrefn vdda 0 dac
 XSUM x1p x1n x2p x2n sump sumn 0 summer
 XDK0 d db sump sumn vrefp vrefn vdda 0 dac_k0
 """
+
+
+def dc_bench(codes, res_scale):
+    """Conductances into the held virtual grounds and summing node, from pairs of operating points."""
+    vddd = spice.parameter("vddd")
+    body = networks(codes)
     defaults = {"vinp": VCM, "vinn": VCM, "vx1p": VCM, "vx1n": VCM, "vx2p": VCM, "vx2n": VCM,
                 "vhg1p": VCM, "vhg1n": VCM, "vhg2p": VCM, "vhg2n": VCM, "vhsp": VCM, "vhsn": VCM,
                 "vd": 0, "vdb": vddd}
@@ -444,6 +473,71 @@ XDK0 d db sump sumn vrefp vrefn vdda 0 dac_k0
     if abs(own - summed) > 0.01 * own:
         raise BlockError(f"summing node conductance {own:.5g} S differs from its branches' {summed:.5g} S")
     return values
+
+
+NETWORK_NODES = ("v(xdac.drvp)", "v(xdac.drvn)", "v(inp)", "v(inn)", "v(x1p)", "v(x1n)",
+                 "i(vhg1p)", "i(vhg1n)", "i(vhg2p)", "i(vhg2n)")
+
+
+def network_responses(codes, conductances, res_scale):
+    """Step responses of the currents into the held virtual grounds: DAC, input and x1 into the second.
+
+    The poly strings' own capacitance delays each current behind its drive.
+    D rises at 5 ns, the input steps at 30 ns and x1 at 55 ns, each by a
+    bench source with a 100 ps edge, so that every current has settled before
+    the next step.
+    """
+    vddd = spice.parameter("vddd")
+
+    def step(at, low, high):
+        return f"pwl(0 {low:.6g} {at:g} {low:.6g} {at + NETWORK_EDGE:g} {high:.6g})"
+
+    half = NETWORK_DRIVE / 2
+    drives = {"VD": step(5e-9, 0, vddd), "VDB": step(5e-9, vddd, 0),
+              "VINP": step(30e-9, VCM - half, VCM + half), "VINN": step(30e-9, VCM + half, VCM - half),
+              "VX1P": step(55e-9, VCM - half, VCM + half), "VX1N": step(55e-9, VCM + half, VCM - half)}
+    nodes = " ".join(NETWORK_NODES)
+    body = networks(codes, drives) + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+save {nodes}
+tran {QUANTIZER_STEP:g} {NETWORK_STOP:g}
+wrdata networks.txt {nodes}
+.endc
+"""
+    progress("network transient: DAC, input and x1 steps into the held virtual grounds")
+    spice.run("blocks_networks", body, res_scale=res_scale)
+    data = spice.read_wrdata(folder() / "networks.txt")
+    time = column(data, "time")
+    first = column(data, "i(vhg1p)") - column(data, "i(vhg1n)")
+    second = column(data, "i(vhg2p)") - column(data, "i(vhg2n)")
+    vd = differential(data, "xdac.drv")
+    vin = differential(data, "in")
+    x1 = differential(data, "x1")
+
+    # Tabulate each current against its drive from the drive's midpoint
+    tables = {}
+    for key, current, drive, gain, window in (
+        ("dac_response", first, vd, conductances["g_dac1_s"], (0, 25e-9)),
+        ("in_response", first, vin, conductances["g_in1_s"], (25e-9, 50e-9)),
+        ("x1_response", second, x1, conductances["g_in2_s"], (50e-9, NETWORK_STOP)),
+    ):
+        inside = (time >= window[0]) & (time <= window[1])
+        middle = (drive[inside].max() + drive[inside].min()) / 2
+        try:
+            edges = np.r_[measure.crossings(time[inside], drive[inside], middle, "rising"),
+                          measure.crossings(time[inside], drive[inside], middle, "falling")]
+        except ValueError as error:
+            raise BlockError(str(error)) from None
+        if edges.size != 1:
+            raise BlockError(f"{key}: {edges.size} drive edges in its window, not one")
+        table = step_response(time[inside], current[inside], gain * drive[inside], edges[0], least=1e-7)
+        tables[key] = [float(value) for value in table]
+        half_time = float(np.interp(0.5, table, np.arange(table.size)) * RESPONSE_STEP)
+        lag = float(np.sum(1 - table) * RESPONSE_STEP)
+        progress(f"{key}: half its step {half_time * 1e12:.0f} ps after the drive's, ramp lag {lag * 1e12:.0f} ps")
+    return tables
 
 
 def crossover(index, code, res_scale):
@@ -632,31 +726,34 @@ def quantizer_timing(data, vddd):
     return values
 
 
-def summer_capacitance(data, conductances):
-    """Summing-node capacitance per side from its response to both x2 steps."""
+def summer_response(data, conductances):
+    """Summing node's step response to both x2 steps, with the direct path railed."""
     time = column(data, "time")
     v, x1, x2 = differential(data, "sum"), differential(data, "x1"), differential(data, "x2")
     vk = differential(data, "xq.xdk0.drv")
+    total = conductances["g_s1_s"] + conductances["g_s2_s"] + conductances["g_s0_s"]
+    target = (conductances["g_s1_s"] * x1 + conductances["g_s2_s"] * x2 + conductances["g_s0_s"] * vk) / total
 
     # Find both x2 steps
     try:
         edges = np.sort(np.r_[measure.crossings(time, x2, 0, "rising"), measure.crossings(time, x2, 0, "falling")])
     except ValueError as error:
         raise BlockError(str(error)) from None
-    if edges.size != 2 or edges[0] + STEP_WINDOW[0] < time[0] or edges[-1] + STEP_WINDOW[1] > time[-1]:
-        raise BlockError(f"{edges.size} x2 steps in the record, not two inside it")
+    if edges.size != 2:
+        raise BlockError(f"{edges.size} x2 steps in the record, not two")
 
-    # Fit each step on its own
-    fits = []
-    for edge in edges:
-        inside = (time >= edge + STEP_WINDOW[0]) & (time <= edge + STEP_WINDOW[1])
-        branches = [(conductances["g_s1_s"], x1[inside]), (conductances["g_s2_s"], x2[inside]),
-                    (conductances["g_s0_s"], vk[inside])]
-        fits.append(capacitance(time[inside], v[inside], branches))
-    if abs(fits[0] - fits[1]) > 0.05 * max(fits):
-        raise BlockError(f"the two steps give {fits[0]:.4g} F and {fits[1]:.4g} F")
-    progress(f"summing node {fits[0] * 1e15:.2f} and {fits[1] * 1e15:.2f} fF per side from the two steps")
-    return float(np.mean(fits))
+    # Tabulate each step on its own and check that they agree
+    tables = [step_response(time, v, target, edge) for edge in edges]
+    worst = float(np.max(np.abs(tables[0] - tables[1])))
+    if worst > RESPONSE_AGREEMENT:
+        raise BlockError(f"the two steps' responses differ by up to {worst:.4f} of the step")
+    table = (tables[0] + tables[1]) / 2
+    lag = float(np.sum(1 - table) * RESPONSE_STEP)
+    half = float(np.interp(0.5, table, np.arange(table.size)) * RESPONSE_STEP)
+    progress(f"summing node: half its step {half * 1e12:.0f} ps after the target's, "
+             f"{table[round(1e-9 / RESPONSE_STEP)]:.3f} at 1 ns, {table[-1]:.4f} at "
+             f"{(table.size - 1) * RESPONSE_STEP * 1e9:.2f} ns, ramp lag {lag * 1e12:.0f} ps")
+    return [float(value) for value in table]
 
 
 def comparator():
@@ -696,6 +793,78 @@ def comparator():
     return {"comparator_offset_v": -float(point), "comparator_delay_s": at_reference, "comparator_tau_s": tau}
 
 
+def memory_control(preset, tag, bracket=MEMORY_BRACKET, decisions=MEMORY_DECISIONS):
+    """Control lines of a trip bisection in which each decision follows one at preset.
+
+    Each line echoed under tag holds the index, the level, OUTP and OUTN
+    after the preset edge and after the decision edge, as trip.read_decisions
+    reads them.
+    """
+    edge = comparator_delay.INPUT_STEP
+    rise = edge + comparator_delay.INPUT_EDGE
+    lines = [
+        f"let low = {-bracket}", f"let high = {bracket}", "let count = 0",
+        f"while count < {decisions}",
+        "  let level = (low + high) / 2",
+        "  if count = 0", "    let level = low", "  end",
+        "  if count = 1", "    let level = high", "  end",
+        "  let side = level / 2",
+        f"  alter @vinp[pwl] = [ 0 {preset / 2:.9g} {edge:g} {preset / 2:.9g} {rise:.9g} $&side ]",
+        "  let side = 0 - level / 2",
+        f"  alter @vinn[pwl] = [ 0 {-preset / 2:.9g} {edge:g} {-preset / 2:.9g} {rise:.9g} $&side ]",
+        f"  tran {comparator_delay.MAX_STEP} {comparator_delay.STOP}",
+        f"  meas tran preset_outp find v(outp) at={comparator_delay.SECOND_EDGE - 1e-9}",
+        f"  meas tran preset_outn find v(outn) at={comparator_delay.SECOND_EDGE - 1e-9}",
+        "  let outp = v(outp)[length(v(outp)) - 1]",
+        "  let outn = v(outn)[length(v(outn)) - 1]",
+        f"  echo {tag} $&count $&level $&preset_outp $&preset_outn $&outp $&outn",
+        "  if count > 1",
+        "    if outp > outn", "      let const.high = level", "    else", "      let const.low = level", "    end",
+        "  end",
+        "  let const.count = count + 1",
+        "  destroy all",
+        "end",
+    ]
+    return "\n".join(lines)
+
+
+def memory_trip(decisions, vddd, preset_high, bracket=MEMORY_BRACKET, count=MEMORY_DECISIONS):
+    """Trip point of a recorded bisection, each preset edge having left the given side high."""
+    pending = list(decisions)
+
+    def decide(value):
+        if not pending:
+            raise BlockError(f"the search stopped after {len(decisions)} decisions")
+        step = pending.pop(0)
+        if abs(step.level - value) > 1e-7:
+            raise BlockError(f"the search decided at {step.level:g} where bisection asks for {value:g}")
+        if trip.decision(step.preset_outp, step.preset_outn, vddd) != preset_high:
+            raise BlockError(f"the preset before the decision at {value:g} left the other side high")
+        return trip.decision(step.outp, step.outn, vddd)
+
+    point, _ = trip.bisect(decide, -bracket, bracket, decisions=count)
+    if pending:
+        raise BlockError(f"{len(pending)} decisions beyond the {count} of the search")
+    return point
+
+
+def comparator_memory():
+    """Trip points after a high and after a low decision, from one deck of two bisections."""
+    vddd = spice.parameter("vddd")
+    controls = [memory_control(sign * MEMORY_PRESET, f"memory_{name}")
+                for sign, name in ((1, "high"), (-1, "low"))]
+    body = (comparator_delay.circuit(vddd) + ".control\n" + f"option reltol={comparator_delay.RELTOL}\n"
+            + "save v(outp) v(outn)\n" + "\n".join(controls) + "\n.endc\n")
+    progress(f"comparator trip points after a decision at +-{MEMORY_PRESET * 1e3:g} mV")
+    log = spice.run("blocks_memory", body)
+    points = {}
+    for name, high in (("high", True), ("low", False)):
+        points[name] = memory_trip(trip.read_decisions(log, f"memory_{name}"), vddd, high)
+    progress(f"comparator trip point {points['high'] * 1e3:+.4f} mV after a high decision, "
+             f"{points['low'] * 1e3:+.4f} mV after a low one")
+    return points
+
+
 def noise(res_scale):
     progress("first integrator .noise estimate")
     log = spice.run("blocks_noise", deck("noise.sp"), res_scale=res_scale)
@@ -716,7 +885,7 @@ def extract(res_scale=None):
         C1 d(x1 + vx1)/dt = g_in1 vin + g_dac1 vd + g_res x2 - g_vg1 vx1, C1 = rc1 g_in1
         C2 d(x2 + vx2)/dt = g_in2 x1 - g_vg2 vx2, C2 = rc2 g_in2
         dx/dt = wc (S(vx) - G(x)) for each amplifier
-        C_sum dv/dt = g_s1 (x1 - v) + g_s2 (x2 - v) + g_s0 (vk - v)
+        v = h * (g_s1 x1 + g_s2 x2 + g_s0 vk) / (g_s1 + g_s2 + g_s0)
 
     These signs follow cells/integrator.spice. XC1P runs from OUTN to VGP,
     so the capacitor current into VG1P less that into VG1N is
@@ -731,7 +900,9 @@ def extract(res_scale=None):
     vk = -(dac0_high - dac0_low) after it, which the quantizer transient
     checks. S(0) = 0 and S(v) = v for small v, and the amplifier's offset is
     in G(0). The hold tables run from x = -1.4 to +1.4 V, the first-stage
-    tables from vx = -0.4 to +0.4 V. DAC delays run from the CLK pin's
+    tables from vx = -0.4 to +0.4 V. h is the summing node's measured step
+    response (sum_response, on the model's grid of PERIOD / 256 from the
+    x2 step's 50% crossing), with h * u its convolution with u. DAC delays run from the CLK pin's
     falling 50% point to the drive's 50% point, clk_to_sample_s from the CLK
     pin's rising 50% point to the comparator's internal clock at VDDD/2.
     """
@@ -741,6 +912,7 @@ def extract(res_scale=None):
     # Passive networks and DACs
     conductances = dc_bench(codes, res_scale)
     values.update(conductances)
+    values.update(network_responses(codes, conductances, res_scale))
 
     # Amplifiers under their real loads
     for index in (1, 2):
@@ -756,7 +928,7 @@ def extract(res_scale=None):
     # Quantizer, summing node and comparator
     timing, step = quantizer_runs(res_scale)
     values.update(quantizer_timing(timing, spice.parameter("vddd")))
-    values["c_sum_f"] = summer_capacitance(step, conductances)
+    values["sum_response"] = summer_response(step, conductances)
     values.update(comparator())
 
     values["noise_density_v"] = noise(res_scale)

@@ -6,11 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from sim import modulator, trim
+from sim import measure, modulator, pulse, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / name for name in (
-    "ota.sv", "integrator.sv", "summer.sv", "comparator.sv", "retimer.sv", "dac.sv",
+    "response.sv", "ota.sv", "integrator.sv", "summer.sv", "comparator.sv", "retimer.sv", "dac.sv",
     "thermal_noise.sv", "maydel.sv")]
 TESTBENCH = ROOT / "benches" / "model_tb.sv"
 
@@ -22,7 +22,7 @@ SCALARS = (
     ("G_IN1", "g_in1_s"), ("G_DAC1", "g_dac1_s"), ("G_RES", "g_res_s"), ("G_VG1", "g_vg1_s"),
     ("G_IN2", "g_in2_s"), ("G_VG2", "g_vg2_s"),
     ("OTA1_WC", "ota1_wc_rad_s"), ("OTA2_WC", "ota2_wc_rad_s"),
-    ("G_S1", "g_s1_s"), ("G_S2", "g_s2_s"), ("G_S0", "g_s0_s"), ("C_SUM", "c_sum_f"),
+    ("G_S1", "g_s1_s"), ("G_S2", "g_s2_s"), ("G_S0", "g_s0_s"),
     ("DAC_HIGH", "dac_high_v"), ("DAC_LOW", "dac_low_v"),
     ("DAC_P_RISE_DELAY", "dac_p_rise_delay_s"), ("DAC_P_FALL_DELAY", "dac_p_fall_delay_s"),
     ("DAC_N_RISE_DELAY", "dac_n_rise_delay_s"), ("DAC_N_FALL_DELAY", "dac_n_fall_delay_s"),
@@ -35,6 +35,10 @@ SCALARS = (
     ("COMPARATOR_DELAY", "comparator_delay_s"), ("COMPARATOR_TAU", "comparator_tau_s"),
     ("NOISE_DENSITY", "noise_density_v"),
 )
+
+
+RESPONSES = (("SUM_RESPONSE", "sum_response"), ("IN_RESPONSE", "in_response"),
+             ("DAC_RESPONSE", "dac_response"), ("X1_RESPONSE", "x1_response"))
 
 
 class ModelError(RuntimeError):
@@ -118,6 +122,24 @@ def package(params, title):
                 raise ModelError(f"model parameter {missing} is missing") from None
             lines.append(f"    localparam real OTA{ota}_{label} [{points}] = {_array(table)};")
 
+    # step responses on the model's grid, of one length
+    lines.append(f"    localparam real RESPONSE_STEP = {_real(modulator.PERIOD / 256)};")
+    tables = {}
+    for name, key in RESPONSES:
+        table = params.get(key)
+        if not isinstance(table, (list, tuple)) or len(table) < 2:
+            raise ModelError(f"{key} needs a list of two points or more")
+        table = [_number({key: value}, key) for value in table]
+        if abs(table[-1] - 1) > 0.05:
+            raise ModelError(f"{key} ends at {table[-1]:g}, not near 1")
+        tables[name] = table
+    if len({len(table) for table in tables.values()}) != 1:
+        raise ModelError("the step responses differ in length")
+    points = len(tables[RESPONSES[0][0]])
+    lines.append(f"    localparam int RESPONSE_POINTS = {points};")
+    for name, table in tables.items():
+        lines.append(f"    localparam real {name} [{points}] = {_array(table)};")
+
     lines += ["", "endpackage", ""]
     return "\n".join(lines)
 
@@ -144,19 +166,64 @@ def build(folder, package_text):
 
 
 def run(binary, folder, cycles, amplitude=0.0, frequency=0.0, offset=0.0, duty=modulator.DUTY, seed=1,
-        name="bits"):
-    """Run the model for cycles clock periods and return DOUT as +-1 at each rising edge."""
+        name="bits", noise=1.0, prefix=0.0, prefix_cycles=0, extra=()):
+    """Run the model for cycles clock periods and return DOUT as +-1 at each rising edge.
+
+    noise scales the input noise (0 turns it off). The input is prefix in
+    place of the offset for the first prefix_cycles periods.
+    """
     folder = Path(folder)
     path = folder / f"{name}.txt"
+    if not math.isfinite(noise) or noise < 0:
+        raise ModelError(f"noise scale {noise!r} is not a number of zero or more")
+    if int(prefix_cycles) != prefix_cycles or prefix_cycles < 0:
+        raise ModelError(f"prefix cycles {prefix_cycles!r} is not a whole number of zero or more")
     arguments = [
         str(binary), f"+cycles={cycles}", f"+amplitude={amplitude:.12g}", f"+frequency={frequency:.12g}",
-        f"+offset={offset:.12g}", f"+duty={duty:.12g}", f"+maydel_noise_seed={seed}", f"+bits={path}",
+        f"+offset={offset:.12g}", f"+duty={duty:.12g}", f"+maydel_noise_seed={seed}",
+        f"+maydel_noise_scale={noise:.12g}", f"+prefix={prefix:.12g}", f"+prefix_cycles={int(prefix_cycles)}",
+        f"+bits={path}", *extra,
     ]
     result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise ModelError(f"model run {name} exited {result.returncode}, see {folder / (name + '.log')}")
     return read_bits(path, cycles)
+
+
+def pulse_response(binary, folder, index, cycles=pulse.CYCLES):
+    """l1, l2, l3 and error_pct of the model's loop opened at the retimer's input.
+
+    The retimer takes the transistor bench's pattern, once as it is and once
+    with bit index inverted, and the summing node is read at the model's
+    sampling instant after each of the next three rising edges.
+    """
+    polarity = pulse.pattern(cycles)[index]
+    runs = []
+    for label, inverted in (("base", -1), ("inverted", index)):
+        path = Path(folder) / f"pulse_{label}_{index}_sums.txt"
+        # one cycle more, since the run stops ahead of the last sampling instant
+        run(binary, folder, cycles + 1, noise=0.0, name=f"pulse_{label}_{index}",
+            extra=[f"+sums={path}", f"+invert={inverted}"])
+        runs.append(read_sums(path, cycles))
+    times = runs[0][0][index + 1:index + 4]
+    if not np.allclose(runs[0][0], runs[1][0]):
+        raise ModelError("the two pulse runs sampled at different times")
+    return measure.pulse_response_error(runs[0][:2], runs[1][:2], times, 2 * polarity * pulse.UNIT_VOLTS)
+
+
+def read_sums(path, cycles):
+    """Sampling times in seconds and summing-node values of a pulse run, then x1 and x2 there."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    try:
+        values = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ModelError(f"{path}: unparsed line ({error})") from None
+    if values.shape != (cycles, 4) or not np.all(np.isfinite(values)):
+        raise ModelError(f"{path} does not hold {cycles} rows of time, summing node, x1 and x2")
+    return values[:, 0] * 1e-9, values[:, 1], values[:, 2], values[:, 3]
 
 
 def read_bits(path, cycles):

@@ -127,40 +127,40 @@ def test_first_stage_rejects_bad_sweeps(change):
         blocks.first_stage(v, current, fine, fine_current)
 
 
-# capacitance
-def summing_node(capacitance, time):
-    conductances = (3.18e-5, 5.30e-5, 6.62e-6)
-    x2 = ramp_wave(time, time[0], 0.1, [(2e-9, -0.1)], 0.2e-9)
-    sources = (np.zeros_like(time), x2, np.full_like(time, -0.98))
-    start = sum(g * u[0] for g, u in zip(conductances, sources)) / sum(conductances)
-    return conductances, sources, rc_response(time, conductances, sources, capacitance, start)
+# summing-node step response
+def two_pole(time, edge, fast, slow, share):
+    """Step response with a fast pole and a slow tail of share, from edge."""
+    after = np.clip(time - edge, 0, None)
+    return 1 - (1 - share) * np.exp(-after / fast) - share * np.exp(-after / slow)
 
 
-def test_capacitance_known_answer():
-    time = np.linspace(0, 6e-9, 6001)
-    conductances, sources, v = summing_node(56e-15, time)
-    fitted = blocks.capacitance(time, v, list(zip(conductances, sources)))
-    assert fitted == pytest.approx(56e-15, rel=0.01)
+def test_step_response_known_answer():
+    time = np.linspace(0, 20e-9, 20001)
+    target = np.where(time < 5e-9, 0.02, -0.08)
+    v = 0.02 - 0.1 * two_pole(time, 5e-9, 0.3e-9, 2e-9, 0.2)
+    table = blocks.step_response(time, v, target, 5e-9)
+    grid = np.arange(blocks.RESPONSE_POINTS) * blocks.RESPONSE_STEP
+    assert table.size == 96
+    assert table == pytest.approx(two_pole(grid, 0, 0.3e-9, 2e-9, 0.2), abs=2e-3)
+    assert table[8] == pytest.approx(1 - 0.8 * math.exp(-8 * blocks.RESPONSE_STEP / 0.3e-9)
+                                     - 0.2 * math.exp(-8 * blocks.RESPONSE_STEP / 2e-9), abs=2e-3)
 
 
-def test_capacitance_takes_constant_branches():
-    time = np.linspace(0, 6e-9, 6001)
-    conductances, sources, v = summing_node(30e-15, time)
-    branches = [(conductances[0], 0.0), (conductances[1], sources[1]), (conductances[2], -0.98)]
-    assert blocks.capacitance(time, v, branches) == pytest.approx(30e-15, rel=0.01)
-
-
-def test_capacitance_rejects_a_still_node_and_a_reversed_branch():
-    time = np.linspace(0, 6e-9, 6001)
-    conductances, sources, v = summing_node(56e-15, time)
+def test_step_response_rejects_a_slow_or_short_or_still_record():
+    time = np.linspace(0, 20e-9, 20001)
+    target = np.where(time < 5e-9, 0.02, -0.08)
+    slow = 0.02 - 0.1 * two_pole(time, 5e-9, 0.3e-9, 8e-9, 0.3)
     with pytest.raises(blocks.BlockError):
-        blocks.capacitance(time, np.full_like(time, 0.1), list(zip(conductances, sources)))
+        blocks.step_response(time, slow, target, 5e-9)
+    short = time < 12e-9
+    fast = 0.02 - 0.1 * two_pole(time, 5e-9, 0.3e-9, 2e-9, 0.2)
     with pytest.raises(blocks.BlockError):
-        blocks.capacitance(time, v + 0.02 * np.sin(2 * np.pi * time / 1e-9), list(zip(conductances, sources)))
+        blocks.step_response(time[short], fast[short], target[short], 5e-9)
     with pytest.raises(blocks.BlockError):
-        blocks.capacitance(time, v, [(-g, u) for g, u in zip(conductances, sources)])
+        blocks.step_response(time, fast, np.full_like(time, 0.02), 5e-9)
     with pytest.raises(blocks.BlockError):
-        blocks.capacitance(time, v, [])
+        blocks.step_response(time, fast[:-1], target, 5e-9)
+
 
 
 # regeneration
@@ -365,28 +365,44 @@ def test_quantizer_timing_rejects_a_missing_waveform():
         blocks.quantizer_timing(data, 1.8)
 
 
-# summing-node step
-def test_summer_capacitance_known_answer():
-    time = np.linspace(0, 65e-9, 65001)
+# summing-node step from the quantizer transient
+def summer_record(time):
     conductances = {"g_s1_s": 3.18e-5, "g_s2_s": 5.30e-5, "g_s0_s": 6.62e-6}
     x2 = ramp_wave(time, 0, 0.1, [(28.1e-9, -0.1), (59.35e-9, 0.1)], 0.2e-9)
     vk = np.full_like(time, -0.98)
-    branches = (np.zeros_like(time), x2, vk)
     g = tuple(conductances.values())
-    start = sum(gk * u[0] for gk, u in zip(g, branches)) / sum(g)
-    v = rc_response(time, g, branches, 56e-15, start)
+    target = (g[1] * x2 + g[2] * vk) / sum(g)
+    v = target[0] + np.zeros_like(time)
+    for edge, change in ((28.1e-9, -0.2), (59.35e-9, 0.2)):
+        v = v + change * g[1] / sum(g) * two_pole(time, edge, 0.3e-9, 2e-9, 0.1)
     data = {"time": time, "v(sump)": 0.9 + v / 2, "v(sumn)": 0.9 - v / 2, "v(x1p)": np.full_like(time, 0.9),
             "v(x1n)": np.full_like(time, 0.9), "v(x2p)": 0.9 + x2 / 2, "v(x2n)": 0.9 - x2 / 2,
             "v(xq.xdk0.drvp)": 0.9 + vk / 2, "v(xq.xdk0.drvn)": 0.9 - vk / 2}
-    assert blocks.summer_capacitance(data, conductances) == pytest.approx(56e-15, rel=0.01)
+    return data, conductances
+
+
+def test_summer_response_known_answer():
+    time = np.linspace(0, 75e-9, 75001)
+    data, conductances = summer_record(time)
+    table = blocks.summer_response(data, conductances)
+    grid = np.arange(blocks.RESPONSE_POINTS) * blocks.RESPONSE_STEP
+    assert table == pytest.approx(two_pole(grid, 0, 0.3e-9, 2e-9, 0.1), abs=2e-3)
 
     # a record with one step only fails
-    data["v(x2p)"] = data["v(x2n)"] = np.where(time < 40e-9, 0.95, 0.85)
+    data["v(x2p)"] = np.where(time < 40e-9, 0.95, 0.85)
     data["v(x2n)"] = np.full_like(time, 0.9)
     with pytest.raises(blocks.BlockError):
-        blocks.summer_capacitance(data, conductances)
+        blocks.summer_response(data, conductances)
+
+
+def test_summer_response_rejects_steps_that_disagree():
+    time = np.linspace(0, 75e-9, 75001)
+    data, conductances = summer_record(time)
+    data["v(sump)"] = data["v(sump)"] + np.where(time > 59.35e-9, 0.01 * np.exp(-(time - 59.35e-9) / 1e-9), 0)
+    with pytest.raises(blocks.BlockError):
+        blocks.summer_response(data, conductances)
 
 
 def test_keys_are_unique():
-    assert len(set(blocks.KEYS)) == len(blocks.KEYS) == 45
+    assert len(set(blocks.KEYS)) == len(blocks.KEYS) == 48
     assert all(math.isfinite(value) for value in (blocks.DRIVE, blocks.HOLD_SPAN))

@@ -56,7 +56,7 @@ def test_rescaled_scales_conductances_only():
     result = {key: {"code": 4, "ratios": [1.0] * 8, "error_pct": 2.0} for key in ("integrator1", "integrator2")}
     case = model.rescaled(NOMINAL, result, 1.25)
     assert case["g_in1_s"] == pytest.approx(NOMINAL["g_in1_s"] / 1.25)
-    assert case["c_sum_f"] == NOMINAL["c_sum_f"]
+    assert case["sum_response"] == NOMINAL["sum_response"]
     assert case["trim1_code"] == 4
     assert case["rc2_s"] == pytest.approx(1.02 * 31.25e-9 / 0.3)
 
@@ -98,3 +98,50 @@ def test_model_tone_reaches_the_loop_sqnr(binary):
     bits = model.run(path, folder, 64 + length, amplitude=0.5, frequency=tone_bin / length / 31.25e-9,
                      name="tone")[64:]
     assert measure.band_sndr(bits, tone_bin, length // 64) > 57.0
+
+
+def test_package_rejects_a_missing_or_uneven_response():
+    missing = dict(NOMINAL)
+    del missing["dac_response"]
+    with pytest.raises(model.ModelError):
+        model.package(missing, "test")
+    with pytest.raises(model.ModelError):
+        model.package(dict(NOMINAL, x1_response=NOMINAL["x1_response"][:-1]), "test")
+    with pytest.raises(model.ModelError):
+        model.package(dict(NOMINAL, sum_response=[0.0, 0.5]), "test")
+
+
+def test_read_sums_rejects_short_or_garbled_files(tmp_path):
+    path = tmp_path / "sums.txt"
+    path.write_text("31.4 0.1 0.2 0.3\n62.7 0.2 0.3 0.4\n")
+    times, values, x1, x2 = model.read_sums(path, 2)
+    assert times[1] == pytest.approx(62.7e-9) and values[0] == 0.1 and x2[1] == 0.4
+    with pytest.raises(model.ModelError):
+        model.read_sums(path, 3)
+    path.write_text("31.4 0.1 0.2 0.3\n62.7 x 0.3 0.4\n")
+    with pytest.raises(model.ModelError):
+        model.read_sums(path, 2)
+    with pytest.raises(model.ModelError):
+        model.read_sums(tmp_path / "none.txt", 2)
+
+
+def test_model_pulse_response_of_the_nominal_values(binary):
+    # The nominal direct path of 1.16 units and the strings' 1 ns delay put the
+    # first sample near 2 and the third near 3.8, in either bit polarity
+    path, folder = binary
+    for index in (32, 33):
+        result = model.pulse_response(path, folder, index)
+        assert result["l1"] == pytest.approx(1.98, abs=0.03)
+        assert result["l2"] == pytest.approx(2.82, abs=0.03)
+        assert result["l3"] == pytest.approx(3.80, abs=0.03)
+
+
+def test_model_takes_a_given_first_decision_and_runs_without_noise(binary):
+    path, folder = binary
+    low = model.run(path, folder, 40, offset=1e-3, noise=0.0, name="low", extra=["+first_decision=0"])
+    high = model.run(path, folder, 40, offset=1e-3, noise=0.0, name="high", extra=["+first_decision=1"])
+    assert low[1] == -1 and high[1] == 1
+    quiet = [model.run(path, folder, 200, offset=1e-3, noise=0.0, seed=seed, name="quiet") for seed in (1, 2)]
+    assert np.array_equal(*quiet)
+    with pytest.raises(model.ModelError):
+        model.run(path, folder, 40, noise=-1.0)

@@ -1,0 +1,42 @@
+// Tabulated step response
+`timescale 1ns / 1fs
+
+// The output follows the input through the step response TABLE, sampled
+// every model step from the input's edge. The last point carries whatever of
+// the step is left, so that the DC gain is exactly one. The sum over past
+// inputs is taken at each tick and used up to the next, so that a reader on
+// the same tick sees the inputs of every earlier tick and the present one.
+module response #(
+    parameter int POINTS = 2,
+    parameter real TABLE [POINTS] = '{0.5, 1.0}
+) (
+    input logic tick,
+    input real u,
+    output real y
+);
+
+    real weight [POINTS];
+    real history [POINTS];
+    real past = 0.0;
+    real total;
+
+    // weights of the present and past inputs
+    initial begin
+        for (int k = 0; k < POINTS; k++) begin
+            history[k] = 0.0;
+            weight[k] = k == 0 ? TABLE[0] : k == POINTS - 1 ? 1.0 - TABLE[k - 1] : TABLE[k] - TABLE[k - 1];
+        end
+    end
+
+    // shift in the present input and sum its successors' share
+    always @(posedge tick) begin
+        for (int k = POINTS - 1; k > 0; k--) history[k] = history[k - 1];
+        history[0] = u;
+        total = 0.0;
+        for (int k = 1; k < POINTS; k++) total += weight[k] * history[k - 1];
+        past <= total;
+    end
+
+    always_comb y = weight[0] * u + past;
+
+endmodule
