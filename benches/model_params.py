@@ -17,6 +17,10 @@ TABLES = (
     ("ota2_hold", "ota2_hold_x_v", "ota2_hold_vx_v"),
     ("ota1_first", "ota1_first_vx_v", "ota1_first_s_v"),
     ("ota2_first", "ota2_first_vx_v", "ota2_first_s_v"),
+    ("sum_response", None, "sum_response"),
+    ("in_response", None, "in_response"),
+    ("dac_response", None, "dac_response"),
+    ("x1_response", None, "x1_response"),
 )
 
 
@@ -38,6 +42,12 @@ def main():
     for name, value in parameters.items():
         if not isinstance(value, list):
             spice.figure(name, value, digits=6)
+
+    # Check the comparator for memory of its last decision, which the model leaves out
+    points = blocks.comparator_memory()
+    spice.figure("trip_after_high_mv", points["high"] * 1e3, digits=6)
+    spice.figure("trip_after_low_mv", points["low"] * 1e3, digits=6)
+    spice.figure("hysteresis_mv", abs(points["high"] - points["low"]) * 1e3, digits=6)
     return 0
 
 

@@ -6,7 +6,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sim import blocks, measure, model, modulator, spice, trim  # noqa: E402
+import numpy as np  # noqa: E402
+
+from sim import blocks, ideal_loop, idle, measure, model, modulator, spice, trim  # noqa: E402
 
 RECORD = 262144
 SETTLE = 256
@@ -20,6 +22,12 @@ SHORT_RECORD = 1024
 SHORT_SETTLE = 32
 SHORT_CYCLES = 3
 
+# Dead zone: DC inputs of 0.25 to 6 mV of either sign, noiseless, from rest
+# with the first decision low as the transistors take it at typical
+DEAD_ZONE_MV = np.arange(1, 25) * 0.25
+DEAD_SETTLE = 64
+DEAD_COUNT = 2048
+
 
 def record(binary, folder, label):
     """SNDR and SFDR of one record of the -6 dBFS tone."""
@@ -28,6 +36,29 @@ def record(binary, folder, label):
     bits = model.run(binary, folder, SETTLE + RECORD, amplitude=AMPLITUDE, frequency=frequency,
                      seed=SEED, name=label)[SETTLE:]
     return measure.band_sndr(bits, TONE_BIN, BAND_BINS), measure.band_sfdr(bits, TONE_BIN, BAND_BINS)
+
+
+def dead_zones(binary, folder):
+    """Dead zones of the model and of the ideal loop, each sign on its own, in mV."""
+    levels = DEAD_ZONE_MV * 1e-3 / modulator.FULL_SCALE
+
+    def modelled(level):
+        bits = model.run(binary, folder, DEAD_SETTLE + DEAD_COUNT + 1, offset=level, noise=0.0, name="dead",
+                         extra=["+first_decision=0"])
+        return bits[1:][DEAD_SETTLE:]
+
+    def ideal(level):
+        return ideal_loop.run(level, DEAD_SETTLE + DEAD_COUNT, decision=-1)[DEAD_SETTLE:]
+
+    results = {}
+    for name, record in (("model", modelled), ("ideal", ideal)):
+        zones = idle.sided_dead_zones(record, levels)
+        for sign, (verdicts, zone) in zones.items():
+            kept = "".join("k" if verdict else "." for verdict in verdicts)
+            print(f"model_tone: {name} loop, {'+' if sign > 0 else '-'}{DEAD_ZONE_MV[0]:g} to "
+                  f"{DEAD_ZONE_MV[-1]:g} mV kept (k) or lost (.): {kept}", flush=True)
+        results[name] = max(zone for _, zone in zones.values()) * modulator.FULL_SCALE * 1e3
+    return results
 
 
 def main():
@@ -66,12 +97,19 @@ def main():
             bits = model.run(binary, folder / label, SHORT_SETTLE + SHORT_RECORD, amplitude=AMPLITUDE,
                              frequency=frequency, seed=SEED, name="short")[SHORT_SETTLE:]
             spice.figure("short_sndr_db", measure.sndr(bits))
+
+            # Find the dead zone beside the ideal loop's
+            zones = dead_zones(binary, folder / label)
+            spice.figure("dead_zone_mv", zones["model"])
+            spice.figure("ideal_dead_zone_mv", zones["ideal"])
+            spice.figure("dead_zone_excess_mv", max(0.0, zones["model"] - zones["ideal"]))
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, trim.TrimError, blocks.BlockError, model.ModelError, ValueError) as error:
+    except (spice.SimulationError, trim.TrimError, blocks.BlockError, model.ModelError, idle.IdleError,
+            ValueError) as error:
         print(f"model_tone failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -59,8 +59,12 @@ module integrator #(
     // string currents behind their drives
     response #(.POINTS(RESPONSE_POINTS), .TABLE(IN_RESPONSE)) input_string (
         .tick(tick), .u(vin), .y(vin_delayed));
-    response #(.POINTS(RESPONSE_POINTS), .TABLE(DAC_RESPONSE)) dac_string (
-        .tick(tick), .u(vd), .y(vd_delayed));
+    if (G_DAC != 0.0) begin : feedback
+        response #(.POINTS(RESPONSE_POINTS), .TABLE(DAC_RESPONSE)) dac_string (
+            .tick(tick), .u(vd), .y(vd_delayed));
+    end else begin : no_feedback
+        always_comb vd_delayed = 0.0;
+    end
 
     // capacitance at the pins' code
     // RC is the ramp's, in which the virtual-ground error of the amplifier

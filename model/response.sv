@@ -19,6 +19,8 @@ module response #(
     real history [POINTS];
     real past = 0.0;
     real total;
+    int newest = 0;
+    int index;
 
     // weights of the present and past inputs
     initial begin
@@ -28,12 +30,16 @@ module response #(
         end
     end
 
-    // shift in the present input and sum its successors' share
+    // store the present input in a ring and sum its successors' share
     always @(posedge tick) begin
-        for (int k = POINTS - 1; k > 0; k--) history[k] = history[k - 1];
-        history[0] = u;
+        newest = newest == 0 ? POINTS - 1 : newest - 1;
+        history[newest] = u;
         total = 0.0;
-        for (int k = 1; k < POINTS; k++) total += weight[k] * history[k - 1];
+        index = newest;
+        for (int k = 1; k < POINTS; k++) begin
+            total += weight[k] * history[index];
+            index = index == POINTS - 1 ? 0 : index + 1;
+        end
         past <= total;
     end
 

@@ -25,14 +25,15 @@ def _half_period(resonance):
     return total[:2, :2], total[:2, 2]
 
 
-def run(level, cycles, k0=K0, k1=K1, k2=K2, resonance=RESONANCE, first=0):
+def run(level, cycles, k0=K0, k1=K1, k2=K2, resonance=RESONANCE, first=0, decision=None):
     """Bitstream of +-1 for a DC input of level, in units of the DAC level.
 
     Time runs in clock periods. The integrators obey a' = u - d - resonance b
     and b' = a from rest, the quantizer takes the sign of
     k1 a + k2 b + k0 d at each sampling instant (d the DAC level then), and
     the DAC takes each decision half a period later. first is the DAC level
-    before the first decision, 0 for a DAC held balanced until then.
+    before the first decision, 0 for a DAC held balanced until then, and
+    decision, where it is given, replaces the first decision.
     """
     values = [level, k0, k1, k2, resonance]
     if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
@@ -41,6 +42,8 @@ def run(level, cycles, k0=K0, k1=K1, k2=K2, resonance=RESONANCE, first=0):
         raise LoopError(f"cycles {cycles!r} is not a positive whole number")
     if first not in (-1, 0, 1):
         raise LoopError(f"the first DAC level {first!r} is not -1, 0 or 1")
+    if decision not in (None, -1, 1):
+        raise LoopError(f"the first decision {decision!r} is not +-1")
     if resonance < 0:
         raise LoopError("the resonance must not be negative")
     state_matrix, input_vector = _half_period(resonance)
@@ -50,12 +53,14 @@ def run(level, cycles, k0=K0, k1=K1, k2=K2, resonance=RESONANCE, first=0):
     bits = np.empty(int(cycles), dtype=int)
     for index in range(int(cycles)):
         # decide on the summing node
-        decision = 1 if k1 * state[0] + k2 * state[1] - k0 * held >= 0 else -1
-        bits[index] = decision
+        bit = 1 if k1 * state[0] + k2 * state[1] - k0 * held >= 0 else -1
+        if index == 0 and decision is not None:
+            bit = decision
+        bits[index] = bit
 
         # integrate half a period on the old level, then half on the new one
         state = state_matrix @ state + input_vector * (level - held)
-        held = decision
+        held = bit
         state = state_matrix @ state + input_vector * (level - held)
     return bits
 

@@ -83,3 +83,19 @@ def dead_zone(levels, kept_levels):
         raise IdleError(f"the grid's largest level {levels[-1]:g} is lost")
     lost = np.flatnonzero(~flags)
     return float(levels[0] if lost.size == 0 else levels[lost[-1] + 1])
+
+
+def sided_dead_zones(record, levels):
+    """Dead zone of each input sign on a grid of magnitudes.
+
+    record(level) returns the settled bits for a DC input of level. Returns
+    {+1: (verdicts, zone), -1: (verdicts, zone)}.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or levels.size < 2 or np.any(levels <= 0):
+        raise IdleError("dead zone grid must hold two positive magnitudes or more")
+    zones = {}
+    for sign in (1, -1):
+        verdicts = np.array([kept(record(sign * level), sign * level) for level in levels])
+        zones[sign] = (verdicts, dead_zone(levels, verdicts))
+    return zones

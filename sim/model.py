@@ -41,6 +41,9 @@ RESPONSES = (("SUM_RESPONSE", "sum_response"), ("IN_RESPONSE", "in_response"),
              ("DAC_RESPONSE", "dac_response"), ("X1_RESPONSE", "x1_response"))
 
 
+SETTLED = 0.002
+
+
 class ModelError(RuntimeError):
     pass
 
@@ -72,6 +75,13 @@ def resample(xs, ys, low, high, points):
     if xs[0] > low + 1e-9 or xs[-1] < high - 1e-9:
         raise ModelError(f"a table spans {xs[0]:g} to {xs[-1]:g}, not {low:g} to {high:g}")
     return np.interp(np.linspace(low, high, points), xs, ys)
+
+
+def settled(table, tolerance=SETTLED):
+    """Points of a step response up to the first that stays within tolerance of one, two at least."""
+    away = np.flatnonzero(np.abs(np.asarray(table, dtype=float) - 1) > tolerance)
+    points = away[-1] + 2 if away.size else 2
+    return int(min(max(points, 2), len(table)))
 
 
 def _real(value):
@@ -122,7 +132,7 @@ def package(params, title):
                 raise ModelError(f"model parameter {missing} is missing") from None
             lines.append(f"    localparam real OTA{ota}_{label} [{points}] = {_array(table)};")
 
-    # step responses on the model's grid, of one length
+    # step responses on the model's grid, each cut where it has settled
     lines.append(f"    localparam real RESPONSE_STEP = {_real(modulator.PERIOD / 256)};")
     tables = {}
     for name, key in RESPONSES:
@@ -133,12 +143,13 @@ def package(params, title):
         if abs(table[-1] - 1) > 0.05:
             raise ModelError(f"{key} ends at {table[-1]:g}, not near 1")
         tables[name] = table
-    if len({len(table) for table in tables.values()}) != 1:
-        raise ModelError("the step responses differ in length")
-    points = len(tables[RESPONSES[0][0]])
-    lines.append(f"    localparam int RESPONSE_POINTS = {points};")
-    for name, table in tables.items():
-        lines.append(f"    localparam real {name} [{points}] = {_array(table)};")
+    for group, names in (("SUM", ("SUM_RESPONSE",)), ("STRING", ("IN_RESPONSE", "DAC_RESPONSE", "X1_RESPONSE"))):
+        if len({len(tables[name]) for name in names}) != 1:
+            raise ModelError("the strings' step responses differ in length")
+        points = max(settled(tables[name]) for name in names)
+        lines.append(f"    localparam int {group}_POINTS = {points};")
+        for name in names:
+            lines.append(f"    localparam real {name} [{points}] = {_array(tables[name][:points])};")
 
     lines += ["", "endpackage", ""]
     return "\n".join(lines)

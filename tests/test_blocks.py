@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sim import blocks, spice  # noqa: E402
+from sim import blocks, spice, trip  # noqa: E402
 
 PERIOD = 31.25e-9
 HIGH, LOW = 1.39, 0.41
@@ -406,3 +406,34 @@ def test_summer_response_rejects_steps_that_disagree():
 def test_keys_are_unique():
     assert len(set(blocks.KEYS)) == len(blocks.KEYS) == 48
     assert all(math.isfinite(value) for value in (blocks.DRIVE, blocks.HOLD_SPAN))
+
+
+# comparator memory
+def recorded_search(point, preset_high, vddd=1.8):
+    """Decisions of a bisection on a comparator that trips at point, after presets on one side."""
+    decisions = []
+
+    def decide(level):
+        high = level > point
+        preset = (vddd, 0.0) if preset_high else (0.0, vddd)
+        decisions.append(trip.Decision(level, *preset, *((vddd, 0.0) if high else (0.0, vddd))))
+        return high
+
+    trip.bisect(decide, -blocks.MEMORY_BRACKET, blocks.MEMORY_BRACKET, decisions=blocks.MEMORY_DECISIONS)
+    return decisions
+
+
+def test_memory_trip_known_answer():
+    for point, high in ((0.3e-3, True), (-0.2e-3, False)):
+        found = blocks.memory_trip(recorded_search(point, high), 1.8, high)
+        assert found == pytest.approx(point, abs=2e-6)
+
+
+def test_memory_trip_rejects_a_preset_on_the_wrong_side_or_a_short_search():
+    decisions = recorded_search(0.3e-3, True)
+    with pytest.raises(blocks.BlockError):
+        blocks.memory_trip(decisions, 1.8, False)
+    with pytest.raises(blocks.BlockError):
+        blocks.memory_trip(decisions[:-1], 1.8, True)
+    with pytest.raises(blocks.BlockError):
+        blocks.memory_trip(decisions + decisions[-1:], 1.8, True)

@@ -117,3 +117,28 @@ def test_ideal_loop_rejects_garbled_settings():
         ideal_loop.run(0.1, 10, first=2)
     with pytest.raises(ideal_loop.LoopError):
         ideal_loop.run(0.1, 10, resonance=-1.0)
+
+
+def test_sided_dead_zones_read_each_sign():
+    # A record that keeps only positive inputs from 2 mV and negative ones from 1 mV
+    def record(level):
+        edge = 2e-3 if level > 0 else 1e-3
+        bits = np.array([1, -1] * 1024)
+        if abs(level) >= edge:
+            bits[: round(abs(level) * 1024) * 2: 2] = np.sign(level)
+            bits[1: round(abs(level) * 1024) * 2: 2] = np.sign(level)
+        return bits
+
+    zones = idle.sided_dead_zones(record, [0.5e-3, 1e-3, 2e-3, 3e-3])
+    assert zones[1][1] == pytest.approx(2e-3)
+    assert zones[-1][1] == pytest.approx(1e-3)
+    assert list(zones[1][0]) == [False, False, True, True]
+    with pytest.raises(idle.IdleError):
+        idle.sided_dead_zones(record, [-1e-3, 1e-3])
+
+
+def test_ideal_loop_takes_a_given_first_decision():
+    assert ideal_loop.run(0.0, 3, decision=-1)[0] == -1
+    assert ideal_loop.run(0.0, 3, decision=1)[0] == 1
+    with pytest.raises(ideal_loop.LoopError):
+        ideal_loop.run(0.0, 3, decision=0)
