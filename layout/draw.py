@@ -11,7 +11,8 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
     "label": (68, 5), "via": (68, 44), "m2": (69, 20), "nsdm": (93, 44),
     "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
-    "polyres": (66, 13),
+    "polyres": (66, 13), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44),
+    "m4": (71, 20), "capm": (89, 44),
 }
 LAYOUT = db.Layout()
 LAYOUT.dbu = 0.001
@@ -203,14 +204,83 @@ def resistor(c, x, y, length):
         c.box("m1", x - 0.655, t0 + 0.035, x + 0.655, t1 - 0.035)
 
 
+def strip_resistor(c, x, y, length):
+    """Vertical res_high_po, 0.35 um wide, body from y to y + length, with one
+    0.19 x 2.0 um contact slot and first metal at each end. Implants and the
+    rpm marker are drawn by the caller over the whole array."""
+    c.box("poly", x - 0.175, y - 2.08, x + 0.175, y + length + 2.08)
+    c.box("polyres", x - 0.175, y, x + 0.175, y + length)
+    for y1, y2 in ((y - 2.0, y), (y + length, y + length + 2.0)):
+        c.box("licon", x - 0.095, y1, x + 0.095, y2)
+    for t0, t1 in ((y - 2.08, y + 0.08), (y + length - 0.08, y + length + 2.08)):
+        c.box("li", x - 0.175, t0, x + 0.175, t1)
+        for k in range(6):
+            c.cut("mcon", x, t0 + 0.18 + k * 0.36)
+        c.box("m1", x - 0.175, t0 + 0.035, x + 0.175, t1 - 0.035)
+
+
+def implants(c, x1, y1, x2, y2):
+    """rpm, psdm and npc over a poly resistor array whose poly spans the box."""
+    for layer, margin in (("rpm", 0.2), ("psdm", 0.11), ("npc", 0.095)):
+        c.box(layer, x1 - margin, y1 - margin, x2 + margin, y2 + margin)
+
+
+def via2(c, x, y):
+    """Via 2 with a second-metal pad that fits a track and a third-metal pad."""
+    c.cut("via2", x, y, 0.2)
+    c.box("m2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+    c.box("m3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def via3(c, x, y):
+    """Via 3 with third- and fourth-metal pads."""
+    c.cut("via3", x, y, 0.2)
+    c.box("m3", x - 0.19, y - 0.16, x + 0.19, y + 0.16)
+    c.box("m4", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def drop(c, x, ys):
+    """Third-metal line at x through every y in ys, with a via 2 at each."""
+    c.vline(x, min(ys) - 0.165, max(ys) + 0.165, layer="m3", width=0.3)
+    for y in ys:
+        via2(c, x, y)
+
+
+def stack(c, x, y):
+    """First metal up to third metal at one point."""
+    c.via(x, y)
+    via2(c, x, y)
+
+
+def mim(c, x, y, side):
+    """cap_mim_m3_1 of side x side with its corner at (x, y): the bottom plate on
+    third metal, the top plate on fourth metal over a via 3 array."""
+    c.box("capm", x, y, x + side, y + side)
+    c.box("m3", x - 0.14, y - 0.14, x + side + 0.14, y + side + 0.14)
+    c.box("m4", x, y, x + side, y + side)
+    count = int((side - 0.68) / 1.0) + 1
+    start = side / 2 - (count - 1) * 0.5
+    for i in range(count):
+        for j in range(count):
+            c.cut("via3", x + start + i, y + start + j, 0.2)
+
+
 def dac(name, wp, wn, length):
-    """Two reference inverters under an interleaved pair of five-segment
+    """Two reference inverters under a common-centroid pair of five-segment
     res_high_po strings, with a dummy segment at each end.
 
-    Array columns 0..11 at 2 um: dummy, P1, N1, P2, N2, ..., P5, N5, dummy.
-    P links are first metal beyond the pads, N links second metal over them.
+    Array columns 0..12 at 2 um hold D P N P N N D P N P P N D, so that both
+    strings have their centroid at column 6. Five segments a side cannot share
+    a centroid in ten neighbouring columns, hence the dummy in the middle.
+    Each string runs from its lowest column up, linked alternately at the top
+    and bottom pads: P links in first metal beyond the pads, N links in
+    second metal over them.
     """
     c = Cell(name)
+    order = "DPNPNNDPNPPND"
+    columns = {kind: [i for i, k in enumerate(order) if k == kind] for kind in "PN"}
+    right = 2.0 * (len(order) - 1)
+
     # reference inverters: drvp, D, VREF, DB, drvn at x = 2.0 .. 4.0
     yn = 1.5 + wn
     yp = yn + 1.3
@@ -222,7 +292,7 @@ def dac(name, wp, wn, length):
         c.label(net, x, (y1 + y2) / 2)
     yrefp = yp + wp + 0.6
     yvdda = yrefp + 0.8
-    rail(c, "VSS", -1.5, 23.5, 0, tap="p")
+    rail(c, "VSS", -1.5, right + 1.5, 0, tap="p")
     rail(c, "VREFN", 1.6, 4.4, 0.9)
     c.vline(3.0, 0.9, pn["VREFN"][0][1])
     rail(c, "VREFP", 1.6, 4.4, yrefp)
@@ -233,35 +303,53 @@ def dac(name, wp, wn, length):
     # resistor array
     ya = yvdda + 3.0
     yb, yt = ya - 1.0, ya + length + 1.0  # centres of the bottom and top pads
-    for i in range(12):
+    ylow, yhigh = ya - 2.35, ya + length + 2.35  # P links
+    for i in range(len(order)):
         resistor(c, 2.0 * i, ya, length)
     for layer, margin in (("rpm", 0.2), ("psdm", 0.11), ("npc", 0.095)):
-        c.box(layer, -0.705 - margin, ya - 2.08 - margin, 22.705 + margin, ya + length + 2.08 + margin)
-    # dummies: both ends to VSS, down the sides
-    for xd, xs in ((0.0, -1.2), (22.0, 23.2)):
-        c.vline(xs, 0, yt, width=0.4)
+        c.box(layer, -0.705 - margin, ya - 2.08 - margin, right + 0.705 + margin, ya + length + 2.08 + margin)
+
+    # end dummies to VSS down the sides
+    for xd, xs in ((0.0, -1.2), (right, right + 1.2)):
+        c.vline(xs, 0, yhigh + 0.6, width=0.4)
         for y in (yb, yt):
             c.hline(y, min(xd, xs), max(xd, xs), width=0.4)
+
+    # Tie the middle dummy over the top P links to the right side, and under
+    # the array on second metal to the VSS rail, because P links cross it below
+    # and N links above.
+    xm = 2.0 * order.index("D", 1)
+    c.vline(xm, yt, yhigh + 0.6, width=0.5)
+    c.hline(yhigh + 0.6, xm - 0.25, right + 1.4, width=0.4)
+    for dy in (-0.5, 0, 0.5):
+        c.via(xm, yb + dy)
+    c.vline(xm, 0, yb, layer="m2", width=0.26)
+    c.via(xm, 0)
+
     # drivers to the first segments, on second metal
-    for net, x in (("drvp", 2.0), ("drvn", 4.0)):
+    for net, kind in (("drvp", "P"), ("drvn", "N")):
+        x = 2.0 * columns[kind][0]
         c.via(x, pp[net][0][1])
         c.vline(x, pp[net][0][1], yb, layer="m2", width=0.26)
         c.via(x, yb)
-    # P links: first metal beyond the pads, bottom (3,5) (7,9), top (1,3) (5,7)
-    for y, pairs in ((ya - 2.35, ((3, 5), (7, 9))), (ya + length + 2.35, ((1, 3), (5, 7)))):
-        for a, b in pairs:
-            c.hline(y, 2.0 * a - 0.25, 2.0 * b + 0.25, width=0.3)
-            for k in (a, b):
-                c.vline(2.0 * k, min(y, yb if y < ya else yt), max(y, yb if y < ya else yt), width=0.5)
-    # N links: second metal over the pads, bottom (4,6) (8,10), top (2,4) (6,8)
-    for y, pairs in ((yb, ((4, 6), (8, 10))), (yt, ((2, 4), (6, 8)))):
-        for a, b in pairs:
-            c.hline(y, 2.0 * a - 0.3, 2.0 * b + 0.3, layer="m2", width=1.4)
-            for k in (a, b):
-                for dy in (-0.5, 0, 0.5):
-                    c.via(2.0 * k, y + dy)
-    c.label("OUTP" if name == "dac" else "SUMP", 18.0, yt)
-    c.label("OUTN" if name == "dac" else "SUMN", 20.0, yt)
+
+    # links between successive segments, top and bottom in turn
+    for kind in "PN":
+        chain = columns[kind]
+        for k, (a, b) in enumerate(zip(chain, chain[1:])):
+            y = yt if k % 2 == 0 else yb
+            if kind == "P":
+                ylink = yhigh if y == yt else ylow
+                c.hline(ylink, 2.0 * a - 0.25, 2.0 * b + 0.25, width=0.3)
+                for i in (a, b):
+                    c.vline(2.0 * i, min(y, ylink), max(y, ylink), width=0.5)
+            else:
+                c.hline(y, 2.0 * a - 0.3, 2.0 * b + 0.3, layer="m2", width=1.4)
+                for i in (a, b):
+                    for dy in (-0.5, 0, 0.5):
+                        c.via(2.0 * i, y + dy)
+    c.label("OUTP" if name == "dac" else "SUMP", 2.0 * columns["P"][-1], yt)
+    c.label("OUTN" if name == "dac" else "SUMN", 2.0 * columns["N"][-1], yt)
     return c
 
 
@@ -289,7 +377,7 @@ def comparator():
         (5.6, 2, 0.15, ["xb", "ln", "lp"]),                         # XM4
         (7.2, 0.5, 0.15, ["lpb", "lp", "VSS", "lpb", "setn"]),      # XB1PN, XB2NN
         (9.6, 1, 0.15, ["OUTN", "OUTP", "sn", "setn", "VSS"]),      # XS2NB, XS2NA
-        (12.0, 2, 0.15, ["VSS", "clki", "tail"]),                   # XMT
+        (12.4, 2, 0.15, ["VSS", "clki", "tail"]),                   # XMT
     ])
     top = row(c, yp, -1, True, [
         (-14.4, 0.7, 0.35, ["clkb", "CLK", "VDDD"], "lvt"),        # XC1P
@@ -306,16 +394,16 @@ def comparator():
     for net, places in top.items():
         pins.setdefault(net, []).extend(places)
     yvdd = yp + 2.8
-    rail(c, "VSS", -15.6, 13.7, 0, tap="p")
+    rail(c, "VSS", -15.6, 14.1, 0, tap="p")
     rail(c, "VDDD", -15.0, 11.8, yvdd, tap="n")
     c.box("nwell", -15.2, yp - 0.18, 12.0, yvdd + 0.385)
     # Mirror partners take neighbouring tracks with equal reaches, between VSS shields.
-    tracks = {"tail": (0, -12.8, 12.8), "xa": 2, "xb": (3, -2.4), "ln": 5, "lp": 6,
+    tracks = {"tail": (0, -13.2, 13.2), "xa": 2, "xb": (3, -2.4), "ln": 5, "lp": 6,
               "lnb": 8, "lpb": 8, "clkb": 8, "setp": 9, "setn": 9, "OUTP": 11, "OUTN": 12, "clki": 14, "CLK": 0}
     inputs = {net: pins.pop(net) for net in ("INP", "INN")}
     levels = [ytr + 0.4 * i for i in range(15)]
     wire(c, pins, {"VSS": 0, "VDDD": yvdd}, tracks, levels, ytr, pairs=[("xa", "xb"), ("ln", "lp"), ("OUTP", "OUTN")])
-    shields(c, [1, 4, 7, 10, 13], ytr, -15.3, 13.3, 0)
+    shields(c, [1, 4, 7, 10, 13], ytr, -15.3, 13.7, 0)
     # Input gates face away from the drains. Both inputs take second-metal lines
     # across the pair between VSS lines, each reached by four equal drops. The
     # inner INN drops are flanked by INP's, the outer INP drops by open field, so
@@ -332,7 +420,12 @@ def comparator():
         c.hline(y, -4.16, 4.16, layer="m2")
         c.via(-4.0, y)
         c.via(4.0, y)
-    for net, x in (("OUTP", -9.6), ("OUTN", 9.6), ("clki", 12.4)):
+    # Run XMT's source strip up to the p gate row in first metal, and past its
+    # gate contact in local interconnect. It then stands between clki and setn
+    # as clkb does between clki and setp, so that clki couples to both alike.
+    c.vline(12.4, yn, yp - 0.32)
+    c.box("li", 12.315, yn - 0.5, 12.485, yn + 0.6)
+    for net, x in (("OUTP", -9.6), ("OUTN", 9.6), ("clki", 12.8), ("setp", -8.8), ("setn", 8.8)):
         c.label(net, x, yn + 0.5)
     c.label("CLK", -14.0, (yn + yp) / 2)
     return c
@@ -363,9 +456,9 @@ def retimer():
         (-9.29, 1, 0.15, ["QB", "s1", "VSS"]),                      # XQBN
         (-7.69, 0.5, 0.15, ["s1", "ck1", "ns1", "m1", "VSS"]),      # XS1NC, XS1ND
         (-5.29, 0.42, 0.15, ["m1", "ck2", "nm1", "D", "VSS"]),      # XM1NC, XM1ND
-        (-2.89, 0.6, 0.15, ["VSS", "CLK", "c1"]),                   # XC1N
-        (-1.29, 0.42, 0.21, ["VSS", "c1", "c2"]),                    # XC2N
-        (0.49, 0.5, 0.15, ["VSS", "c2", "ck1"]),                    # XC3N
+        (-2.89, 0.6, 0.3, ["VSS", "CLK", "c1"]),                    # XC1N
+        (-1.29, 0.42, 0.5, ["VSS", "c1", "c2"]),                     # XC2N
+        (0.49, 0.8, 0.25, ["VSS", "c2", "ck1"]),                    # XC3N
         (2.09, 1, 0.15, ["VSS", "ck1", "ck2"]),                     # XC4N
         (3.69, 0.42, 0.15, ["VSS", "DB", "nm2", "ck2", "m2"]),      # XM2ND, XM2NC
         (6.09, 0.5, 0.15, ["VSS", "m2", "ns2", "ck1", "s2"]),       # XS2ND, XS2NC
@@ -377,9 +470,9 @@ def retimer():
         (-9.29, 2, 0.15, ["QB", "s1", "VDDD"]),                     # XQBP
         (-7.69, 1.5, 0.15, ["s1", "ck2", "ps1", "m1", "VDDD"]),     # XS1PC, XS1PD
         (-5.29, 0.84, 0.15, ["m1", "ck1", "pm1", "D", "VDDD"]),     # XM1PC, XM1PD
-        (-2.89, 0.7, 0.35, ["VDDD", "CLK", "c1"], "lvt"),          # XC1P
+        (-2.89, 0.7, 0.52, ["VDDD", "CLK", "c1"], "lvt"),          # XC1P
         (-1.29, 0.84, 0.21, ["VDDD", "c1", "c2"]),                   # XC2P
-        (0.49, 1, 0.15, ["VDDD", "c2", "ck1"]),                     # XC3P
+        (0.49, 1.6, 0.25, ["VDDD", "c2", "ck1"]),                   # XC3P
         (2.09, 2, 0.15, ["VDDD", "ck1", "ck2"]),                    # XC4P
         (3.69, 0.84, 0.15, ["VDDD", "DB", "pm2", "ck1", "m2"]),     # XM2PD, XM2PC
         (6.09, 1.5, 0.15, ["VDDD", "m2", "ps2", "ck2", "s2"]),      # XS2PD, XS2PC
@@ -412,10 +505,195 @@ def retimer():
     return c
 
 
+def bias():
+    """NMOS pair XMN0 and XMN1 sharing a source, PMOS fingers mirrored about
+    XMP0 in the order XMP1 XMP2 | XMP0 | XMP2 XMP1, each row between dummy
+    islands. Every finger has one contact strip on either side before its
+    diffusion ends, so all see the same stress. Islands sit 0.8 um apart,
+    where their implants abut."""
+    c = Cell("bias")
+    yn = 5.5
+    ytr = yn + 0.9
+    yp = ytr + 0.6 * 3 + 1.0
+    pins = row(c, yn, 1, False, [
+        (-5.36, 4, 2, ["VSS", "VSS", "VSS"]),
+        (-2.28, 4, 2, ["IBIAS", "IBIAS", "VSS", "IBIAS", "pref"]),  # XMN0, XMN1
+        (3.08, 4, 2, ["VSS", "VSS", "VSS"]),
+    ])
+    top = row(c, yp, -1, True, [
+        (-9.58, 4, 2, ["VDDA", "VDDA", "VDDA"]),
+        (-6.5, 4, 2, ["IB1", "pref", "VDDA", "pref", "IB2"]),       # XMP1, XMP2
+        (-1.14, 4, 2, ["pref", "pref", "VDDA"]),                    # XMP0
+        (1.94, 4, 2, ["IB2", "pref", "VDDA", "pref", "IB1"]),       # XMP2, XMP1
+        (7.3, 4, 2, ["VDDA", "VDDA", "VDDA"]),
+    ])
+    for net, places in top.items():
+        pins.setdefault(net, []).extend(places)
+
+    # Draw one lvtn over the whole row, since per-island markers would sit closer than their spacing rule
+    c.box("lvtn", -9.905, yp - 0.18, 9.905, yp + 4.18)
+    yvdda = yp + 4.8
+    rail(c, "VSS", -10.0, 10.0, 0, tap="p")
+    rail(c, "VDDA", -10.0, 10.0, yvdda, tap="n")
+    c.box("nwell", -10.2, yp - 0.18, 10.2, yvdda + 0.385)
+
+    # Tracks at 0.6 um, so that via pads of two rows may share a column
+    levels = [ytr + 0.6 * i for i in range(4)]
+    wire(c, pins, {"VSS": 0, "VDDA": yvdda}, {"IBIAS": 0, "pref": 1, "IB1": 2, "IB2": 3}, levels, ytr)
+    ym = yn - 2
+    for net, x, y in (("IBIAS", -2.28, ym), ("pref", 2.28, ym), ("IB1", -6.5, yp + 2), ("IB2", -1.94, yp + 2)):
+        c.label(net, x, y)
+    return c
+
+
+def weave(strips, gates):
+    """Net list [strip, gate, strip, ..., strip] for mos()."""
+    return [net for pair in zip(strips, gates) for net in pair] + strips[-1:]
+
+
+def ota():
+    """The n row over VSS and the p row under VDDA face a channel of second-metal
+    tracks, the n row's below the p row's, which third-metal drops join. The
+    Miller capacitors and nulling resistors sit above, mirrored about x = 0, and
+    the common-mode sense strings, their bypass capacitors and the CMFB
+    degeneration resistor below. The input pair is common-centroid between
+    dummies with its gates below, the other pairs alternate drains along one
+    diffusion, and the CMFB pair is four islands A B B A."""
+    c = Cell("ota")
+    yn = 12.6
+    yp = yn + 9.0
+    yvdd = yp + 10.8
+
+    # n row: CMFB pair, its tails, bias diode, tail, input pair, output sinks
+    dummy = ["VSS", "VSS", "VSS"]
+    pair = ["tail", "INP", "d1", "INP", "tail", "INN", "d2", "INN", "tail",
+            "INN", "d2", "INN", "tail", "INP", "d1", "INP", "tail"]
+    sinks = ["VSS" if j % 2 else ("OUTP" if j % 4 == 0 else "OUTN") for j in range(11)]
+    pins = row(c, yn, 1, False, [
+        (-21.0, 5, 0.5, ["cmc", "cms", "sc1"], "lvt"),             # XMC1
+        (-19.4, 5, 0.5, ["sc2", "VCM", "cmd"], "lvt"),             # XMC2
+        (-17.8, 5, 0.5, ["cmd", "VCM", "sc2"], "lvt"),             # XMC2
+        (-16.2, 5, 0.5, ["sc1", "cms", "cmc"], "lvt"),             # XMC1
+        (-14.2, 7.5, 1, ["sc1", "IBN", "VSS", "IBN", "sc2"]),       # XMTC1, XMTC2
+        (-10.84, 5, 1, ["IBN", "IBN", "VSS"]),                      # XMB
+        (-8.76, 10, 1, weave(["VSS", "tail"] * 2 + ["VSS"], ["IBN"] * 4)),  # XMT
+        (-2.44, 10, 0.5, dummy, "lvt"),
+        (-0.84, 10, 0.5, pair, "lvt", "far"),                       # XM1, XM2
+        (6.36, 10, 0.5, dummy, "lvt"),
+        (8.36, 11, 1, weave(sinks, ["IBN"] * 10)),                  # XMN1, XMN2
+    ])
+    # join the lvtn of neighbouring islands
+    c.box("lvtn", -21.325, yn - 5.18, -15.075, yn + 0.18)
+    c.box("lvtn", -2.765, yn - 10.18, 7.485, yn + 0.18)
+
+    # p row: CMFB loads, first-stage loads, output sources
+    loads = ["VDDA" if j % 2 else ("d1" if j % 4 == 0 else "d2") for j in range(9)]
+    sources = ["VDDA" if j % 2 else ("OUTP" if j % 4 == 0 else "OUTN") for j in range(25)]
+    gates = ["d1" if sources[k if k % 2 == 0 else k + 1] == "OUTP" else "d2" for k in range(24)]
+    top = row(c, yp, -1, True, [
+        (-23.84, 7.5, 1, ["cmc", "cmc", "VDDA", "cmd", "cmd", "cmd", "VDDA", "cmc", "cmc"], "lvt"),  # XMD1, XMD2
+        (-17.92, 10, 1, weave(loads, ["cmc"] * 8), "lvt"),         # XML1, XML2
+        (-6.88, 10, 1, weave(sources, gates), "lvt"),              # XMP1, XMP2
+    ])
+    c.box("lvtn", -24.165, yp - 0.18, 24.165, yp + 10.18)
+    rail(c, "VSS", -22.0, 22.0, 0, tap="p")
+    rail(c, "VDDA", -24.4, 24.4, yvdd, tap="n")
+    c.box("nwell", -24.6, yp - 0.18, 24.6, yvdd + 0.385)
+
+    # input gates below the pair on two lines between VSS lines, as in the comparator
+    inputs = {net: pins.pop(net) for net in ("INP", "INN")}
+    middle = 2.36
+    yg = inputs["INN"][0][1]
+    for k, (net, half) in enumerate((("INP", 2.96), ("INN", 3.4))):
+        y = yg - 0.75 - 0.4 * k
+        c.hline(y, middle - half, middle + half, layer="m2")
+        for x, _ in inputs[net]:
+            c.vline(x, yg - 1.31, yg)
+            c.via(x, y)
+        c.label(net, inputs[net][0][0], yg - 0.4)
+    for y in (yg - 0.35, yg - 1.55):
+        c.hline(y, -1.8, 6.52, layer="m2")
+        c.via(-1.64, y)
+        c.via(6.36, y)
+
+    # Second-metal tracks, the n row's under the p row's, joined by third-metal drops
+    drops = {"OUTP": -31.2, "OUTN": 31.2, "d1": -2.0, "d2": 2.0, "cmc": -14.6, "cmd": -19.8,
+             "cms": -4.0, "sc1": -17.4, "sc2": -16.6}
+    reach = {"OUTP": (-31.2, 31.2), "OUTN": (-31.2, 31.2), "d1": (-2.0, 4.76), "d2": (-2.0, 4.76),
+             "cms": (-4.0,), "cmd": (-19.8,), "cmc": (-14.6,)}
+    lower = ["VCM", "cms", "sc1", "sc2", "cmd", "cmc", "IBN", "tail", "d1", "d2", "OUTP", "OUTN"]
+    upper = ["OUTP", "OUTN", "d1", "d2", "cmc", "cmd"]
+    ylow = {net: yn + 0.9 + 0.42 * i for i, net in enumerate(lower)}
+    yhigh = {net: yp - 0.9 - 0.42 * j for j, net in enumerate(upper)}
+    for nets, heights, found, rails in ((lower, ylow, pins, {"VSS": 0}), (upper, yhigh, top, {"VDDA": yvdd})):
+        tracks = {net: (i, *reach.get(net, ())) for i, net in enumerate(nets)}
+        wire(c, found, rails, tracks, list(heights.values()), yn)
+    for net in ("cmc", "cmd"):
+        drop(c, drops[net], [ylow[net], yhigh[net]])
+
+    # Miller capacitors and nulling resistors, mirrored
+    ycap = yvdd + 2.1
+    side = 25.35
+    inner = 4.0
+    yr = ycap + 2.3
+    for sign, out, drain in ((-1, "OUTP", "d1"), (1, "OUTN", "d2")):
+        mim(c, min(sign * inner, sign * (inner + side)), ycap, side)
+        xr = drops[drain]
+        resistor(c, xr, yr, 3.14)
+        stack(c, xr, yr - 1.4)
+        drop(c, xr, [ylow[drain], yhigh[drain], yr - 1.4])
+        stack(c, xr, yr + 4.54)
+        c.box("m3", xr, yr + 4.54 - 0.165, sign * (inner - 0.14), yr + 4.54 + 0.165)
+        xo = drops[out]
+        c.box("m4", sign * (inner + side), ycap + 0.75, xo + sign * 0.165, ycap + 1.25)
+        via3(c, xo, ycap + 1.0)
+        drop(c, xo, [ylow[out], yhigh[out]])
+        c.vline(xo, yhigh[out], ycap + 1.0, layer="m3", width=0.3)
+    implants(c, -2.705, yr - 2.08, 2.705, yr + 5.22)
+
+    # Common-mode sense strings below, seven segments a side, with cms in the middle
+    segment = 28.57
+    ys = -3.58 - segment
+    ybottom, ytop = ys - 1.4, ys + segment + 1.4
+    for sign, sense in ((-1, "SENSEP"), (1, "SENSEN")):
+        xs = [sign * (6.5 + k) for k in range(7)]
+        for x in xs:
+            strip_resistor(c, x, ys, segment)
+        for k in range(6):
+            c.hline(ybottom if k % 2 == 0 else ytop, xs[k], xs[k + 1], width=0.35)
+        stack(c, xs[0], ytop)
+        c.box("m3", xs[0], -2.6, sign * 5.5, ytop + 0.165)
+        stack(c, xs[6], ybottom)
+        via3(c, xs[6], ybottom)
+        c.box("m3", xs[6] - 0.25, ybottom - 0.25, xs[6] + 0.25, ybottom + 0.25)
+        xc = sign * 3.0
+        c.box("m4", xc - 0.25, ybottom - 0.25, xc + 0.25, -2.5)
+        c.box("m4", xc, ybottom - 0.25, xs[6] + sign * 0.25, ybottom + 0.25)
+        mim(c, min(sign * 0.8, sign * 5.65), -7.35, 4.85)
+        c.label(sense, xs[6], ybottom)
+    c.box("m3", -0.8, -7.35, 0.8, -2.5)
+    drop(c, drops["cms"], [ylow["cms"]])
+    c.vline(drops["cms"], -2.5, ylow["cms"], layer="m3", width=0.3)
+
+    # CMFB degeneration between the tails
+    yd = ys - 0.62
+    resistor(c, -17.0, yd, 29.19)
+    for net, y in (("sc1", -2.2), ("sc2", yd - 1.4)):
+        stack(c, drops[net], y)
+        drop(c, drops[net], [ylow[net], y])
+    implants(c, -17.705, yd - 2.08, 12.675, -1.5)
+
+    # labels on first metal
+    for net, places in (("OUTP", pins["OUTP"]), ("OUTN", pins["OUTN"]), ("d1", pins["d1"]),
+                        ("d2", pins["d2"]), ("IBN", pins["IBN"]), ("VCM", pins["VCM"])):
+        c.label(net, *places[0])
+    return c
+
+
 def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     out.mkdir(parents=True, exist_ok=True)
-    cells = [comparator(), retimer(), dac("dac", 3.0, 0.7, 83.9), dac("dac_k0", 2.0, 1.2, 129.9)]
+    cells = [comparator(), retimer(), dac("dac", 3.0, 0.7, 83.9), dac("dac_k0", 2.0, 1.2, 129.9), bias(), ota()]
     for c in cells:
         c.cell.write(str(out / f"{c.cell.name}.gds"))
 
