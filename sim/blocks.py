@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sim import measure, modulator, spice, trim, trip
+from sim import aperture, measure, modulator, spice, trim, trip
 
 sys.path.insert(0, str(modulator.ROOT / "benches"))
 
@@ -722,7 +722,7 @@ def quantizer_timing(data, vddd):
                  f"and falls {values[prefix + '_p_fall_delay_s'] * 1e9:.3f} ns, drvn rises "
                  f"{values[prefix + '_n_rise_delay_s'] * 1e9:.3f} and falls {values[prefix + '_n_fall_delay_s'] * 1e9:.3f} ns "
                  f"after CLK falls; 10-90% {values[prefix + '_transition_s'] * 1e12:.0f} ps")
-    progress(f"CLK to sampling edge {values['clk_to_sample_s'] * 1e12:.0f} ps")
+    progress(f"CLK to the comparator's internal clock {values['clk_to_sample_s'] * 1e12:.0f} ps")
     return values
 
 
@@ -904,7 +904,8 @@ def extract(res_scale=None):
     response (sum_response, on the model's grid of PERIOD / 256 from the
     x2 step's 50% crossing), with h * u its convolution with u. DAC delays run from the CLK pin's
     falling 50% point to the drive's 50% point, clk_to_sample_s from the CLK
-    pin's rising 50% point to the comparator's internal clock at VDDD/2.
+    pin's rising 50% point to the comparator's sampling instant, the middle of
+    its aperture.
     """
     values = trim_search(res_scale)
     codes = (values["trim1_code"], values["trim2_code"])
@@ -928,6 +929,12 @@ def extract(res_scale=None):
     # Quantizer, summing node and comparator
     timing, step = quantizer_runs(res_scale)
     values.update(quantizer_timing(timing, spice.parameter("vddd")))
+
+    # Sample where the comparator decides, timed from the CLK pin as the DAC edges are
+    instant = aperture.find("blocks_aperture")
+    progress(f"sampling instant {instant['pin_s'] * 1e12:.0f} ps after the CLK pin, "
+             f"{instant['pin_s'] * 1e12 - values['clk_to_sample_s'] * 1e12:.0f} ps after the internal clock")
+    values["clk_to_sample_s"] = instant["pin_s"]
     values["sum_response"] = summer_response(step, conductances)
     values.update(comparator())
 
