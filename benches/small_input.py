@@ -12,19 +12,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from sim import blocks, idle, model, modulator, spice, trim  # noqa: E402
 
-LEVELS_MV = (0.5, 1.0, 3.0)
 SETTLE = 64
 COUNT = 2048
 CYCLES = SETTLE + COUNT
 WORKERS = 3
 
-# Start states: rest, or rest with +-50 mV at the input for the first 8
-# cycles. The toggle-rate spread is taken at 1 mV, the level nearest the
-# ideal loop's dead zone, where the start state matters most.
+# One transistor run of 2112 cycles takes about 24 minutes of one core, so
+# the three levels and the three start states share three runs: each level
+# starts from its own state, rest or rest with +-50 mV at the input for the
+# first 8 cycles. The toggle rate of a kept input hardly depends on its level,
+# so the three runs also give the spread that the start state makes. 1 mV,
+# the level nearest the ideal loop's dead zone, starts from rest.
 PREFIX = 0.05
 PREFIX_CYCLES = 8
-STATES = (("rest", None), ("above", PREFIX), ("below", -PREFIX))
-SPREAD_LEVEL_MV = 1.0
+RUNS = (("rest", 1.0, None), ("above", 0.5, PREFIX), ("below", 3.0, -PREFIX))
 
 # Integrators held at rest until one period ahead of the first rising edge.
 # The retimer holds no decision until the first falling edge, so both DACs
@@ -102,11 +103,10 @@ def main():
     codes = trim.report(trim.search())
 
     # Run the transistors and the block benches, at most three ngspice runs at once
-    runs = [(f"rest_{label(level)}", level, None) for level in LEVELS_MV]
-    runs += [(f"{state}_{label(SPREAD_LEVEL_MV)}", SPREAD_LEVEL_MV, prefix) for state, prefix in STATES[1:]]
+    runs = [(f"{state}_{label(level)}", level, prefix) for state, level, prefix in RUNS]
     print(f"small_input: {len(runs)} transistor runs of {CYCLES} cycles, {WORKERS} at once: "
-          f"{', '.join(f'{level:g}' for level in LEVELS_MV)} mV from rest, and {SPREAD_LEVEL_MV:g} mV after "
-          f"+-{PREFIX * 1e3:g} mV for the first {PREFIX_CYCLES} cycles, for the toggle-rate spread", flush=True)
+          + ", ".join(f"{level:g} mV from {state}" for state, level, _ in RUNS)
+          + f", where above and below add +-{PREFIX * 1e3:g} mV for the first {PREFIX_CYCLES} cycles", flush=True)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {name: pool.submit(transistors, name, vdd, vddd, codes, level * 1e-3,
                                   level * 1e-3 if prefix is None else prefix)
@@ -144,33 +144,25 @@ def main():
     model_bits = {name: model_bits[name][SETTLE:] for name in model_bits}
 
     # Print each level's means and toggle rates
-    gaps = []
-    for level in LEVELS_MV:
+    gaps, rates, model_rates = [], [], []
+    for name, level, _ in runs:
         tag = label(level)
-        ours, theirs = bits[f"rest_{tag}"], model_bits[f"rest_{tag}"]
-        spice.figure(f"mean_{tag}", idle.mean(ours))
-        spice.figure(f"toggle_{tag}", idle.toggle_rate(ours))
-        spice.figure(f"model_mean_{tag}", idle.mean(theirs))
-        spice.figure(f"model_toggle_{tag}", idle.toggle_rate(theirs))
-        gap = idle.mean_gap_steps(ours, theirs)
-        spice.figure(f"mean_gap_steps_{tag}", gap)
-        gaps.append(gap)
+        record, model_record = bits[name], model_bits[name]
+        spice.figure(f"mean_{tag}", idle.mean(record))
+        spice.figure(f"toggle_{tag}", idle.toggle_rate(record))
+        spice.figure(f"model_mean_{tag}", idle.mean(model_record))
+        spice.figure(f"model_toggle_{tag}", idle.toggle_rate(model_record))
+        gaps.append(idle.mean_gap_steps(record, model_record))
+        spice.figure(f"mean_gap_steps_{tag}", gaps[-1])
+        rates.append(idle.toggle_rate(record))
+        model_rates.append(idle.toggle_rate(model_record))
     spice.figure("mean_gap_steps", max(gaps))
 
-    # Compare the toggle rates from the three start states
-    tag = label(SPREAD_LEVEL_MV)
-    rates, model_rates = [], []
-    for state, _ in STATES:
-        name = f"{state}_{tag}"
-        rates.append(idle.toggle_rate(bits[name]))
-        model_rates.append(idle.toggle_rate(model_bits[name]))
-        print(f"small_input: {SPREAD_LEVEL_MV:g} mV from {state}: transistors mean {idle.mean(bits[name]):+.6f} and "
-              f"toggle rate {rates[-1]:.4f}, model {idle.mean(model_bits[name]):+.6f} and {model_rates[-1]:.4f}",
-              flush=True)
-    spice.figure(f"toggle_least_{tag}", min(rates))
-    spice.figure(f"toggle_greatest_{tag}", max(rates))
-    spice.figure(f"model_toggle_states_{tag}", float(np.mean(model_rates)))
-    spice.figure(f"model_toggle_outside_{tag}", idle.outside(float(np.mean(model_rates)), rates))
+    # Compare the toggle rates over the three start states
+    spice.figure("toggle_least", min(rates))
+    spice.figure("toggle_greatest", max(rates))
+    spice.figure("model_toggle_states", float(np.mean(model_rates)))
+    spice.figure("model_toggle_outside", idle.outside(float(np.mean(model_rates)), rates))
     return 0
 
 
