@@ -53,3 +53,22 @@ Drawing the comparator, retimer and both DACs moved the error down by about 2% a
 | ff_hot, midway | +7.76 | +6.23 |
 
 These figures are error_pct of the first bit polarity from the CI run on commit 7aa780a (`signoff run signoff/maydel.toml -j 8` in .ci/run), the two polarities agreeing within 0.04%. The margin to the 8% limit is 0.24% at ff_hot and 0.29% at ss_cold, in the midway cases.
+
+## From the sampling instant
+
+The comparator decides 157 to 249 ps after its internal clock crosses VDDD/2 (the sampling_instant bench), so both pulse benches now read each sample on the fitted line at that instant, and the retimer's clock chain was lengthened to keep the DAC edges in row 3's window from it (doc/failures.md). Read at the instant with the old retimer, the midway case at ff_hot stood at +8.25%. With the new retimer the error moves back, and the extremes of the midway cases stand at -7.51% (ss_cold, 50.8% duty) and +7.61% (ff_hot, 49.2% duty), symmetric about zero within 0.1%. Moving k0 would gain at most 0.05% at one end, so Rs0 stays at 151.2 kOhm (k0 = 1.157).
+
+| case | 49.2% duty | 50.8% duty |
+|---|---|---|
+| tt | +3.84 | +2.29 |
+| ss_cold | -1.73 | -3.33 |
+| ss_hot | +3.17 | +1.51 |
+| ff_cold | +0.35 | -1.17 |
+| ff_hot | +5.68 | +4.14 |
+| tt, midway | +3.27 | +1.76 |
+| ss_cold, midway | -5.95 | -7.51 |
+| ss_hot, midway | +7.45 | +5.79 |
+| ff_cold, midway | -0.13 | -1.65 |
+| ff_hot, midway | +7.59 | +6.07 |
+
+These figures are error_pct of the first bit polarity from the CI run named in the README, with the two polarities agreeing within 0.03%, on the extracted comparator, retimer, DACs, amplifiers and bias. The margin to the 8% limit is 0.39% at ff_hot and 0.49% at ss_cold in the midway cases, and 2.3% in the trimmed cases.

@@ -130,7 +130,19 @@ The figures come from the run named under Performance, against the 6.6 mW of the
 
 ## Timing
 
-The comparator samples on the rising edge of its own internal clock (clki), and both DACs switch from the retimer's Q and QB after the falling CLK edge. The DAC edge is the CLK high time (15.625 ns, 15.375 to 15.875 ns over the duty tolerance) plus the net path through the retimer's clock chain, its slave and the DAC inverter, less the comparator's clock buffer. On the extracted cells the net path is 0.30 ns at ff_cold and 0.64 ns at ss_hot, so the DAC edges lie between 15.678 and 16.518 ns at every corner and both duty ends. The path scales with the corner by a factor of about 2.1, which limits the margin that any centring can give to about 80 ps at each end.
+The comparator samples its input at the middle of its aperture, a little after its internal clock (clki) crosses VDDD/2. The sampling_instant bench finds that instant on the extracted comparator under its quantizer loads, by bisection of the arrival time of a 2 mV step centred on the comparator's own trip point, 12 runs for a step up and 12 for a step down, and takes the mean of the two. Every loop timing runs from it: the DAC edges of row 3, the pulse-response samples of row 4 and the model's sampling time.
+
+| corner | instant after clki (ps) | instant after the CLK pin (ps) | DAC edges after the instant (ns) | DAC edges after the CLK pin (ns) | margin to 15.6 to 16.6 ns (ps) | Q against QB (ps) |
+|---|---|---|---|---|---|---|
+| tt | 190 | 366 | 15.76 to 16.33 | 16.12 to 16.69 | 157 | 11 |
+| ss_cold | 249 | 467 | 15.84 to 16.46 | 16.30 to 16.92 | 143 | 13 to 14 |
+| ss_hot | 233 | 448 | 15.92 to 16.55 | 16.37 to 17.00 | 50 | 21 |
+| ff_cold | 161 | 302 | 15.64 to 16.17 | 15.94 to 16.47 | 35 | 6 |
+| ff_hot | 157 | 303 | 15.70 to 16.24 | 16.00 to 16.55 | 95 | 10 |
+
+The figures are dac_timing's from the CI run named under Performance, over all four DAC sides and 49.2, 50 and 50.8% CLK duty. The resolution of the bisection is 0.6 ps, and a step up and a step down flip the decision 10 to 17 ps apart. The edges from the CLK pin are the times an integrator sees, and they reach 17.00 ns at ss_hot.
+
+A DAC edge falls the CLK high time (15.625 ns, 15.375 to 15.875 ns over the duty tolerance) after the rising edge, plus the net path through the retimer's clock chain, its slave and the DAC inverter, less the comparator's clock buffer and its aperture. That path scales with the corner by a factor of about 2, so the edges spread by 0.15 ns between ff_cold and ss_hot at either duty end, and the duty tolerance takes 0.5 ns of the 1.0 ns window. The retimer's clock chain is lengthened to centre the edges on the sampling instant, which leaves 35 ps at ff_cold and 50 ps at ss_hot.
 
 DOUT has a driver of its own, fed from QB, and Q carries a matching dummy gate, so the decimator and the wire to it load nothing on the DAC drive. Q and QB each carry 5 fF of wire in the quantizer level. The comparator is valid at its SR latch 1.04 to 1.81 ns after its clock edge for 1 mV beyond its trip point, against the 8 ns of row 2.
 
@@ -313,16 +325,22 @@ The figures come from the run named under Performance, in which decimator_flow t
 
 ## Layout
 
-The comparator, the retimer and both DACs are drawn by layout/draw.py with klayout.db, from the kit's layers, and `make layout` writes their GDS into build/gds. Each cell is signed off by its own configuration (signoff/comparator.toml, retimer.toml, dac.toml and dac_k0.toml): zero DRC errors in KLayout and Magic, an LVS match in Magic and netgen, capacitance extraction, and one bench on the extracted cell at tt, ss_cold and ff_hot. Every bench of signoff/maydel.toml simulates the extracted netlists of these four cells. The other blocks are not drawn, and their benches simulate the schematic with wire estimates.
+The comparator, the retimer, both DACs, the amplifier and the bias cell are drawn by layout/draw.py with klayout.db, from the kit's layers, and `make layout` writes their GDS into build/gds. Each cell is signed off by its own configuration (signoff/comparator.toml, retimer.toml, dac.toml, dac_k0.toml, ota.toml and bias.toml): zero DRC errors in KLayout and Magic, an LVS match in Magic and netgen, capacitance extraction, and one bench on the extracted cell at tt, ss_cold and ff_hot. Every bench of signoff/maydel.toml simulates the extracted netlists of these six cells. The summer and the integrators' resistors, capacitors and trim banks are not drawn yet, and their benches simulate them as schematics with wire estimates.
 
-| cell | area (um2) | extracted wiring (fF) | matching |
-|---|---|---|---|
-| comparator | 461 | 86 | input pair as four fingers each in common centroid, with dummies at both ends; cross-coupled pairs mirror-symmetric; both inputs on equal second-metal lines between VSS shields |
-| retimer | 185 | 35 | clock chain in the middle, the Q and QB paths mirror-symmetric on either side |
-| dac | 2465 | 25 | P and N strings interleaved segment by segment, with a dummy segment at each end |
-| dac_k0 | 3614 | 25 | as dac |
+| cell | area (um2) | matching |
+|---|---|---|
+| comparator | 468 | input pair as four fingers each in common centroid, with dummies at both ends; cross-coupled pairs mirror-symmetric; both inputs on equal second-metal lines between VSS shields; clki's gate and drain placed mirror-symmetric about the two halves |
+| retimer | 185 | clock chain in the middle, the Q and QB paths mirror-symmetric on either side |
+| dac | 2678 | P and N strings common-centroid in the column order D P N P N N D P N P P N D, dummy segments at both ends and in the middle |
+| dac_k0 | 3918 | as dac |
+| ota | 5967 | input pair common-centroid (AABBBBAA) between dummies; loads, second-stage devices and tail mirrors interdigitated along one diffusion each; CMFB pair in four islands A B B A; Miller capacitors and nulling resistors mirrored about the cell's axis |
+| bias | 300 | NMOS pair on a shared source and PMOS fingers mirrored about XMP0 (XMP1 XMP2, XMP0, XMP2 XMP1), each row between dummy islands |
 
-The areas come from the run named under Performance. The wiring capacitances come from the extracted netlists of the CI run on commit 7aa780a, and neither the layout script nor the four cells' devices have changed since. The planted layout fault (tests/faults/retimer_no_lvtn.patch) draws the retimer's first clock inverter without its lvtn marker, and retimer.toml's LVS catches it. The nets that the benches probe (clki in the comparator, drvp and drvn in both DACs) are labelled in each cell's top level, so that they survive extraction.
+The drawn core of these six cells covers 13516 um2, the two amplifiers counted once each as placed in the modulator (ota twice) giving 19483 um2. The areas are the cells' bounding boxes from their own configurations' runs. Two planted layout faults are caught by the cells' own LVS: the retimer's first clock inverter drawn without its lvtn marker (tests/faults/retimer_no_lvtn.patch), and one of the bias cell's output fingers drawn with a dummy's gate tied to VDDA (tests/faults/bias_one_finger.patch). The Miller fault (tests/faults/miller_cap_small.patch) changes both the schematic and the drawn capacitors, so the modulator's benches simulate it on the extracted amplifier. The nets that the benches probe (clki, setp and setn in the comparator, drvp and drvn in both DACs, d1 and d2 in the amplifier) are labelled in each cell's top level, so that they survive extraction.
+
+The comparator_cell bench prints the coupling from clki to the two latch nodes, 0.0788 fF to setp and 0.0826 fF to setn at every corner (0.079 and 0.268 fF before clki was mirrored). dac_cell and dac_k0_cell print both strings' resistance, equal at every corner. The kit models no gradient across the die, so this figure shows that the strings are drawn alike, not what the common-centroid order buys.
+
+The ota_cell bench holds the amplifier's open-loop gain under a fixed load of 100 kOhm and 31.5 kOhm per output (60.9 dB at tt, 61.6 dB at ss_cold, 59.3 dB at ff_hot), and the bias_cell bench holds each output's ratio to IBIAS between 1.8 and 2.2 (2.025, 1.975 and 2.067), each output held at the voltage of an amplifier's IBN diode. Extraction of the amplifier costs 1.2 to 2.1 degrees of differential and 1.8 to 2.2 degrees of common-mode phase margin, and lowers the loop crossover by about 7%. Two details differ from the schematic: each CMFB input device is drawn as two 5 um fingers, which LVS merges into the schematic's w = 10, and each 200 kOhm sense resistor is seven segments in series, which adds about 2% of head resistance.
 
 ![Comparator layout](layout_comparator.png)
 
@@ -331,6 +349,10 @@ The areas come from the run named under Performance. The wiring capacitances com
 ![Feedback DAC layout](layout_dac.png)
 
 ![Direct-path DAC layout](layout_dac_k0.png)
+
+![Amplifier layout](layout_ota.png)
+
+![Bias layout](layout_bias.png)
 
 The pictures are drawn from the GDS by scripts/plot_layout.py (`make layout-plots`).
 
@@ -346,8 +368,8 @@ The planted fault resonator_straight is not caught, and stands in signoff/pendin
 
 The stretch row sndr_stretch (60 dB) is missed at every corner, by 0.37 to 1.60 dB, because the specified loop's quantization noise sets it (see Stretch rows). A stretch row gates nothing.
 
-Near idle the model does not follow the transistors (see Agreement with the transistors), so the model's SNDR below -50 dBFS is not a prediction of the part.
+The pulse response was designed for 1% of margin to row 4's limit on the extracted core, and reaches 0.39% in the midway case at ff_hot (+7.61%) and 0.49% at ss_cold (-7.51%), timed from the sampling instant. The error moves by about 1% for each 1% of RC error, and the specification's 3-bit trim leaves up to 7.9% of RC error in the midway cases once the code is kept over temperature, so the span of the error is set by the trim (doc/centring.md). Row 4 and the project's row pulse_response_midway are met at every corner and both duty ends.
 
-The pulse response was designed for 1% of margin to row 4's limit on the extracted core, and reaches 0.24% in the midway case at ff_hot (+7.76%) and 0.29% at ss_cold (-7.71%). The error moves by about 1% for each 1% of RC error, and the specification's 3-bit trim leaves up to 7.9% of RC error in the midway cases once the code is kept over temperature, so the span of the error is set by the trim (doc/centring.md). Row 4 and the project's row pulse_response_midway are met at every corner and both duty ends.
+The DAC edges keep 35 ps (ff_cold) and 50 ps (ss_hot) to row 3's window from the sampling instant, because the net path scales with the corner by a factor of about 2 while the duty tolerance takes half the window (see Timing).
 
-The OTAs, the bias cell and the summer are not drawn, and every bench simulates them as schematics with wire estimates.
+The summer and the integrators' passives and trim banks are not drawn, and every bench simulates them as schematics with wire estimates, so the sign-off command marks the loop rows "on the schematic".
