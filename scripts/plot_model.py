@@ -19,13 +19,19 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 
 def amplitude_plot(runs, output):
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    drawn = []
     for corner in CORNERS:
         path = runs / corner / "amplitude.txt"
         if not path.is_file():
-            print(f"plot_model: {path} is missing", file=sys.stderr)
-            return 1
-        level, sndr, _ = np.loadtxt(path).T
+            print(f"plot_model: {path} is missing, {corner} left out", file=sys.stderr)
+            continue
+        level, sndr, _ = np.loadtxt(path, ndmin=2).T
         axis.plot(level, sndr, marker="o", markersize=3, linewidth=0.8, label=corner)
+        drawn.append(corner)
+    if not drawn:
+        print(f"plot_model: no corner's amplitude.txt in {runs}", file=sys.stderr)
+        plt.close(figure)
+        return 1
     axis.axhline(56, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("input level (dBFS)")
     axis.set_ylabel("SNDR (dB)")
@@ -34,8 +40,8 @@ def amplitude_plot(runs, output):
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
-    print(f"plot_model: wrote {output}", flush=True)
-    return 0
+    print(f"plot_model: wrote {output} from {', '.join(drawn)}", flush=True)
+    return 0 if len(drawn) == len(CORNERS) else 1
 
 
 def spectrum_plot(runs, output):

@@ -882,8 +882,8 @@ def extract(res_scale=None):
     vd = drvp - drvn of the feedback DAC, x2 = X2P - X2N, vx2 = VG2P - VG2N
     and v = SUMP - SUMN:
 
-        C1 d(x1 + vx1)/dt = g_in1 vin + g_dac1 vd + g_res x2 - g_vg1 vx1, C1 = rc1 g_in1
-        C2 d(x2 + vx2)/dt = g_in2 x1 - g_vg2 vx2, C2 = rc2 g_in2
+        C1 d(x1 + vx1)/dt = g_in1 vin' + g_dac1 vd' + g_res x2 - g_vg1 vx1, C1 = rc1 g_in1 - g_vg1 / wc1
+        C2 d(x2 + vx2)/dt = g_in2 x1' - g_vg2 vx2, C2 = rc2 g_in2 - g_vg2 / wc2
         dx/dt = wc (S(vx) - G(x)) for each amplifier
         v = h * (g_s1 x1 + g_s2 x2 + g_s0 vk) / (g_s1 + g_s2 + g_s0)
 
@@ -900,12 +900,16 @@ def extract(res_scale=None):
     vk = -(dac0_high - dac0_low) after it, which the quantizer transient
     checks. S(0) = 0 and S(v) = v for small v, and the amplifier's offset is
     in G(0). The hold tables run from x = -1.4 to +1.4 V, the first-stage
-    tables from vx = -0.4 to +0.4 V. h is the summing node's measured step
-    response (sum_response, on the model's grid of PERIOD / 256 from the
-    x2 step's 50% crossing), with h * u its convolution with u. DAC delays run from the CLK pin's
-    falling 50% point to the drive's 50% point, clk_to_sample_s from the CLK
-    pin's rising 50% point to the comparator's sampling instant, the middle of
-    its aperture.
+    tables from vx = -0.4 to +0.4 V. A primed drive is the drive through its
+    string's step response (in_response, dac_response, x1_response). rc1 and
+    rc2 are the ramps' RC products, which already hold the charge lost
+    through g_vg while the amplifier's input moves, hence C's second term.
+    h is the summing node's measured step response (sum_response, on the
+    model's grid of PERIOD / 256 from the x2 step's 50% crossing), with
+    h * u its convolution with u. DAC delays run from the CLK pin's falling
+    50% point to the drive's 50% point, clk_to_sample_s from the CLK pin's
+    rising 50% point to the comparator's sampling instant, the middle of its
+    aperture.
     """
     values = trim_search(res_scale)
     codes = (values["trim1_code"], values["trim2_code"])

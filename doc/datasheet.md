@@ -154,15 +154,20 @@ The real-number model (model/maydel.sv) is written in SystemVerilog with one mod
 
 | block | module | behaviour |
 |---|---|---|
-| integrator | integrator.sv | per side, C d(x + vx)/dt = G_IN vin + G_DAC vd + G_RES vr - G_VG vx, with vx the virtual-ground error and C from the trim pins and the capacitance ratio of each code |
+| integrator | integrator.sv | per side, C d(x + vx)/dt = G_IN vin' + G_DAC vd' + G_RES vr - G_VG vx, with vx the virtual-ground error, C from the trim pins and the capacitance ratio of each code, and vin' and vd' the input and the DAC drive through the measured step responses of their resistor strings |
 | amplifier | ota.sv | dx/dt = wc (S(vx) - G(x)), where S is the first-stage current against input, normalised by its slope at zero, and G(x) is the input that holds output x in DC under the real load |
-| summer | summer.sv | the summing node settles towards (G_S1 x1 + G_S2 x2 + G_S0 vk) / (G_S1 + G_S2 + G_S0) with the time constant C_SUM / (G_S1 + G_S2 + G_S0) |
-| comparator | comparator.sv | the sign of v minus the trip point, taken CLK_TO_SAMPLE after the rising edge and valid DELAY + TAU ln(1 mV / overdrive) later |
-| retimer | retimer.sv | the decision at the falling CLK edge |
-| DACs | dac.sv | drvp and drvn each ramp to their level with their own rising and falling delay after the falling CLK edge, and the drive is drvp - drvn |
+| summer | summer.sv | the summing node follows (G_S1 x1 + G_S2 x2 + G_S0 vk) / (G_S1 + G_S2 + G_S0) through its measured step response |
+| step response | response.sv | a tabulated step response on the model's grid, applied by convolution, with a DC gain of exactly one |
+| comparator | comparator.sv | the sign of v minus the trip point, taken CLK_TO_SAMPLE after the CLK pin's rising edge (the middle of the comparator's aperture) and valid DELAY + TAU ln(1 mV / overdrive) later |
+| retimer | retimer.sv | the decision at the falling CLK edge, none before the first |
+| DACs | dac.sv | drvp and drvn each ramp to their level with their own rising and falling delay after the falling CLK edge, and the drive is drvp - drvn, zero until the retimer holds its first decision |
 | noise | thermal_noise.sv | white input-referred noise of the .noise density, from a seeded xorshift64* generator |
 
 The amplifier's two tables carry its distortion. G(x) gives the gain against output voltage (x / G(x)), and S(vx) gives the first stage's compression. The resonator is the conductance G_RES from x2 into the first integrator, negative because the T-network's arms cross over.
+
+The poly strings' own capacitance delays the current into each virtual ground behind its drive, by a ramp lag of 1.44 ns for the feedback DAC and 1.11 ns for the input and R2 strings at tt, and the summing node lags a ramp by 0.89 ns with a slow tail that one time constant does not describe. These lags set the first pulse-response sample against the direct path, so the model takes each as a table. The trim search's ramp already includes the charge that the amplifier's virtual-ground error sends through G_VG, so the integrator takes G_VG / wc off the capacitance that RC gives (3.8% at tt) rather than lose that charge twice.
+
+The model starts as the transistor benches do: both integrators at rest, both DACs balanced until the retimer's first falling edge, and no input noise where a bench compares it with the noiseless transistors. A bench can also give the model the transistors' first decision, which the comparator takes on a summing node at rest just after the supply ramp.
 
 ### Parameters
 
@@ -175,27 +180,32 @@ sim/blocks.py runs the block benches through $SIGNOFF_HEADER and $SIGNOFF_NETLIS
 | wc of each amplifier | the integrator's loop crossover at its kept code, from the ota1_loop and ota2_loop decks |
 | G(x) | a DC sweep of the output held by the amplifier under its real load, -1.4 to +1.4 V |
 | S(vx) | a DC sweep of the first-stage drain currents, -0.4 to +0.4 V |
-| DAC levels and edges, CLK to sampling edge | the quantizer transient at 50% duty, each side's 50% crossings timed from the CLK falls |
-| C_SUM | the summing node's response to two x2 steps with the direct path railed |
+| DAC levels and edges | the quantizer transient at 50% duty, each side's 50% crossings timed from the CLK falls |
+| CLK to sampling instant | the comparator's sampling instant (sim/aperture.py) after the CLK pin's 50% crossing |
+| summing-node step response | the summing node's response to two x2 steps with the direct path railed, from each step's 50% point, on the model's grid and cut where it stays within 0.2% of its end |
+| string step responses | a transient of the integrator networks and DACs with the virtual grounds held: the current after a D edge, an input step and an x1 step, from each drive's 50% point |
 | trip point, DELAY, TAU | a bisection of the comparator's trip point, and its delay at 0.5, 1 and 2 mV of overdrive |
 | noise density | the noise deck's input-referred density at 100 kHz, an estimate from .noise |
 
-The values below were printed by `signoff sim signoff/maydel.toml model_params --corner tt` on commit a9d33bc.
+The values below were printed by `signoff sim signoff/maydel.toml model_params --corner tt` on commit cee167c.
 
 | parameter | tt |
 |---|---|
-| RC1, RC2 at the kept code 3 | 87.61 ns, 105.71 ns |
+| RC1, RC2 at the kept code 3 | 87.75 ns, 105.76 ns |
 | G_IN1, G_DAC1, G_RES, G_VG1 | 9.999, 10.204, -0.300, 29.70 uS |
 | G_IN2, G_VG2 | 9.999, 9.999 uS |
-| wc1, wc2 | 886 and 966 Mrad/s (141 and 154 MHz) |
+| wc1, wc2 | 832 and 907 Mrad/s (132 and 144 MHz) |
 | G_S1, G_S2, G_S0 | 31.80, 53.00, 6.624 uS |
-| C_SUM | 56.74 fF per side |
+| summing-node step response | half its step 0.42 ns after x2's, 0.766 at 1 ns, 0.9993 at 11.6 ns, ramp lag 0.89 ns |
+| string step responses, ramp lag | feedback DAC 1.44 ns, input and R2 strings 1.11 ns |
 | DAC levels, feedback and direct path | 1.3902 and 0.4096 V, 1.3915 and 0.4029 V |
-| feedback DAC edges after CLK falls | drvp rises 0.563 and falls 0.629 ns, drvn rises 0.559 and falls 0.627 ns, 10-90% 129 ps |
-| direct-path DAC edges after CLK falls | drvp rises 0.597 and falls 0.605 ns, drvn rises 0.592 and falls 0.602 ns, 10-90% 153 ps |
-| CLK to sampling edge | 174 ps |
-| comparator trip point, DELAY, TAU | +0.049 mV, 1.256 ns, 61 ps |
+| feedback DAC edges after CLK falls | drvp rises 0.749 and falls 0.817 ns, drvn rises 0.746 and falls 0.815 ns, 10-90% 129 ps |
+| direct-path DAC edges after CLK falls | drvp rises 0.783 and falls 0.793 ns, drvn rises 0.778 and falls 0.790 ns, 10-90% 153 ps |
+| CLK to sampling instant | 366 ps (the internal clock's crossing at 176 ps, the instant 190 ps after it) |
+| comparator trip point, DELAY, TAU | +0.049 mV, 1.257 ns, 61 ps |
 | input-referred noise density | 106.0 nV/rtHz |
+
+model_params also bisects the comparator's trip point after a decision at +60 mV and after one at -60 mV, with 11 ns between the step and the next edge as in the loop. Both read +0.0238 mV at tt (16 decisions, 1.2 uV resolution), so the comparator keeps no memory of its last decision, and the model has none.
 
 ### Results at the corners
 
@@ -203,13 +213,13 @@ model_tone runs the -6 dBFS tone at 821 cycles in a 262144-sample record (100.22
 
 | corner | trimmed: codes, RC error | SNDR, SFDR (dB) | midway: resistor scale, codes, RC error | SNDR, SFDR (dB) | loop_tone's stimulus (dB) |
 |---|---|---|---|---|---|
-| tt | 3, 3; +0.92%, +1.48% | 59.06, 79.55 | 0.9525; 4, 3; +3.10%, -3.22% | 59.52, 80.28 | 55.64 |
-| ss_cold | 0, 0; -2.32%, -1.89% | 59.17, 80.58 | 0.9523; 0, 0; -6.75%, -6.46% | 59.4, 81.15 | 61.1 |
-| ss_hot | 0, 0; +4.59%, +4.51% | 58.78, 77.27 | 0.9429; 1, 1; +7.92%, +7.90% | 58.4, 78.05 | 64.09 |
-| ff_cold | 7, 7; -5.69%, -4.58% | 59.52, 80.39 | 1.061; 6, 6; -5.60%, -4.48% | 59.63, 79.53 | 59.75 |
-| ff_hot | 7, 7; +0.87%, +1.62% | 59.12, 79.55 | 1.05; 7, 6; +5.68%, +0.73% | 58.88, 79.16 | 54 |
+| tt | 3, 3; +1.08%, +1.53% | 59.41, 79.77 | 0.9511; 4, 3; +3.11%, -3.32% | 59.92, 81.89 | 61.96 |
+| ss_cold | 0, 0; -2.16%, -1.84% | 59.45, 80.01 | 0.9507; 0, 0; -6.74%, -6.57% | 58.61, 79.68 | 59.03 |
+| ss_hot | 0, 0; +4.79%, +4.57% | 59.56, 79.38 | 0.9413; 1, 1; +7.94%, +7.78% | 59.21, 78.32 | 57.83 |
+| ff_cold | 7, 7; -5.57%, -4.54% | 59.23, 79.57 | 1.059; 6, 6; -5.61%, -4.59% | 59.24, 80.32 | 59.34 |
+| ff_hot | 7, 7; +1.03%, +1.66% | 59.49, 78.38 | 1.048; 7, 6; +5.69%, +0.63% | 59.67, 81.09 | 60.64 |
 
-The figures come from the run named under Performance. SFDR here is the largest in-band bin outside the tone. Outside CI, on the ss_hot parameters of the tree of commit d3ad6ac and the same record, the second and third harmonics lay at -89.3 and -85.2 dBc, below that bin (77.27 dB), and with both amplifier tables made linear the SNDR moved from 58.78 to 58.75 dB. The amplifiers' distortion therefore does not limit the loop at the worst corner. The other corners' harmonics were not run.
+The figures come from `signoff sim signoff/maydel.toml model_tone --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3` on commit 7e38e98, with the model's step responses, start state and sampling instant. The run named under Performance predates them. SFDR here is the largest in-band bin outside the tone. Outside CI, on the ss_hot parameters of the tree of commit d3ad6ac and the same record, the second and third harmonics lay at -89.3 and -85.2 dBc, below that bin (77.27 dB), and with both amplifier tables made linear the SNDR moved from 58.78 to 58.75 dB. The amplifiers' distortion therefore does not limit the loop at the worst corner. The other corners' harmonics were not run.
 
 ### Agreement with the transistors
 
@@ -225,7 +235,29 @@ loop_dc runs the transistors and the model of the same corner at 0.3 of full sca
 
 A 256-cycle mean moves in steps of 1/128 of full scale (0.0078), so the two agree to within one step at every corner. At tt the transistors' 1024-sample loop_tone record reads 57.48 dB, and the model on the same stimulus 55.64 dB. A 1024-sample figure spreads by several dB from record to record (see Long record), so the two agree within that spread.
 
-Near idle the two disagree. With a 1 mV (-60 dBFS) tone at 187.5 kHz, loop_idle at tt reads 0.6164 toggling cycles per cycle on the transistors, in a period-4 pattern, and 1 on the model, which stays in the alternating pattern where the direct path holds it (run on the tree of commit 95a304b). The model's SNDR below -50 dBFS is therefore not a prediction of the part.
+### Near idle
+
+The resonator gives the loop a finite DC gain, so a small DC input can be lost: the loop then holds a pattern whose mean is zero, often the alternating one that the direct path favours. Which pattern the loop settles in depends on its start state, so small_input starts the model exactly as the transistors start (see above) and runs both without noise. Each transistor run takes about 24 minutes of one core at tt, so the three levels share three runs with three start states: 1 mV from rest, and 0.5 and 3 mV from rest with +50 mV and -50 mV at the input for the first 8 cycles. A step of a 2048-cycle mean is 2/2048 in the +-1 units of the bitstream.
+
+| DC input, start | transistors: mean, toggle rate | model: mean, toggle rate | gap (steps) |
+|---|---|---|---|
+| 1 mV, rest | 0.000977, 0.7274 | 0.000977, 0.7367 | 0 |
+| 0.5 mV, +50 mV for 8 cycles | 0, 0.7650 | 0.000977, 0.7186 | 1 |
+| 3 mV, -50 mV for 8 cycles | 0.00293, 0.7333 | 0.00293, 0.7455 | 0 |
+
+The figures come from `signoff sim signoff/maydel.toml small_input --corner tt` on commit 40ec646, which took 28 minutes and 78 minutes of ngspice CPU. The model follows the transistors' first 32 decisions exactly in all three runs. The rows small_input_mean (at most one step) and small_input_toggle (the model's mean toggle rate, 0.7336, inside the transistors' 0.7274 to 0.7650) are met at tt. The model's pulse response agrees with the transistors' as well. Read at the internal clock's crossing, as pulse_response reads the transistors, the model gives l1, l2, l3 = 1.911, 2.745, 3.704 at tt (error 3.2%), against 1.894 to 1.932, 2.758 to 2.773 and 3.726 to 3.741 (1.7% to 3.3%) from `signoff sim signoff/maydel.toml pulse_response --corner tt` at both duty ends on commit cee167c. Without the strings' step responses and the capacitance correction, the model read 2.005, 2.722 and 3.638 (error 10.2%) on the tree before the drawn amplifier: its direct path then stood about 7% too strong against the integrator paths, which is what held it in the alternating pattern at 1 mV.
+
+The model's dead zone is the smallest DC input from which every larger input of the grid (0.25 to 6 mV in steps of 0.25 mV) is kept, which means a 2048-cycle mean after 64 cycles that is not zero and lies within one step of the input. model_tone searches it at every corner for either sign without noise, from rest with the first decision low, and prints the wider sign as dead_zone_mv. It also runs the ideal loop of the plan (k0 = 1.157, k1 = 2, k2 = 1, resonance (pi / (32 sqrt 3))^2, exact in continuous time, sim/ideal_loop.py) from the same start. It prints dead_zone_excess_mv, the model's dead zone beyond the ideal loop's, which reads 0 at every corner. No row holds it yet.
+
+| corner | model (mV) | ideal loop (mV) |
+|---|---|---|
+| tt | 1.25 | 2.0 |
+| ss_cold | 0.75 | 2.0 |
+| ss_hot | 1.25 | 2.0 |
+| ff_cold | 1.0 | 2.0 |
+| ff_hot | 0.75 | 2.0 |
+
+The figures come from the model_tone run named under Results at the corners. Inputs below the dead zone are not all lost: at tt the model keeps 0.5 mV of negative input, and the ideal loop keeps 0.5 mV of positive input but loses 0.75 and 1.75 mV. The edge of the dead zone therefore moves with the start state and with any noise.
 
 ### Record spread, amplitude and long spectrum
 
