@@ -187,6 +187,14 @@ Cases of the review of the sampling instant, the model near idle and the DAC lay
      - high
      - The sampling instant is found on the extracted comparator under its quantizer loads by bisection of a 2 mV step's arrival, 12 runs in each step direction around the comparator's own trip point, and taken as the mean of the two directions. dac_timing, pulse_response, pulse_midway and the model run from it, and dac_timing also prints every edge from the CLK pin. The retimer's clock chain was lengthened to centre the DAC edges on it (doc/failures.md). The midway extremes then stand at -7.51% (ss_cold) and +7.61% (ff_hot), symmetric within 0.1%, so Rs0 stays at 151.2 kOhm.
      - sampling_instant, dac_timing, pulse_response and pulse_midway at every corner (CI). The search is unit-tested on an ideal comparator with a known aperture.
+   * - The model did not describe the loop near idle. At DC 1 mV the transistors kept a mean of 0.000977 with 71% of cycles toggling, and the model lost the input and toggled on every cycle, as an ideal loop does with too strong a direct path.
+     - medium
+     - The model's direct path stood about 7% too strong against its integrator paths: the poly strings delay the current into each virtual ground (ramp lags of 1.44 ns for the feedback DAC and 1.11 ns for the input and R2 strings at tt), and the summing node has a slow tail that one time constant missed. The model now takes the measured step responses of the summing node and of the strings as tables, corrects each integrating capacitance for the charge lost through the virtual-ground error, samples at the comparator's sampling instant, and starts as the transistors do, at rest with balanced DACs and the transistors' first decision. Its pulse response at tt reads 1.911, 2.745, 3.704, against 1.894 to 1.932, 2.758 to 2.773 and 3.726 to 3.741 from the transistors.
+     - small_input at tt (CI): the means at DC 0.5, 1 and 3 mV agree within one step of a 2048-cycle mean, and the model's toggle rate lies inside the transistors' spread over three start states (rows small_input_mean and small_input_toggle). SNDR against amplitude from -90 dBFS in the datasheet.
+   * - The resonator gives the loop a finite DC gain, so the smallest DC inputs are lost, and the model's dead zone had not been stated.
+     - low
+     - model_tone searches the model's dead zone at every corner (DC 0.25 to 6 mV of either sign, noiseless, from rest) beside the ideal loop of the plan from the same start, and prints both and the excess.
+     - model_tone at every corner (CI): 0.75 to 1.25 mV against the ideal loop's 2.0 mV, so the excess is 0. The figure is printed, and no row holds it yet.
    * - The P and N resistor strings of each DAC were interleaved but not common-centroid, their centroids one column (2 um) apart, and clki coupled 0.268 fF to setn against 0.079 fF to setp.
      - low
      - Each DAC's array holds the columns D P N P N N D P N P P N D, so both strings have their centroid at column 6. The comparator's tail device moved out by 0.4 um, so that its clki gate mirrors the clock buffer's clki drain, and a local-interconnect piece beside its gate contact screens setn.
