@@ -145,7 +145,7 @@ Cases of the review of the model and the decimator
    * - Near idle the model and the transistors settle into different patterns. With a 1 mV (-60 dBFS) 187.5 kHz tone, 512 cycles after 288, the transistors at tt toggle on 62% of the cycles in a period-4 pattern, and the model alternates on every cycle, so the direct path holds it there and its SNDR at -60 dBFS reads -24 dB.
      - medium
      - None yet. Outside CI, the model stayed locked with its direct-path edges up to 6 ns later and with twice the summing-node capacitance, and left the lock only with eight times that capacitance, so the missing part is not a plain delay of the direct path. The model's SNDR below -50 dBFS is not a prediction of the transistors.
-     - Open. loop_idle at tt prints both alternations (run on the tree of commit 95a304b, 0.6164 against 1). make model-sweep records the model's curve (run).
+     - Mended with the next table's near-idle case, which small_input covers at tt (CI). loop_idle, which printed both alternations (0.6164 against 1 on the tree of commit 95a304b), was replaced by small_input.
    * - ngspice draws mismatch by instance order, so a block bench at a mismatch sample gets other draws than the modulator deck with the same seed, and the model of a sample is not that sample's circuit.
      - low
      - None. gap_fs is judged at the five corners, where no mismatch is drawn, and the mismatch samples of loop_dc judge the transistors alone.
@@ -153,7 +153,7 @@ Cases of the review of the model and the decimator
    * - The model's summing node is one capacitance per side, and the single-capacitance fit leaves about 20% of the node current unexplained in its first nanoseconds.
      - low
      - None. The node's time constant, C_SUM over the three conductances, is 0.62 ns at tt (model_params), against the 15.6 ns between a DAC edge and the next sample.
-     - Open. model_agreement at every corner, and short_sndr_db beside loop_tone at tt (CI).
+     - Mended with the next table's near-idle case: the model now takes the summing node's measured step response as a table. model_agreement at every corner (CI).
    * - The noise estimate runs at trim code 3, while the trim keeps code 0 at ss and code 7 at ff.
      - low
      - None. The input and DAC resistors set the density, and the capacitors enter only through the integrator's gain at 100 kHz.
