@@ -261,7 +261,7 @@ The figures come from the model_tone run named under Results at the corners. Inp
 
 ### Record spread, amplitude and long spectrum
 
-`make model-sweep` (sweeps/model.toml) runs the model at the five corners. It sweeps the input from -60 dBFS to 0 dBFS on 65536-sample records, repeats the -6 dBFS record eight times at 262144 samples with noise seeds 101 to 108 and start phases 97 cycles apart, and takes one 1048576-sample record. The run below was made on the tree of commit d3ad6ac and ended in SIGNOFF PASS, with model_sweep_sndr at 58.82 dB or more and model_sweep_spread at 0.40 dB or less.
+`make model-sweep` (sweeps/model.toml) runs the model at the five corners. It sweeps the input from -90 dBFS to 0 dBFS on 65536-sample records, repeats the -6 dBFS record eight times at 262144 samples with noise seeds 101 to 108 and start phases 97 cycles apart, and takes one 1048576-sample record. The table below, from the tree of commit d3ad6ac, predates the model's step responses, start state and sampling instant and ended in SIGNOFF PASS, with model_sweep_sndr at 58.82 dB or more and model_sweep_spread at 0.40 dB or less. The sweep was run again at tt alone with `signoff sim sweeps/model.toml model_sweep --corner tt` on commit 3187129 (22 minutes of one core): 59.28 to 59.67 dB over the eight records (spread 0.39 dB), a peak of 60.18 dB at -5 dBFS, 39.25 dB at 0 dBFS, and 59.53 dB SNDR and 84.90 dB SFDR on the long record.
 
 | corner | -6 dBFS, 8 records (dB) | spread (dB) | peak SNDR (dB) | at (dBFS) | 0 dBFS (dB) | 1048576 samples, SNDR and SFDR (dB) |
 |---|---|---|---|---|---|---|
@@ -273,25 +273,28 @@ The figures come from the model_tone run named under Results at the corners. Inp
 
 The SNDR of a 262144-sample record thus spreads by 0.40 dB or less between records. A 65536-sample record spread by 0.95 dB over 14 records at tt (58.74 to 59.69 dB), which is why model_tone takes the longer one.
 
-| level (dBFS) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| -60 | -24.08 | -24.08 | -9.95 | -24.08 | -24.08 |
-| -50 | 12.37 | 11.82 | 12.56 | 13.34 | 11.74 |
-| -40 | 22.13 | 25.57 | 23.07 | 26.10 | 22.60 |
-| -30 | 33.67 | 34.95 | 33.03 | 36.90 | 33.86 |
-| -20 | 44.84 | 45.88 | 43.83 | 46.29 | 44.52 |
-| -14 | 50.64 | 51.22 | 50.63 | 52.12 | 51.10 |
-| -10 | 55.35 | 55.70 | 55.46 | 56.36 | 55.52 |
-| -8 | 56.95 | 57.83 | 56.90 | 58.09 | 57.36 |
-| -6 | 59.18 | 59.13 | 59.16 | 59.34 | 58.82 |
-| -5 | 59.91 | 59.37 | 59.89 | 60.13 | 59.07 |
-| -4 | 59.55 | 60.41 | 59.76 | 59.35 | 59.37 |
-| -3 | 59.41 | 58.57 | 60.13 | 58.87 | 59.84 |
-| -2 | 59.47 | 59.32 | 59.87 | 57.78 | 58.95 |
-| -1 | 57.49 | 57.33 | 57.23 | 57.49 | 56.63 |
-| 0 | 38.23 | 39.17 | 36.95 | 40.13 | 38.00 |
+| level (dBFS) | SNDR at tt (dB) |
+|---|---|
+| -90 | -15.60 |
+| -80 | -7.98 |
+| -70 | 0.26 |
+| -60 | 8.69 |
+| -50 | 14.76 |
+| -40 | 26.41 |
+| -30 | 37.23 |
+| -20 | 47.06 |
+| -14 | 52.55 |
+| -10 | 56.64 |
+| -8 | 58.03 |
+| -6 | 59.33 |
+| -5 | 60.18 |
+| -4 | 59.01 |
+| -3 | 58.44 |
+| -2 | 58.82 |
+| -1 | 56.95 |
+| 0 | 39.25 |
 
-The table gives SNDR in dB on 65536-sample records, whose spread is about 1 dB. The loop overloads between -1 and 0 dBFS. Below -50 dBFS the figures are the model's locked pattern (see Agreement with the transistors).
+The table gives SNDR in dB on 65536-sample records at tt from the run of commit 3187129, whose spread is about 1 dB. The loop overloads between -1 and 0 dBFS. Below -10 dBFS the SNDR falls about 1 dB for each dB of input down to -90 dBFS, with no locked pattern: near idle the model agrees with the transistors (see Near idle), so the whole curve is the model's prediction of the part. The other four corners of the new model were not swept, and doc/model_amplitude.png shows tt alone.
 
 ![Model SNDR against input level](model_amplitude.png)
 
