@@ -19,37 +19,39 @@ Every block is hand-written SPICE on the kit's devices, one block a file in cell
 
 ## Results
 
-The table below is build/signoff/maydel/spec/table.md of `make test` (`signoff run signoff/maydel.toml -j 8`), run by .ci/run on commit c5afee2 in a clean clone on 2026-12-22, which took 23 minutes on 8 cores. The headline row comes from the real-number model at every corner, after RC trim and in the passive case midway between two trim codes. Rows 2 and 3 and every loop bench simulate the extracted comparator, retimer, dac and dac_k0, and the other blocks as schematics with wire estimates, so the sign-off command marks a row "on the schematic" wherever a bench holds any schematic block. Every row is met except the stretch row sndr_stretch, which gates nothing. The verdict of that run is SIGNOFF OPEN, because the planted fault resonator_straight is not caught and stands in signoff/pending. The four drawn cells' own configurations ended in SIGNOFF PASS.
+The table below is build/signoff/maydel/spec/table.md of `make test` (`signoff run signoff/maydel.toml -j 8`), run by .ci/run on commit 77267e6 in a clean clone on 2026-12-22, which took CI_MINUTES minutes on 8 cores. The headline row comes from the real-number model at every corner, after RC trim and in the passive case midway between two trim codes. Every bench simulates the extracted comparator, retimer, dac, dac_k0, ota and bias cells, and the summer and the integrators' passives as schematics with wire estimates, so the sign-off command marks a row "on the schematic" wherever a bench holds any schematic block. Rows 3 and 4 and the model run from the comparator's sampling instant, which dac_timing, the pulse benches and the model's block benches find on the extracted comparator at their corner. Every row is met except the stretch row sndr_stretch, which gates nothing. The verdict of that run is SIGNOFF OPEN, because the planted fault resonator_straight is not caught and stands in signoff/pending. The six drawn cells' own configurations ended in SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS 100 kHz tone, 500 kHz band, after RC trim (model) | at least 56 | 58.4 | dB | ss_hot | 58.4 | 59.63 | met on the schematic |
-| SNDR stretch, -6 dBFS 100 kHz tone (model) | at least 60 | 58.4 | dB | ss_hot | 58.4 | 59.63 | missed on the schematic (stretch) |
-| SFDR stretch, -6 dBFS 100 kHz tone (model) | at least 70 | 77.27 | dB | ss_hot | 77.27 | 81.15 | met on the schematic (stretch) |
+| SNDR, -6 dBFS 100 kHz tone, 500 kHz band, after RC trim (model) | at least 56 | 58.61 | dB | ss_cold | 58.61 | 59.92 | met on the schematic |
+| SNDR stretch, -6 dBFS 100 kHz tone (model) | at least 60 | 58.61 | dB | ss_cold | 58.61 | 59.92 | missed on the schematic (stretch) |
+| SFDR stretch, -6 dBFS 100 kHz tone (model) | at least 70 | 78.32 | dB | ss_hot | 78.32 | 81.89 | met on the schematic (stretch) |
 | comparator output valid at the SR latch after the sampling edge, 1 mV beyond the trip point (extracted layout) | at most 8 | 1.805 | ns | ss_cold | 1.044 | 1.805 | met |
-| feedback and direct-path DAC transitions after the sampling edge (extracted layout) | at least 15.6, at most 16.6 | 15.678 | ns | ff_cold | 15.678 | 16.518 | met on the schematic |
-| first loop pulse-response sample at the summing node against half the third, DAC driven through the retiming flip-flop, after RC trim (schematic) | at least -8, at most 8 | 5.708 | % | ff_hot | -3.712 | 5.708 | met on the schematic |
-| comparator offset sigma, untrimmed, 30 samples at each corner (schematic mismatch) | at most 10 | 4.7245 | mV | ss_hot, sigma of 30 samples | 4.5691 | 4.7245 | met |
-| first OTA DC gain under its real load (schematic) | at least 50 | 60.84 | dB | ff_hot | 60.84 | 63.331 | met on the schematic |
-| first OTA differential phase margin (schematic) | at least 60 | 68.274 | deg | ff_hot | 68.274 | 96.966 | met on the schematic |
-| first OTA common-mode phase margin (schematic) | at least 45 | 57.292 | deg | ff_hot | 57.292 | 73.776 | met on the schematic |
-| second OTA DC gain under its real load (schematic) | at least 50 | 60.698 | dB | ff_hot | 60.698 | 63.184 | met on the schematic |
-| second OTA differential phase margin (schematic) | at least 60 | 64.388 | deg | ff_hot | 64.388 | 89.676 | met on the schematic |
-| second OTA common-mode phase margin (schematic) | at least 45 | 57.583 | deg | ff_hot | 57.583 | 74.279 | met on the schematic |
-| modulator power from every supply and reference, decimator excluded (transistors) | at most 6.6 | 2.686 | mW | tt | 2.686 | 2.686 | met on the schematic |
-| whole modulator on transistors, -6 dBFS 93.75 kHz tone, 1024-sample Hann record (transistors) | at least 50 | 57.48 | dB | tt | 57.48 | 57.48 | met on the schematic |
-| whole modulator on transistors, DC input 0.3 of full scale, bitstream mean over cycles 32 to 287 (transistors) | at least 0.28, at most 0.32 | 0.2891 |  | ff_cold | 0.2891 | 0.2969 | met on the schematic |
+| feedback and direct-path DAC transitions after the sampling edge (extracted layout) | at least 15.6, at most 16.6 | 15.64 | ns | ff_cold | 15.64 | 16.55 | met on the schematic |
+| first loop pulse-response sample at the summing node against half the third, DAC driven through the retiming flip-flop, after RC trim (schematic) | at least -8, at most 8 | 5.693 | % | ff_hot | -3.357 | 5.693 | met on the schematic |
+| comparator offset sigma, untrimmed, 30 samples at each corner (schematic mismatch) | at most 10 | 5.1576 | mV | ff_hot, sigma of 30 samples | 5.0071 | 5.1576 | met |
+| first OTA DC gain under its real load (schematic) | at least 50 | 60.865 | dB | ff_hot | 60.865 | 63.336 | met on the schematic |
+| first OTA differential phase margin (schematic) | at least 60 | 67.092 | deg | ff_hot | 67.092 | 94.912 | met on the schematic |
+| first OTA common-mode phase margin (schematic) | at least 45 | 55.38 | deg | ff_hot | 55.38 | 71.59 | met on the schematic |
+| second OTA DC gain under its real load (schematic) | at least 50 | 60.722 | dB | ff_hot | 60.722 | 63.189 | met on the schematic |
+| second OTA differential phase margin (schematic) | at least 60 | 63.096 | deg | ff_hot | 63.096 | 87.906 | met on the schematic |
+| second OTA common-mode phase margin (schematic) | at least 45 | 55.799 | deg | ff_hot | 55.799 | 72.147 | met on the schematic |
+| modulator power from every supply and reference, decimator excluded (transistors) | at most 6.6 | 2.687 | mW | tt | 2.687 | 2.687 | met on the schematic |
+| whole modulator on transistors, -6 dBFS 93.75 kHz tone, 1024-sample Hann record (transistors) | at least 50 | 57.32 | dB | tt | 57.32 | 57.32 | met on the schematic |
+| whole modulator on transistors, DC input 0.3 of full scale, bitstream mean over cycles 32 to 287 (transistors) | at least 0.28, at most 0.32 | 0.2969 |  | tt | 0.2969 | 0.2969 | met on the schematic |
 | clock cycles from the supply ramp to settled amplifier common modes and a toggling bitstream (transistors) | at most 32 | 6.8 |  | ss_cold | 5.8 | 6.8 | met on the schematic |
-| bitstream means of model and transistors, DC input 0.3 of full scale, 256 cycles after 32 settling, in full scale | at most 0.04 | 0.007812 |  | ff_cold | 0 | 0.007812 | met on the schematic |
+| bitstream means of model and transistors, DC input 0.3 of full scale, 256 cycles after 32 settling, in full scale | at most 0.04 | 0.007812 |  | tt | 0 | 0.007812 | met on the schematic |
 | self-checking sinc3 bench against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| setup slack at the slow and fast corners with a 5% derate | at least 0 | 8.4775 | ns | tt | 8.4775 | 12.307 | met |
-| hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.2219 | ns | tt | 0.2219 | 0.8074 | met |
+| setup slack at the slow and fast corners with a 5% derate | at least 0 | 8.9892 | ns | tt | 8.9892 | 12.47 | met |
+| hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1573 | ns | tt | 0.1573 | 0.6263 | met |
 | routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| first pulse-response sample against half the third, resistors scaled so that the first integrator's RC sits midway between two trim codes at 27 C, code kept at the corner (schematic) | at least -8, at most 8 | 7.757 | % | ff_hot | -7.707 | 7.757 | met on the schematic |
-| feedback and direct-path DAC transitions after the sampling edge at both ends of the CLK duty, every one of 8 mismatch samples (schematic mismatch) | at least 15.6, at most 16.6 | 15.745 | ns | tt sample 2 | 15.745 | 16.352 | met on the schematic |
-| whole modulator, DC input 0.3 of full scale, bitstream mean over cycles 32 to 287, every one of 8 mismatch samples (transistors, schematic mismatch) | at least 0.28, at most 0.32 | 0.2812 |  | tt sample 7 | 0.2812 | 0.3125 | met on the schematic |
-| comparator output valid at the SR latch after the sampling edge, 1 mV beyond each sample's own trip point, 8 samples (schematic mismatch) | at most 8 | 1.268 | ns | tt sample 3 | 1.235 | 1.268 | met |
+| first pulse-response sample against half the third, resistors scaled so that the first integrator's RC sits midway between two trim codes at 27 C, code kept at the corner (schematic) | at least -8, at most 8 | 7.61 | % | ff_hot | -7.506 | 7.61 | met on the schematic |
+| feedback and direct-path DAC transitions after the sampling edge at both ends of the CLK duty, every one of 8 mismatch samples (schematic mismatch) | at least 15.6, at most 16.6 | 15.75 | ns | tt sample 6 | 15.75 | 16.35 | met on the schematic |
+| whole modulator, DC input 0.3 of full scale, bitstream mean over cycles 32 to 287, every one of 8 mismatch samples (transistors, schematic mismatch) | at least 0.28, at most 0.32 | 0.2891 |  | tt sample 1 | 0.2891 | 0.2969 | met on the schematic |
+| comparator output valid at the SR latch after the sampling edge, 1 mV beyond each sample's own trip point, 8 samples (schematic mismatch) | at most 8 | 1.265 | ns | tt sample 7 | 1.234 | 1.265 | met |
+| bitstream means of model and transistors at DC 0.5, 1 and 3 mV, each from the same start state in both, 2048 cycles after 64, in steps of 2/2048 | at most 1 | 1 | steps | tt | 1 | 1 | met on the schematic |
+| model's toggle rate, mean of the three runs, outside the range of the transistors' three (1 mV from rest, 0.5 and 3 mV after +-50 mV for 8 cycles) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 The model's 262144-sample record spreads by 0.40 dB or less between records at every corner (`make model-sweep`, doc/datasheet.md, Real-number model). The 1024-sample transistor record of loop_tone spreads by several dB from record to record, and the 4096-sample record of `make long-tone` reads 59.5 dB at tt, with its four 1024-sample quarters from 56.1 to 62.2 dB (doc/datasheet.md, Long record). The modulator draws 2.69 mW at typical.
 
@@ -67,7 +69,9 @@ make model-sweep      # real-number model at every corner: SNDR against amplitud
 
 `make run` takes about 12 minutes of one core. `make test` draws the six cells into build/gds, signs each one off in its own configuration (DRC in KLayout and Magic, LVS in Magic and netgen, extraction and one bench at three corners), and runs every bench of signoff/maydel.toml at the five corners and its mismatch samples on all cores. In the run above, .ci/run took 23 minutes on 8 cores. `make layout-plots` redraws the layout pictures in doc/.
 
-Three longer runs are kept outside CI, with configurations in sweeps/. `make model-sweep` runs the real-number model at the five corners for SNDR against input level from -60 dBFS to 0 dBFS, eight records with other noise seeds and start phases, and one 1048576-sample record, and redraws doc/model_amplitude.png and doc/model_spectrum.png from whatever ran (about 20 minutes on five cores, recorded in doc/datasheet.md). `make crossings` runs each block's shortest bench at the corner crossings and the slow clock edge (about 20 minutes on three cores, recorded in doc/crossings.md). `make long-tone` runs the whole modulator at typical for a 4096-sample record and prints the SNDR and SFDR of the record and of each 1024-sample quarter, so that the record-to-record spread of loop_tone is measured in one run (about four times loop_tone's time).
+`signoff sim signoff/maydel.toml sampling_instant --corner CORNER` prints the comparator's sampling instant alone. It has no row, so CI does not run it, and dac_timing prints the same instant at every corner.
+
+Three longer runs are kept outside CI, with configurations in sweeps/. `make model-sweep` runs the real-number model at the five corners for SNDR against input level from -90 dBFS to 0 dBFS, eight records with other noise seeds and start phases, and one 1048576-sample record, and redraws doc/model_amplitude.png and doc/model_spectrum.png from whatever ran (about 20 minutes on five cores, recorded in doc/datasheet.md). `make crossings` runs each block's shortest bench at the corner crossings and the slow clock edge (about 20 minutes on three cores, recorded in doc/crossings.md). `make long-tone` runs the whole modulator at typical for a 4096-sample record and prints the SNDR and SFDR of the record and of each 1024-sample quarter, so that the record-to-record spread of loop_tone is measured in one run (about four times loop_tone's time).
 
 ## Ports
 

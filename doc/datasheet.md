@@ -71,48 +71,51 @@ The codes and residuals come from the pulse_response bench of the run named unde
 
 ## Performance
 
-The table is build/signoff/maydel/spec/table.md of `make test` (`signoff run signoff/maydel.toml -j 8`), run by .ci/run on commit c5afee2 in a clean clone on 2026-12-22. The words in parentheses in each row say where its figure comes from: the model, the schematic or an extracted layout. The model's rows come from model_tone and loop_dc, whose block benches run at the corner on the extracted comparator, retimer and DACs. comparator_delay, dac_timing, the pulse benches and the loop benches simulate the extracted comparator, retimer, dac and dac_k0, and the OTAs, bias and summer as schematics with wire estimates. The sign-off command marks a row "on the schematic" wherever its bench holds any schematic block.
+The table is build/signoff/maydel/spec/table.md of `make test` (`signoff run signoff/maydel.toml -j 8`), run by .ci/run on commit 77267e6 in a clean clone on 2026-12-22. The words in parentheses in each row say where its figure comes from: the model, the schematic or an extracted layout. The model's rows come from model_tone and loop_dc, whose block benches run at the corner on the extracted comparator, retimer and DACs. comparator_delay, dac_timing, the pulse benches and the loop benches simulate the extracted comparator, retimer, dac and dac_k0, and the OTAs, bias and summer as schematics with wire estimates. The sign-off command marks a row "on the schematic" wherever its bench holds any schematic block.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS 100 kHz tone, 500 kHz band, after RC trim (model) | at least 56 | 58.4 | dB | ss_hot | 58.4 | 59.63 | met on the schematic |
-| SNDR stretch, -6 dBFS 100 kHz tone (model) | at least 60 | 58.4 | dB | ss_hot | 58.4 | 59.63 | missed on the schematic (stretch) |
-| SFDR stretch, -6 dBFS 100 kHz tone (model) | at least 70 | 77.27 | dB | ss_hot | 77.27 | 81.15 | met on the schematic (stretch) |
+| SNDR, -6 dBFS 100 kHz tone, 500 kHz band, after RC trim (model) | at least 56 | 58.61 | dB | ss_cold | 58.61 | 59.92 | met on the schematic |
+| SNDR stretch, -6 dBFS 100 kHz tone (model) | at least 60 | 58.61 | dB | ss_cold | 58.61 | 59.92 | missed on the schematic (stretch) |
+| SFDR stretch, -6 dBFS 100 kHz tone (model) | at least 70 | 78.32 | dB | ss_hot | 78.32 | 81.89 | met on the schematic (stretch) |
 | comparator output valid at the SR latch after the sampling edge, 1 mV beyond the trip point (extracted layout) | at most 8 | 1.805 | ns | ss_cold | 1.044 | 1.805 | met |
-| feedback and direct-path DAC transitions after the sampling edge (extracted layout) | at least 15.6, at most 16.6 | 15.678 | ns | ff_cold | 15.678 | 16.518 | met on the schematic |
-| first loop pulse-response sample at the summing node against half the third, DAC driven through the retiming flip-flop, after RC trim (schematic) | at least -8, at most 8 | 5.708 | % | ff_hot | -3.712 | 5.708 | met on the schematic |
-| comparator offset sigma, untrimmed, 30 samples at each corner (schematic mismatch) | at most 10 | 4.7245 | mV | ss_hot, sigma of 30 samples | 4.5691 | 4.7245 | met |
-| first OTA DC gain under its real load (schematic) | at least 50 | 60.84 | dB | ff_hot | 60.84 | 63.331 | met on the schematic |
-| first OTA differential phase margin (schematic) | at least 60 | 68.274 | deg | ff_hot | 68.274 | 96.966 | met on the schematic |
-| first OTA common-mode phase margin (schematic) | at least 45 | 57.292 | deg | ff_hot | 57.292 | 73.776 | met on the schematic |
-| second OTA DC gain under its real load (schematic) | at least 50 | 60.698 | dB | ff_hot | 60.698 | 63.184 | met on the schematic |
-| second OTA differential phase margin (schematic) | at least 60 | 64.388 | deg | ff_hot | 64.388 | 89.676 | met on the schematic |
-| second OTA common-mode phase margin (schematic) | at least 45 | 57.583 | deg | ff_hot | 57.583 | 74.279 | met on the schematic |
-| modulator power from every supply and reference, decimator excluded (transistors) | at most 6.6 | 2.686 | mW | tt | 2.686 | 2.686 | met on the schematic |
-| whole modulator on transistors, -6 dBFS 93.75 kHz tone, 1024-sample Hann record (transistors) | at least 50 | 57.48 | dB | tt | 57.48 | 57.48 | met on the schematic |
-| whole modulator on transistors, DC input 0.3 of full scale, bitstream mean over cycles 32 to 287 (transistors) | at least 0.28, at most 0.32 | 0.2891 |  | ff_cold | 0.2891 | 0.2969 | met on the schematic |
+| feedback and direct-path DAC transitions after the sampling edge (extracted layout) | at least 15.6, at most 16.6 | 15.64 | ns | ff_cold | 15.64 | 16.55 | met on the schematic |
+| first loop pulse-response sample at the summing node against half the third, DAC driven through the retiming flip-flop, after RC trim (schematic) | at least -8, at most 8 | 5.693 | % | ff_hot | -3.357 | 5.693 | met on the schematic |
+| comparator offset sigma, untrimmed, 30 samples at each corner (schematic mismatch) | at most 10 | 5.1576 | mV | ff_hot, sigma of 30 samples | 5.0071 | 5.1576 | met |
+| first OTA DC gain under its real load (schematic) | at least 50 | 60.865 | dB | ff_hot | 60.865 | 63.336 | met on the schematic |
+| first OTA differential phase margin (schematic) | at least 60 | 67.092 | deg | ff_hot | 67.092 | 94.912 | met on the schematic |
+| first OTA common-mode phase margin (schematic) | at least 45 | 55.38 | deg | ff_hot | 55.38 | 71.59 | met on the schematic |
+| second OTA DC gain under its real load (schematic) | at least 50 | 60.722 | dB | ff_hot | 60.722 | 63.189 | met on the schematic |
+| second OTA differential phase margin (schematic) | at least 60 | 63.096 | deg | ff_hot | 63.096 | 87.906 | met on the schematic |
+| second OTA common-mode phase margin (schematic) | at least 45 | 55.799 | deg | ff_hot | 55.799 | 72.147 | met on the schematic |
+| modulator power from every supply and reference, decimator excluded (transistors) | at most 6.6 | 2.687 | mW | tt | 2.687 | 2.687 | met on the schematic |
+| whole modulator on transistors, -6 dBFS 93.75 kHz tone, 1024-sample Hann record (transistors) | at least 50 | 57.32 | dB | tt | 57.32 | 57.32 | met on the schematic |
+| whole modulator on transistors, DC input 0.3 of full scale, bitstream mean over cycles 32 to 287 (transistors) | at least 0.28, at most 0.32 | 0.2969 |  | tt | 0.2969 | 0.2969 | met on the schematic |
 | clock cycles from the supply ramp to settled amplifier common modes and a toggling bitstream (transistors) | at most 32 | 6.8 |  | ss_cold | 5.8 | 6.8 | met on the schematic |
-| bitstream means of model and transistors, DC input 0.3 of full scale, 256 cycles after 32 settling, in full scale | at most 0.04 | 0.007812 |  | ff_cold | 0 | 0.007812 | met on the schematic |
+| bitstream means of model and transistors, DC input 0.3 of full scale, 256 cycles after 32 settling, in full scale | at most 0.04 | 0.007812 |  | tt | 0 | 0.007812 | met on the schematic |
 | self-checking sinc3 bench against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| setup slack at the slow and fast corners with a 5% derate | at least 0 | 8.4775 | ns | tt | 8.4775 | 12.307 | met |
-| hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.2219 | ns | tt | 0.2219 | 0.8074 | met |
+| setup slack at the slow and fast corners with a 5% derate | at least 0 | 8.9892 | ns | tt | 8.9892 | 12.47 | met |
+| hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1573 | ns | tt | 0.1573 | 0.6263 | met |
 | routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| first pulse-response sample against half the third, resistors scaled so that the first integrator's RC sits midway between two trim codes at 27 C, code kept at the corner (schematic) | at least -8, at most 8 | 7.757 | % | ff_hot | -7.707 | 7.757 | met on the schematic |
-| feedback and direct-path DAC transitions after the sampling edge at both ends of the CLK duty, every one of 8 mismatch samples (schematic mismatch) | at least 15.6, at most 16.6 | 15.745 | ns | tt sample 2 | 15.745 | 16.352 | met on the schematic |
-| whole modulator, DC input 0.3 of full scale, bitstream mean over cycles 32 to 287, every one of 8 mismatch samples (transistors, schematic mismatch) | at least 0.28, at most 0.32 | 0.2812 |  | tt sample 7 | 0.2812 | 0.3125 | met on the schematic |
-| comparator output valid at the SR latch after the sampling edge, 1 mV beyond each sample's own trip point, 8 samples (schematic mismatch) | at most 8 | 1.268 | ns | tt sample 3 | 1.235 | 1.268 | met |
+| first pulse-response sample against half the third, resistors scaled so that the first integrator's RC sits midway between two trim codes at 27 C, code kept at the corner (schematic) | at least -8, at most 8 | 7.61 | % | ff_hot | -7.506 | 7.61 | met on the schematic |
+| feedback and direct-path DAC transitions after the sampling edge at both ends of the CLK duty, every one of 8 mismatch samples (schematic mismatch) | at least 15.6, at most 16.6 | 15.75 | ns | tt sample 6 | 15.75 | 16.35 | met on the schematic |
+| whole modulator, DC input 0.3 of full scale, bitstream mean over cycles 32 to 287, every one of 8 mismatch samples (transistors, schematic mismatch) | at least 0.28, at most 0.32 | 0.2891 |  | tt sample 1 | 0.2891 | 0.2969 | met on the schematic |
+| comparator output valid at the SR latch after the sampling edge, 1 mV beyond each sample's own trip point, 8 samples (schematic mismatch) | at most 8 | 1.265 | ns | tt sample 7 | 1.234 | 1.265 | met |
+| bitstream means of model and transistors at DC 0.5, 1 and 3 mV, each from the same start state in both, 2048 cycles after 64, in steps of 2/2048 | at most 1 | 1 | steps | tt | 1 | 1 | met on the schematic |
+| model's toggle rate, mean of the three runs, outside the range of the transistors' three (1 mV from rest, 0.5 and 3 mV after +-50 mV for 8 cycles) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 | figure | value | bench |
 |---|---|---|
-| margin of the DAC edges to the 15.6 to 16.6 ns window | 78 ps (ff_cold) or more | dac_timing |
-| Q against QB | 6 to 19 ps | dac_timing |
+| sampling instant after the comparator's internal clock | 157 (ff_hot) to 249 ps (ss_cold) | dac_timing |
+| margin of the DAC edges to the 15.6 to 16.6 ns window, from the sampling instant | 35 ps (ff_cold) or more | dac_timing |
+| Q against QB | 6 to 21 ps | dac_timing |
 | DAC levels at drvp, into the first virtual ground | 1.389 to 1.391 V and 0.407 to 0.413 V | dac_timing |
-| margin of the pulse response to 8% | 2.3% (ff_hot) or more, and 0.24% (ff_hot) in the midway cases | pulse_response, pulse_midway |
-| comparator offset sigma, 30 samples | 4.57 to 4.72 mV over the five corners | comparator_offset |
-| bitstream mean, DC input 0.3 of full scale | 0.2891 to 0.2969 over the five corners, 0.2812 to 0.3125 over 8 mismatch samples at tt | loop_dc |
+| margin of the pulse response to 8%, from the sampling instant | 2.3% (ff_hot) or more, and 0.39% (ff_hot) in the midway cases | pulse_response, pulse_midway |
+| comparator offset sigma, 30 samples | 5.01 to 5.16 mV over the five corners | comparator_offset |
+| bitstream mean, DC input 0.3 of full scale | 0.2969 at the five corners, 0.2891 to 0.2969 over 8 mismatch samples at tt | loop_dc |
 | start-up from the supply ramp | 5.8 to 6.8 cycles | loop_dc |
-| OTA loop crossover | 113 to 249 MHz over both OTAs, five corners and the trim's end codes | ota1_loop, ota2_loop |
+| OTA loop crossover | 106 to 226 MHz over both OTAs, five corners and the trim's end codes, extracted amplifiers | ota1_loop, ota2_loop |
 
 ## Power
 
@@ -121,10 +124,10 @@ loop_tone averages each supply's and pin's power over 64 cycles of the -6 dBFS t
 | supply or pin | blocks | power (mW) |
 |---|---|---|
 | VDDA | both amplifiers, their CMFB and the bias cell | 2.649 |
-| VDDD | comparator and retimer | 0.0201 |
-| VREFP, VREFN | both DACs, into the virtual grounds and the summing node | 0.0096 |
+| VDDD | comparator and retimer | 0.0206 |
+| VREFP, VREFN | both DACs, into the virtual grounds and the summing node | 0.0095 |
 | IBIAS, VCM | bias current and common-mode reference | 0.0076 |
-| total | the modulator, decimator excluded | 2.686 |
+| total | the modulator, decimator excluded | 2.687 |
 
 The figures come from the run named under Performance, against the 6.6 mW of the power row.
 
@@ -219,7 +222,7 @@ model_tone runs the -6 dBFS tone at 821 cycles in a 262144-sample record (100.22
 | ff_cold | 7, 7; -5.57%, -4.54% | 59.23, 79.57 | 1.059; 6, 6; -5.61%, -4.59% | 59.24, 80.32 | 59.34 |
 | ff_hot | 7, 7; +1.03%, +1.66% | 59.49, 78.38 | 1.048; 7, 6; +5.69%, +0.63% | 59.67, 81.09 | 60.64 |
 
-The figures come from `signoff sim signoff/maydel.toml model_tone --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3` on commit 7e38e98, with the model's step responses, start state and sampling instant. The run named under Performance predates them. SFDR here is the largest in-band bin outside the tone. Outside CI, on the ss_hot parameters of the tree of commit d3ad6ac and the same record, the second and third harmonics lay at -89.3 and -85.2 dBc, below that bin (77.27 dB), and with both amplifier tables made linear the SNDR moved from 58.78 to 58.75 dB. The amplifiers' distortion therefore does not limit the loop at the worst corner. The other corners' harmonics were not run.
+The figures come from `signoff sim signoff/maydel.toml model_tone --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3` on commit 7e38e98, with the model's step responses, start state and sampling instant. The CI run named under Performance gave the same figures. SFDR here is the largest in-band bin outside the tone. Outside CI, on the ss_hot parameters of the tree of commit d3ad6ac and the same record, the second and third harmonics lay at -89.3 and -85.2 dBc, below that bin (77.27 dB), and with both amplifier tables made linear the SNDR moved from 58.78 to 58.75 dB. The amplifiers' distortion therefore does not limit the loop at the worst corner. The other corners' harmonics were not run.
 
 ### Agreement with the transistors
 
@@ -227,13 +230,13 @@ loop_dc runs the transistors and the model of the same corner at 0.3 of full sca
 
 | corner | transistors | model | gap_fs |
 |---|---|---|---|
-| tt | 0.2969 | 0.2969 | 0 |
-| ss_cold | 0.2969 | 0.2969 | 0 |
-| ss_hot | 0.2969 | 0.2969 | 0 |
-| ff_cold | 0.2891 | 0.2969 | 0.007812 |
-| ff_hot | 0.2969 | 0.2969 | 0 |
+| tt | 0.2969 | 0.3047 | 0.007812 |
+| ss_cold | 0.2969 | 0.2891 | 0.007812 |
+| ss_hot | 0.2969 | 0.3047 | 0.007812 |
+| ff_cold | 0.2969 | 0.2969 | 0 |
+| ff_hot | 0.2969 | 0.2891 | 0.007812 |
 
-A 256-cycle mean moves in steps of 1/128 of full scale (0.0078), so the two agree to within one step at every corner. At tt the transistors' 1024-sample loop_tone record reads 57.48 dB, and the model on the same stimulus 55.64 dB. A 1024-sample figure spreads by several dB from record to record (see Long record), so the two agree within that spread.
+A 256-cycle mean moves in steps of 1/128 of full scale (0.0078), so the two agree to within one step at every corner. At tt the transistors' 1024-sample loop_tone record reads 57.32 dB. A 1024-sample figure spreads by several dB from record to record (see Long record).
 
 ### Near idle
 
@@ -395,7 +398,7 @@ The pictures are drawn from the GDS by scripts/plot_layout.py (`make layout-plot
 
 ![Bitstream spectrum at typical](spectrum.png)
 
-The spectrum comes from the loop_tone bench at tt, drawn by scripts/plot_spectrum.py from the bench's bitstream (the run named under Performance, 57.48 dB on this record). It is one 1024-sample record, whose SNDR spreads by several dB between records (see Long record). The model's SNDR against input level and its long spectrum are under Real-number model.
+The spectrum comes from the loop_tone bench at tt, drawn by scripts/plot_spectrum.py from the bench's bitstream (an earlier run on commit c5afee2, 57.48 dB on that record, not redrawn from the run named under Performance, which read 57.32 dB). It is one 1024-sample record, whose SNDR spreads by several dB between records (see Long record). The model's SNDR against input level and its long spectrum are under Real-number model.
 
 ## Not signed off
 

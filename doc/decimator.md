@@ -9,7 +9,7 @@ Every integrator, comb and output register is 17 bits wide and wraps around in t
 | port | direction | width | use |
 |---|---|---|---|
 | clk | input | 1 | the modulator's CLK, 32 MHz; every register samples on the rising edge |
-| rst_n | input | 1 | active-low reset, asserted asynchronously, released 1 to 10 ns after a rising edge |
+| rst_n | input | 1 | active-low reset, asserted asynchronously, released at any phase of the clock |
 | bitstream | input | 1 | the modulator's DOUT, 1 taken as +1 and 0 as -1 |
 | data | output | 17 | filtered word, two's complement, held between strobes |
 | valid | output | 1 | high for one clock when data takes a new word, once every 32 clocks |
@@ -24,7 +24,7 @@ The input is sampled by the first integrator on the rising edge. DOUT changes ab
 
 The clock edge that raises valid also loads data. The newest input sample in that word was taken three rising edges earlier, one edge for each pipelined integrator after the first and one for the output register. Counted from the input, the filter's own group delay adds 46.5 samples, so a step at the input reaches half its height in data about 49.5 clocks (1.55 us) later.
 
-While rst_n is low, every register, data and valid are held at zero. The phase counter starts at the release, and valid is first raised on the 32nd rising edge after it. The filter's memory starts at zero, which reads as an input history of zeros, so the first three words after a reset are partial sums and the fourth is the first complete one.
+While rst_n is low, every register, data and valid are held at zero. Reset is asserted as soon as rst_n falls, and released through two flip-flops on the clock, so every register leaves reset on the second rising edge after rst_n rises, whatever its phase. The phase counter starts there, and valid is first raised on the 32nd rising edge after it. The filter's memory starts at zero, which reads as an input history of zeros, so the first three words after a reset are partial sums and the fourth is the first complete one.
 
 ## Verification
 
@@ -32,7 +32,7 @@ Both benches run in Icarus Verilog (iverilog -g2012) from `make decimator`, or a
 
 The testbench benches/sinc3_decimator_tb.sv drives the bitstream 16 ns after each rising edge and compares every strobed word with a reference model in the bench. The model keeps the input since the last reset and convolves it with the sinc3 impulse response, which it counts as the number of ways to split each tap index into three terms from 0 to 31. A word that differs, and a strobe that is missing or extra, each count as one failure. The stimuli are a reset before each one, then all ones, all zeros, alternating bits, 20000 random bits, a second-order modulator's stream of a -6 dBFS sine, and a random stream with reset asserted for two clocks in the middle. All ones, all zeros and alternating bits must also end on +32768, -32768 and 0.
 
-The reset test benches/sinc3_decimator_reset_tb.sv starts with rst_n, the bitstream and every register unknown and the clock running. It asserts reset mid-cycle while the bitstream is still unknown, releases it, and later resets again while the bitstream goes unknown. From the first clock edge in reset to the end, it counts every bit of data and valid that is X or Z, 1 ps after each rising and falling edge.
+The reset test benches/sinc3_decimator_reset_tb.sv starts with rst_n, the bitstream and every register unknown and the clock running. It asserts reset mid-cycle while the bitstream is still unknown, releases it, and later resets again while the bitstream goes unknown. It then releases rst_n at each of 32 phases of the clock, a 32nd of the period apart, from exactly on a rising edge on. From the first clock edge in reset to the end, it counts every bit of data and valid that is X or Z, 1 ps after each rising and falling edge.
 
 The planted fault tests/faults/integrator_one_bit_narrow.patch makes the registers 16 bits wide. The all-ones stimulus then wraps to -32768, and the testbench prints 14 failures, so it is caught.
 
@@ -48,7 +48,7 @@ The constraints in flow/constraint.sdc are listed below.
 | clock uncertainty | 0.2 ns setup, 0.05 ns hold |
 | derate | 0.95 early, 1.05 late, on cells and nets |
 | bitstream input delay | 15.0 ns min, 17.0 ns max, for DAC transitions 15.6 to 16.6 ns after the edge |
-| rst_n input delay | 1.0 ns min, 10.0 ns max, from a register on the same clock |
+| rst_n | no timed path, since only the two synchronizer flip-flops take it; the internal reset is timed as a register |
 | output delay | 0 ns min, 10.0 ns max, into registers on the same clock |
 | input drive, output load | sky130_fd_sc_hd__buf_4, 20 fF |
 | maximum fanout | 16 |
@@ -57,16 +57,16 @@ After the flow, the script times the routed block with flow/corner.tcl in OpenRO
 
 ## Results
 
-The figures below come from `signoff sim signoff/maydel.toml decimator_bench` and `signoff sim signoff/maydel.toml decimator_flow --out build/decflow`, run on commit 601740b on 2026-12-22. The flow ran on 3 cores, under `taskset -c 0-2`.
+The figures below come from the CI run on commit 77267e6 named in the README (decimator_bench and decimator_flow in `signoff run signoff/maydel.toml`).
 
 | figure | value |
 |---|---|
-| testbench failures, 891 words checked | 0 |
-| unknown output bits in the reset test, 1021 clock edges | 0 |
-| setup slack, slow corner | 8.4775 ns |
-| hold slack, slow corner | 0.8074 ns |
-| setup slack, fast corner | 12.3075 ns |
-| hold slack, fast corner | 0.2219 ns |
+| testbench failures, 885 words checked | 0 |
+| unknown output bits in the reset test, 5693 clock edges | 0 |
+| setup slack, slow corner | 8.9892 ns |
+| hold slack, slow corner | 0.6263 ns |
+| setup slack, fast corner | 12.4696 ns |
+| hold slack, fast corner | 0.1573 ns |
 | violations (DRC, antenna, slew, capacitance, fanout) | 0 |
 | cells, without fill and taps | 927, 125 of them flip-flops |
 | cell area, without fill and taps | 9109 um2 |
