@@ -98,8 +98,15 @@ def main():
                              frequency=frequency, seed=SEED, name="short")[SHORT_SETTLE:]
             spice.figure("short_sndr_db", measure.sndr(bits))
 
-            # Find the dead zone beside the ideal loop's
-            zones = dead_zones(binary, folder / label)
+            # Find the dead zone beside the ideal loop's. A dead zone past the
+            # grid is a result, printed as its own figure, so that a loop that
+            # loses every level still gives its SNDR rows their values.
+            try:
+                zones = dead_zones(binary, folder / label)
+            except idle.GridTooNarrow as error:
+                print(f"model_tone: dead zone wider than the grid ({error})", flush=True)
+                spice.figure("dead_zone_past_grid_mv", DEAD_ZONE_MV[-1])
+                continue
             spice.figure("dead_zone_mv", zones["model"])
             spice.figure("ideal_dead_zone_mv", zones["ideal"])
             spice.figure("dead_zone_excess_mv", max(0.0, zones["model"] - zones["ideal"]))

@@ -9,6 +9,10 @@ class IdleError(ValueError):
     pass
 
 
+class GridTooNarrow(IdleError):
+    """The dead zone reaches past the grid's largest level."""
+
+
 def _bits(bits, name="bits", minimum=2):
     array = np.asarray(bits)
     if array.ndim != 1 or array.size < minimum:
@@ -80,7 +84,7 @@ def dead_zone(levels, kept_levels):
     if flags.dtype != bool:
         raise IdleError("verdicts must be true or false")
     if not flags[-1]:
-        raise IdleError(f"the grid's largest level {levels[-1]:g} is lost")
+        raise GridTooNarrow(f"the grid's largest level {levels[-1]:g} is lost")
     lost = np.flatnonzero(~flags)
     return float(levels[0] if lost.size == 0 else levels[lost[-1] + 1])
 
