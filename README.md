@@ -19,7 +19,7 @@ Every block is hand-written SPICE on the kit's devices, one block a file in cell
 
 ## Results
 
-The table below is build/signoff/maydel/spec/table.md of `make test` (`signoff run signoff/maydel.toml -j 8`), run by .ci/run on commit 77267e6 in a clean clone on 2026-12-22, which took CI_MINUTES minutes on 8 cores. The headline row comes from the real-number model at every corner, after RC trim and in the passive case midway between two trim codes. Every bench simulates the extracted comparator, retimer, dac, dac_k0, ota and bias cells, and the summer and the integrators' passives as schematics with wire estimates, so the sign-off command marks a row "on the schematic" wherever a bench holds any schematic block. Rows 3 and 4 and the model run from the comparator's sampling instant, which dac_timing, the pulse benches and the model's block benches find on the extracted comparator at their corner. Every row is met except the stretch row sndr_stretch, which gates nothing. The verdict of that run is SIGNOFF OPEN, because the planted fault resonator_straight is not caught and stands in signoff/pending. The six drawn cells' own configurations ended in SIGNOFF PASS.
+The table below is build/signoff/maydel/spec/table.md of `make test` (`signoff run signoff/maydel.toml -j 8`), run by .ci/run on commit 77267e6 in a clean clone on 2026-12-22, which took 79 minutes on 8 cores. The headline row comes from the real-number model at every corner, after RC trim and in the passive case midway between two trim codes. Every bench simulates the extracted comparator, retimer, dac, dac_k0, ota and bias cells, and the summer and the integrators' passives as schematics with wire estimates, so the sign-off command marks a row "on the schematic" wherever a bench holds any schematic block. Rows 3 and 4 and the model run from the comparator's sampling instant, which dac_timing, the pulse benches and the model's block benches find on the extracted comparator at their corner. Every row is met except the stretch row sndr_stretch, which gates nothing, and the six drawn cells' own configurations ended in SIGNOFF PASS. The verdict of that run was SIGNOFF FAIL, in its faults check alone: under both resonator faults, model_tone's new dead-zone search found the loop losing every level of its grid and stopped the bench, so the sndr row got no value. model_tone now prints a dead zone wider than its grid as a figure of its own, and the fault resonator_decimal gave 42.39 to 44.81 dB SNDR in that run before the bench stopped. The whole faults check has not been run again since that change. The planted fault resonator_straight is still not caught and stands in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -67,7 +67,7 @@ make decimator-flow   # decimator through the stock OpenROAD flow, slack at both
 make model-sweep      # real-number model at every corner: SNDR against amplitude, record spread, long spectrum
 ```
 
-`make run` takes about 12 minutes of one core. `make test` draws the six cells into build/gds, signs each one off in its own configuration (DRC in KLayout and Magic, LVS in Magic and netgen, extraction and one bench at three corners), and runs every bench of signoff/maydel.toml at the five corners and its mismatch samples on all cores. In the run above, .ci/run took 23 minutes on 8 cores. `make layout-plots` redraws the layout pictures in doc/.
+`make run` takes about 12 minutes of one core. `make test` draws the six cells into build/gds, signs each one off in its own configuration (DRC in KLayout and Magic, LVS in Magic and netgen, extraction and one bench at three corners), and runs every bench of signoff/maydel.toml at the five corners and its mismatch samples on all cores. In the run above, .ci/run took 79 minutes on 8 cores, 63 of them in the rows. `make layout-plots` redraws the layout pictures in doc/.
 
 `signoff sim signoff/maydel.toml sampling_instant --corner CORNER` prints the comparator's sampling instant alone. It has no row, so CI does not run it, and dac_timing prints the same instant at every corner.
 
