@@ -102,11 +102,37 @@ Cdout dout 0 10f
     )
 
 
-def transient(stop, nodes, output):
-    """Transient to stop with a 100 ps step limit, writing nodes to output."""
-    names = " ".join(nodes)
+# Step limits of the loop transients, each chosen by a run recorded in
+# doc/simulation.md. Within a fine window the step is forced to FINE_STEP by
+# breakpoints, so that a fit of the simulator's own points has enough of them.
+LOOP_STEP = 100e-12
+FINE_STEP = 100e-12
+
+
+def grid(windows, step=FINE_STEP):
+    """A bench-only source whose PWL corners put a time point every step within each (start, stop) window."""
+    times = []
+    for start, stop in sorted(windows):
+        if not stop > start:
+            raise ValueError(f"fine window {start:g} to {stop:g} is empty")
+        count = int(round((stop - start) / step))
+        times.extend(start + index * step for index in range(count + 1))
+    times = sorted(set(round(time, 15) for time in times if time > 0))
+    if not times:
+        return ""
+    corners = " ".join(f"{time:.6g} 0" for time in times)
     return f"""
-.tran 50p {stop:.6g} 0 100p
+* time points in the fine windows, bench only
+Vgrid grid 0 pwl(0 0 {corners})
+Rgrid grid 0 1k
+"""
+
+
+def transient(stop, nodes, output, step=LOOP_STEP, fine=()):
+    """Transient to stop with a step limit, finer within the fine windows, writing nodes to output."""
+    names = " ".join(nodes)
+    return grid(fine) + f"""
+.tran 50p {stop:.6g} 0 {step:.6g}
 .control
 set wr_singlescale
 set wr_vecnames

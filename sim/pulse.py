@@ -12,6 +12,10 @@ CYCLES = 40
 LATCH_DELAY = 2e-9
 DUTIES = (0.492, 0.508)
 FIT_WINDOW = (1.0e-9, 0.4e-9)
+
+# time points every 100 ps from ahead of the fit window to past the latest sampling instant
+FINE_BEFORE = 1.5e-9
+FINE_AFTER = 1.0e-9
 STATES = ("x1p", "x1n", "x2p", "x2n", "sump", "sumn")
 
 # Summer resistors per side, for the unit of the ideal 2, 3, 4 response. They
@@ -121,8 +125,15 @@ Cdout dout 0 10f
 * retimer input load that the comparator would see
 XLOAD cmpp cmpn clk lq lqb ldout vddd 0 retimer
 """
-        + modulator.transient(stop, nodes, output)
+        + modulator.transient(stop, nodes, output, fine=fine_windows())
     )
+
+
+def fine_windows():
+    """Windows around each sampling edge from SETTLE on, which hold the fit ahead of the sampling instant."""
+    return [(modulator.FIRST_EDGE + index * modulator.PERIOD - FINE_BEFORE,
+             modulator.FIRST_EDGE + index * modulator.PERIOD + FINE_AFTER)
+            for index in range(SETTLE, CYCLES + 1)]
 
 
 def differential(data, name):

@@ -87,6 +87,21 @@ def parameter(name, default=None):
         raise SimulationError(f"corner parameter {name} is not a number: {value!r}") from None
 
 
+TRANSIENT = re.compile(r"(?im)^\s*\.?tran\s")
+NOISE = re.compile(r"(?im)^\s*\.?noise\s")
+
+
+def solver(body):
+    """Solver option line for a deck: KLU where it runs a transient, never with a noise analysis.
+
+    KLU gave the same states as the default solver to 1e-7 mV on the loop and
+    14% less time, but it breaks .noise.
+    """
+    if TRANSIENT.search(body) and not NOISE.search(body):
+        return ".options klu\n"
+    return ""
+
+
 def run(name, body, temp=None, res_scale=None):
     """Write deck NAME from the corner header, the cells and BODY, run it and return its log."""
     env = environment()
@@ -95,19 +110,28 @@ def run(name, body, temp=None, res_scale=None):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(
-        f"* {name}\n" + header(temp, res_scale) + f".include {env['SIGNOFF_NETLIST']}\n" + body + "\n.end\n"
+        f"* {name}\n" + header(temp, res_scale) + f".include {env['SIGNOFF_NETLIST']}\n" + solver(body) + body
+        + "\n.end\n"
     )
-    result = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True
-    )
-    text = result.stdout + result.stderr
-    log.write_text(text)
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
+    code, seconds = ngspice(deck, log)
+    text = log.read_text(errors="replace")
+    print(f"spice: {name} took {seconds:.1f} s of CPU", flush=True)
+    if code != 0:
+        raise SimulationError(f"{name}: ngspice exited {code}, see {log}")
     found = ERROR_PATTERN.search(text)
     if found:
         raise SimulationError(f"{name}: {found.group(0).strip()} (see {log})")
     return text
+
+
+def ngspice(deck, log):
+    """Run a deck in batch mode, its output into log, and return the exit code and the CPU seconds it took."""
+    with open(log, "wb") as stream:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdin=subprocess.DEVNULL,
+                                   stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def read_wrdata(path):

@@ -91,3 +91,14 @@ def test_parameter_rejects_a_garbled_value(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CLK_EDGE", "400ps")
     with pytest.raises(spice.SimulationError):
         spice.parameter("clk_edge", 200e-12)
+
+
+def test_solver_takes_klu_for_a_transient():
+    assert spice.solver("* deck\n.tran 50p 1u 0 250p\n") == ".options klu\n"
+    assert spice.solver(".control\n  tran 1n 2u 0 1n\n.endc\n") == ".options klu\n"
+
+
+def test_solver_keeps_the_default_for_noise_and_operating_points():
+    assert spice.solver(".tran 1n 1u\n.noise v(out) vin dec 10 1 1meg\n") == ""
+    assert spice.solver(".control\nop\ndc vin 0 1 0.1\n.endc\n") == ""
+    assert spice.solver("* the word transient alone\n") == ""

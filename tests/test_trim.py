@@ -39,7 +39,7 @@ def test_slope_uses_window_only():
 @pytest.mark.parametrize(
     "time, value",
     [
-        (np.linspace(0, 1e-6, 100), np.zeros(100)),  # ends before the window
+        (np.linspace(0, trim.WINDOW[1] - 1e-9, 100), np.zeros(100)),  # ends before the window does
         (np.linspace(0, trim.STOP_TIME, 5), np.zeros(5)),  # too few points
         (ramp_time(), np.full(4001, np.nan)),  # not finite
         (ramp_time(), np.zeros(10)),  # shapes differ
