@@ -48,11 +48,16 @@ layout:
 layout-plots: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/gds doc
 
+# Every configuration is run, then the modulator's time table is printed
+# from its run's records, whatever the verdicts were.
 signoff: layout
-	@for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config -j $(JOBS) || exit 1; \
-	done
+		signoff run $$config -j $(JOBS) || status=1; \
+	done; \
+	$(PYTHON) scripts/time_table.py build/signoff/maydel > build/ci_time.md || status=1; \
+	cat build/ci_time.md; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"

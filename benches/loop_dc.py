@@ -1,5 +1,6 @@
 """Whole modulator, DC input and start-up."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -45,6 +46,11 @@ def main():
     cycle = measure.settle_cycle(time, [x1, x2], targets, CM_TOLERANCE, modulator.PERIOD, bits,
                                  start=modulator.FIRST_EDGE)
     spice.figure("startup_cycles", cycle + modulator.FIRST_EDGE / modulator.PERIOD)
+
+    # Leave the model out of a mismatch sample, whose row reads the transistors' mean alone
+    if os.environ.get("SIGNOFF_SEED"):
+        print(f"loop_dc: mismatch sample {os.environ['SIGNOFF_SEED']}, transistors only", flush=True)
+        return 0
 
     # Run the model from its own block benches at the same input
     print("loop_dc: block benches for the model", flush=True)

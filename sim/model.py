@@ -1,12 +1,11 @@
 """Real-number model: parameter package, build and run."""
 
 import math
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from sim import measure, modulator, pulse, trim
+from sim import measure, modulator, pulse, spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / name for name in (
@@ -166,9 +165,9 @@ def build(folder, package_text):
         "--top-module", "model_tb", "--Mdir", str(folder / "obj"), "-o", "model",
         str(corner), *map(str, SOURCES), str(TESTBENCH),
     ]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    (folder / "build.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+    code, seconds = spice.timed(command, folder, folder / "build.log")
+    print(f"model: build took {seconds:.1f} s of CPU", flush=True)
+    if code != 0:
         raise ModelError(f"model build failed, see {folder / 'build.log'}")
     binary = folder / "obj" / "model"
     if not binary.is_file():
@@ -195,10 +194,10 @@ def run(binary, folder, cycles, amplitude=0.0, frequency=0.0, offset=0.0, duty=m
         f"+maydel_noise_scale={noise:.12g}", f"+prefix={prefix:.12g}", f"+prefix_cycles={int(prefix_cycles)}",
         f"+bits={path}", *extra,
     ]
-    result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise ModelError(f"model run {name} exited {result.returncode}, see {folder / (name + '.log')}")
+    code, seconds = spice.timed(arguments, folder, folder / f"{name}.log")
+    print(f"model: {name} took {seconds:.1f} s of CPU", flush=True)
+    if code != 0:
+        raise ModelError(f"model run {name} exited {code}, see {folder / (name + '.log')}")
     return read_bits(path, cycles)
 
 

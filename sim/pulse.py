@@ -13,9 +13,9 @@ LATCH_DELAY = 2e-9
 DUTIES = (0.492, 0.508)
 FIT_WINDOW = (1.0e-9, 0.4e-9)
 
-# time points every 100 ps from ahead of the fit window to past the latest sampling instant
+# The settling cycles take the loop's step limit, and the pattern's cycles
+# the fine one, from ahead of the first fit window to the end
 FINE_BEFORE = 1.5e-9
-FINE_AFTER = 1.0e-9
 STATES = ("x1p", "x1n", "x2p", "x2n", "sump", "sumn")
 
 # Summer resistors per side, for the unit of the ideal 2, 3, 4 response. They
@@ -130,10 +130,9 @@ XLOAD cmpp cmpn clk lq lqb ldout vddd 0 retimer
 
 
 def fine_windows():
-    """Windows around each sampling edge from SETTLE on, which hold the fit ahead of the sampling instant."""
-    return [(modulator.FIRST_EDGE + index * modulator.PERIOD - FINE_BEFORE,
-             modulator.FIRST_EDGE + index * modulator.PERIOD + FINE_AFTER)
-            for index in range(SETTLE, CYCLES + 1)]
+    """The pattern's cycles after SETTLE, where the inverted bit and its three samples lie."""
+    return [(modulator.FIRST_EDGE + SETTLE * modulator.PERIOD - FINE_BEFORE,
+             modulator.FIRST_EDGE + (CYCLES + 0.5) * modulator.PERIOD)]
 
 
 def differential(data, name):

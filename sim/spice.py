@@ -113,7 +113,7 @@ def run(name, body, temp=None, res_scale=None):
         f"* {name}\n" + header(temp, res_scale) + f".include {env['SIGNOFF_NETLIST']}\n" + solver(body) + body
         + "\n.end\n"
     )
-    code, seconds = ngspice(deck, log)
+    code, seconds = timed(["ngspice", "-b", deck.name], folder, log)
     text = log.read_text(errors="replace")
     print(f"spice: {name} took {seconds:.1f} s of CPU", flush=True)
     if code != 0:
@@ -124,10 +124,10 @@ def run(name, body, temp=None, res_scale=None):
     return text
 
 
-def ngspice(deck, log):
-    """Run a deck in batch mode, its output into log, and return the exit code and the CPU seconds it took."""
+def timed(argv, folder, log):
+    """Run a program in folder, both its output streams into log, and return its exit code and CPU seconds."""
     with open(log, "wb") as stream:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdin=subprocess.DEVNULL,
+        process = subprocess.Popen([str(word) for word in argv], cwd=folder, stdin=subprocess.DEVNULL,
                                    stdout=stream, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
