@@ -66,56 +66,28 @@ def drive(before, after):
     return "\n".join(lines)
 
 
+def search(tag, preset, bracket, decisions):
+    """Control lines of a trip bisection within +-BRACKET, each decision after one at PRESET.
+
+    Each side's PWL steps by half the differential level at 25 ns.
+    """
+    rise = INPUT_STEP + INPUT_EDGE
+    run = f"""let side = level / 2
+alter @vinp[pwl] = [ 0 {preset / 2} {INPUT_STEP} {preset / 2} {rise} $&side ]
+let side = 0 - level / 2
+alter @vinn[pwl] = [ 0 {-preset / 2} {INPUT_STEP} {-preset / 2} {rise} $&side ]
+tran {MAX_STEP} {STOP}"""
+    return trip.search(tag, -bracket, bracket, decisions, run, ("outp", "outn"), SECOND_EDGE - 1e-9)
+
+
 def search_control():
     """Return a control block that runs the whole bisection, one two-edge transient per decision.
 
     The first edge decides the lower bracket end, which presets the latch to
-    OUTN. The loop echoes every decision for trip.replay, which repeats the
-    bisection in Python and rejects any step that differs.
+    OUTN.
     """
-    preset = -BRACKET / 2
-    return f"""
-.control
-option reltol={RELTOL}
-save v(outp) v(outn)
-let low = {-BRACKET}
-let high = {BRACKET}
-let count = 0
-while count < {DECISIONS}
-  * bracket ends first, then midpoints
-  let level = (low + high) / 2
-  if count = 0
-    let level = low
-  end
-  if count = 1
-    let level = high
-  end
-
-  * step the input from the preset level to the decision level
-  let side = level / 2
-  alter @vinp[pwl] = [ 0 {preset} {INPUT_STEP} {preset} {INPUT_STEP + INPUT_EDGE} $&side ]
-  let side = 0 - level / 2
-  alter @vinn[pwl] = [ 0 {-preset} {INPUT_STEP} {-preset} {INPUT_STEP + INPUT_EDGE} $&side ]
-  tran {MAX_STEP} {STOP}
-
-  * read both decisions and halve the bracket
-  meas tran preset_outp find v(outp) at={SECOND_EDGE - 1e-9}
-  meas tran preset_outn find v(outn) at={SECOND_EDGE - 1e-9}
-  let outp = v(outp)[length(v(outp)) - 1]
-  let outn = v(outn)[length(v(outn)) - 1]
-  echo {TAG} $&count $&level $&preset_outp $&preset_outn $&outp $&outn
-  if count > 1
-    if outp > outn
-      let const.high = level
-    else
-      let const.low = level
-    end
-  end
-  let const.count = count + 1
-  destroy all
-end
-.endc
-"""
+    return (f".control\noption reltol={RELTOL}\nsave v(outp) v(outn)\n"
+            + search(TAG, -BRACKET, BRACKET, DECISIONS) + ".endc\n")
 
 
 def progress(value, high):

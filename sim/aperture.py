@@ -64,14 +64,27 @@ def control(direction, trip_point):
     """A control block that measures the clock edges, then bisects the step's arrival.
 
     direction +1 steps the input up through the trip point after an OUTN
-    preset, -1 steps it down after an OUTP preset. Each run echoes its offset
-    from the internal clock's crossing and both outputs, for replay().
+    preset, -1 steps it down after an OUTP preset. A step that arrives too
+    late to be seen leaves the preset's decision, so that decision marks the
+    upper side of the bracket.
     """
     before = -direction * STEP / 2
     after = direction * STEP / 2
     preset = -direction * PRESET
-    low, high = BRACKET
     stop = SECOND_EDGE + READ_AFTER
+    run = f"""* preset, hold ahead of the trip point, then step across it
+let start = edge_time + level - {STEP_EDGE / 2}
+let finish = edge_time + level + {STEP_EDGE / 2}
+let side_preset = ({trip_point:.9g} + {preset}) / 2
+let side_before = ({trip_point:.9g} + {before}) / 2
+let side_after = ({trip_point:.9g} + {after}) / 2
+alter @vsump[pwl] = [ 0 $&side_preset {HOLD_START} $&side_preset {HOLD_START + STEP_EDGE} $&side_before $&start $&side_before $&finish $&side_after ]
+let side_preset = 0 - side_preset
+let side_before = 0 - side_before
+let side_after = 0 - side_after
+alter @vsumn[pwl] = [ 0 $&side_preset {HOLD_START} $&side_preset {HOLD_START + STEP_EDGE} $&side_before $&start $&side_before $&finish $&side_after ]
+tran {comparator_delay.MAX_STEP} {stop}"""
+    search = trip.search(TAG, *BRACKET, RUNS, run, ("cmpp", "cmpn"), SECOND_EDGE - 1e-9, above=direction < 0)
     return f"""
 .control
 option reltol={comparator_delay.RELTOL}
@@ -89,55 +102,7 @@ let const.edge_time = clki_edge
 destroy all
 setplot const
 
-let low = {low}
-let high = {high}
-let count = 0
-while count lt {RUNS}
-  let offset = (low + high) / 2
-  if count = 0
-    let offset = low
-  end
-  if count = 1
-    let offset = high
-  end
-
-  * preset, hold ahead of the trip point, then step across it
-  let start = edge_time + offset - {STEP_EDGE / 2}
-  let finish = edge_time + offset + {STEP_EDGE / 2}
-  let side_preset = ({trip_point:.9g} + {preset}) / 2
-  let side_before = ({trip_point:.9g} + {before}) / 2
-  let side_after = ({trip_point:.9g} + {after}) / 2
-  alter @vsump[pwl] = [ 0 $&side_preset {HOLD_START} $&side_preset {HOLD_START + STEP_EDGE} $&side_before $&start $&side_before $&finish $&side_after ]
-  let side_preset = 0 - side_preset
-  let side_before = 0 - side_before
-  let side_after = 0 - side_after
-  alter @vsumn[pwl] = [ 0 $&side_preset {HOLD_START} $&side_preset {HOLD_START + STEP_EDGE} $&side_before $&start $&side_before $&finish $&side_after ]
-  tran {comparator_delay.MAX_STEP} {stop}
-
-  * the preset decision and the new one
-  meas tran preset_outp find v(cmpp) at={SECOND_EDGE - 1e-9}
-  meas tran preset_outn find v(cmpn) at={SECOND_EDGE - 1e-9}
-  let outp = v(cmpp)[length(v(cmpp)) - 1]
-  let outn = v(cmpn)[length(v(cmpn)) - 1]
-  echo {TAG} $&count $&offset $&preset_outp $&preset_outn $&outp $&outn
-
-  * a step seen in time moves the bracket's late end
-  let seen = outp gt outn
-  if {direction} lt 0
-    let seen = outn gt outp
-  end
-  if count gt 1
-    if seen
-      let const.low = offset
-    else
-      let const.high = offset
-    end
-  end
-  let const.count = count + 1
-  destroy all
-  setplot const
-end
-.endc
+{search}.endc
 """
 
 
@@ -158,26 +123,11 @@ def replay(log, direction, vddd):
     the decision turns from the new level to the old one. The preset must
     have set the opposite decision in every run.
     """
-    runs = trip.read_decisions(log, TAG)
-    pending = list(runs)
-
-    def late(offset):
-        if not pending:
-            raise ApertureError(f"the bisection stopped after {len(runs)} runs")
-        run = pending.pop(0)
-        if abs(run.level - offset) > 1e-14:
-            raise ApertureError(f"run at {run.level:g} s where bisection asks for {offset:g} s")
-        if trip.decision(run.preset_outp, run.preset_outn, vddd) != (direction < 0):
-            raise ApertureError(f"the preset before the run at {offset:g} s did not set the opposite decision")
-        return trip.decision(run.outp, run.outn, vddd) != (direction > 0)
-
     try:
-        result = trip.bisect(late, *BRACKET, decisions=RUNS)
+        return trip.replay(trip.read_decisions(log, TAG), *BRACKET, vddd, count=RUNS,
+                           preset=direction < 0, above=direction < 0)
     except trip.TripError as error:
         raise ApertureError(f"step {'up' if direction > 0 else 'down'}: {error}") from None
-    if pending:
-        raise ApertureError(f"{len(pending)} runs beyond the {RUNS} of the bisection")
-    return result
 
 
 def find(label="aperture"):

@@ -793,73 +793,21 @@ def comparator():
     return {"comparator_offset_v": -float(point), "comparator_delay_s": at_reference, "comparator_tau_s": tau}
 
 
-def memory_control(preset, tag, bracket=MEMORY_BRACKET, decisions=MEMORY_DECISIONS):
-    """Control lines of a trip bisection in which each decision follows one at preset.
-
-    Each line echoed under tag holds the index, the level, OUTP and OUTN
-    after the preset edge and after the decision edge, as trip.read_decisions
-    reads them.
-    """
-    edge = comparator_delay.INPUT_STEP
-    rise = edge + comparator_delay.INPUT_EDGE
-    lines = [
-        f"let low = {-bracket}", f"let high = {bracket}", "let count = 0",
-        f"while count < {decisions}",
-        "  let level = (low + high) / 2",
-        "  if count = 0", "    let level = low", "  end",
-        "  if count = 1", "    let level = high", "  end",
-        "  let side = level / 2",
-        f"  alter @vinp[pwl] = [ 0 {preset / 2:.9g} {edge:g} {preset / 2:.9g} {rise:.9g} $&side ]",
-        "  let side = 0 - level / 2",
-        f"  alter @vinn[pwl] = [ 0 {-preset / 2:.9g} {edge:g} {-preset / 2:.9g} {rise:.9g} $&side ]",
-        f"  tran {comparator_delay.MAX_STEP} {comparator_delay.STOP}",
-        f"  meas tran preset_outp find v(outp) at={comparator_delay.SECOND_EDGE - 1e-9}",
-        f"  meas tran preset_outn find v(outn) at={comparator_delay.SECOND_EDGE - 1e-9}",
-        "  let outp = v(outp)[length(v(outp)) - 1]",
-        "  let outn = v(outn)[length(v(outn)) - 1]",
-        f"  echo {tag} $&count $&level $&preset_outp $&preset_outn $&outp $&outn",
-        "  if count > 1",
-        "    if outp > outn", "      let const.high = level", "    else", "      let const.low = level", "    end",
-        "  end",
-        "  let const.count = count + 1",
-        "  destroy all",
-        "end",
-    ]
-    return "\n".join(lines)
-
-
-def memory_trip(decisions, vddd, preset_high, bracket=MEMORY_BRACKET, count=MEMORY_DECISIONS):
-    """Trip point of a recorded bisection, each preset edge having left the given side high."""
-    pending = list(decisions)
-
-    def decide(value):
-        if not pending:
-            raise BlockError(f"the search stopped after {len(decisions)} decisions")
-        step = pending.pop(0)
-        if abs(step.level - value) > 1e-7:
-            raise BlockError(f"the search decided at {step.level:g} where bisection asks for {value:g}")
-        if trip.decision(step.preset_outp, step.preset_outn, vddd) != preset_high:
-            raise BlockError(f"the preset before the decision at {value:g} left the other side high")
-        return trip.decision(step.outp, step.outn, vddd)
-
-    point, _ = trip.bisect(decide, -bracket, bracket, decisions=count)
-    if pending:
-        raise BlockError(f"{len(pending)} decisions beyond the {count} of the search")
-    return point
-
-
 def comparator_memory():
     """Trip points after a high and after a low decision, from one deck of two bisections."""
     vddd = spice.parameter("vddd")
-    controls = [memory_control(sign * MEMORY_PRESET, f"memory_{name}")
-                for sign, name in ((1, "high"), (-1, "low"))]
+    sides = (("high", True), ("low", False))
+    controls = [comparator_delay.search(f"memory_{name}", (1 if high else -1) * MEMORY_PRESET,
+                                        MEMORY_BRACKET, MEMORY_DECISIONS)
+                for name, high in sides]
     body = (comparator_delay.circuit(vddd) + ".control\n" + f"option reltol={comparator_delay.RELTOL}\n"
-            + "save v(outp) v(outn)\n" + "\n".join(controls) + "\n.endc\n")
+            + "save v(outp) v(outn)\n" + "".join(controls) + ".endc\n")
     progress(f"comparator trip points after a decision at +-{MEMORY_PRESET * 1e3:g} mV")
     log = spice.run("blocks_memory", body)
     points = {}
-    for name, high in (("high", True), ("low", False)):
-        points[name] = memory_trip(trip.read_decisions(log, f"memory_{name}"), vddd, high)
+    for name, high in sides:
+        points[name], _ = trip.replay(trip.read_decisions(log, f"memory_{name}"), -MEMORY_BRACKET, MEMORY_BRACKET,
+                                      vddd, count=MEMORY_DECISIONS, preset=high)
     progress(f"comparator trip point {points['high'] * 1e3:+.4f} mV after a high decision, "
              f"{points['low'] * 1e3:+.4f} mV after a low one")
     return points

@@ -2,6 +2,7 @@
 
 import math
 import re
+import textwrap
 from collections import namedtuple
 
 import numpy as np
@@ -104,25 +105,77 @@ def read_decisions(log, tag):
     return decisions
 
 
-def replay(decisions, low, high, vddd, count=12, report=None):
+def search(tag, low, high, count, run, outputs, preset_at, above=True):
+    """Return control lines that run a whole bisection inside the simulator.
+
+    Each decision runs the lines of run, which set the circuit for the vector
+    level and run one transient. The preset decision is read at preset_at and
+    the new one at the end of the transient, from the nodes outputs (OUTP side
+    first). above is True where OUTP high means that the level lies above the
+    trip point, False where OUTN high means it. Every decision is echoed under
+    tag for replay.
+    """
+    positive, negative = outputs
+    higher = "outp gt outn" if above else "outn gt outp"
+    body = textwrap.indent(run.strip("\n"), "  ")
+    return f"""let low = {low}
+let high = {high}
+let count = 0
+while count lt {count}
+  * bracket ends first, then midpoints
+  let level = (low + high) / 2
+  if count = 0
+    let level = low
+  end
+  if count = 1
+    let level = high
+  end
+
+  * apply the level and run
+{body}
+
+  * read both decisions and halve the bracket
+  meas tran preset_outp find v({positive}) at={preset_at}
+  meas tran preset_outn find v({negative}) at={preset_at}
+  let outp = v({positive})[length(v({positive})) - 1]
+  let outn = v({negative})[length(v({negative})) - 1]
+  echo {tag} $&count $&level $&preset_outp $&preset_outn $&outp $&outn
+  if count gt 1
+    if {higher}
+      let const.high = level
+    else
+      let const.low = level
+    end
+  end
+  let const.count = count + 1
+  destroy all
+  setplot const
+end
+"""
+
+
+def replay(decisions, low, high, vddd, count=12, preset=False, above=True, report=None):
     """Check a search that ran inside the simulator and return (trip, resolution).
 
     The search is bisect's, so bisect is run again on the recorded decisions.
-    Every preset must have left OUTN high, every output must be resolved, and
-    each recorded level must be the one that bisect asks for, within 0.1 uV
-    (the log prints six digits). A missing or extra decision fails.
+    Every preset must have left OUTP high (preset True) or OUTN high (False),
+    every output must be resolved, and each recorded level must be the one
+    that bisect asks for, to the six digits that the log prints. above is
+    search's. A missing or extra decision fails.
     """
     pending = list(decisions)
+    span = abs(_finite(high, "bracket end") - _finite(low, "bracket end"))
 
     def decide(value):
         if not pending:
             raise TripError(f"the search stopped after {len(decisions)} decisions")
         step = pending.pop(0)
-        if abs(step.level - value) > 1e-7:
+        if abs(step.level - value) > 1e-5 * abs(value) + 1e-9 * span:
             raise TripError(f"the search decided at {step.level:g} where bisection asks for {value:g}")
-        if decision(step.preset_outp, step.preset_outn, vddd):
-            raise TripError(f"the preset before the decision at {value:g} did not leave OUTN high")
-        return decision(step.outp, step.outn, vddd)
+        if decision(step.preset_outp, step.preset_outn, vddd) != preset:
+            raise TripError(f"the preset before the decision at {value:g} did not leave "
+                            f"{'OUTP' if preset else 'OUTN'} high")
+        return decision(step.outp, step.outn, vddd) == above
 
     result = bisect(decide, low, high, decisions=count, report=report)
     if pending:

@@ -2,7 +2,7 @@
 
 import pytest
 
-from sim import aperture
+from sim import aperture, trip
 
 # An ideal comparator whose internal clock clki follows CLK by 100 ps, and whose
 # master freezes the input 150 ps after clki, each delay a matched line. The
@@ -74,6 +74,35 @@ def test_search_finds_a_known_aperture(tmp_path, monkeypatch, delay):
     assert found["up_s"] == pytest.approx(found["down_s"], abs=3e-12)
 
 
+def recorded_log(direction, aperture_s, vddd=1.8):
+    """Echo lines of the bisection on a comparator that sees a step arriving before aperture_s."""
+    lines = []
+    old, new = ((0.0, vddd), (vddd, 0.0))[::direction]
+
+    def late(offset):
+        seen = offset < aperture_s
+        lines.append(f"{aperture.TAG} {len(lines)} {offset:.6g} {old[0]:g} {old[1]:g} "
+                     f"{' '.join(f'{value:g}' for value in (new if seen else old))}")
+        return not seen
+
+    trip.bisect(late, *aperture.BRACKET, decisions=aperture.RUNS)
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("direction, aperture_s", [(1, 196e-12), (-1, 184e-12), (1, 0.5e-12)])
+def test_replay_finds_a_known_arrival_in_both_directions(direction, aperture_s):
+    offset, resolution = aperture.replay(recorded_log(direction, aperture_s), direction, 1.8)
+    assert resolution == pytest.approx(1.2e-9 / 2**10 / 2)
+    assert abs(offset - aperture_s) <= resolution
+
+
+def test_replay_rejects_the_other_direction():
+    with pytest.raises(aperture.ApertureError, match="step down"):
+        aperture.replay(recorded_log(1, 196e-12), -1, 1.8)
+    with pytest.raises(aperture.ApertureError, match="step up"):
+        aperture.replay(recorded_log(-1, 196e-12), 1, 1.8)
+
+
 def test_replay_rejects_a_flipped_bracket_end():
     lines = ["aperture_run 0 -3E-10 0 1.8 0 1.8", "aperture_run 1 9E-10 0 1.8 0 1.8"]
     with pytest.raises(aperture.ApertureError):
@@ -84,6 +113,14 @@ def test_replay_rejects_a_run_at_the_wrong_offset():
     lines = ["aperture_run 0 -3E-10 0 1.8 1.8 0", "aperture_run 1 8E-10 0 1.8 0 1.8"]
     with pytest.raises(aperture.ApertureError):
         aperture.replay("\n".join(lines), 1, 1.8)
+
+
+def test_replay_rejects_a_short_or_garbled_log():
+    log = recorded_log(1, 196e-12)
+    with pytest.raises(aperture.ApertureError, match="stopped after 11"):
+        aperture.replay(log.rsplit("\n", 1)[0], 1, 1.8)
+    with pytest.raises(aperture.ApertureError):
+        aperture.replay(log.replace(" 1.8 0\n", " 1.8 x\n", 1), 1, 1.8)
 
 
 def test_edge_lead_needs_both_edges():

@@ -423,17 +423,23 @@ def recorded_search(point, preset_high, vddd=1.8):
     return decisions
 
 
-def test_memory_trip_known_answer():
+def memory_replay(decisions, preset_high):
+    return trip.replay(decisions, -blocks.MEMORY_BRACKET, blocks.MEMORY_BRACKET, 1.8,
+                       count=blocks.MEMORY_DECISIONS, preset=preset_high)
+
+
+def test_memory_replay_known_answer():
     for point, high in ((0.3e-3, True), (-0.2e-3, False)):
-        found = blocks.memory_trip(recorded_search(point, high), 1.8, high)
+        found, resolution = memory_replay(recorded_search(point, high), high)
+        assert resolution == pytest.approx(20e-3 / 2**14 / 2)
         assert found == pytest.approx(point, abs=2e-6)
 
 
-def test_memory_trip_rejects_a_preset_on_the_wrong_side_or_a_short_search():
+def test_memory_replay_rejects_a_preset_on_the_wrong_side_or_a_short_search():
     decisions = recorded_search(0.3e-3, True)
-    with pytest.raises(blocks.BlockError):
-        blocks.memory_trip(decisions, 1.8, False)
-    with pytest.raises(blocks.BlockError):
-        blocks.memory_trip(decisions[:-1], 1.8, True)
-    with pytest.raises(blocks.BlockError):
-        blocks.memory_trip(decisions + decisions[-1:], 1.8, True)
+    with pytest.raises(trip.TripError, match="preset"):
+        memory_replay(decisions, False)
+    with pytest.raises(trip.TripError, match="stopped after 15"):
+        memory_replay(decisions[:-1], True)
+    with pytest.raises(trip.TripError, match="beyond"):
+        memory_replay(decisions + decisions[-1:], True)

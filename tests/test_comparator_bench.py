@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from sim import blocks
+
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("comparator_delay", ROOT / "benches" / "comparator_delay.py")
 bench = importlib.util.module_from_spec(spec)
@@ -27,8 +29,8 @@ Cmaster master VSS 1p
 Ebuffer copy VSS master VSS 1
 Sslave copy slave CLK VSS closed_high
 Cslave slave VSS 1p
-Bp rawp VSS V = v(VDDD) * (0.5 + 0.5 * tanh((v(slave) - {trip}) / 1e-5))
-Bn rawn VSS V = v(VDDD) * (0.5 - 0.5 * tanh((v(slave) - {trip}) / 1e-5))
+Bp rawp VSS V = v(VDDD) * (0.5 + 0.5 * tanh((v(slave) - {trip}) / {width}))
+Bn rawn VSS V = v(VDDD) * (0.5 - 0.5 * tanh((v(slave) - {trip}) / {width}))
 Rp rawp OUTP 1k
 Rn rawn OUTN 1k
 Cp OUTP VSS 1p
@@ -45,11 +47,11 @@ Rdout DOUT VSS 1k
 """
 
 
-def ideal(tmp_path, monkeypatch, trip):
+def ideal(tmp_path, monkeypatch, trip, width=1e-5):
     header = tmp_path / "header.spice"
     header.write_text("* ideal\n.temp 27\n")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(STUB.format(trip=trip))
+    netlist.write_text(STUB.format(trip=trip, width=width))
     folder = tmp_path / "run"
     folder.mkdir()
     for name, value in (("HEADER", header), ("NETLIST", netlist), ("DIR", folder),
@@ -92,3 +94,13 @@ def test_bench_prints_both_delays_and_the_margin(tmp_path, monkeypatch, capsys):
     margins = [float(line.split("=")[1]) for line in printed if line.startswith("delay_margin_ns =")]
     assert delays == pytest.approx([0.6931, 0.6931], abs=0.01)
     assert margins == pytest.approx([8 - 0.6931], abs=0.01)
+
+
+def test_memory_deck_finds_the_same_trip_after_either_decision(tmp_path, monkeypatch):
+    print("searching an ideal comparator after a high and after a low decision", flush=True)
+    # Sharpen the stub's outputs, because a 16-decision search ends within a microvolt of the trip
+    ideal(tmp_path, monkeypatch, -2.3e-3, width=1e-8)
+    points = blocks.comparator_memory()
+    resolution = 2 * blocks.MEMORY_BRACKET / 2**(blocks.MEMORY_DECISIONS - 2) / 2
+    assert abs(points["high"] + 2.3e-3) <= resolution
+    assert abs(points["low"] + 2.3e-3) <= resolution

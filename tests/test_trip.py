@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from sim.trip import Decision, TripError, bisect, crossing, decision, margin, read_decisions, replay
+from sim.trip import Decision, TripError, bisect, crossing, decision, margin, read_decisions, replay, search
 
 
 def comparator(trip_point):
@@ -114,14 +114,14 @@ def test_crossing_rejects_bad_waveform(case):
         crossing(time, values, 0.9, 0.0, direction)
 
 
-def search_records(trip_point, count=12, low=-50e-3, high=50e-3, vddd=1.8):
+def search_records(trip_point, count=12, low=-50e-3, high=50e-3, vddd=1.8, preset=False, above=True):
     """Return the decisions that the deck's search would echo for an ideal comparator."""
     records = []
     outputs = {True: (vddd, 0.0), False: (0.0, vddd)}
     for index in range(count):
         level = low if index == 0 else high if index == 1 else 0.5 * (low + high)
         answer = level > trip_point
-        records.append(Decision(level, 0.0, vddd, *outputs[answer]))
+        records.append(Decision(level, *outputs[preset], *outputs[answer == above]))
         if index > 1:
             if answer:
                 high = level
@@ -140,6 +140,35 @@ def test_replay_finds_known_trip(trip_point):
 def test_replay_agrees_with_bisect():
     decide, _ = comparator(-4.1e-3)
     assert replay(search_records(-4.1e-3), -50e-3, 50e-3, 1.8) == bisect(decide, -50e-3, 50e-3)
+
+
+@pytest.mark.parametrize("preset", [False, True])
+@pytest.mark.parametrize("above", [False, True])
+def test_replay_follows_the_preset_and_the_sense(preset, above):
+    records = search_records(0.3e-3, count=16, low=-10e-3, high=10e-3, preset=preset, above=above)
+    point, resolution = replay(records, -10e-3, 10e-3, 1.8, count=16, preset=preset, above=above)
+    assert resolution == pytest.approx(20e-3 / 2**14 / 2)
+    assert abs(point - 0.3e-3) <= resolution
+    with pytest.raises(TripError, match=f"leave {'OUTN' if preset else 'OUTP'} high"):
+        replay(records, -10e-3, 10e-3, 1.8, count=16, preset=not preset, above=above)
+    with pytest.raises(TripError, match="sense flipped"):
+        replay(records, -10e-3, 10e-3, 1.8, count=16, preset=preset, above=not above)
+
+
+def test_replay_takes_the_levels_to_six_digits():
+    records = [record._replace(level=float(f"{record.level:.6g}")) for record in search_records(-4.1e-3)]
+    assert replay(records, -50e-3, 50e-3, 1.8) == replay(search_records(-4.1e-3), -50e-3, 50e-3, 1.8)
+    times = search_records(196e-12, low=-0.3e-9, high=0.9e-9)
+    printed = [record._replace(level=float(f"{record.level:.6g}")) for record in times]
+    point, resolution = replay(printed, -0.3e-9, 0.9e-9, 1.8)
+    assert abs(point - 196e-12) <= resolution
+
+
+def test_replay_catches_a_level_off_by_the_last_step():
+    records = search_records(196e-12, low=-0.3e-9, high=0.9e-9)
+    records[-1] = records[-1]._replace(level=records[-1].level + 1.2e-9 / 2**11)
+    with pytest.raises(TripError, match="bisection asks"):
+        replay(records, -0.3e-9, 0.9e-9, 1.8)
 
 
 def test_replay_catches_a_wrong_level():
@@ -175,6 +204,27 @@ def test_replay_needs_exactly_the_search(count):
     records = search_records(3.37e-3, count=count)
     with pytest.raises(TripError):
         replay(records, -50e-3, 50e-3, 1.8)
+
+
+def test_search_runs_the_caller_lines_and_reads_the_given_outputs():
+    text = search("probe_run", -3e-10, 9e-10, 12, "alter @vx[dc] = $&level\ntran 1e-09 5e-08",
+                  ("cmpp", "cmpn"), 3.5e-08)
+    lines = [line.strip() for line in text.splitlines()]
+    assert lines[:4] == ["let low = -3e-10", "let high = 9e-10", "let count = 0", "while count lt 12"]
+    assert text.count("\n  alter @vx[dc] = $&level\n  tran 1e-09 5e-08\n") == 1
+    assert "meas tran preset_outp find v(cmpp) at=3.5e-08" in lines
+    assert "meas tran preset_outn find v(cmpn) at=3.5e-08" in lines
+    assert "let outn = v(cmpn)[length(v(cmpn)) - 1]" in lines
+    assert "echo probe_run $&count $&level $&preset_outp $&preset_outn $&outp $&outn" in lines
+    assert lines[-1] == "end"
+
+
+@pytest.mark.parametrize("above, higher", [(True, "if outp gt outn"), (False, "if outn gt outp")])
+def test_search_moves_the_upper_end_on_the_given_side(above, higher):
+    lines = [line.strip() for line in search("t", -1, 1, 4, "tran 1n 2n", ("p", "n"), 1e-9, above).splitlines()]
+    index = lines.index(higher)
+    assert lines[index + 1] == "let const.high = level"
+    assert lines[index + 3] == "let const.low = level"
 
 
 LOG = """No. of Data Rows : 501
