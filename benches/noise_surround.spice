@@ -25,28 +25,14 @@ VCM vcms 0 0.9
 RCM vcms vcm 1k
 IBIAS VDDA ibias 10u
 XBIAS ibias ib1 ib2 VDDA 0 bias
-CWR ibias 0 10f
-CW1 ib1 0 10f
-CW2 ib2 0 10f
+XWB ibias ib1 ib2 0 bias_wires
 
 XA1 VG1P VG1N X1P X1N X1P X1N vcm ib1 VDDA 0 ota
-* A1 wire estimates
-CWA1B ib1 0 5f
-CWA1V vcm 0 5f
-CWA1P X1P 0 5f
-CWA1N X1N 0 5f
-CW1P X1P 0 10f
-CW1N X1N 0 10f
+XWA1 ib1 vcm X1P X1N X1P X1N 0 amplifier_wires
 
 XN2 X1P X1N vg2p vg2n X2P X2N T0 T1 T2 0 network2
 XA2 vg2p vg2n X2P X2N X2P X2N vcm ib2 VDDA 0 ota
-* A2 wire estimates
-CWA2B ib2 0 5f
-CWA2V vcm 0 5f
-CWA2P X2P 0 5f
-CWA2N X2N 0 5f
-CW2P X2P 0 10f
-CW2N X2N 0 10f
+XWA2 ib2 vcm X2P X2N X2P X2N 0 amplifier_wires
 XSUM X1P X1N X2P X2N sump sumn 0 summer
 
 LDC1P X1N l1p 1e12

@@ -7,9 +7,7 @@ VCM vcms 0 dc 0.9 pwl(0 0 1u 0.9)
 RCM vcms vcm 1k
 IBIAS vdda ibias dc 10u pwl(0 0 1u 10u)
 XBIAS ibias ib1 ib2 vdda 0 bias
-CWR ibias 0 10f
-CW1 ib1 0 10f
-CW2 ib2 0 10f
+XWB ibias ib1 ib2 0 bias_wires
 
 * trim pins, code 3 until the control section changes them
 VT0 st0 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -39,24 +37,12 @@ CCMN sumn 0 40f
 * integrator 1 as the source of x1 and the resonator's load
 XN1 inp inn vg1p vg1n x2p x2n x1p x1n t0 t1 t2 0 network1
 XA1 vg1p vg1n x1p x1n x1p x1n vcm ib1 vdda 0 ota
-* A1 wire estimates
-CWA1B ib1 0 5f
-CWA1V vcm 0 5f
-CWA1P x1p 0 5f
-CWA1N x1n 0 5f
-CW1P x1p 0 10f
-CW1N x1n 0 10f
+XWA1 ib1 vcm x1p x1n x1p x1n 0 amplifier_wires
 
 * integrator 2, opened at the OTA outputs
 XN2 x1p x1n vg2p vg2n x2p x2n t0 t1 t2 0 network2
 XA2 vg2p vg2n a2p a2n x2p x2n vcm ib2 vdda 0 ota
-* A2 wire estimates
-CWA2B ib2 0 5f
-CWA2V vcm 0 5f
-CWA2P a2p 0 5f
-CWA2N a2n 0 5f
-CW2P x2p 0 10f
-CW2N x2n 0 10f
+XWA2 ib2 vcm a2p a2n x2p x2n 0 amplifier_wires
 VPP a2p x2p dc 0 ac 0
 VPN a2n x2n dc 0 ac 0
 IPP 0 x2p dc 0 ac 0

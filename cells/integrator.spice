@@ -76,26 +76,19 @@ CWP VGP VSS 5f $ summing wire estimate
 CWN VGN VSS 5f $ summing wire estimate
 .ends network2
 
+* amplifier and bias wire estimates
+.include wires.spice
+
 * First integrator, x1
 .subckt integrator1 INP INN VGP VGN XRP XRN OUTP OUTN TRIM0 TRIM1 TRIM2 VCM IBN VDDA VSS
 XNET INP INN VGP VGN XRP XRN OUTP OUTN TRIM0 TRIM1 TRIM2 VSS network1
 XOTA VGP VGN OUTP OUTN OUTP OUTN VCM IBN VDDA VSS ota
-CWOB IBN VSS 5f $ amplifier bias wire estimate
-CWOV VCM VSS 5f $ amplifier reference wire estimate
-CWOP OUTP VSS 5f $ amplifier output wire estimate
-CWON OUTN VSS 5f $ amplifier output wire estimate
-CWP OUTP VSS 10f $ route to the summer and integrator2, estimate
-CWN OUTN VSS 10f $ route to the summer and integrator2, estimate
+XWIRES IBN VCM OUTP OUTN OUTP OUTN VSS amplifier_wires $ route to the summer and integrator2
 .ends integrator1
 
 * Second integrator, x2
 .subckt integrator2 INP INN OUTP OUTN TRIM0 TRIM1 TRIM2 VCM IBN VDDA VSS
 XNET INP INN vgp vgn OUTP OUTN TRIM0 TRIM1 TRIM2 VSS network2
 XOTA vgp vgn OUTP OUTN OUTP OUTN VCM IBN VDDA VSS ota
-CWOB IBN VSS 5f $ amplifier bias wire estimate
-CWOV VCM VSS 5f $ amplifier reference wire estimate
-CWOP OUTP VSS 5f $ amplifier output wire estimate
-CWON OUTN VSS 5f $ amplifier output wire estimate
-CWP OUTP VSS 10f $ route to the summer and resonator, estimate
-CWN OUTN VSS 10f $ route to the summer and resonator, estimate
+XWIRES IBN VCM OUTP OUTN OUTP OUTN VSS amplifier_wires $ route to the summer and resonator
 .ends integrator2

@@ -4,9 +4,7 @@
 
 * bias
 XBIAS IBIAS ib1 ib2 VDDA VSS bias
-CWR IBIAS VSS 10f $ pad wire estimate
-CW1 ib1 VSS 10f $ routing to the amplifiers, estimate
-CW2 ib2 VSS 10f
+XWB IBIAS ib1 ib2 VSS bias_wires
 
 * loop filter
 XINT1 INP INN vg1p vg1n x2p x2n x1p x1n TRIM1_0 TRIM1_1 TRIM1_2 VCM ib1 VDDA VSS integrator1

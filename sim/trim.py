@@ -124,9 +124,7 @@ def netlist():
         lines += [
             f"IBIAS{name} vdda ibias{name} {ramp.format(level='10u')}",
             f"XBIAS{name} ibias{name} ib1{name} ib2{name} vdda 0 bias",
-            f"CWR{name} ibias{name} 0 10f",
-            f"CW1{name} ib1{name} 0 10f",
-            f"CW2{name} ib2{name} 0 10f",
+            f"XWB{name} ibias{name} ib1{name} ib2{name} 0 bias_wires",
             f"VA{name} sa{name} 0 pwl(0 0 {RAMP_TIME} 0.9 {STEP_TIME} 0.9 {STEP_TIME + 1e-9} {high})",
             f"VB{name} sb{name} 0 pwl(0 0 {RAMP_TIME} 0.9 {STEP_TIME} 0.9 {STEP_TIME + 1e-9} {low})",
             f"RA{name} sa{name} a{name} 100",
