@@ -3,6 +3,7 @@
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,9 @@ BENCHES = modulator.ROOT / "benches"
 VCM = modulator.VCM
 PERIOD = modulator.PERIOD
 
+# simulators side by side in one extraction
+WORKERS = 3
+
 # DC bench, differential drive
 DRIVE = 0.1
 
@@ -25,7 +29,7 @@ HOLD_SPAN = 1.4
 HOLD_POINTS = 29
 HOLD_FEEDBACK = 10e6
 HOLD_CURRENT = 0.2e-6
-HOLD_STEP = 1e-9
+HOLD_STEP = 2.5e-9
 FIRST_SPAN = 0.4
 FIRST_POINTS = 33
 FIRST_SLOPE_STEP = 1e-3
@@ -348,8 +352,8 @@ def trim_pins(prefix, code):
 
 # Benches
 
-def trim_search(res_scale):
-    result = trim.search(res_scale)
+def trim_values(result):
+    """Codes, ratios and RC products of a trim search's result."""
     values = {}
     for index, key in enumerate(trim.NOMINAL_RC, start=1):
         values[f"trim{index}_code"] = int(result[key]["code"])
@@ -821,8 +825,46 @@ def noise(res_scale):
     return density
 
 
-def extract(res_scale=None):
+def passive_group(codes, res_scale):
+    """Conductances and string step responses of the networks and DACs."""
+    values = dc_bench(codes, res_scale)
+    values.update(network_responses(codes, values, res_scale))
+    return values
+
+
+def amplifier(index, code, res_scale):
+    """Crossover, hold table and first-stage table of one amplifier under its real load."""
+    values = {f"ota{index}_wc_rad_s": crossover(index, code, res_scale)}
+    x, table, drains = hold_sweep(index, res_scale)
+    values[f"ota{index}_hold_x_v"], values[f"ota{index}_hold_vx_v"] = x, table
+    progress(f"amplifier {index}: G(0) {table[HOLD_POINTS // 2] * 1e3:+.4f} mV, "
+             f"G(+1.4 V) {table[-1] * 1e3:+.3f} mV, drains {drains[0]:.4f} and {drains[1]:.4f} V")
+    vx, table = first_sweep(index, drains, res_scale)
+    values[f"ota{index}_first_vx_v"], values[f"ota{index}_first_s_v"] = vx, table
+    progress(f"amplifier {index}: S(+0.4 V) {table[-1]:.4f} V")
+    return values
+
+
+def quantizer_group(res_scale):
+    """DAC timing and levels, sampling instant, comparator and noise, and the summing-node step record."""
+    timing, step = quantizer_runs(res_scale)
+    values = quantizer_timing(timing, spice.parameter("vddd"))
+
+    # Sample where the comparator decides, timed from the CLK pin as the DAC edges are
+    instant = aperture.find("blocks_aperture")
+    progress(f"sampling instant {instant['pin_s'] * 1e12:.0f} ps after the CLK pin, "
+             f"{instant['pin_s'] * 1e12 - values['clk_to_sample_s'] * 1e12:.0f} ps after the internal clock")
+    values["clk_to_sample_s"] = instant["pin_s"]
+    values.update(comparator())
+    values["noise_density_v"] = noise(res_scale)
+    return values, step
+
+
+def extract(res_scale=None, searched=None):
     """Measure the model's parameters at the current corner and sample, in SI units.
+
+    searched is the bench's own trim search at the same passives, where it
+    has run one, so that the search is not run twice.
 
     Every voltage is differential, p minus n, and every conductance is the
     current into the held p node less the current into the held n node, per
@@ -859,38 +901,19 @@ def extract(res_scale=None):
     rising 50% point to the comparator's sampling instant, the middle of its
     aperture.
     """
-    values = trim_search(res_scale)
+    values = trim_values(trim.search(res_scale) if searched is None else searched)
     codes = (values["trim1_code"], values["trim2_code"])
 
-    # Passive networks and DACs
-    conductances = dc_bench(codes, res_scale)
-    values.update(conductances)
-    values.update(network_responses(codes, conductances, res_scale))
-
-    # Amplifiers under their real loads
-    for index in (1, 2):
-        values[f"ota{index}_wc_rad_s"] = crossover(index, codes[index - 1], res_scale)
-        x, table, drains = hold_sweep(index, res_scale)
-        values[f"ota{index}_hold_x_v"], values[f"ota{index}_hold_vx_v"] = x, table
-        progress(f"amplifier {index}: G(0) {table[HOLD_POINTS // 2] * 1e3:+.4f} mV, "
-                 f"G(+1.4 V) {table[-1] * 1e3:+.3f} mV, drains {drains[0]:.4f} and {drains[1]:.4f} V")
-        vx, table = first_sweep(index, drains, res_scale)
-        values[f"ota{index}_first_vx_v"], values[f"ota{index}_first_s_v"] = vx, table
-        progress(f"amplifier {index}: S(+0.4 V) {table[-1]:.4f} V")
-
-    # Quantizer, summing node and comparator
-    timing, step = quantizer_runs(res_scale)
-    values.update(quantizer_timing(timing, spice.parameter("vddd")))
-
-    # Sample where the comparator decides, timed from the CLK pin as the DAC edges are
-    instant = aperture.find("blocks_aperture")
-    progress(f"sampling instant {instant['pin_s'] * 1e12:.0f} ps after the CLK pin, "
-             f"{instant['pin_s'] * 1e12 - values['clk_to_sample_s'] * 1e12:.0f} ps after the internal clock")
-    values["clk_to_sample_s"] = instant["pin_s"]
-    values["sum_response"] = summer_response(step, conductances)
-    values.update(comparator())
-
-    values["noise_density_v"] = noise(res_scale)
+    # Run the four independent groups side by side, one simulator each
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        quantizer = pool.submit(quantizer_group, res_scale)
+        amplifiers = [pool.submit(amplifier, index, codes[index - 1], res_scale) for index in (1, 2)]
+        passives = pool.submit(passive_group, codes, res_scale)
+        for job in [passives, *amplifiers]:
+            values.update(job.result())
+        group, step = quantizer.result()
+    values.update(group)
+    values["sum_response"] = summer_response(step, values)
 
     if set(values) != set(KEYS):
         raise BlockError("parameters differ from the model's keys: " + ", ".join(sorted(set(values) ^ set(KEYS))))

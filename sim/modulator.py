@@ -22,6 +22,12 @@ C2 = 0.3
 
 SUPPLY_PINS = ("vdda", "vddd", "vrefp", "vrefn", "vcm")
 
+# Step limits of the whole-loop transients, each chosen by a run recorded in
+# doc/simulation.md. A loop is chaotic, so a looser step is judged on each
+# row's figure, never on the bitstream.
+LOOP_STEP = 100e-12
+DC_STEP = 250e-12
+
 
 def include(name):
     """Return the .include line of a level above the cells."""
@@ -80,8 +86,8 @@ def sample_times(cycles):
     return [FIRST_EDGE + EDGE / 2 + n * PERIOD for n in range(cycles)]
 
 
-def closed_loop(vdd, vddd, codes, stimulus, cycles, save=(), duty=DUTY):
-    """Netlist and analysis of the whole modulator for cycles clock periods."""
+def closed_loop(vdd, vddd, codes, stimulus, cycles, save=(), duty=DUTY, step=LOOP_STEP):
+    """Netlist and analysis of the whole modulator for cycles clock periods, with step as the step limit."""
     stop = FIRST_EDGE + (cycles + 0.5) * PERIOD
     nodes = ["v(clk)", "v(dout)", "v(vdda)", "v(vddd)", "v(vrefp)", "v(vrefn)", "v(vcm)",
              "v(ibias)", "i(vvdda)", "i(vvddd)", "i(vvrefp)", "i(vvrefn)", "i(vvcm)"] + list(save)
@@ -98,40 +104,14 @@ def closed_loop(vdd, vddd, codes, stimulus, cycles, save=(), duty=DUTY):
 Xdut inp inn vrefp vrefn vcm ibias clk t1_0 t1_1 t1_2 t2_0 t2_1 t2_2 dout vdda vddd 0 maydel
 Cdout dout 0 10f
 """
-        + transient(stop, nodes, "loop.txt")
+        + transient(stop, nodes, "loop.txt", step)
     )
 
 
-# Step limits of the loop transients, each chosen by a run recorded in
-# doc/simulation.md. Within a fine window the step is forced to FINE_STEP by
-# breakpoints, so that a fit of the simulator's own points has enough of them.
-LOOP_STEP = 100e-12
-FINE_STEP = 100e-12
-
-
-def grid(windows, step=FINE_STEP):
-    """A bench-only source whose PWL corners put a time point every step within each (start, stop) window."""
-    times = []
-    for start, stop in sorted(windows):
-        if not stop > start:
-            raise ValueError(f"fine window {start:g} to {stop:g} is empty")
-        count = int(round((stop - start) / step))
-        times.extend(start + index * step for index in range(count + 1))
-    times = sorted(set(round(time, 15) for time in times if time > 0))
-    if not times:
-        return ""
-    corners = " ".join(f"{time:.6g} 0" for time in times)
-    return f"""
-* time points in the fine windows, bench only
-Vgrid grid 0 pwl(0 0 {corners})
-Rgrid grid 0 1k
-"""
-
-
-def transient(stop, nodes, output, step=LOOP_STEP, fine=()):
-    """Transient to stop with a step limit, finer within the fine windows, writing nodes to output."""
+def transient(stop, nodes, output, step=LOOP_STEP):
+    """Transient to stop with a step limit, writing nodes to output."""
     names = " ".join(nodes)
-    return grid(fine) + f"""
+    return f"""
 .tran 50p {stop:.6g} 0 {step:.6g}
 .control
 set wr_singlescale

@@ -13,9 +13,10 @@ LATCH_DELAY = 2e-9
 DUTIES = (0.492, 0.508)
 FIT_WINDOW = (1.0e-9, 0.4e-9)
 
-# The settling cycles take the loop's step limit, and the pattern's cycles
-# the fine one, from ahead of the first fit window to the end
-FINE_BEFORE = 1.5e-9
+# The line fit reads the simulator's own points, and a 250 ps limit moved
+# the error by 0.036% at tt, near a tenth of the least margin, so the
+# pulse benches keep 100 ps
+STEP = 100e-12
 STATES = ("x1p", "x1n", "x2p", "x2n", "sump", "sumn")
 
 # Summer resistors per side, for the unit of the ideal 2, 3, 4 response. They
@@ -123,14 +124,8 @@ Cdout dout 0 10f
 * retimer input load that the comparator would see
 XLOAD cmpp cmpn clk lq lqb ldout vddd 0 retimer
 """
-        + modulator.transient(stop, nodes, output, fine=fine_windows())
+        + modulator.transient(stop, nodes, output, step=STEP)
     )
-
-
-def fine_windows():
-    """The pattern's cycles after SETTLE, where the inverted bit and its three samples lie."""
-    return [(modulator.FIRST_EDGE + SETTLE * modulator.PERIOD - FINE_BEFORE,
-             modulator.FIRST_EDGE + (CYCLES + 0.5) * modulator.PERIOD)]
 
 
 def differential(data, name):

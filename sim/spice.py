@@ -106,7 +106,10 @@ def run(name, body, temp=None, res_scale=None):
     """Write deck NAME from the corner header, the cells and BODY, run it and return its log."""
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    # Write the start-up file once, since several decks may start at once
+    init = folder / ".spiceinit"
+    if not init.is_file() or init.read_text() != SPICEINIT:
+        init.write_text(SPICEINIT)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(

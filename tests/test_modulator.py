@@ -1,7 +1,5 @@
 """Tests of the bitstream sampling and the testbench sources."""
 
-import re
-
 import numpy as np
 import pytest
 
@@ -89,21 +87,7 @@ def test_supplies_reject_a_garbled_duty():
             modulator.supplies(1.8, 1.8, duty)
 
 
-def test_grid_puts_a_corner_every_step_in_each_window():
-    text = modulator.grid([(2e-9, 2.3e-9), (1e-9, 1.2e-9)])
-    corners = re.search(r"pwl\(([^)]*)\)", text).group(1).split()
-    times = [float(value) for value in corners[::2]]
-    assert times == pytest.approx([0, 1e-9, 1.1e-9, 1.2e-9, 2e-9, 2.1e-9, 2.2e-9, 2.3e-9], abs=1e-15)
-    assert all(float(value) == 0 for value in corners[1::2])
-
-
-def test_grid_rejects_an_empty_window_and_gives_nothing_for_none():
-    with pytest.raises(ValueError):
-        modulator.grid([(2e-9, 2e-9)])
-    assert modulator.grid([]) == ""
-
-
 def test_transient_takes_the_step_limit():
     text = modulator.transient(1e-6, ["v(dout)"], "loop.txt", step=100e-12)
     assert ".tran 50p 1e-06 0 1e-10" in text
-    assert "Vgrid" not in text
+    assert ".tran 50p 1e-06 0 2.5e-10" in modulator.transient(1e-6, ["v(dout)"], "loop.txt", step=250e-12)
