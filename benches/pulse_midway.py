@@ -24,8 +24,7 @@ def main():
     spice.figure("instant_ps", instant * 1e12)
 
     # Measure the response in both bit polarities at both ends of the CLK duty
-    for duty in pulse.DUTIES:
-        pulse.respond(vdd, vddd, codes, duty, instant, res_scale=scale)
+    pulse.respond_both(vdd, vddd, codes, instant, res_scale=scale)
     return 0
 
 

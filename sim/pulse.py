@@ -1,5 +1,6 @@
 """Loop pulse response, loop opened at the retimer's input."""
 
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -111,7 +112,7 @@ def netlist(vdd, vddd, codes, bits, output, duty, edge=modulator.EDGE):
         + modulator.trim_pins("t2_", codes[1])
         + modulator.dc_input(0)
         + drive(bits, vddd)
-        + f"""
+        + """
 * loop opened at the retimer's input
 XBIAS ibias ib1 ib2 vdda 0 bias
 XWB ibias ib1 ib2 0 bias_wires
@@ -148,12 +149,13 @@ def simulate(label, vdd, vddd, codes, bits, duty, res_scale=None, edge=modulator
 
 
 def respond(vdd, vddd, codes, duty, instant, res_scale=None, edge=modulator.EDGE):
-    """Measure the pulse response in both bit polarities and print the figures.
+    """Measure the pulse response in both bit polarities and return the figures as (name, value).
 
     instant is the comparator's sampling instant after its internal clock's
     crossing, and edge the length of the CLK pin's linear ramp.
     """
     tag = f"{duty * 1000:.0f}"
+    figures = []
     print(f"pulse_response: CLK duty {duty * 100:.1f}%", flush=True)
 
     # Run the pattern alone
@@ -161,7 +163,7 @@ def respond(vdd, vddd, codes, duty, instant, res_scale=None, edge=modulator.EDGE
 
     # Report the CLK edge at the pin, 10-90%
     rise = measure.transition_times(base["time"], base["v(clk)"], 0.1 * vddd, 0.9 * vddd, "rising")
-    spice.figure("clk_rise_ps", np.median(rise) * 1e12)
+    figures.append(("clk_rise_ps", np.median(rise) * 1e12))
 
     # Sample at the comparator's sampling instant. The latch's kickback depends
     # on its decision and reaches the summing node within the clock edge, so each
@@ -170,7 +172,7 @@ def respond(vdd, vddd, codes, duty, instant, res_scale=None, edge=modulator.EDGE
     if edges.size < CYCLES:
         raise ValueError(f"{edges.size} sampling edges in {CYCLES} cycles")
     x1, x2 = differential(base, "x1"), differential(base, "x2")
-    print(f"pulse_response: base x1 {x1.min():.3f} to {x1.max():.3f} V, "
+    print(f"pulse_response: {tag} base x1 {x1.min():.3f} to {x1.max():.3f} V, "
           f"x2 {x2.min():.3f} to {x2.max():.3f} V", flush=True)
 
     # Invert one bit of each polarity, the first response sample against half the third
@@ -187,10 +189,10 @@ def respond(vdd, vddd, codes, duty, instant, res_scale=None, edge=modulator.EDGE
             (base["time"], differential(base, "sum")),
             (inverted["time"], differential(inverted, "sum")),
             times, step, window=FIT_WINDOW, ahead=instant)
-        print(f"pulse_response: bit {index} inverted ({label})", flush=True)
+        print(f"pulse_response: {tag} bit {index} inverted ({label})", flush=True)
         for name in ("l1", "l2", "l3", "error_pct"):
-            spice.figure(name, result[name])
-        spice.figure("error_margin_pct", limit - abs(result["error_pct"]))
+            figures.append((name, result[name]))
+        figures.append(("error_margin_pct", limit - abs(result["error_pct"])))
 
         # Check both runs' states from one pattern before the bit to the third sample
         peaks = []
@@ -199,13 +201,24 @@ def respond(vdd, vddd, codes, duty, instant, res_scale=None, edge=modulator.EDGE
             peaks.append(measure.peak_states(differential(run, "x1")[mask],
                                              differential(run, "x2")[mask]))
         for run_label, peak in zip(("base", label), peaks):
-            spice.figure(f"x1_peak_{run_label}", peak["x1_peak"])
-            spice.figure(f"x2_peak_{run_label}", peak["x2_peak"])
+            figures.append((f"x1_peak_{run_label}", peak["x1_peak"]))
+            figures.append((f"x2_peak_{run_label}", peak["x2_peak"]))
         if any(peak["exceeded"] for peak in peaks):
             raise ValueError("a state passed its peak limit, so the response includes compression")
         errors.append(result["error_pct"])
 
     # Report the DAC edge and the agreement of both polarities
     dac_edges = measure.crossings(base["time"], base["v(xq.xdac.drvp)"], modulator.VCM, "rising")
-    spice.figure("dac_edge_ns", (measure.edge_delays(edges, dac_edges[-1:])[0] - instant) * 1e9)
-    spice.figure("polarity_gap_pct", abs(errors[0] - errors[1]))
+    figures.append(("dac_edge_ns", (measure.edge_delays(edges, dac_edges[-1:])[0] - instant) * 1e9))
+    figures.append(("polarity_gap_pct", abs(errors[0] - errors[1])))
+    return figures
+
+
+def respond_both(vdd, vddd, codes, instant, res_scale=None, edge=modulator.EDGE):
+    """Measure both ends of the CLK duty side by side, one simulator each, and print the figures in order."""
+    with ThreadPoolExecutor(max_workers=len(DUTIES)) as pool:
+        jobs = [pool.submit(respond, vdd, vddd, codes, duty, instant, res_scale, edge) for duty in DUTIES]
+        results = [job.result() for job in jobs]
+    for figures in results:
+        for name, value in figures:
+            spice.figure(name, value)
