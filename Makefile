@@ -55,7 +55,7 @@ signoff: layout
 		echo "signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || status=1; \
 	done; \
-	$(PYTHON) scripts/time_table.py build/signoff/maydel > build/ci_time.md || status=1; \
+	$(PYTHON) scripts/time_table.py build/signoff/maydel signoff/maydel.toml > build/ci_time.md || status=1; \
 	cat build/ci_time.md; \
 	exit $$status
 

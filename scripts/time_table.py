@@ -3,11 +3,13 @@
 import json
 import re
 import sys
+import tomllib
 from collections import defaultdict
 from pathlib import Path
 
 CPU_LINE = re.compile(r"(?m)^(?:spice|model): (\S+) took ([0-9.]+) s of CPU$")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+DEFAULT_MINUTES = 30
 
 
 class RecordError(RuntimeError):
@@ -60,12 +62,21 @@ def minutes(seconds):
     return f"{seconds / 60:.1f}"
 
 
-def table(runs, checks):
-    """Markdown of wall time by bench and corner, CPU share, the checks and the critical path."""
+def timeouts(config):
+    """Each bench's time-out in minutes from a configuration's [[bench]] entries."""
+    data = tomllib.loads(Path(config).read_text())
+    benches = data.get("bench")
+    if not benches:
+        raise RecordError(f"{config} names no bench")
+    return {bench["name"]: float(bench.get("minutes", DEFAULT_MINUTES)) for bench in benches}
+
+
+def table(runs, checks, limits=None):
+    """Markdown of wall time by bench and corner, CPU share, time-out, the checks and the critical path."""
     origin = min(run["start"] for run in runs)
     total_cpu = sum(run["cpu"] for run in runs)
-    lines = ["| bench | " + " | ".join(CORNERS) + " | samples | CPU, min | share |",
-             "|---" * (len(CORNERS) + 4) + "|"]
+    lines = ["| bench | " + " | ".join(CORNERS) + " | samples | CPU, min | share | longest of its time-out |",
+             "|---" * (len(CORNERS) + 5) + "|"]
     benches = defaultdict(list)
     for run in runs:
         benches[run["bench"]].append(run)
@@ -80,7 +91,10 @@ def table(runs, checks):
             walls = [run["end"] - run["start"] for run in samples]
             spread = f"{len(samples)} of {minutes(min(walls))} to {minutes(max(walls))}"
         cpu = sum(run["cpu"] for run in group)
-        lines.append(f"| {name} | " + " | ".join(cells) + f" | {spread} | {minutes(cpu)} | {100 * cpu / total_cpu:.0f}% |")
+        longest = max(run["end"] - run["start"] for run in group)
+        limit = (limits or {}).get(name, DEFAULT_MINUTES) * 60
+        lines.append(f"| {name} | " + " | ".join(cells) + f" | {spread} | {minutes(cpu)} | {100 * cpu / total_cpu:.0f}% "
+                     f"| {100 * longest / limit:.0f}% of {minutes(limit)} min |")
 
     # Critical path: the run that ended last, and when it could start
     last = max(runs, key=lambda run: run["end"])
@@ -112,8 +126,8 @@ def checks_of(report):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: time_table.py SIGNOFF_FOLDER", file=sys.stderr)
+    if len(argv) != 3:
+        print("usage: time_table.py SIGNOFF_FOLDER CONFIG", file=sys.stderr)
         return 2
     folder = Path(argv[1])
     try:
@@ -121,8 +135,8 @@ def main(argv):
         runs = collect(folder / "spec")
         report = folder / "report.json"
         checks = checks_of(report) if report.is_file() else []
-        sys.stdout.write(table(runs, checks))
-    except (RecordError, OSError, ValueError, KeyError) as error:
+        sys.stdout.write(table(runs, checks, timeouts(argv[2])))
+    except (RecordError, OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"time_table failed: {error}", file=sys.stderr)
         return 1
     return 0

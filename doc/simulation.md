@@ -4,10 +4,10 @@ Every transistor run in CI is single-threaded, and its cost is its time points t
 
 | setting | benches | run that chose it | figures, before and after | CPU, before and after |
 |---|---|---|---|---|
-| KLU in every deck with a transient and no noise analysis | all command benches | trim search at tt; pulse_midway at ff_hot (8bff6d8 with 100 ps) | trim ratios of all eight codes equal to six digits; midway error 7.589 and 7.610%, as 7.61% in the CI run of 77267e6 | 182 to 164 s (trim search) |
+| KLU in every deck with a transient and no noise analysis | all command benches | trim search at tt; pulse_midway at ff_hot; loop_tone at tt (8bff6d8, at 100 ps) | trim ratios of all eight codes equal to six digits; midway error 7.589 and 7.610%, as 7.61% in the CI run of 77267e6; loop_tone 57.32 dB and 2.687 mW, as in that run | kit notes: 14% on the loop |
 | trim start-up: supply ramp of 0.2 us and the step at 0.5 us, in place of 1 and 1.5 us | every trim search | trim search at tt and ss_cold (b677ae2 and its change) | ratios within 3e-5 (0.003%) at both corners, codes and residuals equal | 38.4 to 19.9 s at ss_cold |
 | hold sweep in 2.5 nA steps, in place of 1 nA | block benches of the model | both amplifiers' hold and first-stage sweeps at ss_cold (8bff6d8 and its change) | hold tables within 1.9 uV of a span of +-2.67 mV, drains and first-stage tables equal | 29.8 to 12.1 s per amplifier |
-| loop_dc at a 250 ps step limit, in place of 100 ps | loop_dc | loop_dc at tt and ss_cold (8bff6d8) | mean 0.2969 and start-up 5.8 cycles at tt in both, ss_cold below | 178.6 to 88.3 s at tt |
+| loop_dc at a 250 ps step limit, in place of 100 ps | loop_dc | loop_dc at tt and ss_cold (8bff6d8) | mean 0.2969 in both at both corners, start-up 5.8 cycles at tt and 6.8 at ss_cold in both | 178.6 to 88.3 s at tt, 178.2 to 93.5 s at ss_cold |
 
 Two looser settings were tried and not taken:
 - The trim search with a 0.1 us ramp, the step at 0.3 us and a 100 ns slope window moved the ratios by 8e-4 (0.08%) at ss_cold, about a fifth of the least pulse-response margin.
