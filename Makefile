@@ -5,6 +5,7 @@ PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CELL_CONFIGS := $(filter-out signoff/maydel.toml,$(CONFIGS))
 
 .PHONY: all run test unit layout layout-plots signoff pending crossings long-tone model-sweep decimator decimator-flow clean
 
@@ -48,12 +49,20 @@ layout:
 layout-plots: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/gds doc
 
-# Every configuration is run, then the modulator's time table is printed
-# from its run's records, whatever the verdicts were.
+# The drawn cells' configurations run on one core beside the modulator's,
+# each into its own log, and the logs are printed in order once all have
+# ended. The modulator's time table follows, whatever the verdicts were.
 signoff: layout
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build; status=0; \
+	echo "signoff run signoff/maydel.toml, with the cells' configurations beside it"; \
+	signoff run signoff/maydel.toml -j $(JOBS) > build/signoff_maydel.log 2>&1 & modulator=$$!; \
+	for config in $(CELL_CONFIGS); do \
+		signoff run $$config -j 1 > build/signoff_$$(basename $$config .toml).log 2>&1 || status=1; \
+	done; \
+	wait $$modulator || status=1; \
+	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config -j $(JOBS) || status=1; \
+		cat build/signoff_$$(basename $$config .toml).log; \
 	done; \
 	$(PYTHON) scripts/time_table.py build/signoff/maydel signoff/maydel.toml > build/ci_time.md || status=1; \
 	cat build/ci_time.md; \
