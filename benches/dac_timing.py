@@ -16,7 +16,7 @@ STOP = 131e-9
 STEP = 5e-12
 NODES = ("v(clk)", "v(xq.xcmp.clki)", "v(xq.q)", "v(xq.qb)", "v(vdd_cr)",
          "v(xq.xdac.drvp)", "v(xq.xdac.drvn)", "v(xq.xdk0.drvp)", "v(xq.xdk0.drvn)",
-         "i(vdd)", "i(vrefp)")
+         "i(vdd)", "i(vrefp)", "v(dout)")
 DRIVES = NODES[5:9]
 CURRENT_WINDOW = (35e-9, 97.5e-9)
 
@@ -80,6 +80,20 @@ def edge_times(data, instant, vddd):
     return np.array(sampled), np.array(pinned)
 
 
+def dout_times(data, vddd):
+    """DOUT's edge at VDDD/2 after sampling edges 2 to 4, from the CLK pin."""
+    time = data["time"]
+    clki = measure.crossings(time, data["v(xq.xcmp.clki)"], vddd / 2, "rising")
+    pins = measure.crossings(time, data["v(clk)"], vddd / 2, "rising")
+    if clki.size <= max(EDGES) or pins.size <= max(EDGES):
+        raise ValueError(f"{clki.size} internal and {pins.size} pin clock edges in the record")
+    edges = []
+    for k in EDGES:
+        pin = pins[pins <= clki[k]][-1]
+        edges.append(first_crossing(time, data["v(dout)"], vddd / 2, clki[k] + EDGE_AFTER) - pin)
+    return np.array(edges)
+
+
 def q_skews(data, vddd):
     """Q against QB at VDDD/2 after each falling CLK edge that moves them."""
     time = data["time"]
@@ -135,6 +149,11 @@ def main():
             spice.figure("edge_ns", value * 1e9)
         for value in pinned:
             spice.figure("edge_pin_ns", value * 1e9)
+        dout = dout_times(data, vddd)
+        print(f"dac_timing: duty {duty:g}, DOUT {dout.min() * 1e9:.3f} to {dout.max() * 1e9:.3f} ns "
+              f"after the CLK pin", flush=True)
+        for value in dout:
+            spice.figure("dout_pin_ns", value * 1e9)
         margin = min(sampled.min() * 1e9 - low, high - sampled.max() * 1e9)
         worst = margin if worst is None else min(worst, margin)
         for value in q_skews(data, vddd):

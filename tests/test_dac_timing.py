@@ -26,6 +26,7 @@ def record(edge_after, pin_lead=0.15e-9):
     data = {"time": time, "v(clk)": pin, "v(xq.xcmp.clki)": clki}
     for index, node in enumerate(bench.DRIVES):
         data[node] = toggled if index % 2 == 0 else 1.8 - toggled
+    data["v(dout)"] = np.where(toggled > 0.9, VDDD, 0.0)
     return data
 
 
@@ -47,3 +48,22 @@ def test_a_drive_that_never_moves_fails():
     data[bench.DRIVES[0]] = np.full(data["time"].size, 1.4)
     with pytest.raises(ValueError):
         bench.edge_times(data, 0.2e-9, VDDD)
+
+
+def test_dout_runs_from_the_pin():
+    dout = bench.dout_times(record(16.2e-9), VDDD)
+    assert dout.size == 3
+    assert dout == pytest.approx(16.35e-9, abs=10e-12)
+
+
+def test_dout_counts_the_pin_to_clki_delay():
+    early = bench.dout_times(record(16.2e-9, pin_lead=0.1e-9), VDDD)
+    late = bench.dout_times(record(16.2e-9, pin_lead=0.3e-9), VDDD)
+    assert early - late == pytest.approx(np.full(3, -0.2e-9), abs=1e-12)
+
+
+def test_a_dout_that_never_moves_fails():
+    data = record(16.2e-9)
+    data["v(dout)"] = np.full(data["time"].size, VDDD)
+    with pytest.raises(ValueError):
+        bench.dout_times(data, VDDD)
