@@ -2,8 +2,13 @@
 .subckt retimer D DB CLK Q QB DOUT VDDD VSS
 
 * local clock chain
-* first stage balanced like the comparator's clock buffer, threshold near VDDD/2
-* Its lengths are longer than the buffer's to add delay ahead of the delay stage.
+* first stage, nfet_01v8 against pfet_01v8_lvt as in the comparator's clock buffer
+* Its gates are longer than the buffer's to add delay ahead of the delay stage,
+* and it is not balanced like the buffer: P/N W/L is 0.67 against 0.5, and its
+* threshold sits at 0.85 V at tt against the buffer's 0.90 V (DC sweep of each
+* stage alone). Doubling the CLK edge time to 400 ps moves the earliest DAC edge
+* at ff_cold by 19 ps, from 15.635 to 15.654 ns after the sampling instant
+* (dac_timing at ff_cold, commit bb9ff64).
 XC1N c1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XC1P c1 CLK VDDD VDDD sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.52 ad=0.203 as=0.203 pd=1.98 ps=1.98
 * delay stage: the long XC2N and the heavy XC3 gate centre the DAC edges on

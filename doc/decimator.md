@@ -20,7 +20,7 @@ Each word is the sum of 94 consecutive input samples weighted by the sinc3 impul
 
 ## Timing and latency
 
-The input is sampled by the first integrator on the rising edge. DOUT changes about 16 ns after the previous rising edge, so it has settled about 15 ns before it is sampled.
+The input is sampled by the first integrator on the rising edge. DOUT changes 15.95 to 16.91 ns after the previous rising edge at the modulator's CLK pin, over the five corners and 49.2 to 50.8% duty, so it has settled at least 14.3 ns before it is sampled. With a 400 ps CLK edge at ss_hot it changes up to 16.97 ns after the edge. These are the dout_pin_ns figures of dac_timing on commit bb9ff64, timed at VDDD/2 with 10 fF on DOUT.
 
 The clock edge that raises valid also loads data. The newest input sample in that word was taken three rising edges earlier, one edge for each pipelined integrator after the first and one for the output register. Counted from the input, the filter's own group delay adds 46.5 samples, so a step at the input reaches half its height in data about 49.5 clocks (1.55 us) later.
 
@@ -47,7 +47,7 @@ The constraints in flow/constraint.sdc are listed below.
 | clock period | 31.25 ns |
 | clock uncertainty | 0.2 ns setup, 0.05 ns hold |
 | derate | 0.95 early, 1.05 late, on cells and nets |
-| bitstream input delay | 15.0 ns min, 17.0 ns max, for DAC transitions 15.6 to 16.6 ns after the edge |
+| bitstream input delay | 15.4 ns min, 17.5 ns max, DOUT's edges from the CLK pin with 0.5 ns of margin for the wiring and the clock skew between the blocks, rounded outwards to 0.1 ns |
 | rst_n | no timed path, since only the two synchronizer flip-flops take it; the internal reset is timed as a register |
 | output delay | 0 ns min, 10.0 ns max, into registers on the same clock |
 | input drive, output load | sky130_fd_sc_hd__buf_4, 20 fF |
@@ -73,4 +73,6 @@ The figures below come from the CI run on commit 77267e6 named in the README (de
 | die | 146.14 x 146.14 um (21357 um2) |
 | flow run time, synthesis to final report | 124 s |
 
-The worst setup path runs from the bitstream input through the first integrator's 17-bit increment, which starts 17 ns into the period. Hold is worst at the fast corner, on the phase counter's own feedback.
+The worst setup path runs from the bitstream input through the first integrator's 17-bit increment, which starts at the input delay. Hold is worst at the fast corner, on the phase counter's own feedback.
+
+The table above was timed with the earlier input delay of 15.0 to 17.0 ns. With the present 15.4 to 17.5 ns, `signoff sim signoff/maydel.toml decimator_flow --corner tt` on commit 0dc1963 gives a setup slack of 8.5422 ns at the slow corner and 11.9834 ns at the fast corner, a hold slack of 0.6283 ns and 0.1581 ns, and no violations, with 933 cells (9248 um2) on a 21493 um2 die. The flow took 162 s on two cores. In that run the fast corner's worst hold path lies between the two reset synchronizer flip-flops, and the worst setup path still starts at the bitstream input.

@@ -68,6 +68,8 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 **Pulse-response margin short of 1%.** The error moves by about 1% for each 1% of RC error, and the specification's 3-bit trim leaves -6.8% (ss_cold) to +7.9% (ss_hot) of RC error in the midway cases once the code is kept over temperature. With the 1.6% that the CLK duty tolerance adds, the span is about 15%, so the margin to the 8% limit is 0.24% (ff_hot) and 0.29% (ss_cold) on the extracted core, not the 1% designed for. Raising the OTA bias by half at ss_cold moved the error by 0.24%, and 1.89 V in place of 1.71 V at ss_cold by 0.3%, so neither the amplifier lag nor the supply is the lever.
 
+**Midway trim case past row 4 at the hot crossings.** The corner-crossings sweep on commit 946b03a read pulse_response_midway at 9.58% at ss_lowrc_hot and 8.49% at ff_highrc_hot, both with 49.2% duty. With the code chosen at 27 C and kept, the first integrator's RC error rises from +1.9% to +5.6% (ss_lowrc_hot) and from +4.2% to +8.0% (ff_highrc_hot) at 85 C, and at ss_lowrc_hot the loop adds another 2.5 to 4.1% on top of its RC error even with the natural trim. No circuit was changed. The misses are listed in Corner crossings (Misses) until the trim or the direct path is decided on.
+
 ## Measurement code
 
 **KLU in the noise deck.** This ngspice build has KLU compiled in, and .noise stops with an error under it. The noise deck sets the sparse solver explicitly.
