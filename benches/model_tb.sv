@@ -20,6 +20,7 @@ module model_tb
     int cycles = 1024;
     string path = "bits.txt";
     string sums = "";
+    string states = "";
     int invert = -1;
     int first_decision = -1;
     logic first_done = 1'b0;
@@ -32,6 +33,9 @@ module model_tb
     logic dout;
     int file;
     int sum_file = 0;
+    int state_file = 0;
+    real x2_area = 0.0;
+    int x2_points = 0;
     int count = 0;
     int index = 0;
     logic bit_value;
@@ -54,6 +58,7 @@ module model_tb
         void'($value$plusargs("cycles=%d", cycles));
         void'($value$plusargs("bits=%s", path));
         void'($value$plusargs("sums=%s", sums));
+        void'($value$plusargs("states=%s", states));
         void'($value$plusargs("invert=%d", invert));
         void'($value$plusargs("first_decision=%d", first_decision));
         file = $fopen(path, "w");
@@ -64,6 +69,10 @@ module model_tb
             sum_file = $fopen(sums, "w");
             if (sum_file == 0) $fatal(1, "cannot write %s", sums);
             $display("model_tb: loop opened at the retimer's input, pattern 1 0 0 1, bit %0d inverted", invert);
+        end
+        if (states != "") begin
+            state_file = $fopen(states, "w");
+            if (state_file == 0) $fatal(1, "cannot write %s", states);
         end
         if (prefix_cycles > 0)
             $display("model_tb: offset %g of full scale for the first %0d cycles", prefix, prefix_cycles);
@@ -122,13 +131,27 @@ module model_tb
         end
     end
 
-    // record DOUT where the decimator takes it
+    // sum x2 on the model's grid
+    always @(posedge dut.tick) begin
+        if (state_file != 0) begin
+            x2_area += dut.x2;
+            x2_points += 1;
+        end
+    end
+
+    // record DOUT where the decimator takes it, and x2's mean over the period before
     always @(posedge clk) begin
         $fwrite(file, "%0d\n", dout);
+        if (state_file != 0) begin
+            $fwrite(state_file, "%.9e\n", x2_area / (x2_points > 0 ? x2_points : 1));
+            x2_area = 0.0;
+            x2_points = 0;
+        end
         count += 1;
         if (count == cycles) begin
             $fclose(file);
             if (sum_file != 0) $fclose(sum_file);
+            if (state_file != 0) $fclose(state_file);
             $finish;
         end
     end

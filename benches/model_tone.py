@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np  # noqa: E402
 
 from sim import blocks, ideal_loop, idle, measure, model, modulator, spice, trim  # noqa: E402
+from sim import aperture, pulse, trip  # noqa: E402
 
 RECORD = 262144
 SETTLE = 256
@@ -23,11 +24,16 @@ SHORT_RECORD = 1024
 SHORT_SETTLE = 32
 SHORT_CYCLES = 3
 
-# Dead zone: DC inputs of 0.25 to 6 mV of either sign, noiseless, from rest
-# with the first decision low as the transistors take it at typical
+# Dead zone: DC inputs of 0.25 to 6 mV of either sign, noiseless, each judged
+# kept or lost by x2's mean over the record. Which pattern the loop falls into
+# depends on where it starts, so each level runs from six start states: the
+# first decision low or high, each from rest alone or with +-50 mV at the
+# input for the first 8 cycles.
 DEAD_ZONE_MV = np.arange(1, 25) * 0.25
 DEAD_SETTLE = 64
-DEAD_COUNT = 2048
+DEAD_COUNT = 1024
+DEAD_STARTS = tuple((first, prefix) for first in (0, 1) for prefix in (None, 0.05, -0.05))
+DEAD_PREFIX_CYCLES = 8
 
 
 def record(binary, folder, label):
@@ -39,26 +45,57 @@ def record(binary, folder, label):
     return measure.band_sndr(bits, TONE_BIN, BAND_BINS), measure.band_sfdr(bits, TONE_BIN, BAND_BINS)
 
 
-def dead_zones(binary, folder):
-    """Dead zones of the model and of the ideal loop, each sign on its own, in mV."""
+def transistor_response(params):
+    """l1, l2, l3 of the transistors' loop at the model's duty, mean of both bit polarities.
+
+    pulse_response's runs at the CLK duty that the model runs at, with the
+    trim codes of the block benches, read at the comparator's sampling instant.
+    """
+    vdd, vddd = spice.parameter("vdd"), spice.parameter("vddd")
+    codes = (params["trim1_code"], params["trim2_code"])
+    instant = aperture.find("dead_aperture")["clki_s"]
+    figures = pulse.respond(vdd, vddd, codes, modulator.DUTY, instant)
+    response = np.array([np.mean([value for name, value in figures if name == key]) for key in ("l1", "l2", "l3")])
+    print("model_tone: transistors' pulse response, mean of both polarities: "
+          + ", ".join(f"{value:.4f}" for value in response), flush=True)
+    return response
+
+
+def dead_zones(binary, folder, params, response):
+    """Dead zones of the model and of the ideal loop with the transistors' pulse response, in mV.
+
+    Returns each loop's dead zone for every start state and sign.
+    """
     levels = DEAD_ZONE_MV * 1e-3 / modulator.FULL_SCALE
+    k0, k1, k2 = ideal_loop.matched(response)
+    print(f"model_tone: ideal loop matched to l1, l2, l3 = {response[0]:.4f}, {response[1]:.4f}, "
+          f"{response[2]:.4f}: k0 {k0:.4f}, k1 {k1:.4f}, k2 {k2:.4f}", flush=True)
 
-    def modelled(level):
-        bits = model.run(binary, folder, DEAD_SETTLE + DEAD_COUNT + 1, offset=level, noise=0.0, name="dead",
-                         extra=["+first_decision=0"])
-        return bits[1:][DEAD_SETTLE:]
+    def modelled(level, first, prefix):
+        x2 = model.run(binary, folder, DEAD_SETTLE + DEAD_COUNT + 1, offset=level, noise=0.0, name="dead",
+                       prefix=level if prefix is None else prefix, prefix_cycles=DEAD_PREFIX_CYCLES,
+                       extra=[f"+first_decision={first}"], x2=True)[1]
+        return idle.lost_share(x2[1:][DEAD_SETTLE:], model.lost_x2(params, level))
 
-    def ideal(level):
-        return ideal_loop.run(level, DEAD_SETTLE + DEAD_COUNT, decision=-1)[DEAD_SETTLE:]
+    def ideal(level, first, prefix):
+        x2 = ideal_loop.trajectory(level, DEAD_SETTLE + DEAD_COUNT, k0, k1, k2, decision=1 if first else -1,
+                                   prefix=level if prefix is None else prefix,
+                                   prefix_cycles=DEAD_PREFIX_CYCLES)[1]
+        return idle.lost_share(x2[DEAD_SETTLE:], ideal_loop.lost_x2(level))
 
     results = {}
-    for name, record in (("model", modelled), ("ideal", ideal)):
-        zones = idle.sided_dead_zones(record, levels)
-        for sign, (verdicts, zone) in zones.items():
-            kept = "".join("k" if verdict else "." for verdict in verdicts)
-            print(f"model_tone: {name} loop, {'+' if sign > 0 else '-'}{DEAD_ZONE_MV[0]:g} to "
-                  f"{DEAD_ZONE_MV[-1]:g} mV kept (k) or lost (.): {kept}", flush=True)
-        results[name] = max(zone for _, zone in zones.values()) * modulator.FULL_SCALE * 1e3
+    for name, share in (("model", modelled), ("ideal", ideal)):
+        zones = []
+        for sign in (1, -1):
+            for first, prefix in DEAD_STARTS:
+                shares = [share(sign * level, first, prefix) for level in levels]
+                zones.append(idle.dead_zone(DEAD_ZONE_MV, shares))
+                start = "rest" if prefix is None else f"{prefix * 1e3:+g} mV for {DEAD_PREFIX_CYCLES} cycles"
+                print(f"model_tone: {name} loop, {'+' if sign > 0 else '-'}{DEAD_ZONE_MV[0]:g} to "
+                      f"{DEAD_ZONE_MV[-1]:g} mV, first decision {'high' if first else 'low'}, {start}: "
+                      + "".join("k" if value < idle.KEPT_SHARE else "." for value in shares)
+                      + f", dead zone {zones[-1]:g} mV", flush=True)
+        results[name] = zones
     return results
 
 
@@ -104,7 +141,7 @@ def main():
         bits = model.run(binary, folder / "trimmed", SHORT_SETTLE + SHORT_RECORD, amplitude=AMPLITUDE,
                          frequency=frequency, seed=SEED, name="short")[SHORT_SETTLE:]
         spice.figure("short_sndr_db", measure.sndr(bits))
-        report_dead_zone(binary, folder / "trimmed")
+        report_dead_zone(binary, folder / "trimmed", params)
         scale, (_, sndr, sfdr) = midway.result()
     spice.figure("midway_res_scale", scale)
     spice.figure("sndr_db", sndr)
@@ -112,21 +149,29 @@ def main():
     return 0
 
 
-def report_dead_zone(binary, folder):
-    """Find the dead zone beside the ideal loop's.
+def report_dead_zone(binary, folder, params):
+    """Print the model's mean dead zone, the matched ideal loop's and the model's excess over it.
 
-    A dead zone past the grid is a result, printed as its own figure, so that
-    a loop that loses every level still gives its SNDR rows their values.
+    A failure here leaves the excess unprinted, so that its row fails while
+    the SNDR rows keep their values.
     """
     try:
-        zones = dead_zones(binary, folder)
-    except idle.GridTooNarrow as error:
-        print(f"model_tone: dead zone wider than the grid ({error})", flush=True)
-        spice.figure("dead_zone_past_grid_mv", DEAD_ZONE_MV[-1])
+        response = transistor_response(params)
+        zones = dead_zones(binary, folder, params, response)
+        step = DEAD_ZONE_MV[1] - DEAD_ZONE_MV[0]
+        beyond = idle.excess(zones["model"], zones["ideal"], step)
+    except (spice.SimulationError, aperture.ApertureError, trip.TripError, model.ModelError, ValueError) as error:
+        print(f"model_tone: dead zone not measured ({error})", flush=True)
         return
-    spice.figure("dead_zone_mv", zones["model"])
-    spice.figure("ideal_dead_zone_mv", zones["ideal"])
-    spice.figure("dead_zone_excess_mv", max(0.0, zones["model"] - zones["ideal"]))
+    for index, value in enumerate(response, 1):
+        spice.figure(f"pulse_l{index}", value)
+    if max(zones["model"]) > DEAD_ZONE_MV[-1]:
+        print("model_tone: the model loses every level of the grid from some start", flush=True)
+    spice.figure("dead_zone_mv", float(np.mean(zones["model"])))
+    spice.figure("dead_zone_widest_mv", max(zones["model"]))
+    spice.figure("ideal_dead_zone_mv", float(np.mean(zones["ideal"])))
+    spice.figure("ideal_dead_zone_widest_mv", max(zones["ideal"]))
+    spice.figure("dead_zone_excess_mv", beyond)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Whole modulator and model at small DC inputs."""
+"""Whole modulator and model at a small DC input."""
 
 import os
 import sys
@@ -12,20 +12,23 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from sim import blocks, idle, model, modulator, spice, trim  # noqa: E402
 
+# x2's mean over two periods of the resonance (110.9 cycles each) after 64
+# settling cycles. In a 2112-cycle run of each start state at tt, the
+# transistors kept 1 mV throughout, and their x2 read -0.22 to +0.04 of the
+# lost value over these cycles and -0.55 to +0.42 over single periods, where
+# a lost input reads one.
+LEVEL = 1e-3
 SETTLE = 64
-COUNT = 2048
+COUNT = 222
 CYCLES = SETTLE + COUNT
 WORKERS = 3
 
-# One transistor run of 2112 cycles takes about 24 minutes of one core, so
-# the three levels and the three start states share three runs: each level
-# starts from its own state, rest or rest with +-50 mV at the input for the
-# first 8 cycles. The toggle rate of a kept input hardly depends on its level,
-# so the three runs also give the spread that the start state makes. 1 mV,
-# the level nearest the ideal loop's dead zone, starts from rest.
+# Three start states: rest, and rest with +-50 mV at the input for the first
+# 8 cycles. Which pattern the loop falls into depends on where it starts, so
+# the three give the spread that the start state makes.
 PREFIX = 0.05
 PREFIX_CYCLES = 8
-RUNS = (("rest", 1.0, None), ("above", 0.5, PREFIX), ("below", 3.0, -PREFIX))
+STARTS = (("rest", None), ("above", PREFIX), ("below", -PREFIX))
 
 # Integrators held at rest until one period ahead of the first rising edge.
 # The retimer holds no decision until the first falling edge, so both DACs
@@ -37,10 +40,6 @@ RELEASE_EDGE = 0.1e-9
 REST_TOLERANCE = 1e-3
 
 SAVED = ("v(clk)", "v(dout)", "v(vddd)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)")
-
-
-def label(level_mv):
-    return f"{level_mv:g}".replace(".", "p") + "mv"
 
 
 def stimulus(level, prefix):
@@ -68,7 +67,7 @@ def hold():
 
 
 def transistors(name, vdd, vddd, codes, level, prefix):
-    """Bits of one transistor run from the first decision on, and both states at release."""
+    """Bits and cycle means of x2 of one transistor run from the first decision on, and both states at release."""
     body = modulator.closed_loop(vdd, vddd, codes, stimulus(level, prefix), CYCLES + 1)
 
     # Save only the clock, DOUT and the states, since the run is long
@@ -81,15 +80,23 @@ def transistors(name, vdd, vddd, codes, level, prefix):
     spice.run(name, body)
     data = spice.read_wrdata(Path(spice.environment()["SIGNOFF_DIR"]) / f"{name}.txt")
     bits = modulator.bits(data, CYCLES + 1)[1:]
+    x2 = data["v(xdut.x2p)"] - data["v(xdut.x2n)"]
+    means = idle.cycle_means(data["time"], x2, modulator.sample_times(CYCLES + 1))
     states = [np.interp(RELEASE, data["time"], data[f"v(xdut.{node}p)"] - data[f"v(xdut.{node}n)"])
               for node in ("x1", "x2")]
     print(f"small_input: {name} took {(time.monotonic() - start) / 60:.1f} min, x1 {states[0] * 1e3:+.3f} mV "
           f"and x2 {states[1] * 1e3:+.3f} mV at release", flush=True)
-    return bits, states
+    return bits, means, states
 
 
 def pattern(bits, count=32):
     return "".join("1" if bit > 0 else "0" for bit in bits[:count])
+
+
+def save(path, bits, x2):
+    """Keep each cycle's bit and x2 mean beside the run."""
+    np.savetxt(path, np.column_stack([np.arange(len(bits)), bits, x2]), fmt=["%d", "%d", "%.6e"],
+               header="cycle bit x2_mean_v")
 
 
 def main():
@@ -103,66 +110,69 @@ def main():
     codes = trim.report(trim.search())
 
     # Run the transistors and the block benches, at most three ngspice runs at once
-    runs = [(f"{state}_{label(level)}", level, prefix) for state, level, prefix in RUNS]
-    print(f"small_input: {len(runs)} transistor runs of {CYCLES} cycles, {WORKERS} at once: "
-          + ", ".join(f"{level:g} mV from {state}" for state, level, _ in RUNS)
-          + f", where above and below add +-{PREFIX * 1e3:g} mV for the first {PREFIX_CYCLES} cycles", flush=True)
+    print(f"small_input: {len(STARTS)} transistor runs of {CYCLES} cycles at {LEVEL * 1e3:g} mV, {WORKERS} at once, "
+          f"from rest and from rest with +-{PREFIX * 1e3:g} mV for the first {PREFIX_CYCLES} cycles", flush=True)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {name: pool.submit(transistors, name, vdd, vddd, codes, level * 1e-3,
-                                  level * 1e-3 if prefix is None else prefix)
-                for name, level, prefix in runs}
         extraction = pool.submit(blocks.extract)
-        results = {name: job.result() for name, job in jobs.items()}
+        jobs = {start: pool.submit(transistors, start, vdd, vddd, codes, LEVEL,
+                                   LEVEL if prefix is None else prefix)
+                for start, prefix in STARTS}
+        results = {start: job.result() for start, job in jobs.items()}
         params = extraction.result()
     children = os.times()
     print(f"small_input: transistors and block benches took {(time.monotonic() - started) / 60:.1f} min, "
           f"{(children.children_user + children.children_system) / 60:.1f} min of ngspice CPU", flush=True)
 
     # Check that every transistor run started at rest
-    for name, (_, states) in results.items():
+    for start, (_, _, states) in results.items():
         if max(map(abs, states)) > REST_TOLERANCE:
-            raise spice.SimulationError(f"{name}: an integrator is not at rest at release")
+            raise spice.SimulationError(f"{start}: an integrator is not at rest at release")
 
     # Build the model and run it from the same states, without its input noise
     title = f"Maydel model parameters, corner {corner}\nGenerated by benches/small_input.py from its block benches"
     binary = model.build(folder / "model", model.package(params, title))
-    model_bits = {}
-    for name, level, prefix in runs:
-        first = int(results[name][0][0] > 0)
-        model_bits[name] = model.run(binary, folder / "model", CYCLES + 1, offset=level * 1e-3, noise=0.0,
-                                     prefix=level * 1e-3 if prefix is None else prefix,
-                                     prefix_cycles=PREFIX_CYCLES, name=name,
-                                     extra=[f"+first_decision={first}"])[1:]
+    modelled = {}
+    for start, prefix in STARTS:
+        first = int(results[start][0][0] > 0)
+        bits, x2 = model.run(binary, folder / "model", CYCLES + 1, offset=LEVEL, noise=0.0,
+                             prefix=LEVEL if prefix is None else prefix, prefix_cycles=PREFIX_CYCLES,
+                             name=start, extra=[f"+first_decision={first}"], x2=True)
+        modelled[start] = (bits[1:], x2[1:])
 
-    # Check that both took the same first decision, then drop the settling cycles
-    for name in results:
-        first, other = pattern(results[name][0]), pattern(model_bits[name])
-        print(f"small_input: {name}, transistors {first}, model {other}", flush=True)
+    # Check that both took the same first decision
+    for start in results:
+        first, other = pattern(results[start][0]), pattern(modelled[start][0])
+        print(f"small_input: {start}, transistors {first}, model {other}", flush=True)
         if first[0] != other[0]:
-            raise spice.SimulationError(f"{name}: the model's first decision differs from the transistors'")
-    bits = {name: results[name][0][SETTLE:] for name in results}
-    model_bits = {name: model_bits[name][SETTLE:] for name in model_bits}
+            raise spice.SimulationError(f"{start}: the model's first decision differs from the transistors'")
+        save(folder / f"{start}_cycles.txt", *results[start][:2])
+        save(folder / "model" / f"{start}_cycles.txt", *modelled[start])
 
-    # Print each level's means and toggle rates
-    gaps, rates, model_rates = [], [], []
-    for name, level, _ in runs:
-        tag = label(level)
-        record, model_record = bits[name], model_bits[name]
-        spice.figure(f"mean_{tag}", idle.mean(record))
-        spice.figure(f"toggle_{tag}", idle.toggle_rate(record))
-        spice.figure(f"model_mean_{tag}", idle.mean(model_record))
-        spice.figure(f"model_toggle_{tag}", idle.toggle_rate(model_record))
-        gaps.append(idle.mean_gap_steps(record, model_record))
-        spice.figure(f"mean_gap_steps_{tag}", gaps[-1])
-        rates.append(idle.toggle_rate(record))
-        model_rates.append(idle.toggle_rate(model_record))
-    spice.figure("mean_gap_steps", max(gaps))
+    # Judge each run kept or lost by x2's mean after the settling cycles
+    lost = model.lost_x2(params, LEVEL)
+    spice.figure("lost_x2_mv", lost * 1e3)
+    figures = {key: [] for key in ("share", "model_share", "toggle", "model_toggle")}
+    for start, _ in STARTS:
+        for prefix, (bits, x2) in (("", results[start][:2]), ("model_", modelled[start])):
+            bits, x2 = bits[SETTLE:], x2[SETTLE:]
+            share, rate = idle.lost_share(x2, lost), idle.toggle_rate(bits)
+            spice.figure(f"{prefix}x2_mv_{start}", float(np.mean(x2)) * 1e3)
+            spice.figure(f"{prefix}share_{start}", share)
+            spice.figure(f"{prefix}toggle_{start}", rate)
+            spice.figure(f"{prefix}mean_{start}", idle.mean(bits))
+            print(f"small_input: {start}, {'model' if prefix else 'transistors'} "
+                  f"{'keep' if idle.kept(share) else 'lose'} {LEVEL * 1e3:g} mV", flush=True)
+            figures[f"{prefix}share"].append(share)
+            figures[f"{prefix}toggle"].append(rate)
 
-    # Compare the toggle rates over the three start states
-    spice.figure("toggle_least", min(rates))
-    spice.figure("toggle_greatest", max(rates))
-    spice.figure("model_toggle_states", float(np.mean(model_rates)))
-    spice.figure("model_toggle_outside", idle.outside(float(np.mean(model_rates)), rates))
+    # Compare each model run with its own transistor run
+    for name in ("share", "toggle"):
+        gap, index = idle.worst_gap(figures[name], figures[f"model_{name}"])
+        print(f"small_input: widest {name} gap {gap:.4f}, from {STARTS[index][0]}", flush=True)
+        spice.figure(f"{name}_gap", gap)
+    spice.figure("transistors_kept", sum(idle.kept(share) for share in figures["share"]))
+    spice.figure("model_kept", sum(idle.kept(share) for share in figures["model_share"]))
+    print(f"small_input: took {(time.monotonic() - started) / 60:.1f} min", flush=True)
     return 0
 
 

@@ -1,16 +1,15 @@
-"""Bitstream measures near idle: mean, toggle rate and dead zone."""
+"""Loop measures near idle: toggle rate, x2's mean and dead zone."""
 
 import math
 
 import numpy as np
 
+# A lost input holds x2 at a share of one, a kept one near zero
+KEPT_SHARE = 0.5
+
 
 class IdleError(ValueError):
     pass
-
-
-class GridTooNarrow(IdleError):
-    """The dead zone reaches past the grid's largest level."""
 
 
 def _bits(bits, name="bits", minimum=2):
@@ -22,11 +21,12 @@ def _bits(bits, name="bits", minimum=2):
     return array.astype(int)
 
 
-def step(count):
-    """Smallest change of the mean of count bits of +-1."""
-    if int(count) != count or count < 1:
-        raise IdleError(f"count {count!r} is not a positive whole number")
-    return 2.0 / count
+def _finite(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+        raise IdleError(f"{name} is not a number: {value!r}")
+    if not math.isfinite(value):
+        raise IdleError(f"{name} is not finite")
+    return float(value)
 
 
 def mean(bits):
@@ -39,67 +39,91 @@ def toggle_rate(bits):
     return float(np.mean(bits[1:] != bits[:-1]))
 
 
-def mean_gap_steps(first, second):
-    """Difference of two records' means in steps of their length, which must agree."""
-    first, second = _bits(first, "first record"), _bits(second, "second record")
-    if first.size != second.size:
-        raise IdleError(f"records of {first.size} and {second.size} bits")
-    return abs(float(first.sum() - second.sum())) / 2.0
+def cycle_means(time, values, edges):
+    """Mean of a waveform over each interval between two successive edges.
 
-
-def outside(value, spread):
-    """How far value lies outside the range of spread, zero inside it."""
-    values = np.asarray(spread, dtype=float)
-    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
-        raise IdleError("a spread needs two finite values or more")
-    if not math.isfinite(value):
-        raise IdleError("value is not finite")
-    return float(max(values.min() - value, value - values.max(), 0.0))
-
-
-def kept(bits, level):
-    """True where the record's mean is not zero and within one step of level.
-
-    level is the DC input in units of the DAC level.
+    The waveform is integrated by trapezoids, with its value interpolated at
+    each edge, so the time grid need not be uniform.
     """
-    bits = _bits(bits)
-    if not math.isfinite(level):
-        raise IdleError("level is not finite")
-    average = bits.mean()
-    return bool(average != 0 and abs(average - level) <= step(bits.size) * (1 + 1e-9))
+    time, values, edges = (np.asarray(a, dtype=float) for a in (time, values, edges))
+    if time.ndim != 1 or time.size < 2 or time.shape != values.shape:
+        raise IdleError("a waveform needs equal series of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values)) and np.all(np.isfinite(edges))):
+        raise IdleError("a waveform or its edges are not finite")
+    if np.any(np.diff(time) < 0):
+        raise IdleError("the waveform's time does not rise")
+    if edges.ndim != 1 or edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise IdleError("edges must be two or more rising times")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise IdleError(f"edges from {edges[0]:g} to {edges[-1]:g} s fall outside the waveform")
+
+    # add the edges to the grid, integrate from the start, then difference at the edges
+    grid = np.union1d(time, edges)
+    level = np.interp(grid, time, values)
+    area = np.concatenate(([0.0], np.cumsum(np.diff(grid) * (level[1:] + level[:-1]) / 2)))
+    at_edges = area[np.searchsorted(grid, edges)]
+    return np.diff(at_edges) / np.diff(edges)
 
 
-def dead_zone(levels, kept_levels):
-    """Smallest level from which every larger level of the grid is kept.
+def lost_share(x2, lost):
+    """Mean of x2 as a share of the x2 that holds the input when it is lost.
 
-    levels must rise, and the largest must be kept, or else the grid does not
-    reach past the dead zone.
+    A kept input reads near zero and a lost one near one, of either sign.
     """
-    levels = np.asarray(levels, dtype=float)
-    flags = np.asarray(kept_levels)
-    if levels.ndim != 1 or levels.size < 2 or levels.shape != flags.shape:
-        raise IdleError("dead zone needs a grid of two levels or more, each with its verdict")
-    if not np.all(np.isfinite(levels)) or np.any(np.diff(levels) <= 0):
-        raise IdleError("grid levels must be finite and rise")
-    if flags.dtype != bool:
-        raise IdleError("verdicts must be true or false")
-    if not flags[-1]:
-        raise GridTooNarrow(f"the grid's largest level {levels[-1]:g} is lost")
-    lost = np.flatnonzero(~flags)
-    return float(levels[0] if lost.size == 0 else levels[lost[-1] + 1])
+    x2 = np.asarray(x2, dtype=float)
+    if x2.ndim != 1 or x2.size < 1 or not np.all(np.isfinite(x2)):
+        raise IdleError("x2 is not a finite series")
+    lost = _finite(lost, "lost x2")
+    if lost == 0:
+        raise IdleError("a lost x2 of zero gives no scale")
+    return float(x2.mean() / lost)
 
 
-def sided_dead_zones(record, levels):
-    """Dead zone of each input sign on a grid of magnitudes.
+def kept(share):
+    return _finite(share, "share") < KEPT_SHARE
 
-    record(level) returns the settled bits for a DC input of level. Returns
-    {+1: (verdicts, zone), -1: (verdicts, zone)}.
+
+def worst_gap(first, second):
+    """Largest difference between paired figures, and the index of its pair."""
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.size < 1 or first.shape != second.shape:
+        raise IdleError("gaps need two equal series of one figure or more")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise IdleError("a paired figure is not finite")
+    gaps = np.abs(first - second)
+    index = int(np.argmax(gaps))
+    return float(gaps[index]), index
+
+
+def dead_zone(levels, shares):
+    """Dead zone of one run over a grid of input magnitudes, from each level's lost share.
+
+    It is the grid's first level plus one step for each level lost, so a run
+    that loses every level below an edge and keeps the rest reads the edge,
+    and isolated losses above it add their own width. The grid must rise in
+    equal steps from one step.
     """
-    levels = np.asarray(levels, dtype=float)
-    if levels.ndim != 1 or levels.size < 2 or np.any(levels <= 0):
-        raise IdleError("dead zone grid must hold two positive magnitudes or more")
-    zones = {}
-    for sign in (1, -1):
-        verdicts = np.array([kept(record(sign * level), sign * level) for level in levels])
-        zones[sign] = (verdicts, dead_zone(levels, verdicts))
-    return zones
+    levels, shares = np.asarray(levels, dtype=float), np.asarray(shares, dtype=float)
+    if levels.ndim != 1 or levels.size < 2 or levels.shape != shares.shape:
+        raise IdleError("dead zone needs a grid of two levels or more, each with its share")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(shares))):
+        raise IdleError("grid levels and shares must be finite")
+    step = levels[1] - levels[0]
+    if step <= 0 or not np.allclose(np.diff(levels), step) or not math.isclose(levels[0], step):
+        raise IdleError("grid levels must rise in equal steps from one step")
+    return float(levels[0] + step * np.count_nonzero(shares >= KEPT_SHARE))
+
+
+def excess(zones, yardsticks, step):
+    """Mean dead zone beyond the yardstick's mean, in whole grid steps and zero at most.
+
+    A difference of less than half a step is within the grid's resolution.
+    """
+    zones, yardsticks = np.asarray(zones, dtype=float), np.asarray(yardsticks, dtype=float)
+    for name, values in (("zones", zones), ("yardsticks", yardsticks)):
+        if values.ndim != 1 or values.size < 1 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise IdleError(f"{name} must be one positive dead zone or more")
+    step = _finite(step, "step")
+    if step <= 0:
+        raise IdleError("the grid step must be positive")
+    return float(max(0.0, step * math.floor((zones.mean() - yardsticks.mean()) / step + 0.5)))

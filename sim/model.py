@@ -176,14 +176,16 @@ def build(folder, package_text):
 
 
 def run(binary, folder, cycles, amplitude=0.0, frequency=0.0, offset=0.0, duty=modulator.DUTY, seed=1,
-        name="bits", noise=1.0, prefix=0.0, prefix_cycles=0, extra=()):
+        name="bits", noise=1.0, prefix=0.0, prefix_cycles=0, extra=(), x2=False):
     """Run the model for cycles clock periods and return DOUT as +-1 at each rising edge.
 
     noise scales the input noise (0 turns it off). The input is prefix in
-    place of the offset for the first prefix_cycles periods.
+    place of the offset for the first prefix_cycles periods. With x2, the
+    mean of x2 over the period before each rising edge is returned too.
     """
     folder = Path(folder)
     path = folder / f"{name}.txt"
+    states = folder / f"{name}_x2.txt"
     if not math.isfinite(noise) or noise < 0:
         raise ModelError(f"noise scale {noise!r} is not a number of zero or more")
     if int(prefix_cycles) != prefix_cycles or prefix_cycles < 0:
@@ -192,12 +194,14 @@ def run(binary, folder, cycles, amplitude=0.0, frequency=0.0, offset=0.0, duty=m
         str(binary), f"+cycles={cycles}", f"+amplitude={amplitude:.12g}", f"+frequency={frequency:.12g}",
         f"+offset={offset:.12g}", f"+duty={duty:.12g}", f"+maydel_noise_seed={seed}",
         f"+maydel_noise_scale={noise:.12g}", f"+prefix={prefix:.12g}", f"+prefix_cycles={int(prefix_cycles)}",
-        f"+bits={path}", *extra,
+        f"+bits={path}", *([f"+states={states}"] if x2 else []), *extra,
     ]
     code, seconds = spice.timed(arguments, folder, folder / f"{name}.log")
     print(f"model: {name} took {seconds:.1f} s of CPU", flush=True)
     if code != 0:
         raise ModelError(f"model run {name} exited {code}, see {folder / (name + '.log')}")
+    if x2:
+        return read_bits(path, cycles), read_x2(states, cycles)
     return read_bits(path, cycles)
 
 
@@ -247,6 +251,34 @@ def read_bits(path, cycles):
     if any(bit not in ("0", "1") for bit in text):
         raise ModelError(f"{path} holds a value that is not 0 or 1")
     return np.array([1 if bit == "1" else -1 for bit in text])
+
+
+def read_x2(path, cycles):
+    """Read x2's mean over each clock period, one value a line, in volts."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    try:
+        values = np.loadtxt(path, ndmin=1)
+    except ValueError as error:
+        raise ModelError(f"{path}: unparsed line ({error})") from None
+    if values.shape != (cycles,) or not np.all(np.isfinite(values)):
+        raise ModelError(f"{path} does not hold {cycles} finite values of x2")
+    return values
+
+
+def lost_x2(params, level):
+    """x2 that holds a DC input of level times full scale which the bitstream does not carry.
+
+    With the feedback DAC's mean at zero, the first integrator's charge
+    balance leaves g_in1 vin + g_res x2 = 0 (g_res is negative).
+    """
+    g_in, g_res = _number(params, "g_in1_s"), _number(params, "g_res_s")
+    if g_in <= 0 or g_res >= 0:
+        raise ModelError(f"g_in1 {g_in:g} S and g_res {g_res:g} S do not form a resonator")
+    if not math.isfinite(level):
+        raise ModelError("level is not finite")
+    return level * modulator.FULL_SCALE * g_in / -g_res
 
 
 def rescaled(params, result, scale):

@@ -2,12 +2,13 @@
 
 import json
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from sim import measure, model
+from sim import idle, measure, model
 
 CASES = Path(__file__).parent / "cases"
 NOMINAL = json.loads((CASES / "model_nominal.json").read_text())
@@ -145,3 +146,49 @@ def test_model_takes_a_given_first_decision_and_runs_without_noise(binary):
     assert np.array_equal(*quiet)
     with pytest.raises(model.ModelError):
         model.run(path, folder, 40, noise=-1.0)
+
+
+def test_read_x2_rejects_short_or_garbled_files(tmp_path):
+    path = tmp_path / "x2.txt"
+    path.write_text("0.01\n-0.02\n0.03\n")
+    assert list(model.read_x2(path, 3)) == pytest.approx([0.01, -0.02, 0.03])
+    with pytest.raises(model.ModelError):
+        model.read_x2(path, 4)
+    path.write_text("0.01\nnan\n0.03\n")
+    with pytest.raises(model.ModelError):
+        model.read_x2(path, 3)
+    path.write_text("0.01\nx\n0.03\n")
+    with pytest.raises(model.ModelError):
+        model.read_x2(path, 3)
+    with pytest.raises(model.ModelError):
+        model.read_x2(tmp_path / "none.txt", 3)
+
+
+def test_lost_x2_of_the_nominal_resonator():
+    # g_in1 / -g_res = 33.3, so a lost 1 mV holds x2 at 33.3 mV
+    assert model.lost_x2(NOMINAL, 1e-3) == pytest.approx(33.3e-3, rel=1e-3)
+    assert model.lost_x2(NOMINAL, -2e-3) == pytest.approx(-66.6e-3, rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.lost_x2(dict(NOMINAL, g_res_s=3e-7), 1e-3)
+    with pytest.raises(model.ModelError):
+        model.lost_x2({key: value for key, value in NOMINAL.items() if key != "g_in1_s"}, 1e-3)
+
+
+def test_model_x2_tells_a_lost_input_from_a_kept_one(binary):
+    # +60 mV for the first 8 cycles leaves the nominal loop alternating with
+    # 1 mV lost, while 3 mV from rest is kept
+    path, folder = binary
+    bits, x2 = model.run(path, folder, 2113, offset=1e-3, noise=0.0, prefix=0.06, prefix_cycles=8,
+                         name="lost", extra=["+first_decision=0"], x2=True)
+    assert len(x2) == 2113 and idle.toggle_rate(bits[65:]) == 1.0
+    assert idle.lost_share(x2[65:], model.lost_x2(NOMINAL, 1e-3)) == pytest.approx(1.0, abs=0.05)
+    bits, x2 = model.run(path, folder, 2113, offset=3e-3, noise=0.0, name="kept",
+                         extra=["+first_decision=0"], x2=True)
+    assert abs(idle.lost_share(x2[65:], model.lost_x2(NOMINAL, 3e-3))) < 0.1
+
+
+def test_direct_path_test_bug_still_applies():
+    # small_input's record of the model that loses 1 mV rests on this patch
+    patch = Path(__file__).parent / "faults" / "model_direct_path_strong.patch"
+    result = subprocess.run(["git", "apply", "--check", str(patch)], cwd=model.ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
