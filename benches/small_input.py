@@ -107,20 +107,22 @@ def main():
 
     # Trim both integrators
     print("small_input: trim search", flush=True)
-    codes = trim.report(trim.search())
+    searched = trim.search()
+    codes = trim.report(searched)
 
-    # Run the transistors and the block benches, at most three ngspice runs at once
+    # Measure the model's blocks, which run their own groups side by side,
+    # then the transistors, so that at most three simulators run at once
+    print("small_input: block benches for the model", flush=True)
+    params = blocks.extract(None, searched)
     print(f"small_input: {len(STARTS)} transistor runs of {CYCLES} cycles at {LEVEL * 1e3:g} mV, {WORKERS} at once, "
           f"from rest and from rest with +-{PREFIX * 1e3:g} mV for the first {PREFIX_CYCLES} cycles", flush=True)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        extraction = pool.submit(blocks.extract)
         jobs = {start: pool.submit(transistors, start, vdd, vddd, codes, LEVEL,
                                    LEVEL if prefix is None else prefix)
                 for start, prefix in STARTS}
         results = {start: job.result() for start, job in jobs.items()}
-        params = extraction.result()
     children = os.times()
-    print(f"small_input: transistors and block benches took {(time.monotonic() - started) / 60:.1f} min, "
+    print(f"small_input: block benches and transistors took {(time.monotonic() - started) / 60:.1f} min, "
           f"{(children.children_user + children.children_system) / 60:.1f} min of ngspice CPU", flush=True)
 
     # Check that every transistor run started at rest
