@@ -13,9 +13,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from sim import blocks, idle, model, modulator, spice, trim  # noqa: E402
 
 # x2's mean over two periods of the resonance (110.9 cycles each) after 64
-# settling cycles. In a 2112-cycle run of each start state at tt, the
+# settling cycles. In a 2112-cycle run of each start state at tt (b677ae2), the
 # transistors kept 1 mV throughout, and their x2 read -0.22 to +0.04 of the
-# lost value over these cycles and -0.55 to +0.42 over single periods, where
+# lost value over these cycles and -0.55 to +0.40 over single periods, where
 # a lost input reads one.
 LEVEL = 1e-3
 SETTLE = 64
