@@ -155,17 +155,17 @@ def main():
     spice.figure("lost_x2_mv", lost * 1e3)
     figures = {key: [] for key in ("share", "model_share", "toggle", "model_toggle")}
     for start, _ in STARTS:
-        for prefix, (bits, x2) in (("", results[start][:2]), ("model_", modelled[start])):
+        for tag, (bits, x2) in (("", results[start][:2]), ("model_", modelled[start])):
             bits, x2 = bits[SETTLE:], x2[SETTLE:]
             share, rate = idle.lost_share(x2, lost), idle.toggle_rate(bits)
-            spice.figure(f"{prefix}x2_mv_{start}", float(np.mean(x2)) * 1e3)
-            spice.figure(f"{prefix}share_{start}", share)
-            spice.figure(f"{prefix}toggle_{start}", rate)
-            spice.figure(f"{prefix}mean_{start}", idle.mean(bits))
-            print(f"small_input: {start}, {'model' if prefix else 'transistors'} "
+            spice.figure(f"{tag}x2_mv_{start}", float(np.mean(x2)) * 1e3)
+            spice.figure(f"{tag}share_{start}", share)
+            spice.figure(f"{tag}toggle_{start}", rate)
+            spice.figure(f"{tag}mean_{start}", idle.mean(bits))
+            print(f"small_input: {start}, {'model' if tag else 'transistors'} "
                   f"{'keep' if idle.kept(share) else 'lose'} {LEVEL * 1e3:g} mV", flush=True)
-            figures[f"{prefix}share"].append(share)
-            figures[f"{prefix}toggle"].append(rate)
+            figures[f"{tag}share"].append(share)
+            figures[f"{tag}toggle"].append(rate)
 
     # Compare each model run with its own transistor run
     for name in ("share", "toggle"):
