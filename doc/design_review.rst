@@ -203,3 +203,30 @@ Cases of the review of the sampling instant, the model near idle and the DAC lay
      - low
      - rst_n asserts reset at once and is released through two flip-flops on the clock, so every register leaves reset on one edge. The constraints take rst_n out of timing, and the internal reset is timed as a register.
      - The reset test in Icarus releases rst_n at 32 phases of the clock, edges included, and counts every unknown output bit (CI, decimator_unknowns). The self-checking bench follows the two-edge release. The stock flow closes with 8.99 ns (slow) and 12.47 ns (fast) of setup slack and 0.63 and 0.16 ns of hold slack (decimator_flow, CI).
+
+
+Cases of the review of the small-input rows, the crossings and the CI time
+---------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CASE19
+   * - CASE20
+   * - The crossings record dated from before the retimer changed and before timing ran from the sampling instant, and its sweep left out the midway pulse case, the row with the least margin (0.39% at ff_hot). The retimer's first clock stage was said to be balanced like the comparator's clock buffer, whose P/N ratio differs (0.67 against 0.5).
+     - medium
+     - The sweep runs pulse_midway among its benches, on the extracted amplifiers and bias. The midway case misses row 4 at two hot crossings, ss transistors with low RC (+9.58%) and ff transistors with high RC (+8.49%), because the code chosen at 27 C lets the RC error grow by 3.6 to 3.8% by 85 C. Both misses are listed in signoff/pending. The retimer's comment gives the stage's own threshold, 0.85 V against the buffer's 0.90 V at tt, and the 19 ps that a 400 ps CLK edge moves the earliest DAC edge at ff_cold.
+     - make crossings on 946b03a, recorded in doc/crossings.md (run, SIGNOFF FAIL on the two misses, 9 of 10 rows met at every crossing).
+   * - bias_ratio's window of 1.8 to 2.2 rested on a lowest loop crossover of 113 MHz, but the extracted amplifiers give 106 MHz, and 10% less current gives about 95 MHz, under the 100 MHz that the row's reason protects.
+     - low
+     - The lowest crossover is ota1's at ss_hot and trim code 0, 106.2 MHz at 20.06 uA, and 94.1 MHz at 18.11 uA. The window's lower end is 1.92, which keeps it at about 100.9 MHz, and the reason gives these figures.
+     - bias.toml's row bias_ratio (CI), and ota1_loop at ss_hot with IBIAS at 9, 10 and 11 uA (run, recorded in the row's reason).
+   * - The decimator's constraints set the bitstream's input delay to 15.0 to 17.0 ns from a window timed from the sampling instant, while from the CLK pin the DAC drives reach 17.00 ns at ss_hot.
+     - low
+     - dac_timing prints DOUT's own edge from the CLK pin (15.95 to 16.91 ns over the five corners and both duty ends, 16.97 ns with a 400 ps CLK edge), and the input delay is 15.4 to 17.5 ns, 0.5 ns beyond both ends.
+     - dac_timing's dout_pin_ns at every corner (CI), and decimator_flow's slack with the new delay (CI): 8.54 ns of setup slack at the slow corner and 0.16 ns of hold slack at the fast one on 0dc1963.

@@ -96,6 +96,12 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 ## Planted faults
 
-**Resonator fault that the benches could not measure.** The planted fault resonator_straight runs the T-network's arms straight, so the resonator feeds x2 back with the wrong sign. At tt the model read 51.78 dB, but at the other four corners model_tone gave no value: the straight arms close a positive DC loop of gain near 3 through the 1 MOhm loop-breaks of the noise deck and of ota2_loop, whose operating points then latch. A row that errs is not a row that fails, so the fault is not caught, and it stands in signoff/pending. The fault resonator_decimal writes the resonator's middle resistor ten times too long, which keeps the feedback's sign, and the model then reads 42.86 to 44.96 dB over the five corners (model_tone on a patched copy of commit e4bf25d).
+**Resonator fault that the benches could not measure.** The planted fault resonator_straight runs the T-network's arms straight, so the resonator feeds x2 back with the wrong sign. At tt the model read 51.78 dB, but at the other four corners model_tone gave no value: the straight arms close a positive DC loop of gain near 3 through the 1 MOhm loop-breaks of the noise deck and of ota2_loop, whose operating points then latch. A row that errs is not a row that fails, so the fault is not caught, and it stands in signoff/pending. The fault resonator_decimal writes the resonator's middle resistor ten times too long, which keeps the feedback's sign, and the model then reads 42.86 to 44.96 dB over the five corners (model_tone on a patched copy of commit e4bf25d). The fault is now aimed at the resonator row, which reads the model's resonator coefficient from its DC block bench, where no amplifier loop closes: the straight arms give -1.01 against 0.7 to 1.3, and the fault is caught.
 
 **Dead-zone search that voided the model's bench under a fault.** With the resonator's middle resistor ten times too long (resonator_decimal), the loop lost every DC level of model_tone's dead-zone grid, up to 6 mV, and the search stopped the bench with an error after it had printed the SNDR (42.39 to 44.81 dB). The run then counted as giving no value, so the faults check failed in the CI run on commit 77267e6. A dead zone wider than the grid is now printed as dead_zone_past_grid_mv, and the bench goes on.
+
+## CI time
+
+**Small-input bench past its time-out.** A clean clone's CI ran its rows for 112 minutes and failed: small_input's three 2112-cycle transistor runs started 68 minutes in, because the runs start in the order of the rows and its rows came last, and they passed the bench's 45-minute time-out while other runs shared the machine. Each run took more than 38 minutes of CPU. The transistor runs at small inputs are now three 286-cycle runs at 1 mV, judged by x2's mean, the transient decks run with KLU, and the block benches and both model cases run side by side (doc/simulation.md).
+
+**Trim search start-up cut too far.** A 0.1 us supply ramp with the step at 0.3 us and a 100 ns slope window moved the RC ratios by 0.08% at ss_cold, about a fifth of the least pulse-response margin, because the amplifiers had not settled. The search keeps a 0.2 us ramp with the step at 0.5 us and the 200 ns window, which agree with the old start-up within 0.003%.
