@@ -1,4 +1,4 @@
-"""Whole modulator, DC input and start-up."""
+"""Whole modulator, DC input and start-up, and small DC inputs at typical."""
 
 import os
 import sys
@@ -7,13 +7,16 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sim import blocks, measure, model, modulator, spice, trim  # noqa: E402
+from sim import blocks, idle, measure, model, modulator, small_input, spice, trim  # noqa: E402
 
 INPUT = 0.3
 SETTLE = 32
 COUNT = 256
 CYCLES = SETTLE + COUNT
 CM_TOLERANCE = 0.02
+
+# The small-input runs at 1 mV from three start states join the typical corner
+SMALL_INPUT_CORNER = "tt"
 COMMON_MODES = ("x1p", "x1n", "x2p", "x2n")
 
 
@@ -28,17 +31,22 @@ def main():
     codes = trim.report(searched)
 
     # Measure the model's blocks beside the transistors, except in a mismatch
-    # sample, whose row reads the transistors' mean alone
+    # sample, whose row reads the transistors' mean alone. At typical the
+    # small-input runs go beside them too.
     sample = os.environ.get("SIGNOFF_SEED")
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        extraction = None
+    small = corner == SMALL_INPUT_CORNER and not sample
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        extraction = small_runs = None
         if sample:
             print(f"loop_dc: mismatch sample {sample}, transistors only", flush=True)
         else:
             print("loop_dc: block benches for the model", flush=True)
             extraction = pool.submit(blocks.extract, None, searched)
+        if small:
+            small_runs = pool.submit(small_input.transistor_runs, vdd, vddd, codes)
         mean = transistors(vdd, vddd, codes, folder)
         params = extraction.result() if extraction else None
+        results = small_runs.result() if small_runs else None
     if params is None:
         return 0
 
@@ -50,6 +58,10 @@ def main():
     model_mean = measure.bitstream_mean(model_bits, SETTLE, COUNT)
     spice.figure("model_mean", model_mean)
     spice.figure("gap_fs", abs(model_mean - mean))
+
+    # Compare model and transistors at 1 mV, each run from its own start state
+    if results is not None:
+        small_input.compare(binary, params, results, folder)
     return 0
 
 
@@ -83,6 +95,7 @@ def transistors(vdd, vddd, codes, folder):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, trim.TrimError, blocks.BlockError, model.ModelError, ValueError) as error:
+    except (spice.SimulationError, trim.TrimError, blocks.BlockError, model.ModelError, idle.IdleError,
+            ValueError) as error:
         print(f"loop_dc failed: {error}", file=sys.stderr)
         sys.exit(1)

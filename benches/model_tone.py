@@ -49,12 +49,12 @@ def transistor_response(params):
     """l1, l2, l3 of the transistors' loop at the model's duty, mean of both bit polarities.
 
     pulse_response's runs at the CLK duty that the model runs at, with the
-    trim codes of the block benches, read at the comparator's sampling instant.
+    trim codes of the block benches, read at the sampling instant that the
+    block benches found.
     """
     vdd, vddd = spice.parameter("vdd"), spice.parameter("vddd")
     codes = (params["trim1_code"], params["trim2_code"])
-    instant = aperture.find("dead_aperture")["clki_s"]
-    figures = pulse.respond(vdd, vddd, codes, modulator.DUTY, instant)
+    figures = pulse.respond(vdd, vddd, codes, modulator.DUTY, params["clki_to_sample_s"])
     response = np.array([np.mean([value for name, value in figures if name == key]) for key in ("l1", "l2", "l3")])
     print("model_tone: transistors' pulse response, mean of both polarities: "
           + ", ".join(f"{value:.4f}" for value in response), flush=True)
@@ -129,9 +129,11 @@ def main():
     print("model_tone: block benches", flush=True)
     params = blocks.extract()
 
-    # Run the midway case beside the trimmed one, one simulator or model each
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    # Run the midway case and the transistors' pulse response beside the
+    # trimmed case, one simulator or model each
+    with ThreadPoolExecutor(max_workers=2) as pool:
         midway = pool.submit(midway_case, params, folder, corner, colder)
+        response = pool.submit(transistor_response, params)
         binary, sndr, sfdr = run_case("trimmed", params, folder, corner)
         spice.figure("sndr_db", sndr)
         spice.figure("sfdr_db", sfdr)
@@ -141,7 +143,7 @@ def main():
         bits = model.run(binary, folder / "trimmed", SHORT_SETTLE + SHORT_RECORD, amplitude=AMPLITUDE,
                          frequency=frequency, seed=SEED, name="short")[SHORT_SETTLE:]
         spice.figure("short_sndr_db", measure.sndr(bits))
-        report_dead_zone(binary, folder / "trimmed", params)
+        report_dead_zone(binary, folder / "trimmed", params, response)
         scale, (_, sndr, sfdr) = midway.result()
     spice.figure("midway_res_scale", scale)
     spice.figure("sndr_db", sndr)
@@ -149,14 +151,15 @@ def main():
     return 0
 
 
-def report_dead_zone(binary, folder, params):
+def report_dead_zone(binary, folder, params, measuring):
     """Print the model's mean dead zone, the matched ideal loop's and the model's excess over it.
 
+    measuring is the running measurement of the transistors' pulse response.
     A failure here leaves the excess unprinted, so that its row fails while
     the SNDR rows keep their values.
     """
     try:
-        response = transistor_response(params)
+        response = measuring.result()
         zones = dead_zones(binary, folder, params, response)
         step = DEAD_ZONE_MV[1] - DEAD_ZONE_MV[0]
         beyond = idle.excess(zones["model"], zones["ideal"], step)

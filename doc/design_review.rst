@@ -216,8 +216,14 @@ Cases of the review of the small-input rows, the crossings and the CI time
      - Severity
      - Fix
      - Test or run
-   * - CASE19
-   * - CASE20
+   * - The small-input rows could not fail. A step of a 2048-cycle mean is 2/2048 of full scale (0.98 mV), so at 1 mV a kept input read one step and a lost one zero, and the mean row (at most one step) passed both. The toggle row held the model's mean toggle rate against the range of three transistor runs that differed in level and start state together.
+     - high
+     - Each run is judged kept or lost by x2's mean over 222 cycles after 64, as a share of the x2 that holds a lost input (g_in1 / -g_res times the input, 33.4 mV at tt), so a kept input reads near 0 and a lost one 1. The transistors and the model run 1 mV from three start states (rest, and rest with +-50 mV for 8 cycles), and each model run is held against its own transistor run: small_input_x2 holds the widest gap of the shares to 0.5, the kept-or-lost threshold, and small_input_toggle the widest gap of the toggle rates to 0.1. The limits rest on 2112-cycle records of each start state at tt, in which the transistors kept 1 mV throughout with shares of -0.22 to +0.04. The runs are part of loop_dc at tt.
+     - loop_dc at tt (CI, rows small_input_x2 and small_input_toggle). Once, tests/faults/model_direct_path_strong.patch, a model whose direct path is 1.5 times too strong, lost 1 mV from two starts and missed both rows, at 1.68 and 0.253 (run on cdc44eb, not in CI because the bench runs transistors).
+   * - The model's dead zone was compared with the ideal loop at k0 = 1.157, whose first pulse sample reads +14% where the circuit's reads about +3% at tt, so an over-strong direct path in the model read inside the yardstick by construction. The dead zone's edge from a single start state also jumps between grid levels as the pulse response moves by a percent.
+     - medium
+     - model_tone measures the transistors' l1, l2, l3 at 50% duty at its corner (the pulse bench's three runs, read at the sampling instant of its block benches) and solves an ideal loop with the same response (k0 0.907, k1 1.795, k2 0.980 at tt). Both loops are judged by x2's mean on a grid of 0.25 to 6 mV of either sign, from six start states, and each run's dead zone is the grid's first level plus one step for each level lost. The row model_dead_zone holds the model's mean dead zone beyond the ideal loop's, in whole 0.25 mV steps, to 0.
+     - model_tone at every corner (CI, row model_dead_zone). Outside signoff, on the tt parameters, a model with a direct path 1.15 times too strong gave an excess of 0.5 mV, and 1.3 times about 1 mV.
    * - The crossings record dated from before the retimer changed and before timing ran from the sampling instant, and its sweep left out the midway pulse case, the row with the least margin (0.39% at ff_hot). The retimer's first clock stage was said to be balanced like the comparator's clock buffer, whose P/N ratio differs (0.67 against 0.5).
      - medium
      - The sweep runs pulse_midway among its benches, on the extracted amplifiers and bias. The midway case misses row 4 at two hot crossings, ss transistors with low RC (+9.58%) and ff transistors with high RC (+8.49%), because the code chosen at 27 C lets the RC error grow by 3.6 to 3.8% by 85 C. Both misses are listed in signoff/pending. The retimer's comment gives the stage's own threshold, 0.85 V against the buffer's 0.90 V at tt, and the 19 ps that a 400 ps CLK edge moves the earliest DAC edge at ff_cold.

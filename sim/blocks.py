@@ -71,7 +71,7 @@ KEYS = (
     "ota1_first_vx_v", "ota1_first_s_v", "ota2_first_vx_v", "ota2_first_s_v",
     "g_s1_s", "g_s2_s", "g_s0_s", "sum_response", "dac_response", "in_response", "x1_response",
     "dac_high_v", "dac_low_v", "dac0_high_v", "dac0_low_v",
-    "clk_to_sample_s", "comparator_offset_v", "comparator_delay_s", "comparator_tau_s",
+    "clk_to_sample_s", "clki_to_sample_s", "comparator_offset_v", "comparator_delay_s", "comparator_tau_s",
     "dac_p_rise_delay_s", "dac_p_fall_delay_s", "dac_n_rise_delay_s", "dac_n_fall_delay_s",
     "dac_transition_s",
     "dac0_p_rise_delay_s", "dac0_p_fall_delay_s", "dac0_n_rise_delay_s", "dac0_n_fall_delay_s",
@@ -855,6 +855,7 @@ def quantizer_group(res_scale):
     progress(f"sampling instant {instant['pin_s'] * 1e12:.0f} ps after the CLK pin, "
              f"{instant['pin_s'] * 1e12 - values['clk_to_sample_s'] * 1e12:.0f} ps after the internal clock")
     values["clk_to_sample_s"] = instant["pin_s"]
+    values["clki_to_sample_s"] = instant["clki_s"]
     values.update(comparator())
     values["noise_density_v"] = noise(res_scale)
     return values, step
@@ -899,7 +900,8 @@ def extract(res_scale=None, searched=None):
     h * u its convolution with u. DAC delays run from the CLK pin's falling
     50% point to the drive's 50% point, clk_to_sample_s from the CLK pin's
     rising 50% point to the comparator's sampling instant, the middle of its
-    aperture.
+    aperture, and clki_to_sample_s from the comparator's internal clock
+    crossing to that instant, as the pulse benches time it.
     """
     values = trim_values(trim.search(res_scale) if searched is None else searched)
     codes = (values["trim1_code"], values["trim2_code"])

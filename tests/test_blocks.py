@@ -404,7 +404,7 @@ def test_summer_response_rejects_steps_that_disagree():
 
 
 def test_keys_are_unique():
-    assert len(set(blocks.KEYS)) == len(blocks.KEYS) == 48
+    assert len(set(blocks.KEYS)) == len(blocks.KEYS) == 49
     assert all(math.isfinite(value) for value in (blocks.DRIVE, blocks.HOLD_SPAN))
 
 
