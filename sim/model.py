@@ -226,15 +226,20 @@ def pulse_response(binary, folder, index, cycles=pulse.CYCLES):
     return measure.pulse_response_error(runs[0][:2], runs[1][:2], times, 2 * polarity * pulse.UNIT_VOLTS)
 
 
-def read_sums(path, cycles):
-    """Sampling times in seconds and summing-node values of a pulse run, then x1 and x2 there."""
+def _numbers(path, dimensions):
+    """A file of numbers as an array of at least the given dimensions, failing where it is missing or garbled."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path} is missing")
     try:
-        values = np.loadtxt(path, ndmin=2)
+        return np.loadtxt(path, ndmin=dimensions)
     except ValueError as error:
         raise ModelError(f"{path}: unparsed line ({error})") from None
+
+
+def read_sums(path, cycles):
+    """Sampling times in seconds and summing-node values of a pulse run, then x1 and x2 there."""
+    values = _numbers(path, 2)
     if values.shape != (cycles, 4) or not np.all(np.isfinite(values)):
         raise ModelError(f"{path} does not hold {cycles} rows of time, summing node, x1 and x2")
     return values[:, 0] * 1e-9, values[:, 1], values[:, 2], values[:, 3]
@@ -255,13 +260,7 @@ def read_bits(path, cycles):
 
 def read_x2(path, cycles):
     """Read x2's mean over each clock period, one value a line, in volts."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path} is missing")
-    try:
-        values = np.loadtxt(path, ndmin=1)
-    except ValueError as error:
-        raise ModelError(f"{path}: unparsed line ({error})") from None
+    values = _numbers(path, 1)
     if values.shape != (cycles,) or not np.all(np.isfinite(values)):
         raise ModelError(f"{path} does not hold {cycles} finite values of x2")
     return values
