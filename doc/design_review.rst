@@ -160,8 +160,8 @@ Cases of the review of the model and the decimator
      - Outside CI at tt on commit a9d33bc, the noise deck at codes 0 and 7 read 107.96 and 104.75 nV/rtHz against 106.01 at code 3, so the thermal SNR moves by 0.16 dB at most. The other corners were not run at their kept codes.
    * - The planted fault resonator_straight, the T-network's arms run straight, closes a positive DC loop through the loop-breaks of the noise deck and ota2_loop, so the model's block benches give no value at four corners and the sndr row errs instead of failing.
      - medium
-     - None in the benches. The fault stays in as a listed miss in signoff/pending, and resonator_decimal, the resonator's middle resistor written ten times too long, is caught through the sndr row.
-     - Open for resonator_straight. resonator_decimal in the faults check (CI), 42.86 to 44.96 dB over the corners.
+     - The row resonator_gamma reads the model's resonator coefficient from its DC block bench, where no amplifier loop closes, and holds it within 30% of the plan's. Both resonator faults are aimed at it.
+     - The faults check (CI): resonator_straight reads -1.01 and resonator_decimal 6.39, against 1.007 to 1.011 without them. Under resonator_decimal model_tone at tt read 43.89 and 43.95 dB (run on a copy of 57e69a3).
    * - The sinc3 integrators overflow in normal operation, and only exact two's-complement wrap-around of every 17-bit register lets the combs recover the word.
      - medium
      - Every register is 17 bits and wraps. The bench's all-ones, all-zeros and alternating stimuli must end on +32768, -32768 and 0.
@@ -190,11 +190,11 @@ Cases of the review of the sampling instant, the model near idle and the DAC lay
    * - The model did not describe the loop near idle. At DC 1 mV the transistors kept a mean of 0.000977 with 71% of cycles toggling, and the model lost the input and toggled on every cycle, as an ideal loop does with too strong a direct path.
      - medium
      - The model's direct path stood about 7% too strong against its integrator paths: the poly strings delay the current into each virtual ground (ramp lags of 1.44 ns for the feedback DAC and 1.11 ns for the input and R2 strings at tt), and the summing node has a slow tail that one time constant missed. The model now takes the measured step responses of the summing node and of the strings as tables, corrects each integrating capacitance for the charge lost through the virtual-ground error, samples at the comparator's sampling instant, and starts as the transistors do, at rest with balanced DACs and the transistors' first decision. Its pulse response at tt reads 1.911, 2.745, 3.704, against 1.894 to 1.932, 2.758 to 2.773 and 3.726 to 3.741 from the transistors.
-     - small_input at tt (CI): the means at DC 0.5, 1 and 3 mV agree within one step of a 2048-cycle mean, and the model's toggle rate lies inside the transistors' spread over three start states (rows small_input_mean and small_input_toggle). SNDR against amplitude from -90 dBFS in the datasheet.
+     - These rows could not fail, and case 19 of the next table replaces them. SNDR against amplitude from -90 dBFS in the datasheet.
    * - The resonator gives the loop a finite DC gain, so the smallest DC inputs are lost, and the model's dead zone had not been stated.
      - low
      - model_tone searches the model's dead zone at every corner (DC 0.25 to 6 mV of either sign, noiseless, from rest) beside the ideal loop of the plan from the same start, and prints both and the excess.
-     - model_tone at every corner (CI): 0.75 to 1.25 mV against the ideal loop's 2.0 mV, so the excess is 0. The figure is printed, and no row holds it yet.
+     - The yardstick was the wrong loop, and case 20 of the next table replaces it with a row.
    * - The P and N resistor strings of each DAC were interleaved but not common-centroid, their centroids one column (2 um) apart, and clki coupled 0.268 fF to setn against 0.079 fF to setp.
      - low
      - Each DAC's array holds the columns D P N P N N D P N P P N D, so both strings have their centroid at column 6. The comparator's tail device moved out by 0.4 um, so that its clki gate mirrors the clock buffer's clki drain, and a local-interconnect piece beside its gate contact screens setn.

@@ -21,8 +21,9 @@ def run_record(folder):
 
     The run starts when signoff writes its command line (*.cmd) and ends at
     the last file written. CPU is the sum of the simulator and model runs that
-    a command bench prints; a plain deck is one ngspice run, so its wall time
-    stands for its CPU time.
+    a command bench prints. A plain deck is one ngspice run, and a command
+    that prints no CPU lines (the decimator's) is taken as one program, so
+    their wall time stands for their CPU time.
     """
     files = [path for path in folder.iterdir() if path.is_file()]
     commands = [path for path in files if path.name.endswith(".cmd")]
@@ -31,10 +32,8 @@ def run_record(folder):
     start = min(path.stat().st_mtime for path in commands)
     end = max(path.stat().st_mtime for path in files)
     log = folder / "command.log"
-    if log.is_file():
-        cpu = sum(float(seconds) for _, seconds in CPU_LINE.findall(log.read_text(errors="replace")))
-    else:
-        cpu = end - start
+    found = CPU_LINE.findall(log.read_text(errors="replace")) if log.is_file() else []
+    cpu = sum(float(seconds) for _, seconds in found) if found else end - start
     return start, end, cpu
 
 

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -20,6 +21,10 @@ ERROR_PATTERN = re.compile(
     r".*simulation interrupted|.*timestep too small|.*singular matrix)",
     re.IGNORECASE | re.MULTILINE,
 )
+
+
+# niceness of the simulators that a bench runs side by side with its own
+SIDE_NICENESS = 5
 
 
 class SimulationError(RuntimeError):
@@ -128,9 +133,17 @@ def run(name, body, temp=None, res_scale=None):
 
 
 def timed(argv, folder, log):
-    """Run a program in folder, both its output streams into log, and return its exit code and CPU seconds."""
+    """Run a program in folder, both its output streams into log, and return its exit code and CPU seconds.
+
+    A program started from a side thread of a bench runs at a lower priority
+    than the bench's own, so that a bench of one simulator on the run's
+    critical path keeps its core while the runs side by side share the rest.
+    """
+    argv = [str(word) for word in argv]
+    if threading.current_thread() is not threading.main_thread():
+        argv = ["nice", "-n", str(SIDE_NICENESS), *argv]
     with open(log, "wb") as stream:
-        process = subprocess.Popen([str(word) for word in argv], cwd=folder, stdin=subprocess.DEVNULL,
+        process = subprocess.Popen(argv, cwd=folder, stdin=subprocess.DEVNULL,
                                    stdout=stream, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)

@@ -102,3 +102,20 @@ def test_solver_keeps_the_default_for_noise_and_operating_points():
     assert spice.solver(".tran 1n 1u\n.noise v(out) vin dec 10 1 1meg\n") == ""
     assert spice.solver(".control\nop\ndc vin 0 1 0.1\n.endc\n") == ""
     assert spice.solver("* the word transient alone\n") == ""
+
+
+def test_timed_gives_the_exit_code_and_cpu_and_runs_side_threads_niced(tmp_path):
+    import threading
+
+    log = tmp_path / "run.log"
+    code, seconds = spice.timed(["sh", "-c", "nice; exit 3"], tmp_path, log)
+    assert code == 3 and seconds >= 0
+    assert log.read_text().strip() == "0"
+
+    # Run the same from a side thread, which takes the lower priority
+    found = {}
+    thread = threading.Thread(target=lambda: found.update(result=spice.timed(["sh", "-c", "nice"], tmp_path, log)))
+    thread.start()
+    thread.join()
+    assert found["result"][0] == 0
+    assert log.read_text().strip() == str(spice.SIDE_NICENESS)

@@ -64,3 +64,8 @@ def test_timeouts_read_each_bench_and_default_to_thirty(tmp_path):
     config.write_text('kind = "models"\n')
     with pytest.raises(time_table.RecordError):
         time_table.timeouts(config)
+
+
+def test_a_command_without_cpu_lines_counts_its_wall_time(tmp_path):
+    make_run(tmp_path / "spec", "decimator_flow", "tt", 1000, 1300, "flow: routed\n")
+    assert time_table.collect(tmp_path / "spec")[0]["cpu"] == pytest.approx(300.0)

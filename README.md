@@ -71,7 +71,7 @@ make model-sweep      # real-number model at every corner: SNDR against amplitud
 
 `signoff sim signoff/maydel.toml sampling_instant --corner CORNER` prints the comparator's sampling instant alone. It has no row, so CI does not run it, and dac_timing prints the same instant at every corner.
 
-Three longer runs are kept outside CI, with configurations in sweeps/. `make model-sweep` runs the real-number model at the five corners for SNDR against input level from -90 dBFS to 0 dBFS, eight records with other noise seeds and start phases, and one 1048576-sample record, and redraws doc/model_amplitude.png and doc/model_spectrum.png from whatever ran (about 20 minutes on five cores, recorded in doc/datasheet.md). `make crossings` runs each block's shortest bench at the corner crossings and the slow clock edge (about 20 minutes on three cores, recorded in doc/crossings.md). `make long-tone` runs the whole modulator at typical for a 4096-sample record and prints the SNDR and SFDR of the record and of each 1024-sample quarter, so that the record-to-record spread of loop_tone is measured in one run (about four times loop_tone's time).
+Three longer runs are kept outside CI, with configurations in sweeps/. `make model-sweep` runs the real-number model at the five corners for SNDR against input level from -90 dBFS to 0 dBFS, eight records with other noise seeds and start phases, and one 1048576-sample record, and redraws doc/model_amplitude.png and doc/model_spectrum.png from whatever ran (about 20 minutes on five cores, recorded in doc/datasheet.md). `make crossings` runs each block's shortest bench, the midway pulse case among them, at the corner crossings and the slow clock edge (47 minutes on two cores in its last run, recorded in doc/crossings.md). `make long-tone` runs the whole modulator at typical for a 4096-sample record and prints the SNDR and SFDR of the record and of each 1024-sample quarter, so that the record-to-record spread of loop_tone is measured in one run (about four times loop_tone's time).
 
 ## Ports
 
@@ -85,15 +85,15 @@ The project needs the machine's sign-off command, `signoff`. It judges every row
 
 | folder | contents |
 |---|---|
-| cells/ | one subcircuit a block, and the levels above (integrator.spice, quantizer.spice, maydel.spice) |
+| cells/ | one subcircuit a block, and the levels above (integrator.spice, quantizer.spice, maydel.spice, and wires.spice for the bias and amplifier wire estimates) |
 | model/ | the real-number model of the loop in SystemVerilog, one module a block |
 | rtl/ | the sinc3 decimator in SystemVerilog |
 | flow/ | the decimator's configuration, constraints and timing script for the stock OpenROAD flow |
 | layout/ | the layout script of the six drawn cells |
 | benches/ | ngspice decks, command benches and the decimator's SystemVerilog testbenches |
-| sim/ | the command benches' runner and measurements |
+| sim/ | the command benches' runner and measurements, and the small-input runs that loop_dc makes at typical |
 | tests/ | unit tests of the measurements, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the modulator's configuration, one configuration for each drawn cell, the locked limits and the pending list |
 | sweeps/ | configurations of the runs outside CI |
-| doc/ | datasheet, centring record, corner crossings, design review, design failures, layout pictures |
-| scripts/ | plot generators, for the spectra, the model's curves and the layout pictures |
+| doc/ | datasheet, centring record, corner crossings, design review, design failures, simulation settings, CI time table, layout pictures |
+| scripts/ | plot generators, for the spectra, the model's curves and the layout pictures, and the CI time table |

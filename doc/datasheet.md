@@ -174,7 +174,7 @@ The model starts as the transistor benches do: both integrators at rest, both DA
 
 ### Parameters
 
-sim/blocks.py runs the block benches through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner. The trim code is searched at 27 C and kept at the corner's temperature, as in the transistor benches. Every command bench that uses the model runs its own extraction, so benches share no results.
+sim/blocks.py runs the block benches through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner, in four groups side by side, one simulator each: the quantizer group (DAC timing, sampling instant, comparator, noise), each amplifier, and the passive networks. The trim code is searched at 27 C and kept at the corner's temperature, as in the transistor benches. model_tone and loop_dc each run their own extraction at each corner, because benches share no results, and loop_dc hands its own trim search to it. loop_dc's mismatch samples run the transistors alone.
 
 | parameter | from |
 |---|---|
@@ -240,27 +240,19 @@ A 256-cycle mean moves in steps of 1/128 of full scale (0.0078), so the two agre
 
 ### Near idle
 
-The resonator gives the loop a finite DC gain, so a small DC input can be lost: the loop then holds a pattern whose mean is zero, often the alternating one that the direct path favours. Which pattern the loop settles in depends on its start state, so small_input starts the model exactly as the transistors start (see above) and runs both without noise. Each transistor run takes about 24 minutes of one core at tt, so the three levels share three runs with three start states: 1 mV from rest, and 0.5 and 3 mV from rest with +50 mV and -50 mV at the input for the first 8 cycles. A step of a 2048-cycle mean is 2/2048 in the +-1 units of the bitstream.
+The resonator gives the loop a finite DC gain, so a small DC input can be lost: the loop then holds a pattern whose mean is zero. A 2048-cycle bitstream mean moves in steps of 0.98 mV of input, so it cannot tell a kept 1 mV from a lost one. x2's mean can, because at DC the resonator holds x2 at the value that balances the input the bitstream failed to carry. The benches therefore read x2's mean over the judged cycles as a share of the x2 that would hold the input if it were lost, g_in1 / -g_res times the input (33.4 mV for 1 mV at tt). A kept input reads near 0 and a lost one near 1, and a run counts as lost from 0.5 up.
 
-| DC input, start | transistors: mean, toggle rate | model: mean, toggle rate | gap (steps) |
-|---|---|---|---|
-| 1 mV, rest | 0.000977, 0.7274 | 0.000977, 0.7367 | 0 |
-| 0.5 mV, +50 mV for 8 cycles | 0, 0.7650 | 0.000977, 0.7186 | 1 |
-| 3 mV, -50 mV for 8 cycles | 0.00293, 0.7333 | 0.00293, 0.7455 | 0 |
+At tt loop_dc runs 1 mV on the transistors from three start states (rest, and rest with +50 mV and -50 mV at the input for the first 8 cycles), beside its own run and its block benches, and runs the model from the same start states without noise. Each run is 286 cycles, and x2 is judged over the 222 cycles after 64, two periods of the resonance. In 2112-cycle transistor runs of each start state (b677ae2), the transistors kept 1 mV throughout, with shares of -0.22 to +0.04 over these cycles and -0.55 to +0.40 over single periods, so one period would not do. Each model run is held against its own transistor run.
 
-The figures come from `signoff sim signoff/maydel.toml small_input --corner tt` on commit 40ec646, which took 28 minutes and 78 minutes of ngspice CPU. The model follows the transistors' first 32 decisions exactly in all three runs. The rows small_input_mean (at most one step) and small_input_toggle (the model's mean toggle rate, 0.7336, inside the transistors' 0.7274 to 0.7650) are met at tt. The model's pulse response agrees with the transistors' as well. Read at the internal clock's crossing, as pulse_response reads the transistors, the model gives l1, l2, l3 = 1.911, 2.745, 3.704 at tt (error 3.2%), against 1.894 to 1.932, 2.758 to 2.773 and 3.726 to 3.741 (1.7% to 3.3%) from `signoff sim signoff/maydel.toml pulse_response --corner tt` at both duty ends on commit cee167c. Without the strings' step responses and the capacitance correction, the model read 2.005, 2.722 and 3.638 (error 10.2%) on the tree before the drawn amplifier: its direct path then stood about 7% too strong against the integrator paths, which is what held it in the alternating pattern at 1 mV.
+SMALLTABLE
 
-The model's dead zone is the smallest DC input from which every larger input of the grid (0.25 to 6 mV in steps of 0.25 mV) is kept, which means a 2048-cycle mean after 64 cycles that is not zero and lies within one step of the input. model_tone searches it at every corner for either sign without noise, from rest with the first decision low, and prints the wider sign as dead_zone_mv. It also runs the ideal loop of the plan (k0 = 1.157, k1 = 2, k2 = 1, resonance (pi / (32 sqrt 3))^2, exact in continuous time, sim/ideal_loop.py) from the same start. It prints dead_zone_excess_mv, the model's dead zone beyond the ideal loop's, which reads 0 at every corner. No row holds it yet.
+The rows small_input_x2 (widest gap of the shares, at most 0.5) and small_input_toggle (widest gap of the toggle rates, at most 0.1) are met. On a copy of the model whose direct path is 1.5 times too strong (tests/faults/model_direct_path_strong.patch, a deliberate test bug), the model lost 1 mV from both prefixed starts, with shares of 1.46 and 1.16, and the rows read 1.68 and 0.253 (run on cdc44eb).
 
-| corner | model (mV) | ideal loop (mV) |
-|---|---|---|
-| tt | 1.25 | 2.0 |
-| ss_cold | 0.75 | 2.0 |
-| ss_hot | 1.25 | 2.0 |
-| ff_cold | 1.0 | 2.0 |
-| ff_hot | 0.75 | 2.0 |
+The model's dead zone is set against an ideal loop that responds as the transistors do. model_tone runs the pulse bench's three runs at 50% duty at its corner, reads l1, l2, l3 at the sampling instant that its block benches found, and solves the ideal loop of sim/ideal_loop.py for k0, k1 and k2 with that response at the plan's resonance. Both loops run the grid 0.25 to 6 mV of either sign without noise from six start states (first decision low or high, from rest or after +-50 mV for 8 cycles), each level judged by x2's mean over 1024 cycles after 64. Each run's dead zone is the grid's first level plus 0.25 mV for each level lost, so that a clean edge reads as the edge and a scatter of lost levels counts in full. The edge alone jumps between grid levels when the pulse response moves by a percent, which is why the mean over the twelve runs is held. The row model_dead_zone holds the model's mean beyond the ideal loop's, in whole 0.25 mV steps, to 0.
 
-The figures come from the model_tone run named under Results at the corners. Inputs below the dead zone are not all lost: at tt the model keeps 0.5 mV of negative input, and the ideal loop keeps 0.5 mV of positive input but loses 0.75 and 1.75 mV. The edge of the dead zone therefore moves with the start state and with any noise.
+DEADTABLE
+
+Outside signoff, on the tt parameters, a model with a direct path 1.15 times too strong gave an excess of 0.5 mV, and 1.3 times about 1 mV.
 
 ### Record spread, amplitude and long spectrum
 
@@ -402,7 +394,9 @@ The spectrum comes from the loop_tone bench at tt, drawn by scripts/plot_spectru
 
 ## Not signed off
 
-The planted fault resonator_straight is not caught, and stands in signoff/pending, so `make test` ends in SIGNOFF OPEN. With the T-network's arms run straight, the DC loop-breaks of the noise deck and of ota2_loop latch, so model_tone gives no value at four corners and the sndr row errs instead of failing. The fault resonator_decimal catches a resonator slip through the same row.
+The row model_dead_zone, new with this release, is missed at three corners by one 0.25 mV step of its grid: the model's mean dead zone stands 0.13 to 0.17 mV beyond the matched ideal loop's at ss_hot, ff_cold and ff_hot (see Near idle). It stands in signoff/pending, and its cause is not found yet.
+
+The midway pulse case misses row 4's 8% at two corner crossings outside CI, ss transistors with low RC at 85 C (+9.58%) and ff transistors with high RC at 85 C (+8.49%), because the code chosen at 27 C lets the RC error grow by 3.6 to 3.8% by 85 C (doc/crossings.md). Both stand in signoff/pending.
 
 The stretch row sndr_stretch (60 dB) is missed at every corner, by 0.37 to 1.60 dB, because the specified loop's quantization noise sets it (see Stretch rows). A stretch row gates nothing.
 
@@ -410,4 +404,4 @@ The pulse response was designed for 1% of margin to row 4's limit on the extract
 
 The DAC edges keep 35 ps (ff_cold) and 50 ps (ss_hot) to row 3's window from the sampling instant, because the net path scales with the corner by a factor of about 2 while the duty tolerance takes half the window (see Timing).
 
-The summer and the integrators' passives and trim banks are not drawn, and every bench simulates them as schematics with wire estimates, so the sign-off command marks the loop rows "on the schematic".
+The summer and the integrators' passives and trim banks are not drawn, and every bench simulates them as schematics with wire estimates, so the sign-off command marks the loop rows "on the schematic". They stand in signoff/pending as blocks not built yet, with the three-level mode.

@@ -90,6 +90,8 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 **Even harmonic from the DAC's single-ended edges.** At ss_hot the model read 54.9 dB SNDR and 57.8 dB SFDR, with the second harmonic at -57.7 dBc and a DC term at -40 dB. The block bench timed drvp's and drvn's rising and falling edges and averaged the two sides, and the DAC module applied the rising delay to the whole differential drive when it rose and the falling delay when it fell. A 130 ps gap between a side's pull-up and pull-down thus became a differential edge asymmetry that the circuit does not have: in it each differential edge is one side rising while the other falls, by the same path in both directions. The bench now times each side's own edges and the DAC module moves each side on its own; the same run reads 58.2 dB and 73.5 dB.
 
+**Dead zone one step wider than the matched ideal loop.** With the yardstick matched to the transistors' pulse response at each corner, the model's mean dead zone over twelve start states stands 0.13 to 0.17 mV beyond the ideal loop's at ss_hot, ff_cold and ff_hot, which rounds to one 0.25 mV step, so the row model_dead_zone is missed there (model_tone at each corner on 8ce453b). The cause is not found yet. The row stands in signoff/pending.
+
 ## Benches
 
 **Noise operating point on a mismatch sample.** The noise deck held three copies of the first integrator: the modulator's, one without the T-network and one with its far end on a quiet node. On mismatch sample 4 at tt their joint operating point failed under ngbehavior=hsa, through gmin and source stepping, though each copy alone converged, so loop_dc's model extraction stopped there. A 1 TOhm shunt on every node (rshunt) cured sample 4 and broke sample 2, and 10 GOhm and 1 GOhm broke others: the joint solution was hit or miss. The two bench-only copies now run in a deck of their own (noise_parts), and the model's deck holds the modulator's copy alone, which converged at all five corners and all eight samples at tt with unchanged densities.

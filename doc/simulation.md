@@ -18,7 +18,9 @@ Two looser settings were tried and not taken:
 
 - loop_dc's mismatch samples run the transistors alone, because their row reads the transistors' mean, and the model is built at the corners only.
 - A bench that has run its trim search hands it to its block benches, so that the search is not run twice (loop_dc).
-- The block benches of the model run in four groups side by side, one simulator each: the quantizer group (DAC timing, sampling instant, comparator, noise), each amplifier, and the passive networks. model_tone runs its midway case beside the trimmed one. model_tone at tt took 2.9 minutes of wall time against 8.1 with the same figures, and loop_dc at tt 2.3 against about 8.
-- Both ends of the CLK duty of each pulse bench run side by side.
+- The block benches of the model run in four groups side by side, one simulator each: the quantizer group (DAC timing, sampling instant, comparator, noise), each amplifier, and the passive networks. model_tone runs its midway case and the transistors' pulse response for its dead-zone yardstick beside the trimmed case, and takes that response's sampling instant from its block benches. model_tone at tt took 2.9 minutes of wall time against 8.1 with the same figures before the dead-zone yardstick joined it, and 3.8 minutes with it (0b368c6).
+- loop_dc runs its block benches and, at tt, the three small-input runs beside its own transient, and builds one model for both comparisons: 3.2 minutes at tt (0b368c6), where loop_dc and small_input took about 8 and 28 minutes before.
+- Both ends of the CLK duty of each pulse bench run side by side, in 2.0 minutes at tt with the same figures (3.844 and 3.847%, 2.291 and 2.295%).
+- The faults are aimed at the shortest bench that catches them: the resonator's two slips at the model's resonator coefficient, which its DC block bench gives in seconds, in place of model_tone at every corner on the two cores that the faults check gives each fault.
 
 The two builds of the model at each corner, in model_tone and loop_dc, stay: the locked rows read the SNDR from model_tone and the model's agreement from loop_dc, and a bench shares no results with another.
