@@ -69,8 +69,7 @@ def transistors(vdd, vddd, codes, folder):
     """Run the modulator from the supply ramp, print its mean and start-up, and return the mean."""
     print(f"loop_dc: {CYCLES} cycles at {INPUT} of full scale", flush=True)
     save = [f"v(xdut.{node})" for node in COMMON_MODES]
-    body = modulator.closed_loop(vdd, vddd, codes, modulator.dc_input(INPUT), CYCLES + 1, save,
-                                 step=modulator.DC_STEP)
+    body = modulator.closed_loop(vdd, vddd, codes, modulator.dc_input(INPUT), CYCLES + 1, save)
     spice.run("loop_dc", body)
     data = spice.read_wrdata(folder / "loop.txt")
     bits = modulator.bits(data, CYCLES + 1)[1:]

@@ -22,11 +22,10 @@ C2 = 0.3
 
 SUPPLY_PINS = ("vdda", "vddd", "vrefp", "vrefn", "vcm")
 
-# Step limits of the whole-loop transients, each chosen by a run recorded in
+# Step limit of the whole-loop transients, chosen by runs recorded in
 # doc/simulation.md. A loop is chaotic, so a looser step is judged on each
 # row's figure, never on the bitstream.
 LOOP_STEP = 100e-12
-DC_STEP = 250e-12
 
 
 def include(name):
