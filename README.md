@@ -19,13 +19,13 @@ Every block is hand-written SPICE on the kit's devices, one block a file in cell
 
 ## Results
 
-The table below is build/signoff/maydel/spec/table.md of `make test` (`signoff run signoff/maydel.toml -j 8`), run by .ci/run on commit 77267e6 in a clean clone on 2026-12-22, which took 79 minutes on 8 cores. The headline row comes from the real-number model at every corner, after RC trim and in the passive case midway between two trim codes. Every bench simulates the extracted comparator, retimer, dac, dac_k0, ota and bias cells, and the summer and the integrators' passives as schematics with wire estimates, so the sign-off command marks a row "on the schematic" wherever a bench holds any schematic block. Rows 3 and 4 and the model run from the comparator's sampling instant, which dac_timing, the pulse benches and the model's block benches find on the extracted comparator at their corner. Every row is met except the stretch row sndr_stretch, which gates nothing, and the six drawn cells' own configurations ended in SIGNOFF PASS. The verdict of that run was SIGNOFF FAIL, in its faults check alone: under both resonator faults, model_tone's new dead-zone search found the loop losing every level of its grid and stopped the bench, so the sndr row got no value. model_tone now prints a dead zone wider than its grid as a figure of its own, and the fault resonator_decimal gave 42.39 to 44.81 dB SNDR in that run before the bench stopped. The whole faults check has not been run again since that change. The planted fault resonator_straight is still not caught and stands in signoff/pending.
+The table below is build/signoff/maydel/spec/table.md of `make test` (`signoff run signoff/maydel.toml -j 8`), run by .ci/run on commit 832bd77 in a clean clone with an empty HOME on 2026-12-23, which took 28.0 minutes on 8 cores. The headline row comes from the real-number model at every corner, after RC trim and in the passive case midway between two trim codes. Every bench simulates the extracted comparator, retimer, dac, dac_k0, ota and bias cells, and the summer and the integrators' passives as schematics with wire estimates, so the sign-off command marks a row "on the schematic" wherever a bench holds any schematic block. Rows 3 and 4 and the model run from the comparator's sampling instant. Every row is met except two. The stretch row sndr_stretch gates nothing. The project's row model_dead_zone, new in this run, is missed at ss_hot, ff_cold and ff_hot by one 0.25 mV step of its grid and stands in signoff/pending, so the modulator's verdict is SIGNOFF OPEN. The six drawn cells' configurations ended in SIGNOFF PASS, and the four planted faults were caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | SNDR, -6 dBFS 100 kHz tone, 500 kHz band, after RC trim (model) | at least 56 | 58.61 | dB | ss_cold | 58.61 | 59.92 | met on the schematic |
 | SNDR stretch, -6 dBFS 100 kHz tone (model) | at least 60 | 58.61 | dB | ss_cold | 58.61 | 59.92 | missed on the schematic (stretch) |
-| SFDR stretch, -6 dBFS 100 kHz tone (model) | at least 70 | 78.32 | dB | ss_hot | 78.32 | 81.89 | met on the schematic (stretch) |
+| SFDR stretch, -6 dBFS 100 kHz tone (model) | at least 70 | 78.38 | dB | ff_hot | 78.38 | 81.89 | met on the schematic (stretch) |
 | comparator output valid at the SR latch after the sampling edge, 1 mV beyond the trip point (extracted layout) | at most 8 | 1.805 | ns | ss_cold | 1.044 | 1.805 | met |
 | feedback and direct-path DAC transitions after the sampling edge (extracted layout) | at least 15.6, at most 16.6 | 15.64 | ns | ff_cold | 15.64 | 16.55 | met on the schematic |
 | first loop pulse-response sample at the summing node against half the third, DAC driven through the retiming flip-flop, after RC trim (schematic) | at least -8, at most 8 | 5.693 | % | ff_hot | -3.357 | 5.693 | met on the schematic |
@@ -43,17 +43,21 @@ The table below is build/signoff/maydel/spec/table.md of `make test` (`signoff r
 | bitstream means of model and transistors, DC input 0.3 of full scale, 256 cycles after 32 settling, in full scale | at most 0.04 | 0.007812 |  | tt | 0 | 0.007812 | met on the schematic |
 | self-checking sinc3 bench against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| setup slack at the slow and fast corners with a 5% derate | at least 0 | 8.9892 | ns | tt | 8.9892 | 12.47 | met |
-| hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1573 | ns | tt | 0.1573 | 0.6263 | met |
+| setup slack at the slow and fast corners with a 5% derate | at least 0 | 8.5422 | ns | tt | 8.5422 | 11.983 | met |
+| hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1581 | ns | tt | 0.1581 | 0.6283 | met |
 | routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | first pulse-response sample against half the third, resistors scaled so that the first integrator's RC sits midway between two trim codes at 27 C, code kept at the corner (schematic) | at least -8, at most 8 | 7.61 | % | ff_hot | -7.506 | 7.61 | met on the schematic |
-| feedback and direct-path DAC transitions after the sampling edge at both ends of the CLK duty, every one of 8 mismatch samples (schematic mismatch) | at least 15.6, at most 16.6 | 15.75 | ns | tt sample 6 | 15.75 | 16.35 | met on the schematic |
 | whole modulator, DC input 0.3 of full scale, bitstream mean over cycles 32 to 287, every one of 8 mismatch samples (transistors, schematic mismatch) | at least 0.28, at most 0.32 | 0.2891 |  | tt sample 1 | 0.2891 | 0.2969 | met on the schematic |
+| feedback and direct-path DAC transitions after the sampling edge at both ends of the CLK duty, every one of 8 mismatch samples (schematic mismatch) | at least 15.6, at most 16.6 | 15.75 | ns | tt sample 6 | 15.75 | 16.35 | met on the schematic |
 | comparator output valid at the SR latch after the sampling edge, 1 mV beyond each sample's own trip point, 8 samples (schematic mismatch) | at most 8 | 1.265 | ns | tt sample 7 | 1.234 | 1.265 | met |
-| bitstream means of model and transistors at DC 0.5, 1 and 3 mV, each from the same start state in both, 2048 cycles after 64, in steps of 2/2048 | at most 1 | 1 | steps | tt | 1 | 1 | met on the schematic |
-| model's toggle rate, mean of the three runs, outside the range of the transistors' three (1 mV from rest, 0.5 and 3 mV after +-50 mV for 8 cycles) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| model's resonator coefficient gamma c2 against the plan's (pi/(32 sqrt 3))^2, from the conductances of its DC block bench, with c1 and c2 at their trimmed values (schematic) | at least 0.7, at most 1.3 | 1.011 |  | ff_cold | 1.007 | 1.011 | met on the schematic |
+| x2's mean of model and transistors at DC 1 mV from three start states, each model run against its own transistor run, 222 cycles after 64, widest gap in shares of x2 for a lost input | at most 0.5 | 0.1518 |  | tt | 0.1518 | 0.1518 | met on the schematic |
+| toggle rates of model and transistors at DC 1 mV from three start states, each model run against its own transistor run, 222 cycles after 64, widest gap | at most 0.1 | 0.0181 |  | tt | 0.0181 | 0.0181 | met on the schematic |
+| model's dead zone beyond that of the ideal loop with the transistors' pulse response at the corner, mean of 12 runs (either sign, six start states), DC 0.25 to 6 mV in steps of 0.25 mV judged by x2's mean over 1024 cycles after 64, in whole steps | at most 0 | 0.25 | mV | ss_hot | 0 | 0.25 | missed on the schematic |
 
 The model's 262144-sample record spreads by 0.40 dB or less between records at every corner (`make model-sweep`, doc/datasheet.md, Real-number model). The 1024-sample transistor record of loop_tone spreads by several dB from record to record, and the 4096-sample record of `make long-tone` reads 59.5 dB at tt, with its four 1024-sample quarters from 56.1 to 62.2 dB (doc/datasheet.md, Long record). The modulator draws 2.69 mW at typical.
+
+CI's time is designed bench by bench. doc/ci_time.md holds each bench's wall time at each corner, its share of the CPU and its critical path from the run above, and `make test` prints the same table for its own run. doc/simulation.md records each solver and step setting with the runs that chose it.
 
 ## Getting started
 
@@ -67,7 +71,7 @@ make decimator-flow   # decimator through the stock OpenROAD flow, slack at both
 make model-sweep      # real-number model at every corner: SNDR against amplitude, record spread, long spectrum
 ```
 
-`make run` takes about 12 minutes of one core. `make test` draws the six cells into build/gds, signs each one off in its own configuration (DRC in KLayout and Magic, LVS in Magic and netgen, extraction and one bench at three corners), and runs every bench of signoff/maydel.toml at the five corners and its mismatch samples on all cores. In the run above, .ci/run took 79 minutes on 8 cores, 63 of them in the rows. `make layout-plots` redraws the layout pictures in doc/.
+`make run` takes about 11 minutes of one core. `make test` draws the six cells into build/gds, runs the modulator's configuration signoff/maydel.toml on all cores (every bench at the five corners and its mismatch samples, then the planted faults), signs each drawn cell off in its own configuration on one core beside it (DRC in KLayout and Magic, LVS in Magic and netgen, extraction and one bench at three corners), prints every configuration's log, and prints the modulator's time table. In the run above, .ci/run took 28.0 minutes on 8 cores, 27.2 of them in the rows. `make layout-plots` redraws the layout pictures in doc/.
 
 `signoff sim signoff/maydel.toml sampling_instant --corner CORNER` prints the comparator's sampling instant alone. It has no row, so CI does not run it, and dac_timing prints the same instant at every corner.
 

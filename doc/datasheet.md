@@ -71,13 +71,13 @@ The codes and residuals come from the pulse_response bench of the run named unde
 
 ## Performance
 
-The table is build/signoff/maydel/spec/table.md of `make test` (`signoff run signoff/maydel.toml -j 8`), run by .ci/run on commit 77267e6 in a clean clone on 2026-12-22. The words in parentheses in each row say where its figure comes from: the model, the schematic or an extracted layout. The model's rows come from model_tone and loop_dc, whose block benches run at the corner on the extracted comparator, retimer and DACs. comparator_delay, dac_timing, the pulse benches and the loop benches simulate the extracted comparator, retimer, dac and dac_k0, and the OTAs, bias and summer as schematics with wire estimates. The sign-off command marks a row "on the schematic" wherever its bench holds any schematic block.
+The table is build/signoff/maydel/spec/table.md of `make test` (`signoff run signoff/maydel.toml -j 8`), run by .ci/run on commit 832bd77 in a clean clone on 2026-12-23, which took 28.0 minutes on 8 cores (doc/ci_time.md). The words in parentheses in each row say where its figure comes from: the model, the schematic or an extracted layout. The model's rows come from model_tone and loop_dc, whose block benches run at the corner on the extracted comparator, retimer, DACs, amplifiers and bias. Every transistor bench simulates those six cells extracted, and the summer and the integrators' passives as schematics with wire estimates. The sign-off command marks a row "on the schematic" wherever its bench holds any schematic block.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | SNDR, -6 dBFS 100 kHz tone, 500 kHz band, after RC trim (model) | at least 56 | 58.61 | dB | ss_cold | 58.61 | 59.92 | met on the schematic |
 | SNDR stretch, -6 dBFS 100 kHz tone (model) | at least 60 | 58.61 | dB | ss_cold | 58.61 | 59.92 | missed on the schematic (stretch) |
-| SFDR stretch, -6 dBFS 100 kHz tone (model) | at least 70 | 78.32 | dB | ss_hot | 78.32 | 81.89 | met on the schematic (stretch) |
+| SFDR stretch, -6 dBFS 100 kHz tone (model) | at least 70 | 78.38 | dB | ff_hot | 78.38 | 81.89 | met on the schematic (stretch) |
 | comparator output valid at the SR latch after the sampling edge, 1 mV beyond the trip point (extracted layout) | at most 8 | 1.805 | ns | ss_cold | 1.044 | 1.805 | met |
 | feedback and direct-path DAC transitions after the sampling edge (extracted layout) | at least 15.6, at most 16.6 | 15.64 | ns | ff_cold | 15.64 | 16.55 | met on the schematic |
 | first loop pulse-response sample at the summing node against half the third, DAC driven through the retiming flip-flop, after RC trim (schematic) | at least -8, at most 8 | 5.693 | % | ff_hot | -3.357 | 5.693 | met on the schematic |
@@ -95,15 +95,17 @@ The table is build/signoff/maydel/spec/table.md of `make test` (`signoff run sig
 | bitstream means of model and transistors, DC input 0.3 of full scale, 256 cycles after 32 settling, in full scale | at most 0.04 | 0.007812 |  | tt | 0 | 0.007812 | met on the schematic |
 | self-checking sinc3 bench against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| setup slack at the slow and fast corners with a 5% derate | at least 0 | 8.9892 | ns | tt | 8.9892 | 12.47 | met |
-| hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1573 | ns | tt | 0.1573 | 0.6263 | met |
+| setup slack at the slow and fast corners with a 5% derate | at least 0 | 8.5422 | ns | tt | 8.5422 | 11.983 | met |
+| hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1581 | ns | tt | 0.1581 | 0.6283 | met |
 | routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | first pulse-response sample against half the third, resistors scaled so that the first integrator's RC sits midway between two trim codes at 27 C, code kept at the corner (schematic) | at least -8, at most 8 | 7.61 | % | ff_hot | -7.506 | 7.61 | met on the schematic |
-| feedback and direct-path DAC transitions after the sampling edge at both ends of the CLK duty, every one of 8 mismatch samples (schematic mismatch) | at least 15.6, at most 16.6 | 15.75 | ns | tt sample 6 | 15.75 | 16.35 | met on the schematic |
 | whole modulator, DC input 0.3 of full scale, bitstream mean over cycles 32 to 287, every one of 8 mismatch samples (transistors, schematic mismatch) | at least 0.28, at most 0.32 | 0.2891 |  | tt sample 1 | 0.2891 | 0.2969 | met on the schematic |
+| feedback and direct-path DAC transitions after the sampling edge at both ends of the CLK duty, every one of 8 mismatch samples (schematic mismatch) | at least 15.6, at most 16.6 | 15.75 | ns | tt sample 6 | 15.75 | 16.35 | met on the schematic |
 | comparator output valid at the SR latch after the sampling edge, 1 mV beyond each sample's own trip point, 8 samples (schematic mismatch) | at most 8 | 1.265 | ns | tt sample 7 | 1.234 | 1.265 | met |
-| bitstream means of model and transistors at DC 0.5, 1 and 3 mV, each from the same start state in both, 2048 cycles after 64, in steps of 2/2048 | at most 1 | 1 | steps | tt | 1 | 1 | met on the schematic |
-| model's toggle rate, mean of the three runs, outside the range of the transistors' three (1 mV from rest, 0.5 and 3 mV after +-50 mV for 8 cycles) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| model's resonator coefficient gamma c2 against the plan's (pi/(32 sqrt 3))^2, from the conductances of its DC block bench, with c1 and c2 at their trimmed values (schematic) | at least 0.7, at most 1.3 | 1.011 |  | ff_cold | 1.007 | 1.011 | met on the schematic |
+| x2's mean of model and transistors at DC 1 mV from three start states, each model run against its own transistor run, 222 cycles after 64, widest gap in shares of x2 for a lost input | at most 0.5 | 0.1518 |  | tt | 0.1518 | 0.1518 | met on the schematic |
+| toggle rates of model and transistors at DC 1 mV from three start states, each model run against its own transistor run, 222 cycles after 64, widest gap | at most 0.1 | 0.0181 |  | tt | 0.0181 | 0.0181 | met on the schematic |
+| model's dead zone beyond that of the ideal loop with the transistors' pulse response at the corner, mean of 12 runs (either sign, six start states), DC 0.25 to 6 mV in steps of 0.25 mV judged by x2's mean over 1024 cycles after 64, in whole steps | at most 0 | 0.25 | mV | ss_hot | 0 | 0.25 | missed on the schematic |
 
 | figure | value | bench |
 |---|---|---|
@@ -147,7 +149,7 @@ The figures are dac_timing's from the CI run named under Performance, over all f
 
 A DAC edge falls the CLK high time (15.625 ns, 15.375 to 15.875 ns over the duty tolerance) after the rising edge, plus the net path through the retimer's clock chain, its slave and the DAC inverter, less the comparator's clock buffer and its aperture. That path scales with the corner by a factor of about 2, so the edges spread by 0.15 ns between ff_cold and ss_hot at either duty end, and the duty tolerance takes 0.5 ns of the 1.0 ns window. The retimer's clock chain is lengthened to centre the edges on the sampling instant, which leaves 35 ps at ff_cold and 50 ps at ss_hot.
 
-DOUT has a driver of its own, fed from QB, and Q carries a matching dummy gate, so the decimator and the wire to it load nothing on the DAC drive. Q and QB each carry 5 fF of wire in the quantizer level. The comparator is valid at its SR latch 1.04 to 1.81 ns after its clock edge for 1 mV beyond its trip point, against the 8 ns of row 2.
+DOUT has a driver of its own, fed from QB, and Q carries a matching dummy gate, so the decimator and the wire to it load nothing on the DAC drive. DOUT itself changes 15.95 to 16.91 ns after the CLK pin over the five corners and the three duties (dac_timing's dout_pin_ns in the same run), and the decimator's constraints take the bitstream's input delay from those edges (doc/decimator.md). Q and QB each carry 5 fF of wire in the quantizer level. The comparator is valid at its SR latch 1.04 to 1.81 ns after its clock edge for 1 mV beyond its trip point, against the 8 ns of row 2.
 
 The feedback DAC's switches are 2.0 kOhm at tt, and with Rdac = 98 kOhm each arm is 100 kOhm. The DAC levels at drvp are 1.390 and 0.410 V at tt, a swing of 0.981 V, so full scale is 0.981 x 100 / 98 = 1.001 V. Over the corners the swing is 0.977 to 0.984 V.
 
@@ -218,11 +220,11 @@ model_tone runs the -6 dBFS tone at 821 cycles in a 262144-sample record (100.22
 |---|---|---|---|---|---|
 | tt | 3, 3; +1.08%, +1.53% | 59.41, 79.77 | 0.9511; 4, 3; +3.11%, -3.32% | 59.92, 81.89 | 61.96 |
 | ss_cold | 0, 0; -2.16%, -1.84% | 59.45, 80.01 | 0.9507; 0, 0; -6.74%, -6.57% | 58.61, 79.68 | 59.03 |
-| ss_hot | 0, 0; +4.79%, +4.57% | 59.56, 79.38 | 0.9413; 1, 1; +7.94%, +7.78% | 59.21, 78.32 | 57.83 |
+| ss_hot | 0, 0; +4.79%, +4.57% | 59.56, 79.38 | 0.9413; 1, 1; +7.94%, +7.78% | 59.26, 78.46 | 57.83 |
 | ff_cold | 7, 7; -5.57%, -4.54% | 59.23, 79.57 | 1.059; 6, 6; -5.61%, -4.59% | 59.24, 80.32 | 59.34 |
-| ff_hot | 7, 7; +1.03%, +1.66% | 59.49, 78.38 | 1.048; 7, 6; +5.69%, +0.63% | 59.67, 81.09 | 60.64 |
+| ff_hot | 7, 7; +1.03%, +1.66% | 59.49, 78.38 | 1.048; 7, 6; +5.69%, +0.63% | 59.66, 80.67 | 60.64 |
 
-The figures come from `signoff sim signoff/maydel.toml model_tone --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3` on commit 7e38e98, with the model's step responses, start state and sampling instant. The CI run named under Performance gave the same figures. SFDR here is the largest in-band bin outside the tone. Outside CI, on the ss_hot parameters of the tree of commit d3ad6ac and the same record, the second and third harmonics lay at -89.3 and -85.2 dBc, below that bin (77.27 dB), and with both amplifier tables made linear the SNDR moved from 58.78 to 58.75 dB. The amplifiers' distortion therefore does not limit the loop at the worst corner. The other corners' harmonics were not run.
+The figures come from the CI run named under Performance. Against the run of 7e38e98 only the midway cases at ss_hot and ff_hot moved, by 0.05 and 0.01 dB, since the amplifiers' hold tables are now swept in 2.5 nA steps (doc/simulation.md). SFDR here is the largest in-band bin outside the tone. Outside CI, on the ss_hot parameters of the tree of commit d3ad6ac and the same record, the second and third harmonics lay at -89.3 and -85.2 dBc, below that bin (77.27 dB), and with both amplifier tables made linear the SNDR moved from 58.78 to 58.75 dB. The amplifiers' distortion therefore does not limit the loop at the worst corner. The other corners' harmonics were not run.
 
 ### Agreement with the transistors
 
@@ -244,13 +246,27 @@ The resonator gives the loop a finite DC gain, so a small DC input can be lost: 
 
 At tt loop_dc runs 1 mV on the transistors from three start states (rest, and rest with +50 mV and -50 mV at the input for the first 8 cycles), beside its own run and its block benches, and runs the model from the same start states without noise. Each run is 286 cycles, and x2 is judged over the 222 cycles after 64, two periods of the resonance. In 2112-cycle transistor runs of each start state (b677ae2), the transistors kept 1 mV throughout, with shares of -0.22 to +0.04 over these cycles and -0.55 to +0.40 over single periods, so one period would not do. Each model run is held against its own transistor run.
 
-SMALLTABLE
+| start | transistors: share of a lost x2, toggle rate | model: share, toggle rate |
+|---|---|---|
+| rest | 0.040, 0.692 | 0.035, 0.692 |
+| +50 mV for 8 cycles | -0.219, 0.837 | -0.264, 0.855 |
+| -50 mV for 8 cycles | -0.183, 0.738 | -0.031, 0.756 |
+
+The figures come from the CI run named under Performance, in which x2 for a lost 1 mV is 33.37 mV at tt. Both keep 1 mV from all three starts, and the widest gaps are 0.152 in the share (from -50 mV) and 0.018 in the toggle rate (from +50 mV). A 2048-cycle bitstream mean would read zero in all six runs.
 
 The rows small_input_x2 (widest gap of the shares, at most 0.5) and small_input_toggle (widest gap of the toggle rates, at most 0.1) are met. On a copy of the model whose direct path is 1.5 times too strong (tests/faults/model_direct_path_strong.patch, a deliberate test bug), the model lost 1 mV from both prefixed starts, with shares of 1.46 and 1.16, and the rows read 1.68 and 0.253 (run on cdc44eb).
 
 The model's dead zone is set against an ideal loop that responds as the transistors do. model_tone runs the pulse bench's three runs at 50% duty at its corner, reads l1, l2, l3 at the sampling instant that its block benches found, and solves the ideal loop of sim/ideal_loop.py for k0, k1 and k2 with that response at the plan's resonance. Both loops run the grid 0.25 to 6 mV of either sign without noise from six start states (first decision low or high, from rest or after +-50 mV for 8 cycles), each level judged by x2's mean over 1024 cycles after 64. Each run's dead zone is the grid's first level plus 0.25 mV for each level lost, so that a clean edge reads as the edge and a scatter of lost levels counts in full. The edge alone jumps between grid levels when the pulse response moves by a percent, which is why the mean over the twelve runs is held. The row model_dead_zone holds the model's mean beyond the ideal loop's, in whole 0.25 mV steps, to 0.
 
-DEADTABLE
+| corner | transistors' l1, l2, l3 | matched k0, k1, k2 | model: mean, widest (mV) | ideal loop: mean, widest (mV) | excess (mV) |
+|---|---|---|---|---|---|
+| tt | 1.927, 2.772, 3.739 | 0.907, 1.795, 0.980 | 0.375, 0.5 | 0.333, 0.75 | 0 |
+| ss_cold | 1.898, 2.869, 3.895 | 0.852, 1.833, 1.039 | 0.542, 1.0 | 0.667, 0.75 | 0 |
+| ss_hot | 1.783, 2.593, 3.484 | 0.824, 1.693, 0.903 | 0.458, 0.75 | 0.292, 0.5 | 0.25 |
+| ff_cold | 2.089, 3.090, 4.195 | 0.962, 1.976, 1.119 | 0.667, 1.0 | 0.542, 0.75 | 0.25 |
+| ff_hot | 1.974, 2.796, 3.763 | 0.942, 1.820, 0.980 | 0.438, 0.75 | 0.292, 0.5 | 0.25 |
+
+The figures come from the CI run named under Performance. The model's mean dead zone stands 0.13 to 0.17 mV beyond the matched ideal loop's at ss_hot, ff_cold and ff_hot, which rounds to one step, so model_dead_zone is missed there and stands in signoff/pending. Its cause is not found yet.
 
 Outside signoff, on the tt parameters, a model with a direct path 1.15 times too strong gave an excess of 0.5 mV, and 1.3 times about 1 mV.
 

@@ -57,22 +57,22 @@ After the flow, the script times the routed block with flow/corner.tcl in OpenRO
 
 ## Results
 
-The figures below come from the CI run on commit 77267e6 named in the README (decimator_bench and decimator_flow in `signoff run signoff/maydel.toml`).
+The figures below come from the CI run on commit 832bd77 named in the README (decimator_bench and decimator_flow in `signoff run signoff/maydel.toml`), with the bitstream's input delay at 15.4 to 17.5 ns.
 
 | figure | value |
 |---|---|
 | testbench failures, 885 words checked | 0 |
 | unknown output bits in the reset test, 5693 clock edges | 0 |
-| setup slack, slow corner | 8.9892 ns |
-| hold slack, slow corner | 0.6263 ns |
-| setup slack, fast corner | 12.4696 ns |
-| hold slack, fast corner | 0.1573 ns |
+| setup slack, slow corner | 8.5422 ns |
+| hold slack, slow corner | 0.6283 ns |
+| setup slack, fast corner | 11.9834 ns |
+| hold slack, fast corner | 0.1581 ns |
 | violations (DRC, antenna, slew, capacitance, fanout) | 0 |
-| cells, without fill and taps | 927, 125 of them flip-flops |
-| cell area, without fill and taps | 9109 um2 |
-| die | 146.14 x 146.14 um (21357 um2) |
-| flow run time, synthesis to final report | 124 s |
+| cells, without fill and taps | 933 |
+| cell area, without fill and taps | 9248 um2 |
+| die | 21493 um2 |
+| flow run time, synthesis to final report | 4.5 minutes beside the other benches |
 
-The worst setup path runs from the bitstream input through the first integrator's 17-bit increment, which starts at the input delay. Hold is worst at the fast corner, on the phase counter's own feedback.
+The worst setup path runs from the bitstream input through the first integrator's 17-bit increment, which starts at the input delay. Hold is worst at the fast corner.
 
-The table above was timed with the earlier input delay of 15.0 to 17.0 ns. With the present 15.4 to 17.5 ns, `signoff sim signoff/maydel.toml decimator_flow --corner tt` on commit 0dc1963 gives a setup slack of 8.5422 ns at the slow corner and 11.9834 ns at the fast corner, a hold slack of 0.6283 ns and 0.1581 ns, and no violations, with 933 cells (9248 um2) on a 21493 um2 die. The flow took 162 s on two cores. In that run the fast corner's worst hold path lies between the two reset synchronizer flip-flops, and the worst setup path still starts at the bitstream input.
+With the earlier input delay of 15.0 to 17.0 ns the CI run of 77267e6 gave 8.9892 and 12.4696 ns of setup slack and 0.6263 and 0.1573 ns of hold slack. In a run of decimator_flow alone on 0dc1963, with the same slack, the fast corner's worst hold path lay between the two reset synchronizer flip-flops, where it had lain on the phase counter's own feedback with the earlier delay.

@@ -107,3 +107,5 @@ Each entry is a failure met while the design was built, with its cause and the f
 **Small-input bench past its time-out.** A clean clone's CI ran its rows for 112 minutes and failed: small_input's three 2112-cycle transistor runs started 68 minutes in, because the runs start in the order of the rows and its rows came last, and they passed the bench's 45-minute time-out while other runs shared the machine. Each run took more than 38 minutes of CPU. The transistor runs at small inputs are now three 286-cycle runs at 1 mV, judged by x2's mean, the transient decks run with KLU, and the block benches and both model cases run side by side (doc/simulation.md).
 
 **Trim search start-up cut too far.** A 0.1 us supply ramp with the step at 0.3 us and a 100 ns slope window moved the RC ratios by 0.08% at ss_cold, about a fifth of the least pulse-response margin, because the amplifiers had not settled. The search keeps a 0.2 us ramp with the step at 0.5 us and the 200 ns window, which agree with the old start-up within 0.003%.
+
+**DC loop stepped too coarsely.** loop_dc at a 250 ps step limit read the same mean and start-up as at 100 ps at tt and ss_cold, but in the CI run of c687b98 its mean at ff_cold read 0.2891, one step of the 256-cycle mean from the 0.2969 that every corner reads at 100 ps. A loop this chaotic gives its figure's own resolution no protection from a coarser step, and two corners were too few to show it. loop_dc keeps 100 ps.
