@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np  # noqa: E402
 
 from sim import blocks, ideal_loop, idle, measure, model, modulator, spice, trim  # noqa: E402
-from sim import aperture, pulse, trip  # noqa: E402
+from sim import pulse  # noqa: E402
 
 RECORD = 262144
 SETTLE = 256
@@ -163,7 +163,7 @@ def report_dead_zone(binary, folder, params, measuring):
         zones = dead_zones(binary, folder, params, response)
         step = DEAD_ZONE_MV[1] - DEAD_ZONE_MV[0]
         beyond = idle.excess(zones["model"], zones["ideal"], step)
-    except (spice.SimulationError, aperture.ApertureError, trip.TripError, model.ModelError, ValueError) as error:
+    except (spice.SimulationError, model.ModelError, ValueError) as error:
         print(f"model_tone: dead zone not measured ({error})", flush=True)
         return
     for index, value in enumerate(response, 1):
