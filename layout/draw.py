@@ -265,21 +265,66 @@ def mim(c, x, y, side):
             c.cut("via3", x + start + i, y + start + j, 0.2)
 
 
-def dac(name, wp, wn, length):
-    """Two reference inverters under a common-centroid pair of five-segment
-    res_high_po strings, with a dummy segment at each end.
+def strings(c, x0, ya, length, y_rail):
+    """A common-centroid pair of five-segment res_high_po strings, P and N,
+    with a dummy segment at each end, bodies from ya to ya + length.
 
     Array columns 0..12 at 2 um hold D P N P N N D P N P P N D, so that both
     strings have their centroid at column 6. Five segments a side cannot share
     a centroid in ten neighbouring columns, hence the dummy in the middle.
     Each string runs from its lowest column up, linked alternately at the top
     and bottom pads: P links in first metal beyond the pads, N links in
-    second metal over them.
+    second metal over them. The dummies go to the VSS rail at y_rail.
+    Returns the x of each string's columns, first to last, and the y of the
+    bottom and top pads.
     """
-    c = Cell(name)
     order = "DPNPNNDPNPPND"
-    columns = {kind: [i for i, k in enumerate(order) if k == kind] for kind in "PN"}
-    right = 2.0 * (len(order) - 1)
+    columns = {kind: [x0 + 2.0 * i for i, k in enumerate(order) if k == kind] for kind in "PN"}
+    right = x0 + 2.0 * (len(order) - 1)
+    yb, yt = ya - 1.0, ya + length + 1.0
+    ylow, yhigh = ya - 2.35, ya + length + 2.35
+    for i in range(len(order)):
+        resistor(c, x0 + 2.0 * i, ya, length)
+    implants(c, x0 - 0.705, ya - 2.08, right + 0.705, ya + length + 2.08)
+
+    # end dummies to VSS down the sides
+    for xd, xs in ((x0, x0 - 1.2), (right, right + 1.2)):
+        c.vline(xs, y_rail, yhigh + 0.6, width=0.4)
+        for y in (yb, yt):
+            c.hline(y, min(xd, xs), max(xd, xs), width=0.4)
+
+    # Tie the middle dummy over the top P links to the right side, and under
+    # the array on second metal to the VSS rail, because P links cross it below
+    # and N links above.
+    xm = x0 + 2.0 * order.index("D", 1)
+    c.vline(xm, yt, yhigh + 0.6, width=0.5)
+    c.hline(yhigh + 0.6, xm - 0.25, right + 1.4, width=0.4)
+    for dy in (-0.5, 0, 0.5):
+        c.via(xm, yb + dy)
+    c.vline(xm, y_rail, yb, layer="m2", width=0.26)
+    c.via(xm, y_rail)
+
+    # links between successive segments, top and bottom in turn
+    for kind in "PN":
+        chain = columns[kind]
+        for k, (a, b) in enumerate(zip(chain, chain[1:])):
+            y = yt if k % 2 == 0 else yb
+            if kind == "P":
+                ylink = yhigh if y == yt else ylow
+                c.hline(ylink, a - 0.25, b + 0.25, width=0.3)
+                for x in (a, b):
+                    c.vline(x, min(y, ylink), max(y, ylink), width=0.5)
+            else:
+                c.hline(y, a - 0.3, b + 0.3, layer="m2", width=1.4)
+                for x in (a, b):
+                    for dy in (-0.5, 0, 0.5):
+                        c.via(x, y + dy)
+    return columns, yb, yt
+
+
+def dac(name, wp, wn, length):
+    """Two reference inverters under a common-centroid pair of strings."""
+    c = Cell(name)
 
     # reference inverters: drvp, D, VREF, DB, drvn at x = 2.0 .. 4.0
     yn = 1.5 + wn
@@ -292,7 +337,7 @@ def dac(name, wp, wn, length):
         c.label(net, x, (y1 + y2) / 2)
     yrefp = yp + wp + 0.6
     yvdda = yrefp + 0.8
-    rail(c, "VSS", -1.5, right + 1.5, 0, tap="p")
+    rail(c, "VSS", -1.5, 2.0 * 12 + 1.5, 0, tap="p")
     rail(c, "VREFN", 1.6, 4.4, 0.9)
     c.vline(3.0, 0.9, pn["VREFN"][0][1])
     rail(c, "VREFP", 1.6, 4.4, yrefp)
@@ -301,55 +346,16 @@ def dac(name, wp, wn, length):
     c.box("nwell", 1.4, yp - 0.18, 4.6, yvdda + 0.385)
 
     # resistor array
-    ya = yvdda + 3.0
-    yb, yt = ya - 1.0, ya + length + 1.0  # centres of the bottom and top pads
-    ylow, yhigh = ya - 2.35, ya + length + 2.35  # P links
-    for i in range(len(order)):
-        resistor(c, 2.0 * i, ya, length)
-    for layer, margin in (("rpm", 0.2), ("psdm", 0.11), ("npc", 0.095)):
-        c.box(layer, -0.705 - margin, ya - 2.08 - margin, right + 0.705 + margin, ya + length + 2.08 + margin)
-
-    # end dummies to VSS down the sides
-    for xd, xs in ((0.0, -1.2), (right, right + 1.2)):
-        c.vline(xs, 0, yhigh + 0.6, width=0.4)
-        for y in (yb, yt):
-            c.hline(y, min(xd, xs), max(xd, xs), width=0.4)
-
-    # Tie the middle dummy over the top P links to the right side, and under
-    # the array on second metal to the VSS rail, because P links cross it below
-    # and N links above.
-    xm = 2.0 * order.index("D", 1)
-    c.vline(xm, yt, yhigh + 0.6, width=0.5)
-    c.hline(yhigh + 0.6, xm - 0.25, right + 1.4, width=0.4)
-    for dy in (-0.5, 0, 0.5):
-        c.via(xm, yb + dy)
-    c.vline(xm, 0, yb, layer="m2", width=0.26)
-    c.via(xm, 0)
+    columns, yb, yt = strings(c, 0.0, yvdda + 3.0, length, 0)
 
     # drivers to the first segments, on second metal
     for net, kind in (("drvp", "P"), ("drvn", "N")):
-        x = 2.0 * columns[kind][0]
+        x = columns[kind][0]
         c.via(x, pp[net][0][1])
         c.vline(x, pp[net][0][1], yb, layer="m2", width=0.26)
         c.via(x, yb)
-
-    # links between successive segments, top and bottom in turn
-    for kind in "PN":
-        chain = columns[kind]
-        for k, (a, b) in enumerate(zip(chain, chain[1:])):
-            y = yt if k % 2 == 0 else yb
-            if kind == "P":
-                ylink = yhigh if y == yt else ylow
-                c.hline(ylink, 2.0 * a - 0.25, 2.0 * b + 0.25, width=0.3)
-                for i in (a, b):
-                    c.vline(2.0 * i, min(y, ylink), max(y, ylink), width=0.5)
-            else:
-                c.hline(y, 2.0 * a - 0.3, 2.0 * b + 0.3, layer="m2", width=1.4)
-                for i in (a, b):
-                    for dy in (-0.5, 0, 0.5):
-                        c.via(2.0 * i, y + dy)
-    c.label("OUTP" if name == "dac" else "SUMP", 2.0 * columns["P"][-1], yt)
-    c.label("OUTN" if name == "dac" else "SUMN", 2.0 * columns["N"][-1], yt)
+    c.label("OUTP" if name == "dac" else "SUMP", columns["P"][-1], yt)
+    c.label("OUTN" if name == "dac" else "SUMN", columns["N"][-1], yt)
     return c
 
 
