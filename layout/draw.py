@@ -696,10 +696,57 @@ def ota():
     return c
 
 
+def summer():
+    """Rs1 and Rs2 as two common-centroid string pairs side by side over one
+    VSS rail, their tops level so that the summing node runs short."""
+    c = Cell("summer")
+    long, short = 26.1, 15.18
+    ya = 3.0
+    x2 = 26.65  # rpm spacing 0.84 um, the VSS side lines overlap
+    rail(c, "VSS", -1.5, x2 + 2.0 * 12 + 1.5, 0, tap="p")
+
+    # Rs1 at the left, Rs2 raised to the same top
+    first, yb1, yt = strings(c, 0.0, ya, long, 0)
+    second, yb2, _ = strings(c, x2, ya + long - short, short, 0)
+
+    # inputs on second metal from the bottom edge to the first pads
+    ypin = -0.7
+    for net, columns, yb, kind in (("X1P", first, yb1, "P"), ("X1N", first, yb1, "N"),
+                                   ("X2P", second, yb2, "P"), ("X2N", second, yb2, "N")):
+        x = columns[kind][0]
+        c.via(x, yb)
+        c.vline(x, ypin, yb, layer="m2")
+        c.via(x, ypin)
+        c.label(net, x, ypin)
+
+    # Join the last pads on first-metal tracks over the array, SUMP under SUMN,
+    # between VSS shields at equal gaps, so that both nets see the same load.
+    # The lower shield also keeps SUMP off the top P links. Every riser runs up
+    # to the SUMN track, so that each net crosses the other once.
+    right = x2 + 2.0 * 12 + 1.4
+    yshield = yt + 1.95
+    ysump = yshield + 0.83
+    ysumn = ysump + 1.5
+    ytop = ysumn + 0.83
+    for y in (yshield, ytop):
+        c.hline(y, -1.4, right, width=0.4)
+    for x in (-1.2, right - 0.2):
+        c.vline(x, yshield, ytop, width=0.4)
+    for net, kind, y in (("SUMP", "P", ysump), ("SUMN", "N", ysumn)):
+        xs = [first[kind][-1], second[kind][-1]]
+        for x in xs:
+            c.via(x, yt)
+            c.vline(x, yt, ysumn + 0.13, layer="m2")
+            c.via(x, y)
+        c.hline(y, xs[0] - 0.16, xs[1] + 0.16)
+        c.label(net, (xs[0] + xs[1]) / 2, y)
+    return c
+
+
 def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     out.mkdir(parents=True, exist_ok=True)
-    cells = [comparator(), retimer(), dac("dac", 3.0, 0.7, 83.9), dac("dac_k0", 2.0, 1.2, 129.9), bias(), ota()]
+    cells = [comparator(), retimer(), dac("dac", 3.0, 0.7, 83.9), dac("dac_k0", 2.0, 1.2, 129.9), bias(), ota(), summer()]
     for c in cells:
         c.cell.write(str(out / f"{c.cell.name}.gds"))
 

@@ -52,6 +52,10 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 **Bisection that never moved.** The first sampling-instant search held its bracket at its late end, because `>` in a control-language line is an output redirection, so `let seen = outp > outn` wrote a file and compared nothing. The search compares with gt and lt.
 
+## Summer
+
+**Resistor arrays too close.** The first summer placed the Rs2 array 26.4 um to the right of Rs1, so that both arrays shared one VSS side line, and KLayout flagged the 0.59 um between their rpm markers against rpm.2's 0.84 um. Rs2 now starts at 26.65 um, and the two side lines overlap.
+
 ## Loop
 
 **Direct path short at k0 = 0.875.** With Rs0 = 200 kOhm the pulse response at tt read l1 = 1.61 against l3 / 2 = 1.80, an error of -10%, because the integrators and the distributed resistor capacitance delay the k1 and k2 paths. The closed-loop fit at tt gave Rs0 = 165 kOhm (doc/centring.md).
