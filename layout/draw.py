@@ -252,11 +252,23 @@ def stack(c, x, y):
     via2(c, x, y)
 
 
-def mim(c, x, y, side):
+def mim(c, x, y, side, tap=None):
     """cap_mim_m3_1 of side x side with its corner at (x, y): the bottom plate on
-    third metal, the top plate on fourth metal over a via 3 array."""
+    third metal, the top plate on fourth metal over a via 3 array.
+
+    With tap = "top" or "bottom", the top plate is reached instead by a 1 x 0.5 um
+    fourth-metal pad over two vias at the middle of that edge. Magic counts
+    fourth metal over the capm as wiring capacitance to the bottom plate, on
+    top of the device's own: about 4% for a fully covered plate.
+    """
     c.box("capm", x, y, x + side, y + side)
     c.box("m3", x - 0.14, y - 0.14, x + side + 0.14, y + side + 0.14)
+    if tap:
+        edge, inward = (y, 1) if tap == "bottom" else (y + side, -1)
+        c.box("m4", x + side / 2 - 0.5, edge, x + side / 2 + 0.5, edge + inward * 0.5)
+        for dx in (-0.25, 0.25):
+            c.cut("via3", x + side / 2 + dx, edge + inward * 0.27, 0.2)
+        return
     c.box("m4", x, y, x + side, y + side)
     count = int((side - 0.68) / 1.0) + 1
     start = side / 2 - (count - 1) * 0.5
@@ -695,11 +707,232 @@ def ota():
         c.label(net, *places[0])
     return c
 
+# Trim units along the bank's unit row, left to right: each side's two- and
+# four-unit bits are mirrored about the middle, and the one-unit bits meet at it.
+UNITS = [("P", "u3p"), ("N", "u3n"), ("P", "u1p"), ("N", "u4n"), ("P", "u4p"), ("N", "u1n"), ("P", "u0p"),
+         ("N", "u0n"), ("N", "u2n"), ("P", "u5p"), ("N", "u5n"), ("P", "u2p"), ("N", "u6n"), ("P", "u6p")]
+# Switch channel under the bank: TRIM2, TRIM1, TRIM0, VGN, VGP
+TRACKS = [0.8, 1.3, 1.8, 2.3, 2.8]
+
+
+def piece_side(unit):
+    """Side of the fixed pieces, 14 of which hold 0.755 / 0.07 units of capacitance.
+
+    The kit's typical MIM has 2.0 fF/um2 and 0.19 fF/um of perimeter on a
+    side 0.025 um short of the drawn one, so smaller pieces need a little more
+    area than their share. Rounded to 0.01 um, which keeps the sum within 0.2%.
+    """
+    def capacitance(side):
+        return 2.0 * (side - 0.025) ** 2 + 0.76 * (side - 0.025)
+    target = 0.755 / 0.07 * capacitance(unit) / 14
+    core = (-0.76 + (0.76 ** 2 + 8 * target) ** 0.5) / 4
+    return round(core + 0.025, 2)
+
+
+def feed(c, pads_p, pads_n, yb, x_a, x_b):
+    """VGP and VGN from the strings' bottom pads to the switch channel, on third metal under the strings."""
+    for x in pads_p:
+        stack(c, x, yb + 0.5)
+    for x in pads_n:
+        stack(c, x, yb - 0.5)
+    c.hline(yb + 0.5, pads_p[0] - 0.165, x_a + 0.15, layer="m3", width=0.3)
+    c.vline(x_a, TRACKS[4], yb + 0.5, layer="m3", width=0.3)
+    via2(c, x_a, TRACKS[4])
+    c.hline(yb - 0.5, pads_n[0] - 0.165, x_b + 0.15, layer="m3", width=0.3)
+    c.vline(x_b, TRACKS[3], yb - 0.5, layer="m3", width=0.3)
+    via2(c, x_b, TRACKS[3])
+
+
+def bank(c, x0, unit, width, reach):
+    """Both sides' trim banks in one MIM array, with the switches under it.
+
+    Rows from the bottom: dummies, the units in the order of UNITS, two rows
+    of fixed pieces in a checkerboard of P and N, dummies, with a dummy column
+    at each end. Every plate sits centred in a unit-sized slot. Bottom plates
+    reach the OUTN or OUTP line (second metal) in the gap to their right, and
+    those lines rise to two buses over the array. Fixed pieces reach the VGP
+    and VGN tracks (fourth metal) in the row gaps, and each unit's top plate
+    runs down its gap to its own switch. The dummies are tied on fourth metal
+    along the top and the ends, and on third metal along the bottom, where the
+    unit lines pass. reach gives the x where VGP and VGN come in from the
+    strings. Returns the right edge.
+    """
+    piece = piece_side(unit)
+    pitch_x, pitch_y = unit + 4.0, unit + 2.0
+    y_switch = 3.8
+    y0 = y_switch + width + 1.2
+
+    def X(j):
+        return x0 + (j + 1) * pitch_x
+
+    def Y(r):
+        return y0 + r * pitch_y
+
+    def middle(r):
+        return Y(r) + unit / 2
+
+    def bottom(side, x, right, y):
+        if side == "P":
+            c.box("m3", x, y - 0.3, right + 1.765, y + 0.3)
+            via2(c, right + 1.6, y)
+        else:
+            c.box("m3", x, y - 0.3, right + 0.865, y + 0.3)
+            via2(c, right + 0.7, y)
+
+    tracks = {(3, "P"): Y(4) - 1.0, (3, "N"): Y(3) - 1.0, (2, "N"): Y(3) - 1.0, (2, "P"): Y(2) - 1.0}
+    stubs = {key: [] for key in tracks}
+    x_vgp, x_vgn = X(0) - 2.0, X(13) + unit + 3.35
+    y_outn = Y(4) + unit + 1.9
+    y_outp = y_outn + 1.0
+
+    # dummy ring, each tied to itself
+    for j in range(-1, 15):
+        for r in range(5):
+            if j in (-1, 14) or r in (0, 4):
+                right, y = X(j) + unit, middle(r)
+                mim(c, X(j), Y(r), unit)
+                c.box("m3", right, y - 0.3, right + 0.69, y + 0.3)
+                c.box("m4", right - 0.5, y - 0.3, right + 0.665, y + 0.3)
+                via3(c, right + 0.5, y)
+
+    # fixed pieces, P and N in a checkerboard
+    for j in range(14):
+        right, xm = X(j) + unit, X(j) + unit / 2
+        for r in (2, 3):
+            side = "P" if (j + r) % 2 else "N"
+            x, low = X(j) + (unit - piece) / 2, Y(r) + (unit - piece) / 2
+            track = tracks[r, side]
+            mim(c, x, low, piece, tap="bottom" if track < low else "top")
+            bottom(side, x + piece, right, middle(r))
+            edge = low if track < low else low + piece
+            c.vline(xm, min(edge, track), max(edge, track), layer="m4", width=0.4)
+            stubs[r, side].append(xm)
+
+    # units, each over its own switch
+    pins = {}
+    ym = y_switch + width / 2
+    for j, (side, node) in enumerate(UNITS):
+        right, xm, xd = X(j) + unit, X(j) + unit / 2, X(j) + unit + 2.6
+        mim(c, X(j), Y(1), unit, tap="bottom")
+        bottom(side, right, right, middle(1))
+        c.vline(xm, Y(1) - 1.2, Y(1), layer="m4", width=0.4)
+        c.hline(Y(1) - 1.0, xm - 0.2, right + 2.8, layer="m4", width=0.4)
+        c.vline(xd, ym, Y(1) - 0.8, layer="m4", width=0.4)
+        bit = int(node[1])
+        trim = "TRIM0" if bit == 0 else "TRIM1" if bit < 3 else "TRIM2"
+        found = mos(c, xd - 0.8, y_switch, width, 0.15, ["VG" + side, trim, node], up=-1, lvt=True)
+        for net, places in found.items():
+            pins.setdefault(net, []).extend(places)
+        stack(c, xd, ym)
+        via3(c, xd, ym)
+        c.box("m3", xd - 0.3, ym - 0.3, xd + 0.3, ym + 0.3)
+        c.label(node, xd, ym)
+
+    # switch gates and sources to the channel
+    channel = {"TRIM2": 0, "TRIM1": 1, "TRIM0": 2, "VGN": (3, reach[1], x_vgn), "VGP": (4, reach[0], x_vgp)}
+    wire(c, pins, {}, channel, TRACKS, y_switch)
+    for net in ("TRIM0", "TRIM1", "TRIM2"):
+        c.label(net, *pins[net][0])
+
+    # output lines in every gap, up to the buses
+    for j in range(14):
+        right = X(j) + unit
+        c.vline(right + 0.7, middle(1) - 0.3, y_outp + 0.15, layer="m2", width=0.3)
+        c.vline(right + 1.6, middle(1) - 0.3, y_outn, layer="m2", width=0.3)
+        via2(c, right + 1.6, y_outn)
+    end = X(13) + unit
+    c.hline(y_outn, X(0) + unit + 1.4, end + 2.8, layer="m3", width=0.5)
+    c.hline(y_outp, X(0) + unit + 0.55, end + 2.5, layer="m2", width=0.3)
+    via2(c, end + 2.6, y_outn)
+    c.via(end + 2.6, y_outn)
+    c.label("OUTN", end + 2.6, y_outn)
+    c.via(end + 2.3, y_outp)
+    c.label("OUTP", end + 2.3, y_outp)
+
+    # virtual-ground tracks and their lines down to the channel
+    for key in ((3, "P"), (2, "P")):
+        c.hline(tracks[key], x_vgp - 0.25, max(stubs[key]) + 0.5, layer="m4", width=0.5)
+    c.hline(tracks[3, "N"], min(stubs[3, "N"] + stubs[2, "N"]) - 0.5, x_vgn + 0.2, layer="m4", width=0.5)
+    for x, y, top, w in ((x_vgp, TRACKS[4], tracks[3, "P"], 0.5), (x_vgn, TRACKS[3], tracks[3, "N"], 0.4)):
+        c.vline(x, y, top + 0.25, layer="m4", width=w)
+        via3(c, x, y)
+        via2(c, x, y)
+        c.box("m3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+
+    # dummy ring joins, and down to the VSS rail
+    c.hline(middle(4), X(-1), X(14) + unit, layer="m4", width=0.6)
+    c.hline(middle(0), X(-1) - 1.0, X(14) + unit + 0.69, layer="m3", width=0.6)
+    for j in (-1, 14):
+        c.vline(X(j) + unit / 2, middle(0), middle(4), layer="m4", width=1.0)
+    stack(c, X(-1) - 0.7, middle(0))
+    c.vline(X(-1) - 0.7, 0, middle(0), width=0.4)
+    return X(14) + unit + 1.0
+
+
+def network2():
+    """R2 strings at the left, the C2 bank to their right."""
+    c = Cell("network2")
+    unit = 6.0
+    columns, yb, yt = strings(c, 2.0, 4.0, 85.64, 0)
+    x_end = 2.0 + 2.0 * 12 + 1.4
+    feed(c, columns["P"][:1], columns["N"][:1], yb, x_end + 2.4, x_end + 1.2)
+    right = bank(c, x_end + 4.0, unit, 7, (x_end + 2.4, x_end + 1.2))
+    rail(c, "VSS", 0.0, right, 0, tap="p")
+    for net, kind, index, y in (("VGP", "P", 0, yb), ("VGN", "N", 0, yb), ("INP", "P", -1, yt), ("INN", "N", -1, yt)):
+        c.label(net, columns[kind][index], y)
+    return c
+
+
+def network1():
+    """Resonator arm A, Rc, arm B and Rin from the left, then the C1 bank.
+
+    Arm A runs from XRN and XRP at its bottom pads to mp and mn at its top,
+    arm B from there down to the virtual grounds, as does Rin from INP and INN.
+    Rc hangs between the two arms' top ends.
+    """
+    c = Cell("network1")
+    unit = 5.38
+    ya, length = 4.0, 85.64
+    arm_a, yb, yt = strings(c, 2.0, ya, length, 0)
+    arm_b, _, _ = strings(c, 36.0, ya, length, 0)
+    inputs, _, _ = strings(c, 64.0, ya, length, 0)
+
+    # Rc between dummies, its top pad level with the strings' top pads
+    xr = 31.0
+    yc = yt - 1.0 - 26.5
+    for x in (xr - 2.0, xr, xr + 2.0):
+        resistor(c, x, yc, 26.5)
+    implants(c, xr - 2.705, yc - 2.08, xr + 2.705, yc + 28.58)
+    for y in (yc - 1.0, yt):
+        c.hline(y, 27.2, xr - 2.0, width=0.4)
+        c.hline(y, xr + 2.0, 34.8, width=0.4)
+
+    # mp and mn across the top on third metal
+    for x in (arm_a["P"][-1], arm_b["P"][-1], xr):
+        stack(c, x, yt + 0.5)
+    c.hline(yt + 0.5, arm_a["P"][-1] - 0.165, arm_b["P"][-1] + 0.165, layer="m3", width=0.3)
+    for x in (arm_a["N"][-1], arm_b["N"][-1]):
+        stack(c, x, yt - 0.5)
+    c.hline(yt - 0.5, arm_a["N"][-1] - 0.165, arm_b["N"][-1] + 0.165, layer="m3", width=0.3)
+    stack(c, xr - 0.4, yc - 1.0)
+    c.vline(xr - 0.4, yc - 1.0, yt - 0.5, layer="m3", width=0.3)
+
+    x_end = 64.0 + 2.0 * 12 + 1.4
+    feed(c, [arm_b["P"][0], inputs["P"][0]], [arm_b["N"][0], inputs["N"][0]], yb, x_end + 2.4, x_end + 1.2)
+    right = bank(c, x_end + 4.0, unit, 5, (x_end + 2.4, x_end + 1.2))
+    rail(c, "VSS", 0.0, right, 0, tap="p")
+    for net, columns, kind, index, y in (
+            ("XRN", arm_a, "P", 0, yb), ("XRP", arm_a, "N", 0, yb), ("mp", arm_b, "P", -1, yt),
+            ("mn", arm_b, "N", -1, yt), ("VGP", inputs, "P", 0, yb), ("VGN", inputs, "N", 0, yb),
+            ("INP", inputs, "P", -1, yt), ("INN", inputs, "N", -1, yt)):
+        c.label(net, columns[kind][index], y)
+    return c
+
 
 def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     out.mkdir(parents=True, exist_ok=True)
-    cells = [comparator(), retimer(), dac("dac", 3.0, 0.7, 83.9), dac("dac_k0", 2.0, 1.2, 129.9), bias(), ota()]
+    cells = [comparator(), retimer(), dac("dac", 3.0, 0.7, 83.9), dac("dac_k0", 2.0, 1.2, 129.9), bias(), ota(), network1(), network2()]
     for c in cells:
         c.cell.write(str(out / f"{c.cell.name}.gds"))
 

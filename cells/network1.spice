@@ -1,0 +1,106 @@
+* First integrator network
+
+.subckt network1 INP INN VGP VGN XRP XRN OUTP OUTN TRIM0 TRIM1 TRIM2 VSS
+
+* Rin, 100 kOhm a side
+XRINP1 VGP rinp1 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm at tt, 27 C, five make Rin
+XRINP2 rinp1 rinp2 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XRINP3 rinp2 rinp3 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XRINP4 rinp3 rinp4 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XRINP5 rinp4 INP VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XRINN1 VGN rinn1 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ matched to XRINP1
+XRINN2 rinn1 rinn2 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XRINN3 rinn2 rinn3 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XRINN4 rinn3 rinn4 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XRINN5 rinn4 INN VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+
+* Resonator T-network, 3.33 MOhm equivalent
+* Each side is 100 kOhm + 100 kOhm, and the mid nodes are joined by Rc, so
+* R = 200k + (100k)^2 / (Rc / 2) for a differential signal.
+XRAP1 XRN rap1 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ arm A of side P, five make 100 kOhm
+XRAP2 rap1 rap2 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XRAP3 rap2 rap3 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XRAP4 rap3 rap4 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XRAP5 rap4 mp VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XRAN1 XRP ran1 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ matched to XRAP1
+XRAN2 ran1 ran2 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XRAN3 ran2 ran3 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XRAN4 ran3 ran4 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XRAN5 ran4 mn VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XRBP1 VGP rbp1 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ arm B of side P, matched to arm A
+XRBP2 rbp1 rbp2 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XRBP3 rbp2 rbp3 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XRBP4 rbp3 rbp4 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XRBP5 rbp4 mp VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XRBN1 VGN rbn1 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ matched to XRBP1
+XRBN2 rbn1 rbn2 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XRBN3 rbn2 rbn3 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XRBN4 rbn3 rbn4 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XRBN5 rbn4 mn VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XRC mp mn VSS sky130_fd_pr__res_high_po w=1.41 l=26.5 $ 6.39 kOhm sets gamma c2 = 0.0032 with c1 = 0.36
+
+* C1 bank, C0 = 0.874 pF, C0 (0.755 + 0.07 code) a side
+* The fixed part is 14 pieces sized with the kit's perimeter term to hold
+* 0.755 / 0.07 units between them, and layout/draw.py derives them from the
+* unit side. Bottom plates sit on the amplifier outputs.
+
+* C1 bank side P, top plates on VGP and the unit nodes, bottom plates on OUTN
+XCFP1 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP2 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP3 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP4 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP5 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP6 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP7 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP8 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP9 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP10 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP11 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP12 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP13 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP14 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCUP0 u0p OUTN sky130_fd_pr__cap_mim_m3_1 w=5.38 l=5.38 $ top u0p, bottom OUTN, one 0.07 C0 unit
+XCUP1 u1p OUTN sky130_fd_pr__cap_mim_m3_1 w=5.38 l=5.38 $ top u1p, bottom OUTN, one 0.07 C0 unit
+XCUP2 u2p OUTN sky130_fd_pr__cap_mim_m3_1 w=5.38 l=5.38 $ top u2p, bottom OUTN, one 0.07 C0 unit
+XCUP3 u3p OUTN sky130_fd_pr__cap_mim_m3_1 w=5.38 l=5.38 $ top u3p, bottom OUTN, one 0.07 C0 unit
+XCUP4 u4p OUTN sky130_fd_pr__cap_mim_m3_1 w=5.38 l=5.38 $ top u4p, bottom OUTN, one 0.07 C0 unit
+XCUP5 u5p OUTN sky130_fd_pr__cap_mim_m3_1 w=5.38 l=5.38 $ top u5p, bottom OUTN, one 0.07 C0 unit
+XCUP6 u6p OUTN sky130_fd_pr__cap_mim_m3_1 w=5.38 l=5.38 $ top u6p, bottom OUTN, one 0.07 C0 unit
+XSP0 u0p TRIM0 VGP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+XSP1 u1p TRIM1 VGP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+XSP2 u2p TRIM1 VGP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+XSP3 u3p TRIM2 VGP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+XSP4 u4p TRIM2 VGP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+XSP5 u5p TRIM2 VGP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+XSP6 u6p TRIM2 VGP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+
+* C1 bank side N, top plates on VGN and the unit nodes, bottom plates on OUTP
+XCFN1 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN2 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN3 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN4 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN5 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN6 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN7 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN8 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN9 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN10 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN11 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN12 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN13 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN14 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCUN0 u0n OUTP sky130_fd_pr__cap_mim_m3_1 w=5.38 l=5.38 $ top u0n, bottom OUTP, one 0.07 C0 unit
+XCUN1 u1n OUTP sky130_fd_pr__cap_mim_m3_1 w=5.38 l=5.38 $ top u1n, bottom OUTP, one 0.07 C0 unit
+XCUN2 u2n OUTP sky130_fd_pr__cap_mim_m3_1 w=5.38 l=5.38 $ top u2n, bottom OUTP, one 0.07 C0 unit
+XCUN3 u3n OUTP sky130_fd_pr__cap_mim_m3_1 w=5.38 l=5.38 $ top u3n, bottom OUTP, one 0.07 C0 unit
+XCUN4 u4n OUTP sky130_fd_pr__cap_mim_m3_1 w=5.38 l=5.38 $ top u4n, bottom OUTP, one 0.07 C0 unit
+XCUN5 u5n OUTP sky130_fd_pr__cap_mim_m3_1 w=5.38 l=5.38 $ top u5n, bottom OUTP, one 0.07 C0 unit
+XCUN6 u6n OUTP sky130_fd_pr__cap_mim_m3_1 w=5.38 l=5.38 $ top u6n, bottom OUTP, one 0.07 C0 unit
+XSN0 u0n TRIM0 VGN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+XSN1 u1n TRIM1 VGN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+XSN2 u2n TRIM1 VGN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+XSN3 u3n TRIM2 VGN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+XSN4 u4n TRIM2 VGN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+XSN5 u5n TRIM2 VGN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+XSN6 u6n TRIM2 VGN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+.ends network1

@@ -1,0 +1,81 @@
+* Second integrator network
+
+.subckt network2 INP INN VGP VGN OUTP OUTN TRIM0 TRIM1 TRIM2 VSS
+
+* R2, 100 kOhm a side
+XR2P1 VGP r2p1 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm at tt, 27 C, five make R2
+XR2P2 r2p1 r2p2 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XR2P3 r2p2 r2p3 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XR2P4 r2p3 r2p4 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XR2P5 r2p4 INP VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XR2N1 VGN r2n1 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ matched to XR2P1
+XR2N2 r2n1 r2n2 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XR2N3 r2n2 r2n3 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XR2N4 r2n3 r2n4 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+XR2N5 r2n4 INN VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
+
+* C2 bank, C0 = 1.082 pF, C0 (0.755 + 0.07 code) a side
+* The fixed part is 14 pieces sized with the kit's perimeter term to hold
+* 0.755 / 0.07 units between them, and layout/draw.py derives them from the
+* unit side. Bottom plates sit on the amplifier outputs.
+
+* C2 bank side P, top plates on VGP and the unit nodes, bottom plates on OUTN
+XCFP1 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP2 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP3 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP4 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP5 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP6 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP7 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP8 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP9 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP10 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP11 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP12 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP13 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP14 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCUP0 u0p OUTN sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ top u0p, bottom OUTN, one 0.07 C0 unit
+XCUP1 u1p OUTN sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ top u1p, bottom OUTN, one 0.07 C0 unit
+XCUP2 u2p OUTN sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ top u2p, bottom OUTN, one 0.07 C0 unit
+XCUP3 u3p OUTN sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ top u3p, bottom OUTN, one 0.07 C0 unit
+XCUP4 u4p OUTN sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ top u4p, bottom OUTN, one 0.07 C0 unit
+XCUP5 u5p OUTN sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ top u5p, bottom OUTN, one 0.07 C0 unit
+XCUP6 u6p OUTN sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ top u6p, bottom OUTN, one 0.07 C0 unit
+XSP0 u0p TRIM0 VGP VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+XSP1 u1p TRIM1 VGP VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+XSP2 u2p TRIM1 VGP VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+XSP3 u3p TRIM2 VGP VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+XSP4 u4p TRIM2 VGP VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+XSP5 u5p TRIM2 VGP VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+XSP6 u6p TRIM2 VGP VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+
+* C2 bank side N, top plates on VGN and the unit nodes, bottom plates on OUTP
+XCFN1 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN2 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN3 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN4 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN5 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN6 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN7 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN8 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN9 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN10 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN11 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN12 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN13 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN14 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCUN0 u0n OUTP sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ top u0n, bottom OUTP, one 0.07 C0 unit
+XCUN1 u1n OUTP sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ top u1n, bottom OUTP, one 0.07 C0 unit
+XCUN2 u2n OUTP sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ top u2n, bottom OUTP, one 0.07 C0 unit
+XCUN3 u3n OUTP sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ top u3n, bottom OUTP, one 0.07 C0 unit
+XCUN4 u4n OUTP sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ top u4n, bottom OUTP, one 0.07 C0 unit
+XCUN5 u5n OUTP sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ top u5n, bottom OUTP, one 0.07 C0 unit
+XCUN6 u6n OUTP sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ top u6n, bottom OUTP, one 0.07 C0 unit
+XSN0 u0n TRIM0 VGN VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+XSN1 u1n TRIM1 VGN VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+XSN2 u2n TRIM1 VGN VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+XSN3 u3n TRIM2 VGN VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+XSN4 u4n TRIM2 VGN VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+XSN5 u5n TRIM2 VGN VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+XSN6 u6n TRIM2 VGN VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+.ends network2

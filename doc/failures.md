@@ -70,6 +70,12 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 **Midway trim case past row 4 at the hot crossings.** The corner-crossings sweep on commit 946b03a read pulse_response_midway at 9.58% at ss_lowrc_hot and 8.49% at ff_highrc_hot, both with 49.2% duty. With the code chosen at 27 C and kept, the first integrator's RC error rises from +1.9% to +5.6% (ss_lowrc_hot) and from +4.2% to +8.0% (ff_highrc_hot) at 85 C, and at ss_lowrc_hot the loop adds another 2.5 to 4.1% on top of its RC error even with the natural trim. No circuit was changed. The misses are listed in Corner crossings (Misses) until the trim or the direct path is decided on.
 
+## Integrator networks
+
+**Drawn RC 4% above the schematic's.** With fourth metal over the whole top plate, as in the amplifier's Miller capacitors, Magic counted the fourth metal over the capm as wiring capacitance to the bottom plate, on top of the device's own. That was 3.4 fF on a 6 um unit and 41 fF from VGP to OUTN in network2, about 4% of C2. A 0.4 um strip of fourth metal down each plate still left 1.5 to 1.9%. Each plate of the trim banks is now reached through a 1 x 0.5 um pad over two vias at one edge, and the drawn RC is 0.4 to 0.7% above the schematic's at all three corners.
+
+**Output bus too close to the dummy ring.** The first OUTN bus ran 1.25 um above the top row of dummy capacitors, and Magic's rule capm.11 asks for 1.34 um between a MIM and unrelated third metal. Both output buses moved up by 0.4 um.
+
 ## Measurement code
 
 **KLU in the noise deck.** This ngspice build has KLU compiled in, and .noise stops with an error under it. The noise deck sets the sparse solver explicitly.
