@@ -2,7 +2,6 @@
 
 import re
 import sys
-from math import pi
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))

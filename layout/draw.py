@@ -785,7 +785,7 @@ def bank(c, x0, unit, width, reach):
     y_outn = Y(4) + unit + 1.9
     y_outp = y_outn + 1.0
 
-    # dummy ring, each tied to itself
+    # draw the dummy ring, each tied to itself
     for j in range(-1, 15):
         for r in range(5):
             if j in (-1, 14) or r in (0, 4):
@@ -795,7 +795,7 @@ def bank(c, x0, unit, width, reach):
                 c.box("m4", right - 0.5, y - 0.3, right + 0.665, y + 0.3)
                 via3(c, right + 0.5, y)
 
-    # fixed pieces, P and N in a checkerboard
+    # place the fixed pieces in a checkerboard of P and N
     for j in range(14):
         right, xm = X(j) + unit, X(j) + unit / 2
         for r in (2, 3):
@@ -808,7 +808,7 @@ def bank(c, x0, unit, width, reach):
             c.vline(xm, min(edge, track), max(edge, track), layer="m4", width=0.4)
             stubs[r, side].append(xm)
 
-    # units, each over its own switch
+    # place each unit over its own switch
     pins = {}
     ym = y_switch + width / 2
     for j, (side, node) in enumerate(UNITS):
@@ -828,13 +828,13 @@ def bank(c, x0, unit, width, reach):
         c.box("m3", xd - 0.3, ym - 0.3, xd + 0.3, ym + 0.3)
         c.label(node, xd, ym)
 
-    # switch gates and sources to the channel
+    # run gates and sources down to the channel
     channel = {"TRIM2": 0, "TRIM1": 1, "TRIM0": 2, "VGN": (3, reach[1], x_vgn), "VGP": (4, reach[0], x_vgp)}
     wire(c, pins, {}, channel, TRACKS, y_switch)
     for net in ("TRIM0", "TRIM1", "TRIM2"):
         c.label(net, *pins[net][0])
 
-    # output lines in every gap, up to the buses
+    # raise the output lines in every gap to the buses
     for j in range(14):
         right = X(j) + unit
         c.vline(right + 0.7, middle(1) - 0.3, y_outp + 0.15, layer="m2", width=0.3)
@@ -849,7 +849,7 @@ def bank(c, x0, unit, width, reach):
     c.via(end + 2.3, y_outp)
     c.label("OUTP", end + 2.3, y_outp)
 
-    # virtual-ground tracks and their lines down to the channel
+    # join the virtual-ground tracks down to the channel
     for key in ((3, "P"), (2, "P")):
         c.hline(tracks[key], x_vgp - 0.25, max(stubs[key]) + 0.5, layer="m4", width=0.5)
     c.hline(tracks[3, "N"], min(stubs[3, "N"] + stubs[2, "N"]) - 0.5, x_vgn + 0.2, layer="m4", width=0.5)
@@ -859,7 +859,7 @@ def bank(c, x0, unit, width, reach):
         via2(c, x, y)
         c.box("m3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
 
-    # dummy ring joins, and down to the VSS rail
+    # join the dummy ring and take it to the VSS rail
     c.hline(middle(4), X(-1), X(14) + unit, layer="m4", width=0.6)
     c.hline(middle(0), X(-1) - 1.0, X(14) + unit + 0.69, layer="m3", width=0.6)
     for j in (-1, 14):
@@ -897,7 +897,7 @@ def network1():
     arm_b, _, _ = strings(c, 36.0, ya, length, 0)
     inputs, _, _ = strings(c, 64.0, ya, length, 0)
 
-    # Rc between dummies, its top pad level with the strings' top pads
+    # place Rc between dummies, its top pad level with the strings'
     xr = 31.0
     yc = yt - 1.0 - 26.5
     for x in (xr - 2.0, xr, xr + 2.0):
@@ -907,7 +907,7 @@ def network1():
         c.hline(y, 27.2, xr - 2.0, width=0.4)
         c.hline(y, xr + 2.0, 34.8, width=0.4)
 
-    # mp and mn across the top on third metal
+    # join mp and mn across the top on third metal
     for x in (arm_a["P"][-1], arm_b["P"][-1], xr):
         stack(c, x, yt + 0.5)
     c.hline(yt + 0.5, arm_a["P"][-1] - 0.165, arm_b["P"][-1] + 0.165, layer="m3", width=0.3)
