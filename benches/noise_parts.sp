@@ -13,17 +13,6 @@ VT0 t0 0 {vdd}
 VT1 t1 0 {vdd}
 VT2 t2 0 0
 
-* Bench-only copy without the T-network. It repeats network1 with its
-* resonator left out and must follow that subcircuit.
-VDIFFB db 0 dc 0 ac 1
-XRINPB inpb vg1pb 0 r100k
-XRINNB innb vg1nb 0 r100k
-XC1PB x1nb vg1pb t0 t1 t2 0 trim1
-XC1NB x1pb vg1nb t0 t1 t2 0 trim1
-CWPB vg1pb 0 5f
-CWNB vg1nb 0 5f
-XSB db inpb innb vg1pb vg1nb x1pb x1nb x2pb x2nb t0 t1 t2 vdda surround
-
 * Bench-only copy with the T-network's far end on a quiet 0.9 V node. At x1
 * the second integrator's own noise comes back through the T-network as if it
 * entered at the input, which the closed modulator loop does not do (it enters
@@ -33,44 +22,31 @@ VDIFFQ dq 0 dc 0 ac 1
 VQUIET quiet 0 0.9
 RQUIET quiet far 50
 XN1Q inpq innq vg1pq vg1nq far far x1pq x1nq t0 t1 t2 0 network1
+XWN1Q vg1pq vg1nq 0 network_wires
 XSQ dq inpq innq vg1pq vg1nq x1pq x1nq x2pq x2nq t0 t1 t2 vdda surround
 
 .control
 set pass = 1
 
-* operating point of both copies
+* operating point
 op
-let cm1b = (v(x1pb) + v(x1nb)) / 2
 let cm1q = (v(x1pq) + v(x1nq)) / 2
-let dm1b = v(x1pb) - v(x1nb)
 let dm1q = v(x1pq) - v(x1nq)
-echo "operating point: x1 common mode $&cm1b V without the T-network, $&cm1q V with it on a quiet node"
-if abs(cm1b - 0.9) gt 0.05
-  set pass = 0
-end
+echo "operating point: x1 common mode $&cm1q V with the T-network on a quiet node"
 if abs(cm1q - 0.9) gt 0.05
-  set pass = 0
-end
-if abs(dm1b) gt 0.05
   set pass = 0
 end
 if abs(dm1q) gt 0.05
   set pass = 0
 end
 
-* input-referred density without the T-network, white part at 100 kHz
-noise v(x1pb, x1nb) vdiffb dec 10 1k 1meg
+* input-referred density with the T-network on a quiet node, white part at 100 kHz
+noise v(x1pq, x1nq) vdiffq dec 10 1k 1meg
 setplot previous
 let f = real(frequency)
 if abs(f[20] - 100k) gt 1
   set pass = 0
 end
-let density = inoise_spectrum[20] * 1e9
-set plain = "$&density"
-
-* the same with the T-network on a quiet node
-noise v(x1pq, x1nq) vdiffq dec 10 1k 1meg
-setplot previous
 let density = inoise_spectrum[20] * 1e9
 let density10k = inoise_spectrum[10] * 1e9
 set quiet = "$&density"
@@ -78,7 +54,6 @@ set quiet10k = "$&density10k"
 
 if $pass eq 1
   echo "estimate from .noise, input-referred differential density at 100 kHz"
-  echo "density_no_resonator_nv = $plain"
   echo "density_quiet_x2_nv = $quiet"
   echo "density_quiet_x2_10k_nv = $quiet10k"
 else

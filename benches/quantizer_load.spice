@@ -26,5 +26,6 @@ Vvgn vgn 0 0.9
 
 * quantizer as the modulator places it, DOUT loaded by the decimator's input
 Xsum x1p x1n x2p x2n sump sumn 0 summer
+Xwsum sump sumn 0 summer_wires
 Xq sump sumn clk d db d db dout vgp vgn vrefp vrefn vdda vdd_cr 0 quantizer
 Cdout dout 0 10f

@@ -10,6 +10,7 @@ XWB IBIAS ib1 ib2 VSS bias_wires
 XINT1 INP INN vg1p vg1n x2p x2n x1p x1n TRIM1_0 TRIM1_1 TRIM1_2 VCM ib1 VDDA VSS integrator1
 XINT2 x1p x1n x2p x2n TRIM2_0 TRIM2_1 TRIM2_2 VCM ib2 VDDA VSS integrator2
 XSUM x1p x1n x2p x2n sump sumn VSS summer
+XWSUM sump sumn VSS summer_wires
 
 * quantizer, retimer, feedback DAC into the first virtual ground and direct path into the summing node
 XQ sump sumn CLK cmpp cmpn cmpp cmpn DOUT vg1p vg1n VREFP VREFN VDDA VDDD VSS quantizer

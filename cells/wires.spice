@@ -1,4 +1,4 @@
-* Wire estimates of the bias cell and the amplifiers
+* Wire estimates between the drawn cells
 
 * bias: pad wire and routing to both amplifiers
 .subckt bias_wires IBIAS IB1 IB2 VSS
@@ -18,3 +18,15 @@ CWON OUTN VSS 5f $ amplifier output wire estimate
 CWP ROUTEP VSS 10f $ route estimate
 CWN ROUTEN VSS 10f $ route estimate
 .ends amplifier_wires
+
+* network: route from its virtual grounds to the amplifier's inputs
+.subckt network_wires VGP VGN VSS
+CWP VGP VSS 5f $ virtual ground route estimate
+CWN VGN VSS 5f $ virtual ground route estimate
+.ends network_wires
+
+* summer: route from the summing node to the comparator
+.subckt summer_wires SUMP SUMN VSS
+CWP SUMP VSS 5f $ summing node route estimate
+CWN SUMN VSS 5f $ summing node route estimate
+.ends summer_wires

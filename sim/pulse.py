@@ -119,6 +119,7 @@ XWB ibias ib1 ib2 0 bias_wires
 XINT1 inp inn vg1p vg1n x2p x2n x1p x1n t1_0 t1_1 t1_2 vcm ib1 vdda 0 integrator1
 XINT2 x1p x1n x2p x2n t2_0 t2_1 t2_2 vcm ib2 vdda 0 integrator2
 XSUM x1p x1n x2p x2n sump sumn 0 summer
+XWSUM sump sumn 0 summer_wires
 XQ sump sumn clk cmpp cmpn d db dout vg1p vg1n vrefp vrefn vdda vddd 0 quantizer
 Cdout dout 0 10f
 
