@@ -73,6 +73,15 @@ XSP3 u3p TRIM2 VGP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd
 XSP4 u4p TRIM2 VGP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
 XSP5 u5p TRIM2 VGP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
 XSP6 u6p TRIM2 VGP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+* Keepers hold a switched-out unit's node within a threshold of VGP, to keep the
+* output swing from pulling it below ground. Minimum size because they only carry leakage.
+XKP0 VGP VGP u0p VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKP1 VGP VGP u1p VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKP2 VGP VGP u2p VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKP3 VGP VGP u3p VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKP4 VGP VGP u4p VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKP5 VGP VGP u5p VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKP6 VGP VGP u6p VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * C1 bank side N, top plates on VGN and the unit nodes, bottom plates on OUTP
 XCFN1 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
@@ -103,4 +112,13 @@ XSN3 u3n TRIM2 VGN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd
 XSN4 u4n TRIM2 VGN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
 XSN5 u5n TRIM2 VGN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
 XSN6 u6n TRIM2 VGN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit's switch, Ron Cunit under 0.5 ns at ss_cold
+* Keepers hold a switched-out unit's node within a threshold of VGN, to keep the
+* output swing from pulling it below ground. Minimum size because they only carry leakage.
+XKN0 VGN VGN u0n VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKN1 VGN VGN u1n VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKN2 VGN VGN u2n VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKN3 VGN VGN u3n VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKN4 VGN VGN u4n VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKN5 VGN VGN u5n VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKN6 VGN VGN u6n VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends network1

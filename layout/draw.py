@@ -752,10 +752,10 @@ def bank(c, x0, unit, width, reach):
     reach the OUTN or OUTP line (second metal) in the gap to their right, and
     those lines rise to two buses over the array. Fixed pieces reach the VGP
     and VGN tracks (fourth metal) in the row gaps, and each unit's top plate
-    runs down its gap to its own switch. The dummies are tied on fourth metal
-    along the top and the ends, and on third metal along the bottom, where the
-    unit lines pass. reach gives the x where VGP and VGN come in from the
-    strings. Returns the right edge.
+    runs down its gap to its own switch and keeper. The dummies are tied on
+    fourth metal along the top and the ends, and on third metal along the
+    bottom, where the unit lines pass. reach gives the x where VGP and VGN
+    come in from the strings. Returns the right edge.
     """
     piece = piece_side(unit)
     pitch_x, pitch_y = unit + 4.0, unit + 2.0
@@ -823,6 +823,15 @@ def bank(c, x0, unit, width, reach):
         found = mos(c, xd - 0.8, y_switch, width, 0.15, ["VG" + side, trim, node], up=-1, lvt=True)
         for net, places in found.items():
             pins.setdefault(net, []).extend(places)
+
+        # put the keeper beside the switch, gate tied to drain
+        xk = xd + 0.6
+        keeper = mos(c, xk, y_switch, 0.42, 0.15, [node, "VG" + side, "VG" + side], up=-1, lvt=True)
+        (xg, yg), drain = keeper["VG" + side]
+        c.hline(yg, xg - 0.115, drain[0] + 0.115)
+        c.hline(keeper[node][0][1], xd - 0.115, xk + 0.115)
+        pins["VG" + side].append(drain)
+
         stack(c, xd, ym)
         via3(c, xd, ym)
         c.box("m3", xd - 0.3, ym - 0.3, xd + 0.3, ym + 0.3)

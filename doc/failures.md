@@ -80,6 +80,8 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 **Output bus too close to the dummy ring.** The first OUTN bus ran 1.25 um above the top row of dummy capacitors, and Magic's rule capm.11 asks for 1.34 um between a MIM and unrelated third metal. Both output buses moved up by 0.4 um.
 
+**Idle trim units pulled below ground.** With a unit's switch off, its node floated on the switch's drain junction and leakage. In simulation it rested only 0.04 to 0.19 V above ground, where the off switch's subthreshold current met the junction's leakage. The amplifier output's swing of 0.41 V a side, coupled through the unit's capacitor, then carried the node about 0.2 V below ground and forward-biased the drain junction. Every unit now has a keeper beside its switch (XKP0 to XKP6 and XKN0 to XKN6), a diode-connected nfet_01v8_lvt of 0.42 / 0.15 um with its drain and gate on the side's virtual ground and its source on the unit's node. It conducts only when the node falls more than about a threshold below the virtual ground, which holds a switched-out node near 0.5 to 0.8 V, clear of ground over the whole swing. With the unit switched in, the keeper's gate-source voltage is zero and it stays off. The drawn RC is still 0.4 to 0.7% above the schematic's.
+
 ## Measurement code
 
 **KLU in the noise deck.** This ngspice build has KLU compiled in, and .noise stops with an error under it. The noise deck sets the sparse solver explicitly.
