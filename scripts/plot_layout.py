@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["comparator", "retimer", "dac", "dac_k0", "bias", "ota"]
+CELLS = ["comparator", "retimer", "dac", "dac_k0", "bias", "ota", "summer", "network1", "network2"]
 LYP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 WIDTH = 600
 
