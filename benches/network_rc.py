@@ -28,7 +28,7 @@ def integrator(cell, name):
     subcircuit = cell if name == "drawn" else f"{cell}_schematic"
     resonator = "cm cm " if cell == "network1" else ""
     return f"""
-X{name} inp inn vgp_{name} vgn_{name} {resonator}outp_{name} outn_{name} trim0 trim1 0 0 {subcircuit}
+X{name} inp inn vgp_{name} vgn_{name} {resonator}outp_{name} outn_{name} trim0 trim1 0 vdda 0 {subcircuit}
 Eon_{name} outn_{name} cm vgp_{name} cm {-GAIN:g}
 Eop_{name} outp_{name} cm vgn_{name} cm {-GAIN:g}
 """
@@ -44,6 +44,7 @@ def main(cell):
 Vcm cm 0 0.9
 Vinp inp 0 dc 0.9 ac 0.5
 Vinn inn 0 dc 0.9 ac 0.5 180
+Vdda vdda 0 {vdd}
 Vtrim0 trim0 0 {vdd}
 Vtrim1 trim1 0 {vdd}
 {integrator(cell, "drawn")}{integrator(cell, "schematic")}

@@ -711,8 +711,10 @@ def ota():
 # four-unit bits are mirrored about the middle, and the one-unit bits meet at it.
 UNITS = [("P", "u3p"), ("N", "u3n"), ("P", "u1p"), ("N", "u4n"), ("P", "u4p"), ("N", "u1n"), ("P", "u0p"),
          ("N", "u0n"), ("N", "u2n"), ("P", "u5p"), ("N", "u5n"), ("P", "u2p"), ("N", "u6n"), ("P", "u6p")]
-# Switch channel under the bank: TRIM2, TRIM1, TRIM0, VGN, VGP
-TRACKS = [0.8, 1.3, 1.8, 2.3, 2.8]
+# Switch channel under the bank, each trim bit beside its inverse. VGN and VGP
+# keep 0.5 um from their neighbours, where via 2 pads meet a passing track.
+TRACKS = {"TRIM2": 0.6, "trim2b": 1.0, "TRIM1": 1.4, "trim1b": 1.8, "TRIM0": 2.2, "trim0b": 2.6,
+          "VGN": 3.0, "VGP": 3.5}
 
 
 def piece_side(unit):
@@ -730,21 +732,25 @@ def piece_side(unit):
 
 
 def feed(c, pads_p, pads_n, yb, x_a, x_b):
-    """VGP and VGN from the strings' bottom pads to the switch channel, on third metal under the strings."""
+    """VGP and VGN from the strings' bottom pads to the switch channel, on third metal under the strings.
+
+    x_a, where VGP comes down, must lie nearer the strings than x_b, because
+    VGN rises to its track from under VGP's line and must stay clear of it.
+    """
     for x in pads_p:
         stack(c, x, yb + 0.5)
     for x in pads_n:
         stack(c, x, yb - 0.5)
-    c.hline(yb + 0.5, pads_p[0] - 0.165, x_a + 0.15, layer="m3", width=0.3)
-    c.vline(x_a, TRACKS[4], yb + 0.5, layer="m3", width=0.3)
-    via2(c, x_a, TRACKS[4])
-    c.hline(yb - 0.5, pads_n[0] - 0.165, x_b + 0.15, layer="m3", width=0.3)
-    c.vline(x_b, TRACKS[3], yb - 0.5, layer="m3", width=0.3)
-    via2(c, x_b, TRACKS[3])
+    for pads, x, y, track in ((pads_p, x_a, yb + 0.5, TRACKS["VGP"]), (pads_n, x_b, yb - 0.5, TRACKS["VGN"])):
+        c.hline(y, pads[0] - 0.165, x + 0.165, layer="m3", width=0.3)
+        if track != y:
+            c.vline(x, track, y, layer="m3", width=0.33)
+        via2(c, x, track)
 
 
 def bank(c, x0, unit, width, reach):
-    """Both sides' trim banks in one MIM array, with the switches under it.
+    """Both sides' trim banks in one MIM array, with the switches under it and
+    the inverters of the trim bits at the left end of the switch row.
 
     Rows from the bottom: dummies, the units in the order of UNITS, two rows
     of fixed pieces in a checkerboard of P and N, dummies, with a dummy column
@@ -752,7 +758,7 @@ def bank(c, x0, unit, width, reach):
     reach the OUTN or OUTP line (second metal) in the gap to their right, and
     those lines rise to two buses over the array. Fixed pieces reach the VGP
     and VGN tracks (fourth metal) in the row gaps, and each unit's top plate
-    runs down its gap to its own switch and keeper. The dummies are tied on
+    runs down its gap to its own switch and tie-off. The dummies are tied on
     fourth metal along the top and the ends, and on third metal along the
     bottom, where the unit lines pass. reach gives the x where VGP and VGN
     come in from the strings. Returns the right edge.
@@ -824,23 +830,36 @@ def bank(c, x0, unit, width, reach):
         for net, places in found.items():
             pins.setdefault(net, []).extend(places)
 
-        # put the keeper beside the switch, gate tied to drain
-        xk = xd + 0.6
-        keeper = mos(c, xk, y_switch, 0.42, 0.15, [node, "VG" + side, "VG" + side], up=-1, lvt=True)
-        (xg, yg), drain = keeper["VG" + side]
-        c.hline(yg, xg - 0.115, drain[0] + 0.115)
-        c.hline(keeper[node][0][1], xd - 0.115, xk + 0.115)
-        pins["VG" + side].append(drain)
+        # put the tie-off beside the switch, on the inverse bit
+        xt = xd + 0.6
+        tie = mos(c, xt, y_switch, 0.42, 0.15, [node, trim.lower() + "b", "VSS"], up=-1)
+        c.hline(tie[node][0][1], xd - 0.115, xt + 0.115)
+        for net in (trim.lower() + "b", "VSS"):
+            pins.setdefault(net, []).extend(tie[net])
 
         stack(c, xd, ym)
         via3(c, xd, ym)
         c.box("m3", xd - 0.3, ym - 0.3, xd + 0.3, ym + 0.3)
         c.label(node, xd, ym)
 
+    # draw the inverters of the trim bits, p row over n row, and their VDDA rail
+    yp = y_switch + 1.4
+    y_vdda = yp + 1.64
+    for k in range(3):
+        x = X(0) - 1.0 + 1.6 * k
+        for found in (mos(c, x, y_switch, 0.42, 0.15, ["VSS", f"TRIM{k}", f"trim{k}b"], up=-1),
+                      mos(c, x, yp, 0.84, 0.15, ["VDDA", f"TRIM{k}", f"trim{k}b"], up=-1, p=True)):
+            for net, places in found.items():
+                pins.setdefault(net, []).extend(places)
+    rail(c, "VDDA", X(0) - 1.5, X(0) + 3.5, y_vdda, tap="n")
+    c.box("nwell", X(0) - 1.7, yp - 0.18, X(0) + 3.7, y_vdda + 0.385)
+
     # run gates and sources down to the channel
-    channel = {"TRIM2": 0, "TRIM1": 1, "TRIM0": 2, "VGN": (3, reach[1], x_vgn), "VGP": (4, reach[0], x_vgp)}
-    wire(c, pins, {}, channel, TRACKS, y_switch)
-    for net in ("TRIM0", "TRIM1", "TRIM2"):
+    channel = {net: index for index, net in enumerate(TRACKS)}
+    channel["VGN"] = (channel["VGN"], reach[1], x_vgn)
+    channel["VGP"] = (channel["VGP"], reach[0], x_vgp)
+    wire(c, pins, {"VSS": 0, "VDDA": y_vdda}, channel, list(TRACKS.values()), y_switch)
+    for net in ("TRIM0", "TRIM1", "TRIM2", "trim0b", "trim1b", "trim2b"):
         c.label(net, *pins[net][0])
 
     # raise the output lines in every gap to the buses
@@ -862,7 +881,7 @@ def bank(c, x0, unit, width, reach):
     for key in ((3, "P"), (2, "P")):
         c.hline(tracks[key], x_vgp - 0.25, max(stubs[key]) + 0.5, layer="m4", width=0.5)
     c.hline(tracks[3, "N"], min(stubs[3, "N"] + stubs[2, "N"]) - 0.5, x_vgn + 0.2, layer="m4", width=0.5)
-    for x, y, top, w in ((x_vgp, TRACKS[4], tracks[3, "P"], 0.5), (x_vgn, TRACKS[3], tracks[3, "N"], 0.4)):
+    for x, y, top, w in ((x_vgp, TRACKS["VGP"], tracks[3, "P"], 0.5), (x_vgn, TRACKS["VGN"], tracks[3, "N"], 0.4)):
         c.vline(x, y, top + 0.25, layer="m4", width=w)
         via3(c, x, y)
         via2(c, x, y)
@@ -884,8 +903,8 @@ def network2():
     unit = 6.0
     columns, yb, yt = strings(c, 2.0, 4.0, 85.64, 0)
     x_end = 2.0 + 2.0 * 12 + 1.4
-    feed(c, columns["P"][:1], columns["N"][:1], yb, x_end + 2.4, x_end + 1.2)
-    right = bank(c, x_end + 4.0, unit, 7, (x_end + 2.4, x_end + 1.2))
+    feed(c, columns["P"][:1], columns["N"][:1], yb, x_end + 1.2, x_end + 2.4)
+    right = bank(c, x_end + 4.0, unit, 7, (x_end + 1.2, x_end + 2.4))
     rail(c, "VSS", 0.0, right, 0, tap="p")
     for net, kind, index, y in (("VGP", "P", 0, yb), ("VGN", "N", 0, yb), ("INP", "P", -1, yt), ("INN", "N", -1, yt)):
         c.label(net, columns[kind][index], y)
@@ -927,8 +946,8 @@ def network1():
     c.vline(xr - 0.4, yc - 1.0, yt - 0.5, layer="m3", width=0.3)
 
     x_end = 64.0 + 2.0 * 12 + 1.4
-    feed(c, [arm_b["P"][0], inputs["P"][0]], [arm_b["N"][0], inputs["N"][0]], yb, x_end + 2.4, x_end + 1.2)
-    right = bank(c, x_end + 4.0, unit, 5, (x_end + 2.4, x_end + 1.2))
+    feed(c, [arm_b["P"][0], inputs["P"][0]], [arm_b["N"][0], inputs["N"][0]], yb, x_end + 1.2, x_end + 2.4)
+    right = bank(c, x_end + 4.0, unit, 5, (x_end + 1.2, x_end + 2.4))
     rail(c, "VSS", 0.0, right, 0, tap="p")
     for net, columns, kind, index, y in (
             ("XRN", arm_a, "P", 0, yb), ("XRP", arm_a, "N", 0, yb), ("mp", arm_b, "P", -1, yt),

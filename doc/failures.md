@@ -80,7 +80,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 **Output bus too close to the dummy ring.** The first OUTN bus ran 1.25 um above the top row of dummy capacitors, and Magic's rule capm.11 asks for 1.34 um between a MIM and unrelated third metal. Both output buses moved up by 0.4 um.
 
-**Idle trim units pulled below ground.** With a unit's switch off, its node floated on the switch's drain junction and leakage. In simulation it rested only 0.04 to 0.19 V above ground, where the off switch's subthreshold current met the junction's leakage. The amplifier output's swing of 0.41 V a side, coupled through the unit's capacitor, then carried the node about 0.2 V below ground and forward-biased the drain junction. Every unit now has a keeper beside its switch (XKP0 to XKP6 and XKN0 to XKN6), a diode-connected nfet_01v8_lvt of 0.42 / 0.15 um with its drain and gate on the side's virtual ground and its source on the unit's node. It conducts only when the node falls more than about a threshold below the virtual ground, which holds a switched-out node near 0.5 to 0.8 V, clear of ground over the whole swing. With the unit switched in, the keeper's gate-source voltage is zero and it stays off. The drawn RC is still 0.4 to 0.7% above the schematic's.
+**Idle trim units pulled below ground.** With a unit's switch off, its node floated. It rested 0.1 V above ground, and the amplifier output's swing, coupled through the unit's capacitor, took it 0.24 V below ground at the -6 dBFS swing at tt, which forward-biased the switch's drain junction. Diode-connected keepers to the virtual ground lifted the node, but they clamped within the normal swing, so switched-out units took part in the integration and the trim search read the RC 3.5% high at code 0. Each unit now has its own tie-off beside its switch (XTP0 to XTP6 and XTN0 to XTN6), which holds a switched-out unit's node on VSS. Its gate is driven by the inverse trim bit from one of three inverters in the cell, supplied from VDDA.
 
 ## Measurement code
 
