@@ -16,7 +16,7 @@ VT2 t2 0 0
 
 * modulator's first integrator, resonator T-network included
 VDIFF d 0 dc 0 ac 1
-XN1 inp inn vg1p vg1n x2p x2n x1p x1n t0 t1 t2 0 network1
+XN1 inp inn vg1p vg1n x2p x2n x1p x1n t0 t1 t2 vdda 0 network1
 XWN1 vg1p vg1n 0 network_wires
 XS d inp inn vg1p vg1n x1p x1n x2p x2n t0 t1 t2 vdda surround
 
@@ -30,7 +30,7 @@ BTEMP temp 0 v=temper
 * the drawn network alone, its other ports held, against 4kT G at its VGP port
 VPORT port 0 dc 0.9 ac 0
 VHELD held 0 0.9
-XNQ held held port held held held held held t0 t1 t2 0 network1
+XNQ held held port held held held held held t0 t1 t2 vdda 0 network1
 HSENSE sense 0 VPORT 1
 
 .control

@@ -21,7 +21,7 @@ VT2 t2 0 0
 VDIFFQ dq 0 dc 0 ac 1
 VQUIET quiet 0 0.9
 RQUIET quiet far 50
-XN1Q inpq innq vg1pq vg1nq far far x1pq x1nq t0 t1 t2 0 network1
+XN1Q inpq innq vg1pq vg1nq far far x1pq x1nq t0 t1 t2 vdda 0 network1
 XWN1Q vg1pq vg1nq 0 network_wires
 XSQ dq inpq innq vg1pq vg1nq x1pq x1nq x2pq x2nq t0 t1 t2 vdda surround
 

@@ -30,7 +30,7 @@ XWB ibias ib1 ib2 0 bias_wires
 XA1 VG1P VG1N X1P X1N X1P X1N vcm ib1 VDDA 0 ota
 XWA1 ib1 vcm X1P X1N X1P X1N 0 amplifier_wires
 
-XN2 X1P X1N vg2p vg2n X2P X2N T0 T1 T2 0 network2
+XN2 X1P X1N vg2p vg2n X2P X2N T0 T1 T2 VDDA 0 network2
 XWN2 vg2p vg2n 0 network_wires
 XA2 vg2p vg2n X2P X2N X2P X2N vcm ib2 VDDA 0 ota
 XWA2 ib2 vcm X2P X2N X2P X2N 0 amplifier_wires

@@ -35,7 +35,7 @@ CCMP sump 0 40f
 CCMN sumn 0 40f
 
 * integrator 1, opened at the OTA outputs
-XN1 inp inn vg1p vg1n x2p x2n x1p x1n t0 t1 t2 0 network1
+XN1 inp inn vg1p vg1n x2p x2n x1p x1n t0 t1 t2 vdda 0 network1
 XWN1 vg1p vg1n 0 network_wires
 XA1 vg1p vg1n a1p a1n x1p x1n vcm ib1 vdda 0 ota
 XWA1 ib1 vcm a1p a1n x1p x1n 0 amplifier_wires
@@ -45,7 +45,7 @@ IPP 0 x1p dc 0 ac 0
 IPN 0 x1n dc 0 ac 0
 
 * integrator 2 and the summer as loads
-XN2 x1p x1n vg2p vg2n x2p x2n t0 t1 t2 0 network2
+XN2 x1p x1n vg2p vg2n x2p x2n t0 t1 t2 vdda 0 network2
 XWN2 vg2p vg2n 0 network_wires
 XA2 vg2p vg2n x2p x2n x2p x2n vcm ib2 vdda 0 ota
 XWA2 ib2 vcm x2p x2n x2p x2n 0 amplifier_wires

@@ -35,13 +35,13 @@ CCMP sump 0 40f
 CCMN sumn 0 40f
 
 * integrator 1 as the source of x1 and the resonator's load
-XN1 inp inn vg1p vg1n x2p x2n x1p x1n t0 t1 t2 0 network1
+XN1 inp inn vg1p vg1n x2p x2n x1p x1n t0 t1 t2 vdda 0 network1
 XWN1 vg1p vg1n 0 network_wires
 XA1 vg1p vg1n x1p x1n x1p x1n vcm ib1 vdda 0 ota
 XWA1 ib1 vcm x1p x1n x1p x1n 0 amplifier_wires
 
 * integrator 2, opened at the OTA outputs
-XN2 x1p x1n vg2p vg2n x2p x2n t0 t1 t2 0 network2
+XN2 x1p x1n vg2p vg2n x2p x2n t0 t1 t2 vdda 0 network2
 XWN2 vg2p vg2n 0 network_wires
 XA2 vg2p vg2n a2p a2n x2p x2n vcm ib2 vdda 0 ota
 XWA2 ib2 vcm a2p a2n x2p x2n 0 amplifier_wires

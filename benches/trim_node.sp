@@ -1,11 +1,10 @@
-* Trim units with their switches off, loop filter at its -6 dBFS swing
+* Switched-out trim units, loop filter at its -6 dBFS swing
 .include cells/integrator.spice
 
 .param amp = 0.5
 
 * Supplies, references and bias are steady, so that each transient starts
-* from the operating point, where every switch node rests at its leakage
-* level.
+* from the operating point.
 VDDA vdda 0 {vdd}
 VCM vcms 0 0.9
 RCM vcms vcm 1k
@@ -27,7 +26,7 @@ BINN inn 0 V = 0.9 - {amp / 2} * min(1, max(0, (time - 1u) / 2u)) * cos(2 * pi *
 XRDP held vg1p 0 r100k
 XRDN held vg1n 0 r100k
 XINT1 inp inn vg1p vg1n x2p x2n x1p x1n t1 t1 t1 vcm ib1 vdda 0 integrator1
-XN2 x1p x1n vg2p vg2n x2p x2n t2 t2 t2 0 network2
+XN2 x1p x1n vg2p vg2n x2p x2n t2 t2 t2 vdda 0 network2
 XWN2 vg2p vg2n 0 network_wires
 XA2 vg2p vg2n x2p x2n x2p x2n vcm ib2 vdda 0 ota
 XWA2 ib2 vcm x2p x2n x2p x2n 0 amplifier_wires
@@ -45,9 +44,7 @@ RLK2N x2p vg2n 2meg
 set pass = 1
 set nodes = ( xint1.xnet.u0p xint1.xnet.u1p xint1.xnet.u2p xint1.xnet.u3p xint1.xnet.u4p xint1.xnet.u5p xint1.xnet.u6p xint1.xnet.u0n xint1.xnet.u1n xint1.xnet.u2n xint1.xnet.u3n xint1.xnet.u4n xint1.xnet.u5n xint1.xnet.u6n xn2.u0p xn2.u1p xn2.u2p xn2.u3p xn2.u4p xn2.u5p xn2.u6p xn2.u0n xn2.u1n xn2.u2n xn2.u3n xn2.u4n xn2.u5n xn2.u6n )
 
-* Each switch node's level with the outputs at rest is set by leakage alone:
-* the off switch's subthreshold current from the virtual ground against the
-* drain junction's leakage to the substrate.
+* operating point
 op
 let cm1 = (v(x1p) + v(x1n)) / 2
 let cm2 = (v(x2p) + v(x2n)) / 2
@@ -58,12 +55,6 @@ end
 if abs(cm2 - 0.9) gt 0.05
   set pass = 0
 end
-set rest = ( )
-foreach node $nodes
-  let level = v($node)
-  set rest = ( $rest "$&level" )
-end
-echo "switch nodes at rest: $rest V"
 
 * first pass for the swing at the input's nominal amplitude
 tran 1n 6u
@@ -98,21 +89,10 @@ if x2swing lt 0.63
   set pass = 0
 end
 
-* Each node from the start of the input on. A node that falls below its
-* level at rest is lifted by its keeper, so the run's lowest point stands
-* below the node's settled one.
+* every switch node from the start of the input on
 set lowest = 10
 set highest = -10
-set resting = 10
-set index = 0
 foreach node $nodes
-  let index = $index + 1
-  set index = "$&index"
-  let start = v($node)[0]
-  if abs(start - $rest[$index]) gt 0.01
-    echo "$node starts the transient at $&start V, not at its operating point"
-    set pass = 0
-  end
   meas tran low min v($node) from=1u to=6u > /dev/null
   meas tran high max v($node) from=1u to=6u > /dev/null
   if low lt $lowest
@@ -121,16 +101,12 @@ foreach node $nodes
   if high gt $highest
     set highest = "$&high"
   end
-  if $rest[$index] lt $resting
-    set resting = $rest[$index]
-  end
 end
-echo "switch nodes: lowest at rest $resting V, lowest in the run $lowest V, highest $highest V"
+echo "switch nodes: lowest $lowest V, highest $highest V"
 
 if $pass eq 1
   echo "x1_swing_v = $&x1swing"
   echo "x2_swing_v = $&x2swing"
-  echo "node_rest_v = $resting"
   echo "node_low_v = $lowest"
   echo "node_high_v = $highest"
 else

@@ -14,7 +14,7 @@ XR5 n4 B VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm
 
 * First integrator, x1
 .subckt integrator1 INP INN VGP VGN XRP XRN OUTP OUTN TRIM0 TRIM1 TRIM2 VCM IBN VDDA VSS
-XNET INP INN VGP VGN XRP XRN OUTP OUTN TRIM0 TRIM1 TRIM2 VSS network1
+XNET INP INN VGP VGN XRP XRN OUTP OUTN TRIM0 TRIM1 TRIM2 VDDA VSS network1
 XWNET VGP VGN VSS network_wires
 XOTA VGP VGN OUTP OUTN OUTP OUTN VCM IBN VDDA VSS ota
 XWIRES IBN VCM OUTP OUTN OUTP OUTN VSS amplifier_wires $ route to the summer and integrator2
@@ -22,7 +22,7 @@ XWIRES IBN VCM OUTP OUTN OUTP OUTN VSS amplifier_wires $ route to the summer and
 
 * Second integrator, x2
 .subckt integrator2 INP INN OUTP OUTN TRIM0 TRIM1 TRIM2 VCM IBN VDDA VSS
-XNET INP INN vgp vgn OUTP OUTN TRIM0 TRIM1 TRIM2 VSS network2
+XNET INP INN vgp vgn OUTP OUTN TRIM0 TRIM1 TRIM2 VDDA VSS network2
 XWNET vgp vgn VSS network_wires
 XOTA vgp vgn OUTP OUTN OUTP OUTN VCM IBN VDDA VSS ota
 XWIRES IBN VCM OUTP OUTN OUTP OUTN VSS amplifier_wires $ route to the summer and resonator

@@ -404,8 +404,8 @@ VHSP sump 0 {VCM}
 VHSN sumn 0 {VCM}
 
 * networks and DACs as the modulator connects them
-XN1 inp inn vg1p vg1n x2p x2n x1p x1n t1_0 t1_1 t1_2 0 network1
-XN2 x1p x1n vg2p vg2n x2p x2n t2_0 t2_1 t2_2 0 network2
+XN1 inp inn vg1p vg1n x2p x2n x1p x1n t1_0 t1_1 t1_2 vdda 0 network1
+XN2 x1p x1n vg2p vg2n x2p x2n t2_0 t2_1 t2_2 vdda 0 network2
 XDAC d db vg1p vg1n vrefp vrefn vdda 0 dac
 XSUM x1p x1n x2p x2n sump sumn 0 summer
 XDK0 d db sump sumn vrefp vrefn vdda 0 dac_k0
