@@ -8,8 +8,8 @@ import numpy as np
 from sim import measure, modulator, spice
 
 PATTERN = (1, -1, -1, 1)
-SETTLE = 32
-CYCLES = 40
+SETTLE = 16
+CYCLES = 24
 LATCH_DELAY = 2e-9
 DUTIES = (0.492, 0.508)
 FIT_WINDOW = (1.0e-9, 0.4e-9)

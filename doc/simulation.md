@@ -6,6 +6,7 @@ Every transistor run in CI is single-threaded, and its cost is its time points t
 |---|---|---|---|---|
 | KLU in every deck with a transient and no noise analysis | all command benches | trim search at tt; pulse_midway at ff_hot; loop_tone at tt (8bff6d8, at 100 ps) | trim ratios of all eight codes equal to six digits; midway error 7.589 and 7.610%, as 7.61% in the CI run of 77267e6; loop_tone 57.32 dB and 2.687 mW, as in that run | kit notes: 14% on the loop |
 | trim start-up: supply ramp of 0.2 us and the step at 0.5 us, in place of 1 and 1.5 us | every trim search | trim search at tt and ss_cold (b677ae2 and its change) | ratios within 3e-5 (0.003%) at both corners, codes and residuals equal | 38.4 to 19.9 s at ss_cold |
+| 16 cycles of the pattern before the inverted bit, in place of 32 (runs of 24 cycles, not 40) | pulse_response, pulse_midway, model_tone's transistor response | pulse_response at tt and ss_cold (c479d09 and its change) | error within 0.008% (tt 1.361 and 2.927% against 1.365 and 2.923%, ss_cold -1.764 and -0.139% against -1.768 and -0.131%), l1, l2, l3, codes and DAC edges equal to their printed digits | 37.9 to 25.7 s per pulse run at ss_cold |
 | hold sweep in 2.5 nA steps, in place of 1 nA | block benches of the model | both amplifiers' hold and first-stage sweeps at ss_cold (8bff6d8 and its change) | hold tables within 1.9 uV of a span of +-2.67 mV, drains and first-stage tables equal | 29.8 to 12.1 s per amplifier |
 
 Four looser settings were tried and not taken:
