@@ -655,7 +655,7 @@ def ota():
     inner = 4.0
     yr = ycap + 2.3
     for sign, out, drain in ((-1, "OUTP", "d1"), (1, "OUTN", "d2")):
-        mim(c, min(sign * inner, sign * (inner + side)), ycap, side)
+        mim(c, min(sign * inner, sign * (inner + side)), ycap, side, tap="bottom")
         xr = drops[drain]
         resistor(c, xr, yr, 3.14)
         stack(c, xr, yr - 1.4)
@@ -663,10 +663,10 @@ def ota():
         stack(c, xr, yr + 4.54)
         c.box("m3", xr, yr + 4.54 - 0.165, sign * (inner - 0.14), yr + 4.54 + 0.165)
         xo = drops[out]
-        c.box("m4", sign * (inner + side), ycap + 0.75, xo + sign * 0.165, ycap + 1.25)
-        via3(c, xo, ycap + 1.0)
+        c.box("m4", sign * (inner + side / 2), ycap, xo + sign * 0.165, ycap + 0.5)
+        via3(c, xo, ycap + 0.25)
         drop(c, xo, [ylow[out], yhigh[out]])
-        c.vline(xo, yhigh[out], ycap + 1.0, layer="m3", width=0.3)
+        c.vline(xo, yhigh[out], ycap + 0.25, layer="m3", width=0.3)
     implants(c, -2.705, yr - 2.08, 2.705, yr + 5.22)
 
     # Common-mode sense strings below, seven segments a side, with cms in the middle
