@@ -112,7 +112,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 ## Planted faults
 
-**Resonator fault that the benches could not measure.** The planted fault resonator_straight runs the T-network's arms straight, so the resonator feeds x2 back with the wrong sign. At tt the model read 51.78 dB, but at the other four corners model_tone gave no value: the straight arms close a positive DC loop of gain near 3 through the 1 MOhm loop-breaks of the noise deck and of ota2_loop, whose operating points then latch. A row that errs is not a row that fails, so the fault is not caught, and it stands in signoff/pending. The fault resonator_decimal writes the resonator's middle resistor ten times too long, which keeps the feedback's sign, and the model then reads 42.86 to 44.96 dB over the five corners (model_tone on a patched copy of commit e4bf25d). The fault is now aimed at the resonator row, which reads the model's resonator coefficient from its DC block bench, where no amplifier loop closes: the straight arms give -1.01 against 0.7 to 1.3, and the fault is caught. Since the network was drawn, both resonator faults change the drawing and the schematic alike: the straight arms swap the labels of arm A's first pads, and the decimal slip draws Rc at a tenth of its length, which reads 0.148 at tt (resonator on a patched copy of 019dd2e's successor).
+**Resonator fault that the benches could not measure.** The planted fault resonator_straight runs the T-network's arms straight, so the resonator feeds x2 back with the wrong sign. At tt the model read 51.78 dB, but at the other four corners model_tone gave no value: the straight arms close a positive DC loop of gain near 3 through the 1 MOhm loop-breaks of the noise deck and of ota2_loop, whose operating points then latch. A row that errs is not a row that fails, so the fault is not caught, and it stands in signoff/pending. The fault resonator_decimal writes the resonator's middle resistor ten times too long, which keeps the feedback's sign, and the model then reads 42.86 to 44.96 dB over the five corners (model_tone on a patched copy of commit e4bf25d). The fault is now aimed at the resonator row, which reads the model's resonator coefficient from its DC block bench, where no amplifier loop closes: the straight arms give -1.01 against 0.7 to 1.3, and the fault is caught. Since the network was drawn, both resonator faults change the drawing and the schematic alike: the straight arms swap the labels of arm A's first pads, and the decimal slip draws Rc at a tenth of its length, which reads 0.148 at tt (resonator at tt on a patched copy of 4f75b1b).
 
 **Dead-zone search that voided the model's bench under a fault.** With the resonator's middle resistor ten times too long (resonator_decimal), the loop lost every DC level of model_tone's dead-zone grid, up to 6 mV, and the search stopped the bench with an error after it had printed the SNDR (42.39 to 44.81 dB). The run then counted as giving no value, so the faults check failed in the CI run on commit 77267e6. A dead zone wider than the grid is now printed as dead_zone_past_grid_mv, and the bench goes on.
 
