@@ -15,25 +15,13 @@ XR2N4 r2n3 r2n4 VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth 
 XR2N5 r2n4 INN VSS sky130_fd_pr__res_high_po w=1.41 l=85.64 $ 20 kOhm, a fifth of the string
 
 * C2 bank, C0 = 1.082 pF, C0 (0.755 + 0.07 code) a side
-* The fixed part is 14 pieces sized with the kit's perimeter term to hold
-* 0.755 / 0.07 units between them, and layout/draw.py derives them from the
-* unit side. Bottom plates sit on the amplifier outputs.
+* The fixed part is two square pieces a side, sized with the kit's MIM model
+* to hold 0.755 / 0.07 units between them at typical, and layout/draw.py
+* derives them from the unit side. Bottom plates sit on the amplifier outputs.
 
 * C2 bank side P, top plates on VGP and the unit nodes, bottom plates on OUTN
-XCFP1 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
-XCFP2 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
-XCFP3 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
-XCFP4 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
-XCFP5 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
-XCFP6 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
-XCFP7 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
-XCFP8 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
-XCFP9 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
-XCFP10 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
-XCFP11 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
-XCFP12 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
-XCFP13 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
-XCFP14 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGP, bottom OUTN, a 14th of the fixed 0.755 C0
+XCFP1 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=14.13 l=14.13 $ top VGP, bottom OUTN, half the fixed 0.755 C0
+XCFP2 VGP OUTN sky130_fd_pr__cap_mim_m3_1 w=14.13 l=14.13 $ top VGP, bottom OUTN, half the fixed 0.755 C0
 XCUP0 u0p OUTN sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ top u0p, bottom OUTN, one 0.07 C0 unit
 XCUP1 u1p OUTN sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ top u1p, bottom OUTN, one 0.07 C0 unit
 XCUP2 u2p OUTN sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ top u2p, bottom OUTN, one 0.07 C0 unit
@@ -58,20 +46,8 @@ XTP5 u5p trim2b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XTP6 u6p trim2b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds a node that carries no current
 
 * C2 bank side N, top plates on VGN and the unit nodes, bottom plates on OUTP
-XCFN1 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
-XCFN2 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
-XCFN3 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
-XCFN4 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
-XCFN5 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
-XCFN6 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
-XCFN7 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
-XCFN8 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
-XCFN9 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
-XCFN10 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
-XCFN11 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
-XCFN12 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
-XCFN13 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
-XCFN14 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ top VGN, bottom OUTP, a 14th of the fixed 0.755 C0
+XCFN1 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=14.13 l=14.13 $ top VGN, bottom OUTP, half the fixed 0.755 C0
+XCFN2 VGN OUTP sky130_fd_pr__cap_mim_m3_1 w=14.13 l=14.13 $ top VGN, bottom OUTP, half the fixed 0.755 C0
 XCUN0 u0n OUTP sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ top u0n, bottom OUTP, one 0.07 C0 unit
 XCUN1 u1n OUTP sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ top u1n, bottom OUTP, one 0.07 C0 unit
 XCUN2 u2n OUTP sky130_fd_pr__cap_mim_m3_1 w=6.0 l=6.0 $ top u2n, bottom OUTP, one 0.07 C0 unit

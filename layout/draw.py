@@ -718,17 +718,14 @@ TRACKS = {"TRIM2": 0.6, "trim2b": 1.0, "TRIM1": 1.4, "trim1b": 1.8, "TRIM0": 2.2
 
 
 def piece_side(unit):
-    """Side of the fixed pieces, 14 of which hold 0.755 / 0.07 units of capacitance.
+    """Side of the fixed pieces, two a side, which hold 0.755 / 0.07 units at typical.
 
-    The kit's typical MIM has 2.0 fF/um2 and 0.19 fF/um of perimeter on a
-    side 0.025 um short of the drawn one, so smaller pieces need a little more
-    area than their share. Rounded to 0.01 um, which keeps the sum within 0.2%.
+    The kit's MIM is ca (w + dw) (l + dw), with dw = 0.15 um at typical and
+    0.15 +- 0.095 um at the cap corners. A small piece follows dw further than
+    its share of the area, so the fixed part is drawn as two large pieces, which
+    keep the corner's edge term near that of a single plate. Rounded to 0.01 um.
     """
-    def capacitance(side):
-        return 2.0 * (side - 0.025) ** 2 + 0.76 * (side - 0.025)
-    target = 0.755 / 0.07 * capacitance(unit) / 14
-    core = (-0.76 + (0.76 ** 2 + 8 * target) ** 0.5) / 4
-    return round(core + 0.025, 2)
+    return round((0.755 / 0.07 / 2) ** 0.5 * (unit + 0.15) - 0.15, 2)
 
 
 def feed(c, pads_p, pads_n, yb, x_a, x_b):
@@ -752,16 +749,18 @@ def bank(c, x0, unit, width, reach):
     """Both sides' trim banks in one MIM array, with the switches under it and
     the inverters of the trim bits at the left end of the switch row.
 
-    Rows from the bottom: dummies, the units in the order of UNITS, two rows
-    of fixed pieces in a checkerboard of P and N, dummies, with a dummy column
-    at each end. Every plate sits centred in a unit-sized slot. Bottom plates
-    reach the OUTN or OUTP line (second metal) in the gap to their right, and
-    those lines rise to two buses over the array. Fixed pieces reach the VGP
-    and VGN tracks (fourth metal) in the row gaps, and each unit's top plate
-    runs down its gap to its own switch and tie-off. The dummies are tied on
-    fourth metal along the top and the ends, and on third metal along the
-    bottom, where the unit lines pass. reach gives the x where VGP and VGN
-    come in from the strings. Returns the right edge.
+    Rows from the bottom: dummies, the units in the order of UNITS, the fixed
+    row, dummies, with a dummy column at each end. The fixed row holds the four
+    pieces P N N P, each centred over two unit columns, and two rows of
+    unit-sized dummies beside them. Bottom plates reach the OUTN or OUTP line
+    (second metal) in the gap to their right, and those lines rise to two
+    buses over the array, under the pieces where these span a gap. P pieces
+    reach the VGP track (fourth metal) under the fixed row, N pieces the VGN
+    track over it, and each unit's top plate runs down its gap to its own
+    switch and tie-off. The dummies are tied on fourth metal along the top and
+    the ends, and on third metal along the bottom and beside the pieces.
+    reach gives the x where VGP and VGN come in from the strings. Returns the
+    right edge.
     """
     piece = piece_side(unit)
     pitch_x, pitch_y = unit + 4.0, unit + 2.0
@@ -785,34 +784,46 @@ def bank(c, x0, unit, width, reach):
             c.box("m3", x, y - 0.3, right + 0.865, y + 0.3)
             via2(c, right + 0.7, y)
 
-    tracks = {(3, "P"): Y(4) - 1.0, (3, "N"): Y(3) - 1.0, (2, "N"): Y(3) - 1.0, (2, "P"): Y(2) - 1.0}
-    stubs = {key: [] for key in tracks}
+    def dummy(j, y):
+        right = X(j) + unit
+        mim(c, X(j), y, unit)
+        c.box("m3", right, y + unit / 2 - 0.3, right + 0.69, y + unit / 2 + 0.3)
+        c.box("m4", right - 0.5, y + unit / 2 - 0.3, right + 0.665, y + unit / 2 + 0.3)
+        via3(c, right + 0.5, y + unit / 2)
+
+    # size the fixed row for a piece or two rows of dummies
+    y_fixed = Y(2)
+    height = max(piece, unit + pitch_y)
+    y_top = y_fixed + height + pitch_y - unit
+    fillers = (y_fixed, y_fixed + height - unit)
+    tracks = {"P": y_fixed - 1.0, "N": y_top - 1.0}
+    stubs = {"P": [], "N": []}
     x_vgp, x_vgn = X(0) - 2.0, X(13) + unit + 3.35
-    y_outn = Y(4) + unit + 1.9
+    y_outn = y_top + unit + 1.9
     y_outp = y_outn + 1.0
 
-    # draw the dummy ring, each tied to itself
+    # draw the dummy ring and the dummies beside the pieces, each tied to itself
     for j in range(-1, 15):
-        for r in range(5):
-            if j in (-1, 14) or r in (0, 4):
-                right, y = X(j) + unit, middle(r)
-                mim(c, X(j), Y(r), unit)
-                c.box("m3", right, y - 0.3, right + 0.69, y + 0.3)
-                c.box("m4", right - 0.5, y - 0.3, right + 0.665, y + 0.3)
-                via3(c, right + 0.5, y)
+        if j in (-1, 14):
+            rows = (Y(0), Y(1)) + fillers + (y_top,)
+        elif j in (0, 1, 2, 11, 12, 13):
+            rows = (Y(0),) + fillers + (y_top,)
+        else:
+            rows = (Y(0), y_top)
+        for y in rows:
+            dummy(j, y)
 
-    # place the fixed pieces in a checkerboard of P and N
-    for j in range(14):
-        right, xm = X(j) + unit, X(j) + unit / 2
-        for r in (2, 3):
-            side = "P" if (j + r) % 2 else "N"
-            x, low = X(j) + (unit - piece) / 2, Y(r) + (unit - piece) / 2
-            track = tracks[r, side]
-            mim(c, x, low, piece, tap="bottom" if track < low else "top")
-            bottom(side, x + piece, right, middle(r))
-            edge = low if track < low else low + piece
-            c.vline(xm, min(edge, track), max(edge, track), layer="m4", width=0.4)
-            stubs[r, side].append(xm)
+    # place the fixed pieces, P N N P, each over two unit columns
+    for j, side in ((3, "P"), (5, "N"), (7, "N"), (9, "P")):
+        right = X(j + 1) + unit
+        x, low = X(j) + (pitch_x + unit - piece) / 2, y_fixed + (height - piece) / 2
+        xm = x + piece / 2
+        track = tracks[side]
+        mim(c, x, low, piece, tap="bottom" if side == "P" else "top")
+        bottom(side, x + piece, right, low + piece / 2)
+        edge = low if side == "P" else low + piece
+        c.vline(xm, min(edge, track), max(edge, track), layer="m4", width=0.4)
+        stubs[side].append(xm)
 
     # place each unit over its own switch
     pins = {}
@@ -878,20 +889,22 @@ def bank(c, x0, unit, width, reach):
     c.label("OUTP", end + 2.3, y_outp)
 
     # join the virtual-ground tracks down to the channel
-    for key in ((3, "P"), (2, "P")):
-        c.hline(tracks[key], x_vgp - 0.25, max(stubs[key]) + 0.5, layer="m4", width=0.5)
-    c.hline(tracks[3, "N"], min(stubs[3, "N"] + stubs[2, "N"]) - 0.5, x_vgn + 0.2, layer="m4", width=0.5)
-    for x, y, top, w in ((x_vgp, TRACKS["VGP"], tracks[3, "P"], 0.5), (x_vgn, TRACKS["VGN"], tracks[3, "N"], 0.4)):
+    c.hline(tracks["P"], x_vgp - 0.25, max(stubs["P"]) + 0.5, layer="m4", width=0.5)
+    c.hline(tracks["N"], min(stubs["N"]) - 0.5, x_vgn + 0.2, layer="m4", width=0.5)
+    for x, y, top, w in ((x_vgp, TRACKS["VGP"], tracks["P"], 0.5), (x_vgn, TRACKS["VGN"], tracks["N"], 0.4)):
         c.vline(x, y, top + 0.25, layer="m4", width=w)
         via3(c, x, y)
         via2(c, x, y)
         c.box("m3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
 
-    # join the dummy ring and take it to the VSS rail
-    c.hline(middle(4), X(-1), X(14) + unit, layer="m4", width=0.6)
+    # join the dummies and take them to the VSS rail
+    c.hline(y_top + unit / 2, X(-1), X(14) + unit, layer="m4", width=0.6)
     c.hline(middle(0), X(-1) - 1.0, X(14) + unit + 0.69, layer="m3", width=0.6)
+    for y in fillers:
+        for first, last in ((-1, 2), (11, 14)):
+            c.hline(y + unit / 2, X(first) + unit / 2, X(last) + unit / 2, layer="m3", width=0.6)
     for j in (-1, 14):
-        c.vline(X(j) + unit / 2, middle(0), middle(4), layer="m4", width=1.0)
+        c.vline(X(j) + unit / 2, middle(0), y_top + unit / 2, layer="m4", width=1.0)
     stack(c, X(-1) - 0.7, middle(0))
     c.vline(X(-1) - 0.7, 0, middle(0), width=0.4)
     return X(14) + unit + 1.0
