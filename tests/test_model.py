@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sim import idle, measure, model
+from sim import idle, measure, model, pulse
 
 CASES = Path(__file__).parent / "cases"
 NOMINAL = json.loads((CASES / "model_nominal.json").read_text())
@@ -130,7 +130,7 @@ def test_model_pulse_response_of_the_nominal_values(binary):
     # The nominal direct path of 1.16 units and the strings' 1 ns delay put the
     # first sample near 2 and the third near 3.8, in either bit polarity
     path, folder = binary
-    for index in (32, 33):
+    for index in (pulse.SETTLE, pulse.SETTLE + 1):
         result = model.pulse_response(path, folder, index)
         assert result["l1"] == pytest.approx(1.98, abs=0.03)
         assert result["l2"] == pytest.approx(2.82, abs=0.03)
