@@ -707,10 +707,13 @@ def ota():
         c.label(net, *places[0])
     return c
 
-# Trim units along the bank's unit row, left to right: each side's two- and
-# four-unit bits are mirrored about the middle, and the one-unit bits meet at it.
-UNITS = [("P", "u3p"), ("N", "u3n"), ("P", "u1p"), ("N", "u4n"), ("P", "u4p"), ("N", "u1n"), ("P", "u0p"),
-         ("N", "u0n"), ("N", "u2n"), ("P", "u5p"), ("N", "u5n"), ("P", "u2p"), ("N", "u6n"), ("P", "u6p")]
+# Trim units along the bank's unit row, left to right, each named by the node of
+# its bit: each side's two- and four-unit bits are mirrored about the middle, and
+# the one-unit bits meet at it.
+UNITS = [("P", "u2p"), ("N", "u2n"), ("P", "u1p"), ("N", "u2n"), ("P", "u2p"), ("N", "u1n"), ("P", "u0p"),
+         ("N", "u0n"), ("N", "u1n"), ("P", "u2p"), ("N", "u2n"), ("P", "u1p"), ("N", "u2n"), ("P", "u2p")]
+# Third-metal tracks that join each bit's units, from the lowest up
+NODES = {"u0p": 0, "u0n": 1, "u1p": 2, "u1n": 3, "u2p": 4, "u2n": 5}
 # Switch channel under the bank, each trim bit beside its inverse. VGN and VGP
 # keep 0.5 um from their neighbours, where via 2 pads meet a passing track.
 TRACKS = {"TRIM2": 0.6, "trim2b": 1.0, "TRIM1": 1.4, "trim1b": 1.8, "TRIM0": 2.2, "trim0b": 2.6,
@@ -726,6 +729,13 @@ def piece_side(unit):
     keep the corner's edge term near that of a single plate. Rounded to 0.01 um.
     """
     return round((0.755 / 0.07 / 2) ** 0.5 * (unit + 0.15) - 0.15, 2)
+
+
+def mirrored(c, x, y, w, nets, step, lvt=False):
+    """mos() with its first strip at x and the others to the right (step = 1)
+    or mirrored to the left (step = -1), on a row with the channel below."""
+    first = x if step > 0 else x - 0.4 * (len(nets) - 1)
+    return mos(c, first, y, w, 0.15, nets if step > 0 else nets[::-1], up=-1, lvt=lvt)
 
 
 def feed(c, pads_p, pads_n, yb, x_a, x_b):
@@ -756,16 +766,21 @@ def bank(c, x0, unit, width, reach):
     (second metal) in the gap to their right, and those lines rise to two
     buses over the array, under the pieces where these span a gap. P pieces
     reach the VGP track (fourth metal) under the fixed row, N pieces the VGN
-    track over it, and each unit's top plate runs down its gap to its own
-    switch and tie-off. The dummies are tied on fourth metal along the top and
-    the ends, and on third metal along the bottom and beside the pieces.
-    reach gives the x where VGP and VGN come in from the strings. Returns the
-    right edge.
+    track over it, and each unit's top plate runs down its gap, past the
+    dummies, to the third-metal track of its bit. Each bit has one switch and
+    one tie-off a side, all under the middle of the array with side P mirrored
+    to the left of side N. Bit k's switch is one finger, 2**k times width wide,
+    so the switch row is four times width tall. The dummies are tied on fourth
+    metal along the top and the ends, and on third metal along the bottom and
+    beside the pieces. reach gives the x where VGP and VGN come in from the
+    strings. Returns the right edge.
     """
     piece = piece_side(unit)
     pitch_x, pitch_y = unit + 4.0, unit + 2.0
     y_switch = 3.8
-    y0 = y_switch + width + 1.2
+    levels = {node: y_switch + 4 * width + 1.0 + 0.8 * index for index, node in enumerate(NODES)}
+    y0 = max(levels.values()) + 1.8  # keeps capm.11's 1.34 um from the dummies to the highest track
+    xc = x0 + 7 * pitch_x + unit + 2.0
 
     def X(j):
         return x0 + (j + 1) * pitch_x
@@ -825,33 +840,57 @@ def bank(c, x0, unit, width, reach):
         c.vline(xm, min(edge, track), max(edge, track), layer="m4", width=0.4)
         stubs[side].append(xm)
 
-    # place each unit over its own switch
-    pins = {}
-    ym = y_switch + width / 2
+    # place the units and take each down to its bit's track
+    ends = {node: [] for node in NODES}
     for j, (side, node) in enumerate(UNITS):
         right, xm, xd = X(j) + unit, X(j) + unit / 2, X(j) + unit + 2.6
         mim(c, X(j), Y(1), unit, tap="bottom")
         bottom(side, right, right, middle(1))
         c.vline(xm, Y(1) - 1.2, Y(1), layer="m4", width=0.4)
         c.hline(Y(1) - 1.0, xm - 0.2, right + 2.8, layer="m4", width=0.4)
-        c.vline(xd, ym, Y(1) - 0.8, layer="m4", width=0.4)
-        bit = int(node[1])
-        trim = "TRIM0" if bit == 0 else "TRIM1" if bit < 3 else "TRIM2"
-        found = mos(c, xd - 0.8, y_switch, width, 0.15, ["VG" + side, trim, node], up=-1, lvt=True)
-        for net, places in found.items():
-            pins.setdefault(net, []).extend(places)
+        c.vline(xd, levels[node], Y(1) - 0.8, layer="m4", width=0.4)
+        via3(c, xd, levels[node])
+        ends[node].append(xd)
 
-        # put the tie-off beside the switch, on the inverse bit
-        xt = xd + 0.6
-        tie = mos(c, xt, y_switch, 0.42, 0.15, [node, trim.lower() + "b", "VSS"], up=-1)
-        c.hline(tie[node][0][1], xd - 0.115, xt + 0.115)
-        for net in (trim.lower() + "b", "VSS"):
-            pins.setdefault(net, []).extend(tie[net])
+    # place each bit's switch and tie-off under the middle, side P to the left
+    pins = {}
+    for side, step in (("P", -1), ("N", 1)):
+        for bit in range(3):
+            node = f"u{bit}{side.lower()}"
+            xs = xc + step * (0.75 + 2.9 * bit)
+            xd, xt = xs + step * 0.8, xs + step * 1.4
+            w = width * 2 ** bit
+            found = mirrored(c, xs, y_switch, w, ["VG" + side, f"TRIM{bit}", node], step, lvt=True)
+            tie = mirrored(c, xt, y_switch, 0.42, [node, f"trim{bit}b", "VSS"], step)
+            c.hline(tie[node][0][1], min(xd, xt) - 0.115, max(xd, xt) + 0.115)
+            for net in ("VG" + side, f"TRIM{bit}"):
+                pins.setdefault(net, []).extend(found[net])
+            for net in (f"trim{bit}b", "VSS"):
+                pins.setdefault(net, []).extend(tie[net])
 
-        stack(c, xd, ym)
-        via3(c, xd, ym)
-        c.box("m3", xd - 0.3, ym - 0.3, xd + 0.3, ym + 0.3)
-        c.label(node, xd, ym)
+            # raise the drain to its track on second metal
+            top = y_switch + w - 0.3
+            c.via(xd, top)
+            c.vline(xd, top, levels[node], layer="m2", width=0.3)
+            via2(c, xd, levels[node])
+            ends[node].append(xd)
+            c.label(node, xd, top)
+
+    # Tie the substrate in a column between the two sides and down to the rail,
+    # because the widest switches reach further than LU.2's 15 um from the rail.
+    top = y_switch + 4 * width
+    c.box("tap", xc - 0.205, y_switch, xc + 0.205, top)
+    c.box("psdm", xc - 0.35, y_switch - 0.125, xc + 0.35, top + 0.125)
+    c.box("li", xc - 0.085, y_switch, xc + 0.085, top)
+    count = int((top - y_switch - 0.33) / 0.34) + 1
+    for k in range(count):
+        c.cut("licon", xc, (y_switch + top) / 2 + (k - (count - 1) / 2) * 0.34)
+    c.mcon_column(xc, y_switch + 0.1, top - 0.1)
+    c.vline(xc, 0, y_switch + 0.5)
+
+    # join each bit's units and switch on third metal
+    for node, places in ends.items():
+        c.hline(levels[node], min(places) - 0.19, max(places) + 0.19, layer="m3", width=0.32)
 
     # draw the inverters of the trim bits, p row over n row, and their VDDA rail
     yp = y_switch + 1.4

@@ -82,9 +82,11 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 **Output bus too close to the dummy ring.** The first OUTN bus ran 1.25 um above the top row of dummy capacitors, and Magic's rule capm.11 asks for 1.34 um between a MIM and unrelated third metal. Both output buses moved up by 0.4 um.
 
-**Idle trim units pulled below ground.** With a unit's switch off, its node floated. It rested 0.1 V above ground, and the amplifier output's swing, coupled through the unit's capacitor, took it 0.24 V below ground at the -6 dBFS swing at tt, which forward-biased the switch's drain junction. Diode-connected keepers to the virtual ground lifted the node, but they clamped within the normal swing, so switched-out units took part in the integration and the trim search read the RC 3.5% high at code 0. Each unit now has its own tie-off beside its switch (XTP0 to XTP6 and XTN0 to XTN6), which holds a switched-out unit's node on VSS. Its gate is driven by the inverse trim bit from one of three inverters in the cell, supplied from VDDA.
+**Idle trim units pulled below ground.** With a unit's switch off, its node floated. It rested 0.1 V above ground, and the amplifier output's swing, coupled through the unit's capacitor, took it 0.24 V below ground at the -6 dBFS swing at tt, which forward-biased the switch's drain junction. Diode-connected keepers to the virtual ground lifted the node, but they clamped within the normal swing, so switched-out units took part in the integration and the trim search read the RC 3.5% high at code 0. A tie-off beside the switch now holds a switched-out node on VSS. Its gate is driven by the inverse trim bit from one of three inverters in the cell, supplied from VDDA.
 
 **Fixed part in small pieces.** The fixed part of each bank (0.755 C0) was drawn as 14 small pieces a side, 4.70 um in network1 and 5.25 um in network2. The kit's MIM capacitance is ca (w + dw) (l + dw), and dw moves by 0.095 um at the cap corners, so the small pieces followed that edge term 3% further than the earlier single plate. This widened the RC spread past the trim's range, and the trim search at ss read +4.1% at code 0 where the single plate had read +1.1%. The fixed part is now drawn as two large pieces a side (12.69 um in network1, 14.13 um in network2) in one row ordered P N N P.
+
+**A switch and a tie-off for every unit.** The first drawn banks gave each of the 14 trim units a node, a switch and a tie-off of its own, which put 34 transistors in each network against 6 before the networks were drawn. The simulator evaluates every transistor in every loop run, whether it switches or not, and a pulse run of the whole modulator at tt took 36 s of CPU against 29 s, so every loop run became 24% slower. The units of a bit now share one node a side (u0p to u2p and u0n to u2n), joined on a third-metal track under the unit row, with one single-finger switch as wide as the bit's units need (XSP0 to XSP2 and XSN0 to XSN2) and one tie-off (XTP0 to XTP2 and XTN0 to XTN2). That is 18 transistors a network.
 
 ## Measurement code
 
