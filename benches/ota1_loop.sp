@@ -28,9 +28,9 @@ VDAC sdac 0 dc 0.9 pwl(0 0 1u 0.9)
 RDAC sdac dac 50
 XRDP dac vg1p 0 r100k
 XRDN dac vg1n 0 r100k
-* direct-path string, 151.2 kOhm as drawn in dac_k0
-RS0P sump dac 151.2k
-RS0N sumn dac 151.2k
+* direct-path string, 148.8 kOhm as drawn in dac_k0
+RS0P sump dac 148.8k
+RS0N sumn dac 148.8k
 CCMP sump 0 40f
 CCMN sumn 0 40f
 

@@ -1059,7 +1059,7 @@ def summer():
 def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     out.mkdir(parents=True, exist_ok=True)
-    cells = [comparator(), retimer(), dac("dac", 3.0, 0.7, 83.9), dac("dac_k0", 2.0, 1.2, 129.9), bias(), ota(),
+    cells = [comparator(), retimer(), dac("dac", 3.0, 0.7, 83.9), dac("dac_k0", 2.0, 1.2, 127.82), bias(), ota(),
              summer(), network1(), network2()]
     for c in cells:
         c.cell.write(str(out / f"{c.cell.name}.gds"))

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-K0 = 1.157
+K0 = 1.176
 K1 = 2.0
 K2 = 1.0
 RESONANCE = (math.pi / (32 * math.sqrt(3))) ** 2

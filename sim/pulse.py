@@ -25,7 +25,7 @@ STATES = ("x1p", "x1n", "x2p", "x2n", "sump", "sumn")
 RS1 = 31.5e3
 RS2 = 18.9e3
 UNIT = 175e3
-RS0 = 151.2e3
+RS0 = 148.8e3
 
 
 def pattern(cycles, inverted=None):

@@ -141,7 +141,7 @@ def test_ideal_loop_follows_a_dc_input_in_both_signs():
 
 def test_ideal_loop_pulse_response_is_two_three_four():
     assert ideal_loop.pulse_response(k0=0.875, resonance=0.0) == pytest.approx([2.0, 3.0, 4.0])
-    assert ideal_loop.pulse_response()[0] == pytest.approx(2.0 + 1.157 - 0.875, abs=1e-3)
+    assert ideal_loop.pulse_response()[0] == pytest.approx(2.0 + ideal_loop.K0 - 0.875, abs=1e-3)
 
 
 def test_ideal_loop_alternates_at_rest():
@@ -151,7 +151,7 @@ def test_ideal_loop_alternates_at_rest():
 
 def test_ideal_loop_dead_zone_grows_with_the_direct_path():
     # From rest with the DAC high, the plan's k0 = 0.875 keeps 1 mV and the
-    # centred k0 = 1.157 loses it, and no input is lost without the resonator
+    # k0 = 1.157 loses it, and no input is lost without the resonator
     low, low_x2 = ideal_loop.trajectory(1e-3, 2112, k0=0.875, first=1)
     high, high_x2 = ideal_loop.trajectory(1e-3, 2112, k0=1.157, first=1)
     bare = ideal_loop.run(1e-3, 2112, k0=1.157, resonance=0.0, first=1)[64:]
@@ -188,7 +188,7 @@ def test_lost_x2_is_the_level_over_the_resonance():
 
 def test_matched_loop_gives_back_its_pulse_response():
     assert ideal_loop.matched([2.0, 3.0, 4.0], resonance=0.0) == pytest.approx((0.875, 2.0, 1.0))
-    assert ideal_loop.matched(ideal_loop.pulse_response()) == pytest.approx((1.157, 2.0, 1.0))
+    assert ideal_loop.matched(ideal_loop.pulse_response()) == pytest.approx((ideal_loop.K0, 2.0, 1.0))
     response = [1.911, 2.745, 3.704]
     k0, k1, k2 = ideal_loop.matched(response)
     assert ideal_loop.pulse_response(k0, k1, k2) == pytest.approx(response)
