@@ -72,3 +72,24 @@ The comparator decides 157 to 249 ps after its internal clock crosses VDDD/2 (th
 | ff_hot, midway | +7.59 | +6.07 |
 
 These figures are error_pct of the first bit polarity from the CI run named in the README, with the two polarities agreeing within 0.03%, on the extracted comparator, retimer, DACs, amplifiers and bias. The margin to the 8% limit is 0.39% at ff_hot and 0.49% at ss_cold in the midway cases, and 2.3% in the trimmed cases.
+
+## On the drawn networks
+
+Drawing the integrators' networks and the summer moved the error down by about 1% at every corner: with Rs0 = 151.2 kOhm, pulse_midway read -8.66% at ss_cold (50.8% duty) and +6.67% at ff_hot (49.2% duty) on commit 5117cee, so the midway case at ss_cold missed row 4's 8%. Which part of the drawn networks moves it was not separated. Rs0 moved by the fit above to 148.8 kOhm (k0 = 1.176), which raised the error by 0.96% at ss_cold and 1.03% at ff_hot, as its l3 predicts.
+
+C0 was centred again as well. The trim search reads +1.10% at code 3 at tt, +1.45% at code 0 for ss and -2.63% at code 7 for ff, and the residuals at the corner's temperature are +5.14% at ss_hot and -5.70% at ff_cold. Balancing those two would raise C0 by 0.28%, less than the 0.36% that the unit side's 0.01 um grid steps, so the drawn unit and pieces stay as they are.
+
+| case | 49.2% duty | 50.8% duty |
+|---|---|---|
+| tt | +3.79 | +2.25 |
+| ss_cold | -1.57 | -3.17 |
+| ss_hot | +3.30 | +1.64 |
+| ff_cold | +0.22 | -1.29 |
+| ff_hot | +5.53 | +4.00 |
+| tt, midway | +3.24 | +1.74 |
+| ss_cold, midway | -6.11 | -7.66 |
+| ss_hot, midway | +7.39 | +5.75 |
+| ff_cold, midway | -0.20 | -1.71 |
+| ff_hot, midway | +7.62 | +6.11 |
+
+These figures are error_pct of the first bit polarity from `signoff sim signoff/maydel.toml pulse_response --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` and the same for pulse_midway, on commit 9f20554, with every cell extracted. The two polarities agree within 0.03%. The margin to the 8% limit is 0.34% at ss_cold and 0.36% at ff_hot in the midway cases, and 2.4% in the trimmed cases.

@@ -371,7 +371,7 @@ The figures come from the run named under Performance, in which decimator_flow t
 
 ## Layout
 
-The comparator, the retimer, both DACs, the amplifier and the bias cell are drawn by layout/draw.py with klayout.db, from the kit's layers, and `make layout` writes their GDS into build/gds. Each cell is signed off by its own configuration (signoff/comparator.toml, retimer.toml, dac.toml, dac_k0.toml, ota.toml and bias.toml): zero DRC errors in KLayout and Magic, an LVS match in Magic and netgen, capacitance extraction, and one bench on the extracted cell at tt, ss_cold and ff_hot. Every bench of signoff/maydel.toml simulates the extracted netlists of these six cells. The summer and the integrators' resistors, capacitors and trim banks are not drawn yet, and their benches simulate them as schematics with wire estimates.
+Every cell of the core is drawn by layout/draw.py with klayout.db, from the kit's layers, and `make layout` writes their GDS into build/gds. Each cell is signed off by its own configuration (signoff/comparator.toml, retimer.toml, dac.toml, dac_k0.toml, ota.toml, bias.toml, summer.toml, network1.toml and network2.toml): zero DRC errors in KLayout and Magic, an LVS match in Magic and netgen, capacitance extraction, and one bench on the extracted cell at tt, ss_cold and ff_hot. Every bench of signoff/maydel.toml simulates the extracted netlists of these nine cells, and the wire estimates stand only in the levels above them (cells/integrator.spice, cells/quantizer.spice, cells/maydel.spice and cells/wires.spice).
 
 | cell | area (um2) | matching |
 |---|---|---|
@@ -381,8 +381,15 @@ The comparator, the retimer, both DACs, the amplifier and the bias cell are draw
 | dac_k0 | 3918 | as dac |
 | ota | 5967 | input pair common-centroid (AABBBBAA) between dummies; loads, second-stage devices and tail mirrors interdigitated along one diffusion each; CMFB pair in four islands A B B A; Miller capacitors and nulling resistors mirrored about the cell's axis |
 | bias | 300 | NMOS pair on a shared source and PMOS fingers mirrored about XMP0 (XMP1 XMP2, XMP0, XMP2 XMP1), each row between dummy islands |
+| summer | 1955 | Rs1 and Rs2 as two string pairs in the order of dac, tops level, SUMP and SUMN on equal tracks between VSS shields |
+| network1 | 22417 | Rin, resonator arm A and arm B each as a string pair in the order of dac, Rc between dummies; the C1 bank in one array with a dummy ring: a row of 14 units ordered C_P C_N B_P C_N C_P B_N A_P A_N B_N C_P C_N B_P C_N C_P and a row of four fixed pieces P N N P; each bit's switch and tie-off under the middle of its units, the two sides mirrored |
+| network2 | 17567 | R2 as a string pair, and the C2 bank as in network1 |
 
-The drawn core of these six cells covers 13516 um2, the two amplifiers counted once each as placed in the modulator (ota twice) giving 19483 um2. The areas are the cells' bounding boxes from their own configurations' runs. Two planted layout faults are caught by the cells' own LVS: the retimer's first clock inverter drawn without its lvtn marker (tests/faults/retimer_no_lvtn.patch), and one of the bias cell's output fingers drawn with a dummy's gate tied to VDDA (tests/faults/bias_one_finger.patch). The Miller fault (tests/faults/miller_cap_small.patch) changes both the schematic and the drawn capacitors, so the modulator's benches simulate it on the extracted amplifier. The nets that the benches probe (clki, setp and setn in the comparator, drvp and drvn in both DACs, d1 and d2 in the amplifier) are labelled in each cell's top level, so that they survive extraction.
+The drawn core of these nine cells covers 55455 um2, and 61421 um2 with the amplifier counted twice, as placed in the modulator. The areas are the cells' bounding boxes from their own configurations' runs, with no top-level routing. The networks are as tall as their 90 um strings, and their banks leave room above them.
+
+The trim banks' capacitors have their bottom plates (third metal) on the amplifier outputs, which can bear the plate's parasitic, and their top plates on the virtual ground or on a trim bit's switch node. The kit models a MIM as ca (w + dw)(l + dw), and dw moves by 0.095 um at the cap corners, so small plates follow a cap corner further than large ones: the fixed part is two 12.69 um pieces a side in network1 (14.13 um in network2), which move 1.5% (1.3%) beyond their area share at a cap corner, where 14 pieces of 4.70 um moved 4.0% and widened the RC spread past the trim's range (doc/failures.md).
+
+Five planted layout faults are caught. The retimer's first clock inverter drawn without its lvtn marker (tests/faults/retimer_no_lvtn.patch) and one of the bias cell's output fingers drawn with a dummy's gate tied to VDDA (tests/faults/bias_one_finger.patch) fail their cells' LVS. One of bit 2's P-side trim units left out of both banks (tests/faults/network_unit_missing.patch) fails network2's LVS, which sees that bit's merged capacitance a quarter short. The resonator's arms drawn straight and its middle resistor drawn at a tenth of its length (tests/faults/resonator_straight.patch and resonator_decimal.patch) change the drawing and the schematic alike, so they pass LVS and are caught by the modulator's row resonator_gamma. The Miller fault (tests/faults/miller_cap_small.patch) changes both the schematic and the drawn capacitors, so the modulator's benches simulate it on the extracted amplifier. The nets that the benches probe (clki, setp and setn in the comparator, drvp and drvn in both DACs, d1 and d2 in the amplifier, the trim bits' switch nodes in the networks) are labelled in each cell's top level, so that they survive extraction.
 
 The comparator_cell bench prints the coupling from clki to the two latch nodes, 0.0788 fF to setp and 0.0826 fF to setn at every corner (0.079 and 0.268 fF before clki was mirrored). dac_cell and dac_k0_cell print both strings' resistance, equal at every corner. The kit models no gradient across the die, so this figure shows that the strings are drawn alike, not what the common-centroid order buys.
 
@@ -399,6 +406,12 @@ The ota_cell bench holds the amplifier's open-loop gain under a fixed load of 10
 ![Amplifier layout](layout_ota.png)
 
 ![Bias layout](layout_bias.png)
+
+![Summer layout](layout_summer.png)
+
+![First integrator network layout](layout_network1.png)
+
+![Second integrator network layout](layout_network2.png)
 
 The pictures are drawn from the GDS by scripts/plot_layout.py (`make layout-plots`).
 
