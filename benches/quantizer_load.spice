@@ -1,5 +1,6 @@
 * Quantizer under its modulator loads
 .include cells/quantizer.spice
+.include cells/wires.spice
 .param duty=0.5
 .param clk_edge=200p
 

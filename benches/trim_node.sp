@@ -42,7 +42,7 @@ RLK2N x2p vg2n 2meg
 
 .control
 set pass = 1
-set nodes = ( xint1.xnet.u0p xint1.xnet.u1p xint1.xnet.u2p xint1.xnet.u3p xint1.xnet.u4p xint1.xnet.u5p xint1.xnet.u6p xint1.xnet.u0n xint1.xnet.u1n xint1.xnet.u2n xint1.xnet.u3n xint1.xnet.u4n xint1.xnet.u5n xint1.xnet.u6n xn2.u0p xn2.u1p xn2.u2p xn2.u3p xn2.u4p xn2.u5p xn2.u6p xn2.u0n xn2.u1n xn2.u2n xn2.u3n xn2.u4n xn2.u5n xn2.u6n )
+set nodes = ( xint1.xnet.u0p xint1.xnet.u1p xint1.xnet.u2p xint1.xnet.u0n xint1.xnet.u1n xint1.xnet.u2n xn2.u0p xn2.u1p xn2.u2p xn2.u0n xn2.u1n xn2.u2n )
 
 * operating point
 op

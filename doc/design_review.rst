@@ -236,3 +236,44 @@ Cases of the review of the small-input rows, the crossings and the CI time
      - low
      - dac_timing prints DOUT's own edge from the CLK pin (15.95 to 16.91 ns over the five corners and both duty ends, 16.97 ns with a 400 ps CLK edge), and the input delay is 15.4 to 17.5 ns, 0.5 ns beyond both ends.
      - dac_timing's dout_pin_ns at every corner (CI), and decimator_flow's slack with the new delay (CI): 8.54 ns of setup slack at the slow corner and 0.16 ns of hold slack at the fast one on 0dc1963.
+
+
+Cases of the review of the drawn networks and summer
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A switched-out trim unit left its switch node floating on the drain junction and leakage. Its operating point put it 0.04 to 0.19 V above ground, where the off switch's subthreshold current meets the junction's leakage, and the amplifier output's swing, coupled through the unit's capacitor, took it 0.24 V below ground at the -6 dBFS swing at tt, so the drain junction was forward-biased.
+     - medium
+     - Diode-connected keepers to the virtual ground lifted the node but clamped within the normal swing, so switched-out units took part in the integration (doc/failures.md). Each trim bit's node is now tied to VSS by a minimum nfet_01v8 driven by the inverse bit from one of three inverters in the network, so a switched-out unit's capacitor is a load on the amplifier output, which can bear it, and its node never swings. The node's voltage in silicon is then set by the tie-off, within the output's swing across its on-resistance.
+     - trim_node at every corner, at code 0 with x1 and x2 at least at their -6 dBFS peaks of 0.82 and 0.64 V differential (CI, row trim_node_low, at least -10 mV): TRIM_NODE_FIGURES.
+   * - The fixed part of each trim bank, first drawn as 14 small pieces a side, followed the cap corners' edge term (dw of the kit's MIM model) 3% further than a single plate, and the trim search at ss read +4.1% at code 0 against +1.1% on the schematic, past the trim's range.
+     - medium
+     - The fixed part is two large pieces a side, in one row P N N P above the unit row, sized with the kit's model so that two of them hold 0.755 / 0.07 units at typical.
+     - pulse_response's trim search at every corner (CI): TRIM_SEARCH_FIGURES.
+   * - A switch and a tie-off for every unit put 34 transistors in each network, and every loop run paid for them, 24% more CPU for a pulse run at tt.
+     - low
+     - The units of a bit share one node, one single-finger switch and one tie-off, 18 transistors a network.
+     - The pulse runs of pulse_response at tt took 20 to 22 s of CPU each on f7cacf7 (run), against 25.7 s with a switch and tie-off for every unit on the same machine (ss_cold, 08d7a08).
+   * - Drawing the networks and the summer moved the pulse error down by about 1% at every corner, and the midway case at ss_cold read -8.66%, past row 4's limit.
+     - high
+     - Rs0 is 148.8 kOhm (k0 = 1.176), by the closed-loop fit of doc/centring.md. C0 stays, because the residuals at ss_hot and ff_cold are balanced within less than a step of the unit's drawing grid.
+     - pulse_response and pulse_midway at every corner and both duty ends (CI, rows pulse_response and pulse_response_midway): PULSE_FIGURES.
+   * - The extracted poly resistors reach the simulator under the kit's fixed-width names (res_high_po_1p41), and a resistor that lost its thermal noise on the way would leave the noise estimate short.
+     - medium
+     - The noise deck holds a second copy of the drawn first network, its other ports held, and compares the current noise at its VGP port with 4kT G from its own conductance.
+     - noise at every corner on ddfca86 (run): the drawn network reads 1.000 to 1.006 of 4kT G, and the density 87.7 to 123.4 nV/rtHz, as on the schematic. The model's block benches run the same deck at every corner (CI).
+   * - A trim unit left out of the drawing, and the resonator's slips, needed tests on the drawn cells.
+     - medium
+     - tests/faults/network_unit_missing.patch leaves one of bit 2's P-side units out of both banks. The resonator slips (arms drawn straight, Rc drawn at a tenth of its length) now change the drawing and the schematic alike.
+     - network2's fault check, LVS (CI); the modulator's faults check on resonator_gamma (CI): FAULT_FIGURES.
+   * - Magic counted fourth metal over a MIM's top plate as wiring capacitance to its bottom plate, about 4% of each trim bank and 55 fF on each 1.3 pF Miller capacitor.
+     - low
+     - Every drawn MIM's top plate is reached through a 1 x 0.5 um edge pad over two vias.
+     - network_rc in each network's configuration (CI, drawn over schematic 0.98 to 1.02): 1.001 to 1.002 at three corners. The amplifier's extracted wiring capacitance from each output to its nulling node is 1.7 fF (signoff extract, run).

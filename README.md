@@ -1,8 +1,8 @@
 # Maydel
 
-Maydel is a second-order, single-bit continuous-time delta-sigma modulator in SkyWater SKY130. It is receive-baseband IP that digitizes a 500 kHz channel at 32 MHz with an oversampling ratio of 32. A falling-edge retiming flip-flop fixes the excess loop delay at half a clock period, and the loop coefficients are recomputed for that delay (k1 = 2.0, k2 = 1, and a direct path k0 around the quantizer). A resonator from the second integrator back to the first moves the noise-transfer zeros into the band. The direct path is centred on the extracted core to k0 = 1.157 (doc/centring.md).
+Maydel is a second-order, single-bit continuous-time delta-sigma modulator in SkyWater SKY130. It is receive-baseband IP that digitizes a 500 kHz channel at 32 MHz with an oversampling ratio of 32. A falling-edge retiming flip-flop fixes the excess loop delay at half a clock period, and the loop coefficients are recomputed for that delay (k1 = 2.0, k2 = 1, and a direct path k0 around the quantizer). A resonator from the second integrator back to the first moves the noise-transfer zeros into the band. The direct path is centred on the extracted core to k0 = 1.176 (doc/centring.md).
 
-Every block is hand-written SPICE on the kit's devices, one block a file in cells/. The comparator, the retimer, both DACs, the amplifier and the bias cell are drawn by one klayout.db script (layout/draw.py), and every bench simulates their extracted netlists. The summer and the integrators' passives are still schematics with wire estimates. Every loop timing runs from the comparator's sampling instant, which the benches find by bisection on the extracted comparator.
+Every block is hand-written SPICE on the kit's devices, one block a file in cells/. Every leaf cell (the comparator, the retimer, both DACs, the amplifier, the bias cell, the summer and both integrators' networks) is drawn by one klayout.db script (layout/draw.py), and every bench simulates their extracted netlists, with wire estimates only in the levels above them. Every loop timing runs from the comparator's sampling instant, which the benches find by bisection on the extracted comparator.
 
 ```
  INP,INN --Rin--+--> INT1 --x1--+--R2--> INT2 --x2--+

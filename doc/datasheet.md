@@ -43,17 +43,18 @@ The part is specified from -40 to 85 C. The decimator's ports are listed in doc/
 | block | contents |
 |---|---|
 | ota | fully differential two-stage Miller OTA, nfet_01v8_lvt input pair, pfet_01v8_lvt loads and second stage, 1.3 pF Miller capacitors with 1 kOhm nulling resistors, continuous-time resistive CMFB |
-| integrator1 | ota, Rin = 100 kOhm, C1 with a 3-bit trim (C0 = 0.874 pF), resonator T-network |
-| integrator2 | ota, R2 = 100 kOhm, C2 with a 3-bit trim (C0 = 1.082 pF) |
+| network1 | Rin = 100 kOhm, C1 with a 3-bit trim (C0 = 0.874 pF), resonator T-network, a switch and a tie-off for each trim bit, three inverters for the inverse bits |
+| network2 | R2 = 100 kOhm, C2 with a 3-bit trim (C0 = 1.082 pF), as network1 without the resonator |
+| integrator1, integrator2 | the level above an ota and a network, with the wire estimates between them |
 | summer | Rs1 and Rs2 per side into the summing node |
 | comparator | clock buffer, StrongARM latch with an nfet_01v8 input pair, two inverters per side, NAND SR latch |
 | retimer | four-stage local clock chain, C2MOS master-slave flip-flop on the falling edge, matched Q and QB drivers, a DOUT driver of its own on QB with a matching dummy gate on Q |
 | dac | two inverters between VREFP and VREFN, 2.0 kOhm switches (3 / 0.35 um pfet_01v8_lvt, 0.7 / 0.15 um nfet_01v8), driving Rdac = 98 kOhm into the first virtual ground, so that each arm is 100 kOhm like Rin |
-| dac_k0 | the same inverters (2 / 0.35 um and 1.2 / 0.15 um, 3.0 and 1.2 kOhm) driving Rs0 = 151.2 kOhm into the summing node |
+| dac_k0 | the same inverters (2 / 0.35 um and 1.2 / 0.15 um, 3.0 and 1.2 kOhm) driving Rs0 = 148.8 kOhm into the summing node |
 | quantizer | the level above comparator, retimer, dac and dac_k0, with the wire estimates between them (Q and QB 5 fF each, DOUT 10 fF) |
 | bias | NMOS and PMOS mirrors from IBIAS to 20 uA for each OTA |
 
-Every resistor in the signal path is res_high_po 1.41 um wide, and every one of 20 kOhm or more is five series segments, so that its distributed capacitance delays the signal as a drawn resistor would. The OTAs' common-mode sense resistors (200 kOhm) are 0.35 um wide, for little poly capacitance. Each trim switch is an nfet_01v8_lvt sized on its own, because the switches sit at the 0.9 V virtual ground.
+Every resistor in the signal path is res_high_po 1.41 um wide, and every one of 20 kOhm or more is five series segments. The OTAs' common-mode sense resistors (200 kOhm) are 0.35 um wide, for little poly capacitance. Each trim bit has one nfet_01v8_lvt switch a side, sized for its units, because the switches sit at the 0.9 V virtual ground where a PMOS would be nearly off. With a bit switched out, its units' node is tied to VSS by a minimum nfet_01v8 driven by the inverse bit, so that those capacitors load the amplifier output and their node never follows its swing.
 
 ## Trim
 
@@ -340,19 +341,21 @@ The quarters spread by 6.1 dB with no trend from first to last, so a single 1024
 
 ## Noise
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise below is an estimate from .noise, not a measurement of the clocked loop. The noise bench (benches/noise.sp) runs .noise on the first integrator under its loads: the input resistors, the feedback DAC's resistor arms idle at 0.9 V, the resonator T-network from x2, the second integrator, the summer and the 151.2 kOhm direct-path string, with CMFB and bias from the bias cell, at trim code 3. It prints the input-referred differential density at 100 kHz, and the thermal SNR that this white density implies for a -6 dBFS sine (0.354 V rms) over the 500 kHz band. The model's noise source takes the same density from the same deck. The bench noise_parts runs two bench-only copies of the integrator, one without the T-network and one with its far end on a quiet 0.9 V node. The figures come from `signoff sim signoff/maydel.toml noise noise_parts --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on commit a9d33bc, on the schematic. Neither bench has a row, so CI does not run them.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise below is an estimate from .noise, not a measurement of the clocked loop. The noise bench (benches/noise.sp) runs .noise on the first integrator under its loads: the drawn network1 (input strings, trim bank and resonator T-network from x2), the feedback DAC's resistor arms idle at 0.9 V, the second integrator, the drawn summer and the 148.8 kOhm direct-path string, with CMFB and bias from the bias cell, at trim code 3. It prints the input-referred differential density at 100 kHz, and the thermal SNR that this white density implies for a -6 dBFS sine (0.354 V rms) over the 500 kHz band. The model's noise source takes the same density from the same deck. The bench noise_parts runs the first integrator again with the T-network's far end on a quiet 0.9 V node. The figures come from `signoff sim signoff/maydel.toml noise noise_parts --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` on commit ddfca86, with every cell extracted. Neither bench has a row, so CI runs the noise deck only inside the model's block benches.
 
-| corner | density (nV/rtHz) | without the T-network | T-network's far end quiet | at 10 kHz, T-network's far end quiet | thermal SNR (dB) |
+| corner | density (nV/rtHz) | T-network's far end quiet | at 10 kHz, T-network's far end quiet | thermal SNR (dB) | drawn network against 4kT G |
 |---|---|---|---|---|---|
-| tt | 106.0 | 83.4 | 102.8 | 117.1 | 73.5 |
-| ss_cold | 96.5 | 76.9 | 94.6 | 108.1 | 74.3 |
-| ss_hot | 123.4 | 98.4 | 121.2 | 136.5 | 72.2 |
-| ff_cold | 87.6 | 67.3 | 82.9 | 96.3 | 75.1 |
-| ff_hot | 111.6 | 86.2 | 106.4 | 122.0 | 73.0 |
+| tt | 106.0 | 102.8 | 117.1 | 73.5 | 1.0001 |
+| ss_cold | 96.5 | 94.6 | 108.1 | 74.3 | 1.0000 |
+| ss_hot | 123.4 | 121.2 | 136.5 | 72.2 | 1.0004 |
+| ff_cold | 87.7 | 82.9 | 96.3 | 75.1 | 1.0000 |
+| ff_hot | 112.2 | 106.8 | 122.4 | 73.0 | 1.0061 |
 
-The resistors dominate. Rin and the feedback DAC's arms (100 kOhm a side each) give 81 nV/rtHz at 27 C, and the T-network's inner arms put a third 100 kOhm on each virtual ground, which raises the density from 83 to 103 nV/rtHz at tt. The worst corner, ss_hot, is inside the 0.2 uV/rtHz budget.
+The resistors dominate. Rin and the feedback DAC's arms (100 kOhm a side each) give 81 nV/rtHz at 27 C, and the T-network's inner arms put a third 100 kOhm on each virtual ground. The densities are those of the schematic networks within 0.6 nV/rtHz, and the worst corner, ss_hot, is inside the 0.2 uV/rtHz budget. An earlier run on the schematic networks (a9d33bc) read 83.4 nV/rtHz at tt with the T-network left out, a copy that the drawn network can no longer make.
 
-Note that at x1 the second integrator's own noise returns through the T-network as if it entered at the input, which adds 3 to 5 nV/rtHz at 100 kHz and dominates below 30 kHz (294 nV/rtHz at 10 kHz at tt). In the closed loop that noise enters at the second integrator and is referred to the input by s tau1, so the column with the T-network's far end on a quiet 0.9 V node is the better guide at low frequency. Every res_high_po makes thermal noise in .noise: one 20 kOhm resistor reads 4kTR within 0.01% at every corner. At tt the deck read 107.96 and 104.75 nV/rtHz at trim codes 0 and 7, against 106.01 at code 3 (on commit a9d33bc, outside CI), so the code moves the thermal SNR by 0.16 dB at most.
+Every drawn resistor makes thermal noise in .noise. The deck holds a second copy of the drawn network1 with every other port held, and compares the current noise at its VGP port with 4kT G from the port's own conductance (57.6 kOhm at tt): the ratio is 1.000 to 1.006 over the corners, against 0.02 allowed by the deck. One kit res_high_po of 20 kOhm reads 4kTR within 0.01% at every corner.
+
+Note that at x1 the second integrator's own noise returns through the T-network as if it entered at the input, which adds 3 to 5 nV/rtHz at 100 kHz and dominates below 30 kHz (294 nV/rtHz at 10 kHz at tt). In the closed loop that noise enters at the second integrator and is referred to the input by s tau1, so the column with the T-network's far end on a quiet 0.9 V node is the better guide at low frequency.
 
 ## Decimator
 

@@ -76,6 +76,8 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 **Midway trim case past row 4 at the hot crossings.** The corner-crossings sweep on commit 946b03a read pulse_response_midway at 9.58% at ss_lowrc_hot and 8.49% at ff_highrc_hot, both with 49.2% duty. With the code chosen at 27 C and kept, the first integrator's RC error rises from +1.9% to +5.6% (ss_lowrc_hot) and from +4.2% to +8.0% (ff_highrc_hot) at 85 C, and at ss_lowrc_hot the loop adds another 2.5 to 4.1% on top of its RC error even with the natural trim. No circuit was changed. The misses are listed in Corner crossings (Misses) until the trim or the direct path is decided on.
 
+**Midway case past row 4 on the drawn networks.** With the networks and summer drawn, the pulse error fell by about 1% at every corner, and the midway case at ss_cold read -8.66% at 50.8% duty (pulse_midway on 5117cee). Rs0 moved from 151.2 to 148.8 kOhm (k0 from 1.157 to 1.176) by the fit of doc/centring.md, which puts the midway extremes at -7.66% and +7.64%.
+
 ## Integrator networks
 
 **Drawn RC 4% above the schematic's.** With fourth metal over the whole top plate, as in the amplifier's Miller capacitors, Magic counted the fourth metal over the capm as wiring capacitance to the bottom plate, on top of the device's own. That was 3.4 fF on a 6 um unit and 41 fF from VGP to OUTN in network2, about 4% of C2. A 0.4 um strip of fourth metal down each plate still left 1.5 to 1.9%. Each plate of the trim banks is now reached through a 1 x 0.5 um pad over two vias at one edge, and the drawn RC is 0.4 to 0.7% above the schematic's at all three corners.
@@ -113,6 +115,8 @@ Each entry is a failure met while the design was built, with its cause and the f
 ## Benches
 
 **Noise operating point on a mismatch sample.** The noise deck held three copies of the first integrator: the modulator's, one without the T-network and one with its far end on a quiet node. On mismatch sample 4 at tt their joint operating point failed under ngbehavior=hsa, through gmin and source stepping, though each copy alone converged, so loop_dc's model extraction stopped there. A 1 TOhm shunt on every node (rshunt) cured sample 4 and broke sample 2, and 10 GOhm and 1 GOhm broke others: the joint solution was hit or miss. The two bench-only copies now run in a deck of their own (noise_parts), and the model's deck holds the modulator's copy alone, which converged at all five corners and all eight samples at tt with unchanged densities.
+
+**Summer's route estimate out of reach of the quantizer deck.** When the summer's 5 fF summing-node estimate moved to cells/wires.spice, the quantizer deck (benches/quantizer_load.spice) placed it without including that file, so dac_timing and the model's quantizer block bench stopped at every corner in a clean clone's CI, and model_tone and loop_dc with them. The deck now includes cells/wires.spice. The same run showed that the trim-node bench still probed the per-unit nodes that the shared-node banks no longer have.
 
 ## Planted faults
 
