@@ -252,11 +252,11 @@ Cases of the review of the drawn networks and summer
    * - A switched-out trim unit left its switch node floating on the drain junction and leakage. Its operating point put it 0.04 to 0.19 V above ground, where the off switch's subthreshold current meets the junction's leakage, and the amplifier output's swing, coupled through the unit's capacitor, took it 0.24 V below ground at the -6 dBFS swing at tt, so the drain junction was forward-biased.
      - medium
      - Diode-connected keepers to the virtual ground lifted the node but clamped within the normal swing, so switched-out units took part in the integration (doc/failures.md). Each trim bit's node is now tied to VSS by a minimum nfet_01v8 driven by the inverse bit from one of three inverters in the network, so a switched-out unit's capacitor is a load on the amplifier output, which can bear it, and its node never swings. The node's voltage in silicon is then set by the tie-off, within the output's swing across its on-resistance.
-     - trim_node at every corner, at code 0 with x1 and x2 at least at their -6 dBFS peaks of 0.82 and 0.64 V differential (CI, row trim_node_low, at least -10 mV): TRIM_NODE_FIGURES.
+     - trim_node at every corner, at code 0 with x1 and x2 at least at their -6 dBFS peaks of 0.82 and 0.64 V differential (CI, row trim_node_low, at least -10 mV): -2.8 to -8.4 mV over the five corners, the least at ss_hot, on 85254ff.
    * - The fixed part of each trim bank, first drawn as 14 small pieces a side, followed the cap corners' edge term (dw of the kit's MIM model) 3% further than a single plate, and the trim search at ss read +4.1% at code 0 against +1.1% on the schematic, past the trim's range.
      - medium
      - The fixed part is two large pieces a side, in one row P N N P above the unit row, sized with the kit's model so that two of them hold 0.755 / 0.07 units at typical.
-     - pulse_response's trim search at every corner (CI): TRIM_SEARCH_FIGURES.
+     - pulse_response's trim search at every corner (CI): +1.10% at code 3 (tt), +1.45% at code 0 (ss) and -2.63% at code 7 (ff) at 27 C, on 85254ff.
    * - A switch and a tie-off for every unit put 34 transistors in each network, and every loop run paid for them, 24% more CPU for a pulse run at tt.
      - low
      - The units of a bit share one node, one single-finger switch and one tie-off, 18 transistors a network.
@@ -264,7 +264,7 @@ Cases of the review of the drawn networks and summer
    * - Drawing the networks and the summer moved the pulse error down by about 1% at every corner, and the midway case at ss_cold read -8.66%, past row 4's limit.
      - high
      - Rs0 is 148.8 kOhm (k0 = 1.176), by the closed-loop fit of doc/centring.md. C0 stays, because the residuals at ss_hot and ff_cold are balanced within less than a step of the unit's drawing grid.
-     - pulse_response and pulse_midway at every corner and both duty ends (CI, rows pulse_response and pulse_response_midway): PULSE_FIGURES.
+     - pulse_response and pulse_midway at every corner and both duty ends (CI, rows pulse_response and pulse_response_midway): the trimmed cases read -3.17 to +5.55%, and the midway cases -7.66 to +7.64% on 9f20554 (run); in CI on 85254ff the midway case at ff_cold stopped when two threads rewrote the scaled resistor parameters at once, which sim/spice.py now replaces whole, not yet rerun in CI.
    * - The extracted poly resistors reach the simulator under the kit's fixed-width names (res_high_po_1p41), and a resistor that lost its thermal noise on the way would leave the noise estimate short.
      - medium
      - The noise deck holds a second copy of the drawn first network, its other ports held, and compares the current noise at its VGP port with 4kT G from its own conductance.
@@ -272,7 +272,7 @@ Cases of the review of the drawn networks and summer
    * - A trim unit left out of the drawing, and the resonator's slips, needed tests on the drawn cells.
      - medium
      - tests/faults/network_unit_missing.patch leaves one of bit 2's P-side units out of both banks. The resonator slips (arms drawn straight, Rc drawn at a tenth of its length) now change the drawing and the schematic alike.
-     - network2's fault check, LVS (CI); the modulator's faults check on resonator_gamma (CI): FAULT_FIGURES.
+     - network2's fault check, LVS (CI); the modulator's faults check on resonator_gamma (CI): network2's fault check passed and the modulator's four faults were caught on 85254ff.
    * - Magic counted fourth metal over a MIM's top plate as wiring capacitance to its bottom plate, about 4% of each trim bank and 55 fF on each 1.3 pF Miller capacitor.
      - low
      - Every drawn MIM's top plate is reached through a 1 x 0.5 um edge pad over two vias.

@@ -64,8 +64,12 @@ def header(temp=None, res_scale=None):
         )
         if count != 1:
             raise SimulationError("resistor parameters have no single res_high_po sheet value")
+        # Benches run decks from several threads, so the copy is replaced
+        # whole, never rewritten in place under a simulator reading it
         copy = Path(env["SIGNOFF_DIR"]) / "parameters_res_scaled.spice"
-        copy.write_text(parameters)
+        partial = copy.with_name(f"{copy.name}.{threading.get_ident()}")
+        partial.write_text(parameters)
+        os.replace(partial, copy)
         text = text.replace(found.group(1), str(copy))
     return text
 

@@ -71,7 +71,7 @@ make decimator-flow   # decimator through the stock OpenROAD flow, slack at both
 make model-sweep      # real-number model at every corner: SNDR against amplitude, record spread, long spectrum
 ```
 
-`make run` takes about 11 minutes of one core. `make test` draws the six cells into build/gds, runs the modulator's configuration signoff/maydel.toml on all cores (every bench at the five corners and its mismatch samples, then the planted faults), signs each drawn cell off in its own configuration on one core beside it (DRC in KLayout and Magic, LVS in Magic and netgen, extraction and one bench at three corners), prints every configuration's log, and prints the modulator's time table. In the run above, .ci/run took 28.0 minutes on 8 cores, 27.2 of them in the rows. `make layout-plots` redraws the layout pictures in doc/.
+`make run` takes about 11 minutes of one core. `make test` draws the nine cells into build/gds, runs the modulator's configuration signoff/maydel.toml on all cores (every bench at the five corners and its mismatch samples, then the planted faults), signs each drawn cell off in its own configuration on one core beside it (DRC in KLayout and Magic, LVS in Magic and netgen, extraction and one bench at three corners), prints every configuration's log, and prints the modulator's time table. In the run above, .ci/run took 28.0 minutes on 8 cores, 27.2 of them in the rows. `make layout-plots` redraws the layout pictures in doc/.
 
 `signoff sim signoff/maydel.toml sampling_instant --corner CORNER` prints the comparator's sampling instant alone. It has no row, so CI does not run it, and dac_timing prints the same instant at every corner.
 
@@ -83,17 +83,17 @@ The pins, their levels and the decimator's ports are listed in doc/datasheet.md 
 
 ## Sign-off
 
-The project needs the machine's sign-off command, `signoff`. It judges every row of the specification over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and mismatch, from the benches in benches/ and the configuration signoff/maydel.toml, which includes the locked limits signoff/maydel.limits.toml. Each drawn cell has a configuration of kind analog of its own (signoff/comparator.toml, retimer.toml, dac.toml, dac_k0.toml, ota.toml and bias.toml), which requires zero DRC errors, an LVS match and its own bench on the extracted cell at three corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make test` prints and which lists every row, block and planted fault that is not met or not built yet.
+The project needs the machine's sign-off command, `signoff`. It judges every row of the specification over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and mismatch, from the benches in benches/ and the configuration signoff/maydel.toml, which includes the locked limits signoff/maydel.limits.toml. Each drawn cell has a configuration of kind analog of its own (signoff/comparator.toml, retimer.toml, dac.toml, dac_k0.toml, ota.toml, bias.toml, summer.toml, network1.toml and network2.toml), which requires zero DRC errors, an LVS match and its own bench on the extracted cell at three corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make test` prints and which lists every row, block and planted fault that is not met or not built yet.
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| cells/ | one subcircuit a block, and the levels above (integrator.spice, quantizer.spice, maydel.spice, and wires.spice for the bias and amplifier wire estimates) |
+| cells/ | one subcircuit a block, and the levels above (integrator.spice, quantizer.spice, maydel.spice, and wires.spice for the wire estimates between drawn cells) |
 | model/ | the real-number model of the loop in SystemVerilog, one module a block |
 | rtl/ | the sinc3 decimator in SystemVerilog |
 | flow/ | the decimator's configuration, constraints and timing script for the stock OpenROAD flow |
-| layout/ | the layout script of the six drawn cells |
+| layout/ | the layout script of the nine drawn cells |
 | benches/ | ngspice decks, command benches and the decimator's SystemVerilog testbenches |
 | sim/ | the command benches' runner and measurements, and the small-input runs that loop_dc makes at typical |
 | tests/ | unit tests of the measurements, test inputs in tests/cases/, planted faults in tests/faults/ |

@@ -436,4 +436,4 @@ The pulse response was designed for 1% of margin to row 4's limit on the extract
 
 The DAC edges keep 35 ps (ff_cold) and 50 ps (ss_hot) to row 3's window from the sampling instant, because the net path scales with the corner by a factor of about 2 while the duty tolerance takes half the window (see Timing).
 
-The summer and the integrators' passives and trim banks are not drawn, and every bench simulates them as schematics with wire estimates, so the sign-off command marks the loop rows "on the schematic". They stand in signoff/pending as blocks not built yet, with the three-level mode.
+Every cell of the core is now drawn, and every bench simulates it extracted, but the tables above are still those of the CI run on 832bd77, when the summer and the integrators' passives were schematics. On the drawn core (CI on 85254ff, not yet green), the second amplifier's differential phase margin reads 55.1 to 57.6 deg at ff_hot against the 60 deg row, because the drawn networks load the amplifier outputs, and it stands in signoff/pending with its cause. The three-level mode is not built.
