@@ -277,3 +277,7 @@ Cases of the review of the drawn networks and summer
      - low
      - Every drawn MIM's top plate is reached through a 1 x 0.5 um edge pad over two vias.
      - network_rc in each network's configuration (CI, drawn over schematic 0.98 to 1.02): 1.001 to 1.002 at three corners. The amplifier's extracted wiring capacitance from each output to its nulling node is 1.7 fF (signoff extract, run).
+   * - README and datasheet gave row 6's second margin as met, from a run predating the drawn networks, and misread the row labels.
+     - low
+     - Both mark it missed as in signoff/pending and say that labels name the specification's view.
+     - None, documents only.

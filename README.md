@@ -19,7 +19,7 @@ Every block is hand-written SPICE on the kit's devices, one block a file in cell
 
 ## Results
 
-The table below is build/signoff/maydel/spec/table.md of `make test` (`signoff run signoff/maydel.toml -j 8`), run by .ci/run on commit 832bd77 in a clean clone with an empty HOME on 2026-12-23, which took 28.0 minutes on 8 cores. The headline row comes from the real-number model at every corner, after RC trim and in the passive case midway between two trim codes. Every bench simulates the extracted comparator, retimer, dac, dac_k0, ota and bias cells, and the summer and the integrators' passives as schematics with wire estimates, so the sign-off command marks a row "on the schematic" wherever a bench holds any schematic block. Rows 3 and 4 and the model run from the comparator's sampling instant. Every row is met except two. The stretch row sndr_stretch gates nothing. The project's row model_dead_zone, new in this run, is missed at ss_hot, ff_cold and ff_hot by one 0.25 mV step of its grid and stands in signoff/pending, so the modulator's verdict is SIGNOFF OPEN. The six drawn cells' configurations ended in SIGNOFF PASS, and the four planted faults were caught.
+The table below is build/signoff/maydel/spec/table.md of `make test` (`signoff run signoff/maydel.toml -j 8`), run by .ci/run on commit 832bd77 in a clean clone with an empty HOME on 2026-12-23, which took 28.0 minutes on 8 cores. One row differs from that run: the second OTA's differential phase margin gives the CI run on 85254ff, on the drawn core. The headline row comes from the real-number model at every corner, after RC trim and in the passive case midway between two trim codes. The words in parentheses name the view that the specification sets for the row, and the figures of rows 4 and 6 come from benches that simulate the extracted cells. In the run on 832bd77 the summer and the integrators' passives were still schematics with wire estimates, and the sign-off command marks a row "on the schematic" wherever a bench holds any schematic block. Rows 3 and 4 and the model run from the comparator's sampling instant. The stretch row sndr_stretch is missed and gates nothing. The project's row model_dead_zone is missed at ss_hot, ff_cold and ff_hot by one 0.25 mV step of its grid. The second amplifier's differential phase margin is missed on the drawn core (55.1 to 57.6 deg at ff_hot against 60). Both stand in signoff/pending, so the modulator's verdict is SIGNOFF OPEN, and every other row is met. The six cells drawn at the time ended in SIGNOFF PASS, and the four planted faults were caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ The table below is build/signoff/maydel/spec/table.md of `make test` (`signoff r
 | first OTA differential phase margin (schematic) | at least 60 | 67.092 | deg | ff_hot | 67.092 | 94.912 | met on the schematic |
 | first OTA common-mode phase margin (schematic) | at least 45 | 55.38 | deg | ff_hot | 55.38 | 71.59 | met on the schematic |
 | second OTA DC gain under its real load (schematic) | at least 50 | 60.722 | dB | ff_hot | 60.722 | 63.189 | met on the schematic |
-| second OTA differential phase margin (schematic) | at least 60 | 63.096 | deg | ff_hot | 63.096 | 87.906 | met on the schematic |
+| second OTA differential phase margin (schematic) | at least 60 | 55.1 | deg | ff_hot, CI on 85254ff | 55.1 | not recorded | missed on the drawn core, in signoff/pending |
 | second OTA common-mode phase margin (schematic) | at least 45 | 55.799 | deg | ff_hot | 55.799 | 72.147 | met on the schematic |
 | modulator power from every supply and reference, decimator excluded (transistors) | at most 6.6 | 2.687 | mW | tt | 2.687 | 2.687 | met on the schematic |
 | whole modulator on transistors, -6 dBFS 93.75 kHz tone, 1024-sample Hann record (transistors) | at least 50 | 57.32 | dB | tt | 57.32 | 57.32 | met on the schematic |

@@ -72,7 +72,7 @@ The codes and residuals come from the pulse_response bench of the run named unde
 
 ## Performance
 
-The table is build/signoff/maydel/spec/table.md of `make test` (`signoff run signoff/maydel.toml -j 8`), run by .ci/run on commit 832bd77 in a clean clone on 2026-12-23, which took 28.0 minutes on 8 cores (doc/ci_time.md). The words in parentheses in each row say where its figure comes from: the model, the schematic or an extracted layout. The model's rows come from model_tone and loop_dc, whose block benches run at the corner on the extracted comparator, retimer, DACs, amplifiers and bias. Every transistor bench simulates those six cells extracted, and the summer and the integrators' passives as schematics with wire estimates. The sign-off command marks a row "on the schematic" wherever its bench holds any schematic block.
+The table is build/signoff/maydel/spec/table.md of `make test` (`signoff run signoff/maydel.toml -j 8`), run by .ci/run on commit 832bd77 in a clean clone on 2026-12-23, which took 28.0 minutes on 8 cores (doc/ci_time.md). One row differs from that run: the second OTA's differential phase margin gives the CI run on 85254ff, on the drawn core. The words in parentheses name the view that the specification sets for the row, and the figures of rows 4 and 6 come from benches that simulate the extracted cells. The model's rows come from model_tone and loop_dc, whose block benches run at the corner on the extracted comparator, retimer, DACs, amplifiers and bias. In the run on 832bd77 the summer and the integrators' passives were still schematics with wire estimates, and the sign-off command marks a row "on the schematic" wherever its bench holds any schematic block.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -87,7 +87,7 @@ The table is build/signoff/maydel/spec/table.md of `make test` (`signoff run sig
 | first OTA differential phase margin (schematic) | at least 60 | 67.092 | deg | ff_hot | 67.092 | 94.912 | met on the schematic |
 | first OTA common-mode phase margin (schematic) | at least 45 | 55.38 | deg | ff_hot | 55.38 | 71.59 | met on the schematic |
 | second OTA DC gain under its real load (schematic) | at least 50 | 60.722 | dB | ff_hot | 60.722 | 63.189 | met on the schematic |
-| second OTA differential phase margin (schematic) | at least 60 | 63.096 | deg | ff_hot | 63.096 | 87.906 | met on the schematic |
+| second OTA differential phase margin (schematic) | at least 60 | 55.1 | deg | ff_hot, CI on 85254ff | 55.1 | not recorded | missed on the drawn core, in signoff/pending |
 | second OTA common-mode phase margin (schematic) | at least 45 | 55.799 | deg | ff_hot | 55.799 | 72.147 | met on the schematic |
 | modulator power from every supply and reference, decimator excluded (transistors) | at most 6.6 | 2.687 | mW | tt | 2.687 | 2.687 | met on the schematic |
 | whole modulator on transistors, -6 dBFS 93.75 kHz tone, 1024-sample Hann record (transistors) | at least 50 | 57.32 | dB | tt | 57.32 | 57.32 | met on the schematic |
@@ -436,4 +436,4 @@ The pulse response was designed for 1% of margin to row 4's limit on the extract
 
 The DAC edges keep 35 ps (ff_cold) and 50 ps (ss_hot) to row 3's window from the sampling instant, because the net path scales with the corner by a factor of about 2 while the duty tolerance takes half the window (see Timing).
 
-Every cell of the core is now drawn, and every bench simulates it extracted, but the tables above are still those of the CI run on 832bd77, when the summer and the integrators' passives were schematics. On the drawn core (CI on 85254ff, not yet green), the second amplifier's differential phase margin reads 55.1 to 57.6 deg at ff_hot against the 60 deg row, because the drawn networks load the amplifier outputs, and it stands in signoff/pending with its cause. The three-level mode is not built.
+The second amplifier's differential phase margin misses row 6 on the drawn core, 55.1 to 57.6 deg at ff_hot over codes 0, 3 and 7 against 60 (CI on 85254ff). The drawn networks load the amplifier outputs, and signoff/pending gives the cause in full. The other figures of the tables above are still those of the CI run on 832bd77, when the summer and the integrators' passives were schematics. The three-level mode is not built.
